@@ -12,9 +12,17 @@ export TCLLIBPATH := $(ROOT)/tcl
 export NEMAT_ROOT := $(ROOT)
 export TMPDIR := /tmp
 NPROC := $(shell nproc)
+.DEFAULT_GOAL := all
+
+# the cells and their facts (function, nearest kit cell) come from the
+# descriptions cells/<cell>.tcl, through build/cells.mk; adding a cell is
+# adding cells/<cell>.tcl and cells/<cell>.cdl
+build/cells.mk: $(wildcard cells/*.tcl) scripts/cells_mk.tcl tcl/nemat/template.tcl
+	@mkdir -p $(@D) && tclsh scripts/cells_mk.tcl $@ $(filter cells/%,$^)
+include build/cells.mk
 
 # cells per template and characterisation corners
-CELLS_row := and2b_1
+CELLS_row := $(CELLS)
 TEMPLATES := row
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -23,17 +31,20 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LIB_FILES :=
 REPORT_FILES :=
 
-.PHONY: all setup lib test cell clean
+.PHONY: all setup lib lib-files test cell clean
 all: lib
 
-setup: build/.setup
-build/.setup: scripts/setup.sh
-	@mkdir -p build && bash scripts/setup.sh && touch $@
+# tools and kit, checked on every run (so a changed PDK_ROOT is seen);
+# missing Debian packages are installed
+setup:
+	@bash scripts/setup.sh
 
 include $(sort $(wildcard mk/*.mk))
 
-# refresh the committed views from build/
-lib: setup $(LIB_FILES) $(REPORT_FILES)
+# refresh the committed views from build/ (after setup, in a second make)
+lib: setup
+	@$(MAKE) --no-print-directory lib-files
+lib-files: $(LIB_FILES) $(REPORT_FILES)
 
 test: setup
 	@tclsh tests/run.tcl

@@ -20,8 +20,12 @@
 # fields .x .y .l .r .b .t. In a column's pc, "c." means that column.
 # Routes are {net width points}; width "-" is the layer's minimum. The A_N
 # and B pads reach up by 0.2 um more, for a router's via.
+# function: each output's Liberty expression; kit: the nearest
+# sky130_fd_sc_hd cell, which the reports compare against.
 return [dict create \
     cell and2b_1 \
+    function {X (!A_N&B)} \
+    kit sky130_fd_sc_hd__and2b_1 \
     sites 7 \
     pins {
         A_N {input locali pc1.l pc1.b pc1.r pc1.t}

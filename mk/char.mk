@@ -8,8 +8,7 @@
 # Each corner is its own target, so make -j2 runs the two side by side.
 
 # a cell's function (<output>=<Liberty expression>) and its nearest kit cell
-CHAR_FUNC_and2b_1 := X=(!A_N&B)
-CHAR_KIT_and2b_1 := sky130_fd_sc_hd__and2b_1
+# are CELL_FUNC_<cell> and CELL_KIT_<cell>, from its description (build/cells.mk)
 # the corner of the reports, and the Verilog's specify point (ns, pF)
 CHAR_REPORT_CORNER := tt_025C_1v80
 CHAR_V_SLEW := 0.1
@@ -30,15 +29,15 @@ liberty: $(CHAR_LIBS_row) build/row/lib/nemat_row.v
 define char_row_cell
 build/row/$(1)/char/$(2)/nemat_row__$(1).char: build/row/$(1)/ext/nemat_row__$(1).pex.spice scripts/characterise.tcl $(CHAR_PKG)
 	@mkdir -p $$(@D)
-	@tclsh scripts/characterise.tcl $$< nemat_row__$(1) '$(CHAR_FUNC_$(1))' $(2) $$@ >$$(@D)/characterise.out
+	@tclsh scripts/characterise.tcl $$< nemat_row__$(1) '$(CELL_FUNC_$(1))' $(2) $$@ >$$(@D)/characterise.out
 endef
 $(foreach c,$(CELLS_row),$(foreach k,$(CORNERS),$(eval $(call char_row_cell,$c,$k))))
 
 # a row cell's kit counterpart at the report corner
 define char_kit_cell
-build/kit/$(CHAR_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CHAR_KIT_$(1)).char: build/kit/$(CHAR_KIT_$(1))/ext/$(CHAR_KIT_$(1)).pex.spice scripts/characterise.tcl $(CHAR_PKG)
+build/kit/$(CELL_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(1)).char: build/kit/$(CELL_KIT_$(1))/ext/$(CELL_KIT_$(1)).pex.spice scripts/characterise.tcl $(CHAR_PKG)
 	@mkdir -p $$(@D)
-	@tclsh scripts/characterise.tcl $$< $(CHAR_KIT_$(1)) '$(CHAR_FUNC_$(1))' $(CHAR_REPORT_CORNER) $$@ >$$(@D)/characterise.out
+	@tclsh scripts/characterise.tcl $$< $(CELL_KIT_$(1)) '$(CELL_FUNC_$(1))' $(CHAR_REPORT_CORNER) $$@ >$$(@D)/characterise.out
 endef
 $(foreach c,$(CELLS_row),$(eval $(call char_kit_cell,$c)))
 
@@ -54,7 +53,7 @@ build/row/lib/nemat_row.v: build/row/lib/nemat_row__tt_025C_1v80.lib scripts/wri
 
 # a cell's report against its kit cell, and its UNMET rows
 define char_report
-build/row/$(1)/report/$(1).md: build/row/$(1)/char/$(CHAR_REPORT_CORNER)/nemat_row__$(1).char build/row/$(1)/nemat_row__$(1).lef build/kit/$(CHAR_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CHAR_KIT_$(1)).char scripts/report_cell.tcl tcl/nemat/liberty.tcl
+build/row/$(1)/report/$(1).md: build/row/$(1)/char/$(CHAR_REPORT_CORNER)/nemat_row__$(1).char build/row/$(1)/nemat_row__$(1).lef build/kit/$(CELL_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(1)).char scripts/report_cell.tcl tcl/nemat/liberty.tcl
 	@tclsh scripts/report_cell.tcl $(1) row $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $(CHAR_KIT_LEF) $$@ $$(@D)/unmet.rows >/dev/null
 
 reports/$(1).md: build/row/$(1)/report/$(1).md scripts/update_unmet.tcl

@@ -4,7 +4,7 @@
 #     build/<T>/<c>/nemat_<T>__<c>.mag and .gds
 #   build/<T>/<c>/ext/nemat_<T>__<c>.lvs.spice   Magic extraction, no parasitics
 #   build/<T>/<c>/lvs/nemat_<T>__<c>.sch.spice   cells/<c>.cdl as SPICE for netgen
-CELL ?= and2b_1
+CELL ?= $(firstword $(CELLS))
 TEMPLATE ?= row
 # the package parts a drawing depends on (not the characteriser's)
 LAYOUT_PKG := tcl/nemat/rules.tcl tcl/nemat/paint.tcl tcl/nemat/template.tcl
@@ -40,7 +40,8 @@ define LAYOUT_fault_rules
 build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2).mag: build/$(1)/$(2)/nemat_$(1)__$(2).mag build/$(1)/$(2)/nemat_$(1)__$(2).geom.tcl scripts/drc_lvs_fault.tcl scripts/lvs_swap_labels.tcl
 	@rm -rf build/$(1)/$(2)/faults/$(3) && mkdir -p build/$(1)/$(2)/faults/$(3)
 	@cp build/$(1)/$(2)/nemat_$(1)__$(2).mag $$@.tmp && mv $$@.tmp $$@
-	@cd build/$(1)/$(2)/faults/$(3) && if [ $(3) = swap_an_b ]; then tclsh $(ROOT)/scripts/lvs_swap_labels.tcl $(ROOT)/$$@ A_N B; else \
+	@cd build/$(1)/$(2)/faults/$(3) && if [[ $(3) == swap-* ]]; then IFS=- read -r _ l1 l2 <<<'$(3)'; \
+	  tclsh $(ROOT)/scripts/lvs_swap_labels.tcl $(ROOT)/$$@ $$$$l1 $$$$l2; else \
 	  MAG=$(ROOT)/$$@ GEOM=$(ROOT)/build/$(1)/$(2)/nemat_$(1)__$(2).geom.tcl FAULT=$(3) \
 	  $(MAGIC) $(ROOT)/scripts/drc_lvs_fault.tcl </dev/null >damage.out 2>&1; grep -h '^damage' damage.out; \
 	  grep -q '^damage: $(3)' damage.out || { rm -f $(ROOT)/$$@; exit 1; }; fi
@@ -56,8 +57,10 @@ build/$(1)/$(2)/faults/$(3)/ext/nemat_$(1)__$(2).lvs.spice: build/$(1)/$(2)/faul
 	  $(MAGIC) $(ROOT)/scripts/extract_lvs.tcl </dev/null >extract.out 2>&1; \
 	  grep -h '^extract_lvs' extract.out; grep -q '^extract_lvs: wrote' extract.out
 endef
-LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact swap_an_b
-$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,row,and2b_1,$(f))))
+# faults: the damages of scripts/drc_lvs_fault.tcl, and swap-<L1>-<L2> (two
+# labels' texts exchanged); a test asks for the cell and fault it checks
+LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact swap-A_N-B
+$(foreach c,$(CELLS_row),$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,row,$(c),$(f)))))
 
 LAYOUT_PAIRS := $(sort $(foreach c,$(CELLS_row),row/$(c)) $(TEMPLATE)/$(CELL))
 $(foreach p,$(LAYOUT_PAIRS),$(eval $(call LAYOUT_rules,$(firstword $(subst /, ,$(p))),$(lastword $(subst /, ,$(p))))))

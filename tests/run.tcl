@@ -7,12 +7,41 @@
 # counts as one failure. Full output of each test: build/tests/<stage>/<test>.out
 #
 # usage: tclsh tests/run.tcl ?glob?   (glob limits the tests run, e.g. *lvs*)
+# From a fresh shell, the settings the Makefile exports with `?=` (PDK_ROOT,
+# PDK, FLOW_HOME, PYTHON_EXE) take the Makefile's defaults where unset. With
+# no kit at $PDK_ROOT it prints one `nokit` line and runs nothing.
+# The summary also goes to build/tests/summary.txt (or $NEMAT_SUMMARY).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set ::env(NEMAT_ROOT) $root
 set ::env(TCLLIBPATH) [file join $root tcl]
 set stages {1-central 2-sequential 3-other}
 set only [expr {[llength $argv] ? [lindex $argv 0] : "*"}]
+set summary_file [expr {[info exists env(NEMAT_SUMMARY)] ? $env(NEMAT_SUMMARY) : [file join $root build tests summary.txt]}]
+
+# the Makefile's `export NAME ?= value` defaults, for settings not in the environment
+proc make_defaults {makefile} {
+    set fh [open $makefile]; set text [read $fh]; close $fh
+    foreach {- name value} [regexp -all -inline -line {^export (\w+) \?= (.*)$} $text] {
+        if {![info exists ::env($name)]} { set ::env($name) [string trim $value] }
+    }
+}
+
+# write the summary line and exit
+proc finish {passed failed} {
+    set summary "$passed passed, $failed failed"
+    file mkdir [file dirname $::summary_file]
+    set fh [open $::summary_file w]; puts $fh $summary; close $fh
+    puts $summary
+    exit [expr {$failed ? 1 : 0}]
+}
+
+make_defaults [file join $root Makefile]
+set tech [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).tech]
+if {$env(PDK) ne "sky130A" || ![file readable $tech]} {
+    puts "  FAIL nokit: no sky130A kit at PDK_ROOT=$env(PDK_ROOT) (no $tech); no test run"
+    finish 0 1
+}
 
 # interpreter for one test file, by its extension
 proc runner_for {f} {
@@ -79,8 +108,4 @@ foreach stage $stages {
     }
     if {$sf} { set stopped 1 }
 }
-set summary "$passed passed, $failed failed"
-file mkdir [file join $root build tests]
-set fh [open [file join $root build tests summary.txt] w]; puts $fh $summary; close $fh
-puts $summary
-exit [expr {$failed ? 1 : 0}]
+finish $passed $failed

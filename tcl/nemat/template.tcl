@@ -20,13 +20,23 @@ namespace eval nemat::template {
     }
     variable g        ;# geometry of the cell being drawn (dict)
     variable anchors  ;# dict name -> {x y l r b t}
+    # the keys a description may hold, at the top and inside its entries;
+    # any other key is a bad-input error naming the file and the item
+    variable keys {
+        top {cell function kit sites pins internal columns gaps points li1 met1 mcon}
+        column {gate l p n pc} device {w dev} pc {x y poly li} gap {p n extra} point {x y}
+    }
+    # the keys a description must hold
+    variable required {cell function kit pins columns gaps}
 }
 
 # the drawn cell's name for a template and a CDL cell
 proc nemat::template::cellname {template cell} { return nemat_${template}__$cell }
 
-# read a description file (a Tcl script returning a dict); errors name it as `shown`
+# read a description file (a Tcl script returning a dict), checked for
+# unknown and missing keys and for its function; errors name it as `shown`
 proc nemat::template::load_desc {file {shown ""}} {
+    variable required
     if {$shown eq ""} { set shown $file }
     nemat::paint::source_file $shown
     if {![file readable $file]} { error "$shown: description: no such file" }
@@ -34,10 +44,63 @@ proc nemat::template::load_desc {file {shown ""}} {
         error "$shown: description: [lindex [split $d \n] 0]"
     }
     if {[catch {dict size $d}]} { error "$shown: description: not a dict" }
-    foreach k {cell pins columns gaps} {
-        if {![dict exists $d $k]} { error "$shown: description: no '$k' entry" }
+    check_keys $d top description
+    foreach k $required {
+        if {![dict exists $d $k]} { nemat::paint::fail description "no '$k' entry" }
+    }
+    set k 0
+    foreach c [dict get $d columns] {
+        set item "column [incr k]"
+        check_keys $c column $item
+        if {[dict exists $c gate]} { append item " ([dict get $c gate])" }
+        foreach s {p n} {
+            if {![dict exists $c $s]} { nemat::paint::fail $item "no '$s' device" }
+            check_keys [dict get $c $s] device "$item $s"
+        }
+        if {[dict exists $c pc]} { check_keys [dict get $c pc] pc "pc of $item" }
+    }
+    set k 0
+    foreach gp [dict get $d gaps] { check_keys $gp gap "gap $k"; incr k }
+    if {[dict exists $d points]} {
+        dict for {name p} [dict get $d points] { check_keys $p point "point $name" }
+    }
+    check_function $d
+    if {![regexp {^sky130_fd_sc_hd__\w+$} [dict get $d kit]]} {
+        nemat::paint::fail kit "'[dict get $d kit]' is not a sky130_fd_sc_hd cell name"
     }
     return $d
+}
+
+# a dict's keys against the known keys of its kind (bad input names the item)
+proc nemat::template::check_keys {d kind item} {
+    variable keys
+    if {[catch {dict keys $d} ks]} { nemat::paint::fail $item "not a list of key value pairs" }
+    foreach k $ks {
+        if {$k ni [dict get $keys $kind]} {
+            nemat::paint::fail $item "unknown key '$k' (known: [dict get $keys $kind])"
+        }
+    }
+}
+
+# the description's function: one Liberty expression per output pin, over
+# its input pins only
+proc nemat::template::check_function {d} {
+    set fn [dict get $d function]
+    if {[catch {dict size $fn}]} { nemat::paint::fail function "not a list of output expression pairs" }
+    set ins {}; set outs {}
+    dict for {p spec} [dict get $d pins] {
+        switch -- [lindex $spec 0] { input { lappend ins $p } output { lappend outs $p } }
+    }
+    dict for {o e} $fn {
+        if {$o ni $outs} { nemat::paint::fail "function $o" "'$o' is not an output pin" }
+        if {[regexp {[^A-Za-z0-9_!&|^() ]} $e bad]} { nemat::paint::fail "function $o" "operator '$bad' in '$e'" }
+        foreach n [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] {
+            if {$n ni $ins} { nemat::paint::fail "function $o" "'$n' in '$e' is not an input pin" }
+        }
+    }
+    foreach o $outs {
+        if {![dict exists $fn $o]} { nemat::paint::fail "function" "no expression for output pin $o" }
+    }
 }
 
 # pins of a subckt in a CDL file, in order (+ lines joined); errors name it as `shown`

@@ -4,7 +4,7 @@
 # subckt pin order equal to the CDL's.
 # Fault checks, each on a damaged copy, each must fail:
 #   nocontact   the output inverter's gate contact removed (its only contact)
-#   swap_an_b   the labels A_N and B swapped
+#   swap-A_N-B  the labels A_N and B swapped
 #   a copy of the extraction with two pins swapped on its .subckt line (pin order)
 #   a copy of the schematic with the output pull-down 0.60 um instead of 0.65 (properties)
 source [file join [file dirname [info script]] .. lib testlib.tcl]
@@ -39,7 +39,7 @@ regexp -line "^\\.subckt $cell (.*)\$" $ext -> laypins
 check "pin order" [expr {[string trim $laypins] eq [string trim $cdlpins]}] "layout {$laypins}, CDL {$cdlpins}" $lay
 
 # faults on damaged layout copies: LVS must fail
-foreach fault {nocontact swap_an_b} {
+foreach fault {nocontact swap-A_N-B} {
     set flay [need $d/faults/$fault/ext/$cell.lvs.spice "fault $fault"]
     if {[catch {lvs $flay $sch $out/fault_$fault.out} log]} { fail "fault $fault" $log $flay; continue }
     check "fault $fault caught" [regexp -line {^lvs_netgen: \S+ fail} $log] \
