@@ -30,5 +30,21 @@ proc need {target {case ""}} {
     return [file join $::root $target]
 }
 
+# the cells and their facts from their descriptions (build/cells.mk, which
+# make writes from cells/*.tcl): dict cell -> {kit <kit cell> function {<out> <expr> ...}}
+proc cells {} {
+    set f [need build/cells.mk]
+    set fh [open $f]; set text [read $fh]; close $fh
+    set out [dict create]
+    foreach c [lindex [regexp -inline -line {^CELLS := (.*)$} $text] 1] {
+        regexp -line "^CELL_KIT_$c := (.*)\$" $text -> kit
+        regexp -line "^CELL_FUNC_$c := (.*)\$" $text -> fn
+        set fd {}
+        foreach oe $fn { lappend fd {*}[split $oe =] }
+        dict set out $c [dict create kit $kit function $fd]
+    }
+    return $out
+}
+
 # end a test: exit 1 if any case failed
 proc done {} { exit [expr {$::nfail ? 1 : 0}] }
