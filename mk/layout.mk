@@ -23,7 +23,7 @@ build/$(1)/$(2)/ext/nemat_$(1)__$(2).lvs.spice: build/$(1)/$(2)/nemat_$(1)__$(2)
 	  $(MAGIC) $(ROOT)/scripts/extract_lvs.tcl </dev/null >extract.out 2>&1; \
 	  grep -h '^extract_lvs' extract.out; grep -q '^extract_lvs: wrote' extract.out
 
-build/$(1)/$(2)/lvs/nemat_$(1)__$(2).sch.spice: cells/$(2).cdl scripts/cdl_to_spice.tcl
+build/$(1)/$(2)/lvs/nemat_$(1)__$(2).sch.spice: cells/$(2).cdl scripts/cdl_to_spice.tcl tcl/nemat/template.tcl
 	@mkdir -p build/$(1)/$(2)/lvs
 	@tclsh scripts/cdl_to_spice.tcl $$< $(2) nemat_$(1)__$(2) $$@
 

@@ -1,7 +1,9 @@
 # netgen LVS of a layout netlist against a schematic netlist, one cell.
 # usage: tclsh lvs_netgen.tcl <layout.spice> <schematic.spice> <cell> <out.txt>
 # Prints
-#   lvs_netgen: <cell> result <match|nomatch|property-errors>: <netgen's line>
+#   lvs_netgen: <cell> result <match|nomatch|pin-mismatch|property-errors>: <netgen's line>
+#     (nomatch: "Netlists do not match", e.g. a cut node; pin-mismatch: the
+#     netlists match but their pins do not, e.g. two input labels exchanged)
 #   lvs_netgen: <cell> pins layout {...} schematic {...} <same|differ>
 #   lvs_netgen: <cell> pass      (only if it matches uniquely with no property
 #                                 errors and the pin orders are equal)
@@ -39,7 +41,8 @@ set rc [catch {
     regexp {Final result:\s*([^\n]*)} $rep -> final
     set props [regexp {Property errors were found} $rep]
     set matched [expr {$final eq "Circuits match uniquely."}]
-    set result [expr {!$matched ? "nomatch" : ($props ? "property-errors" : "match")}]
+    set pinfail [regexp {failed pin matching} $final]
+    set result [expr {$pinfail ? "pin-mismatch" : !$matched ? "nomatch" : ($props ? "property-errors" : "match")}]
     puts "lvs_netgen: $cell result $result: [string trim $final]"
     set lp [subckt_pins $lay $cell]; set sp [subckt_pins $sch $cell]
     set same [expr {$lp eq $sp}]

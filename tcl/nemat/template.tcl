@@ -28,6 +28,9 @@ namespace eval nemat::template {
     }
     # the keys a description must hold
     variable required {cell function kit pins columns gaps}
+    # the device models of our cells' CDL, as every template draws them:
+    # pfet_01v8_hvt pull-ups (scpmoshvt), nfet_01v8 pull-downs (scnmos)
+    variable models {pfet_01v8_hvt nfet_01v8}
 }
 
 # the drawn cell's name for a template and a CDL cell
@@ -51,8 +54,8 @@ proc nemat::template::load_desc {file {shown ""}} {
     set k 0
     foreach c [dict get $d columns] {
         set item "column [incr k]"
+        if {![catch {dict get $c gate} gate]} { append item " ($gate)" }
         check_keys $c column $item
-        if {[dict exists $c gate]} { append item " ([dict get $c gate])" }
         foreach s {p n} {
             if {![dict exists $c $s]} { nemat::paint::fail $item "no '$s' device" }
             check_keys [dict get $c $s] device "$item $s"
@@ -103,18 +106,90 @@ proc nemat::template::check_function {d} {
     }
 }
 
-# pins of a subckt in a CDL file, in order (+ lines joined); errors name it as `shown`
-proc nemat::template::cdl_pins {cdl subckt {shown ""}} {
+# lines of a CDL text as {lineno card ...}: + continuations joined to the
+# card they continue, comment (*) and blank lines dropped
+proc nemat::template::cdl_cards {text shown} {
+    set out {}; set n 0
+    foreach l [split $text \n] {
+        incr n
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        if {[string index $t 0] eq "+"} {
+            if {![llength $out]} { error "$shown:$n: a continuation line before any card" }
+            lset out end "[lindex $out end] [string range $t 1 end]"
+            continue
+        }
+        lappend out $n $t
+    }
+    return $out
+}
+
+# one M card checked: 4 terminals, a model our templates draw, w and l and
+# every parameter a number; returns {name d g s b model params}
+proc nemat::template::cdl_device {words where} {
+    variable models
+    set name [lindex $words 0]
+    set terms [lmap w [lrange $words 1 end] {expr {[string match *=* $w] ? [continue] : $w}}]
+    set params [lmap w [lrange $words 1 end] {expr {[string match *=* $w] ? $w : [continue]}}]
+    if {[llength $terms] != 5} {
+        error "$where: $name: [expr {[llength $terms] - 1}] terminals and a model, an M card needs 4 terminals (d g s b) and a model"
+    }
+    if {[lsearch -glob [lrange $words 1 5] *=*] >= 0} { error "$where: $name: a parameter among the terminals" }
+    set model [regsub {^sky130_fd_pr__} [lindex $terms 4] ""]
+    if {$model ni $models} { error "$where: $name: unknown device model '[lindex $terms 4]' (our cells use [join $models {, }])" }
+    set keys {}
+    foreach p $params {
+        lassign [split $p =] k v
+        if {![string is double -strict $v]} { error "$where: $name: bad number '$p'" }
+        lappend keys [string tolower $k]
+    }
+    foreach k {w l} { if {$k ni $keys} { error "$where: $name: no $k=" } }
+    return [list $name {*}[lrange $terms 0 3] $model $params]
+}
+
+# read and check a whole CDL file before anything is drawn: dict subckt ->
+# {pins {...} devices {{name d g s b model params} ...}}; every error is one
+# line naming the file (as `shown`), the line, the item and what is wrong
+proc nemat::template::read_cdl {cdl {shown ""}} {
     if {$shown eq ""} { set shown $cdl }
     if {![file readable $cdl]} { error "$shown: CDL: no such file" }
     set fh [open $cdl r]; set text [read $fh]; close $fh
-    set text [regsub -all {\n\+} $text " "]
-    foreach l [split $text \n] {
-        if {[string equal -nocase [lindex $l 0] .subckt] && [lindex $l 1] eq $subckt} {
-            return [lmap p [lrange $l 2 end] {expr {[string match *=* $p] ? [continue] : $p}}]
+    set out [dict create]; set cur ""
+    foreach {n card} [cdl_cards $text $shown] {
+        set words [regexp -all -inline {\S+} $card]
+        set k [string tolower [lindex $words 0]]
+        set where "$shown:$n"
+        if {$k eq ".subckt"} {
+            if {$cur ne ""} { error "$where: .SUBCKT inside subckt $cur (no .ENDS)" }
+            set cur [lindex $words 1]
+            set pins [lmap p [lrange $words 2 end] {expr {[string match *=* $p] ? [continue] : $p}}]
+            if {$cur eq "" || ![llength $pins]} { error "$where: .SUBCKT without a name and pins" }
+            if {[dict exists $out $cur]} { error "$where: subckt $cur defined twice" }
+            dict set out $cur [dict create pins $pins devices {}]
+        } elseif {$k eq ".ends"} {
+            if {$cur eq ""} { error "$where: .ENDS outside a subckt" }
+            set cur ""
+        } elseif {[string index $k 0] eq "m"} {
+            if {$cur eq ""} { error "$where: [lindex $words 0]: a device outside a subckt" }
+            set dev [cdl_device $words $where]
+            if {[lsearch -exact -index 0 [dict get $out $cur devices] [lindex $dev 0]] >= 0} {
+                error "$where: [lindex $dev 0]: a second device of that name in $cur"
+            }
+            dict with out $cur { lappend devices $dev }
+        } else {
+            error "$where: unknown card '[lindex $words 0]' (a CDL cell holds .SUBCKT, M devices and .ENDS)"
         }
     }
-    error "$shown: subckt $subckt: not in the CDL"
+    if {$cur ne ""} { error "$shown: subckt $cur: no .ENDS" }
+    return $out
+}
+
+# pins of a subckt in a CDL file, in order; errors name it as `shown`
+proc nemat::template::cdl_pins {cdl subckt {shown ""}} {
+    if {$shown eq ""} { set shown $cdl }
+    set c [read_cdl $cdl $shown]
+    if {![dict exists $c $subckt]} { error "$shown: subckt $subckt: not in the CDL" }
+    return [dict get $c $subckt pins]
 }
 
 # check the description's pins against the CDL: same set; return the CDL order

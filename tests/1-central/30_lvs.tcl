@@ -2,11 +2,14 @@
 # against cells/and2b_1.cdl turned into SPICE (scripts/cdl_to_spice.tcl):
 # "Circuits match uniquely." with no property errors, and the layout's
 # subckt pin order equal to the CDL's.
-# Fault checks, each on a damaged copy, each must fail:
-#   nocontact   the output inverter's gate contact removed (its only contact)
-#   swap-A_N-B  the labels A_N and B swapped
-#   a copy of the extraction with two pins swapped on its .subckt line (pin order)
-#   a copy of the schematic with the output pull-down 0.60 um instead of 0.65 (properties)
+# Fault checks, each on a damaged copy, each must fail with its own finding:
+#   nocontact   the output inverter's gate contact removed (its only contact):
+#               the netlists do not match
+#   swap-A_N-B  the labels A_N and B swapped: the top cell fails pin matching
+#   a copy of the extraction with two pins swapped on its .subckt line: the
+#               circuits match and the pin order check names the swapped order
+#   a copy of the schematic with the output pull-down 0.60 um instead of 0.65:
+#               property errors
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 set d build/row/and2b_1
 set cell nemat_row__and2b_1
@@ -39,11 +42,12 @@ regexp -line "^\\.subckt $cell (.*)\$" $ext -> laypins
 check "pin order" [expr {[string trim $laypins] eq [string trim $cdlpins]}] "layout {$laypins}, CDL {$cdlpins}" $lay
 
 # faults on damaged layout copies: LVS must fail
-foreach fault {nocontact swap-A_N-B} {
+foreach {fault want} {nocontact nomatch swap-A_N-B pin-mismatch} {
     set flay [need $d/faults/$fault/ext/$cell.lvs.spice "fault $fault"]
     if {[catch {lvs $flay $sch $out/fault_$fault.out} log]} { fail "fault $fault" $log $flay; continue }
-    check "fault $fault caught" [regexp -line {^lvs_netgen: \S+ fail} $log] \
-        "LVS passed a damaged layout: [regexp -inline -line {result .*$} $log]" $out/fault_$fault.out
+    check "fault $fault caught ($want)" [expr {[regexp -line "^lvs_netgen: \\S+ result $want:" $log]
+        && [regexp -line "^lvs_netgen: \\S+ fail: $want\$" $log]}] \
+        "LVS did not report $want: [regexp -inline -line {result .*$} $log]" $out/fault_$fault.out
 }
 # pin order swapped in a copy of the extraction: the pin check must fail
 set fh [open $lay r]; set t [read $fh]; close $fh
@@ -51,8 +55,10 @@ set swapped [regsub -line "^(\\.subckt $cell) A_N B " $t {\1 B A_N }]
 set f $out/pinswap.lvs.spice
 set fh [open $f w]; puts -nonewline $fh $swapped; close $fh
 if {[catch {lvs $f $sch $out/fault_pinswap.out} log]} { fail "fault pin order" $log $f } else {
-    check "fault pin order caught" [expr {$swapped ne $t && [regexp -line {fail: pin order differs$} $log]}] \
-        "pin order check passed B A_N against A_N B" $out/fault_pinswap.out
+    check "fault pin order caught" [expr {$swapped ne $t && [regexp -line {result match:} $log]
+        && [regexp -line {pins layout \{B A_N [^\}]*\} schematic \{A_N B [^\}]*\} differ$} $log]
+        && [regexp -line {fail: pin order differs$} $log]}] \
+        "pin order check did not name B A_N against A_N B: [regexp -inline -line {pins .*$} $log]" $out/fault_pinswap.out
 }
 # a property error in a copy of the schematic: must fail as property errors
 set fh [open $sch r]; set t [read $fh]; close $fh
