@@ -1,6 +1,6 @@
 # Layout: cells drawn from their Tcl descriptions by Magic, and the two LVS
 # netlists (Magic's extraction, and the hand-written CDL turned into SPICE).
-#   make cell CELL=and2b_1 TEMPLATE=row
+#   make cell CELL=<cell> TEMPLATE=row
 #     build/<T>/<c>/nemat_<T>__<c>.mag and .gds
 #   build/<T>/<c>/ext/nemat_<T>__<c>.lvs.spice   Magic extraction, no parasitics
 #   build/<T>/<c>/lvs/nemat_<T>__<c>.sch.spice   cells/<c>.cdl as SPICE for netgen
