@@ -20,10 +20,20 @@ Test command: `make test`
 `make test` ends with the line `N passed, N failed`. It runs in stages, the
 central cells and the routed block first, then sequential cells with their
 Liberty arcs, then every other cell, and stops at the first stage that fails.
-Both commands first run `scripts/setup.sh`, which installs any missing Debian
-package (after `apt-get update`) and checks the tools and the kit.
-`.ci/run` prints `UNMET.md` (figures not yet met) and then runs the test
-command above.
+Both commands first run `scripts/setup.sh`, on every run, which installs any
+missing Debian package (after `apt-get update`) and checks the tools and the
+kit at `$PDK_ROOT` (so a changed `PDK_ROOT` is seen); with no kit they stop at
+one `nokit` line. `.ci/run` prints `UNMET.md` (figures not yet met) and then
+runs the test command above.
+
+One check alone, from a fresh shell at the root of a clone:
+
+    tclsh tests/run.tcl '<glob>'      # e.g. '30_*' or '*lvs*'
+
+The runner takes `PDK_ROOT`, `PDK`, `FLOW_HOME` and `PYTHON_EXE` from the
+environment, else the Makefile's defaults (`/opt/pdk`, `sky130A`,
+`/opt/orfs/flow`, `/opt/eda/bin/python3`), builds what the check needs with
+make, and with no kit prints one `nokit` line and runs nothing.
 
 `make -j2 lib` runs the two characterisation corners side by side. `make lib`
 also rewrites each cell's rows of `UNMET.md` from its report.
@@ -42,6 +52,17 @@ for what it needs):
 
 ## Cells
 
+Adding a cell is adding two files, `cells/<cell>.tcl` (the description) and
+`cells/<cell>.cdl` (its hand-written schematic): nothing in the Makefile or
+`mk/` names a cell. The cell list, each output's Liberty function (the
+description's `function`, e.g. `function {X (!A_N&B)}`) and the nearest kit
+cell its report compares with (`kit sky130_fd_sc_hd__and2b_1`) are read from
+the descriptions into `build/cells.mk` by `scripts/cells_mk.tcl`. A
+description key the template does not know (`lil` for `li1`) and a malformed
+CDL line (a missing terminal, a bad number, a device model our templates do
+not draw) stop the build with one line naming the file, the item or line,
+and what is wrong, before anything is drawn.
+
 | cell | template | size | function | kit cell compared |
 |---|---|---|---|---|
 | and2b_1 | row | 7 sites, 3.22 x 2.72 um | X = !A_N & B (inverter, NAND2, inverter) | sky130_fd_sc_hd__and2b_1 (6 sites) |
@@ -56,7 +77,9 @@ in `reports/<cell>.md`; those not yet met are rows of `UNMET.md`.
   `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment array (tap, cell,
   mirrored cell, cell, tap).
 - netgen LVS of Magic's extraction against the hand-written CDL matches
-  uniquely with no property errors, and the pin order equals the CDL's.
+  uniquely with no property errors, and the pin order equals the CDL's; each
+  LVS fault is caught as its own finding (a cut node as a mismatch, swapped
+  labels as failed pin matching, a swapped port order as the order itself).
 - ngspice on the extraction with parasitics gives the Verilog model's value
   (Icarus) for every input state and single-input transition at
   tt_025C_1v80 and ss_100C_1v60.
@@ -88,7 +111,7 @@ on this machine; none is replaced.
 | path | what |
 |---|---|
 | `tcl/nemat/` | the package: one file a part, each a namespace `nemat::<part>` (rules, paint, template, lef, spice, liberty, verilog) |
-| `cells/<cell>.tcl`, `cells/<cell>.cdl` | a cell's Tcl description (columns in Euler order, widths, breaks, routes, pins; coordinates may use `rule(<name>)` and the template's anchors, so it holds no rule value) and its hand-written schematic |
+| `cells/<cell>.tcl`, `cells/<cell>.cdl` | a cell's Tcl description (function, nearest kit cell, columns in Euler order, widths, breaks, routes, pins; coordinates may use `rule(<name>)` and the template's anchors, so it holds no rule value) and its hand-written schematic |
 | `lib/<template>/` | committed views: LEF, Liberty per corner, Verilog |
 | `reports/` | short committed reports, one per cell |
 | `mk/*.mk` | Makefile fragments, one per part of the flow |
