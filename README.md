@@ -60,6 +60,7 @@ in `reports/<cell>.md`; those not yet met are rows of `UNMET.md`.
 - ngspice on the extraction with parasitics gives the Verilog model's value
   (Icarus) for every input state and single-input transition at
   tt_025C_1v80 and ss_100C_1v60.
+- The GDS frame (nwell, nsdm, psdm, hvtp, areaid.standardc) sits on the cell box as in its kit cell's GDS.
 - A KLayout XOR of diff, poly, li1 and met1 finds the cell equal to no kit
   cell of its width.
 - The committed LEF equals the regenerated one, each committed Liberty figure
