@@ -204,7 +204,7 @@ library ("nemat_row__ss_100C_1v60") {
                 }
             }
             max_capacitance : 0.1000000000;
-            max_transition : 1.5455500000;
+            max_transition : 1.0000000000;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";

@@ -137,7 +137,10 @@ proc nemat::liberty::tmax {tables} {
     return $m
 }
 
-# the output pin: function, internal power and timing per related pin
+# the output pin: function, internal power and timing per related pin;
+# max_capacitance the largest characterised load, max_transition the largest
+# table transition but no more than the largest characterised slew (the
+# input pins' max_transition, what a fanout accepts)
 proc nemat::liberty::output_pin {res} {
     set slews [dict get $res slews]; set loads [dict get $res loads]
     set idx [list $slews $loads]
@@ -154,7 +157,7 @@ proc nemat::liberty::output_pin {res} {
         lappend trans [dict get $arc rise_transition] [dict get $arc fall_transition]
     }
     lappend L "            max_capacitance : [num [lindex $loads end]];" \
-        "            max_transition : [num [tmax $trans]];" \
+        "            max_transition : [num [expr {min([tmax $trans], [lindex $slews end])}]];" \
         "            power_down_function : \"(!VPWR + VGND)\";" \
         "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     dict for {pin arc} [dict get $res arcs] {
