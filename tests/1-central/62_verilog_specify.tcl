@@ -1,10 +1,18 @@
 # 62: the Verilog models (lib/row/nemat_row.v, and the regenerated
-# build/row/lib/nemat_row.v) carry specify delays equal, to the 1 ps of their
-# timescale, to the tt Liberty's cell_rise and cell_fall at the grid point
-# their comment states, with the Liberty's timing sense; and in Icarus each
-# model gives its Liberty function for every input state and the specify
-# delays on every arc, without and with USE_POWER_PINS (power off gives x).
-# Fault: a copy with one delay changed by 1 ps must fail.
+# build/row/lib/nemat_row.v) carry specify delays equal to the tt Liberty's
+# cell_rise and cell_fall at the grid point their comment states, rounded as
+# the writer rounds (format %.3f, the 1 ps of their timescale), with the
+# Liberty's timing sense; and in Icarus each model gives its Liberty function
+# for every input state and the specify delays (in integer ps) on every arc,
+# without and with USE_POWER_PINS (power off gives x).
+# Under USE_POWER_PINS each module's ports are in the kit's order, as the
+# kit model (sky130_fd_sc_hd.v) of the cell its description names: the whole
+# port list where the kit cell has the same pins, else our signal ports then
+# the kit's power tail (VPWR, VGND, VPB, VNB); and an Icarus testbench that
+# connects every module by position in that order (VPWR=1 VGND=0 VPB=1
+# VNB=0) sees the function for every input state.
+# Faults: a copy with one delay changed by 1 ps must fail; a copy with VGND
+# before VPWR must fail the order check and the positional testbench.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
@@ -71,7 +79,7 @@ proc compare {vfile lib} {
             foreach {t v} [list cell_rise $r cell_fall $f] {
                 set lv [lib_at $flat $name $out $pin $t [dict get $m slew] [dict get $m load]]
                 if {$lv eq ""} { lappend msgs "$name $pin $t: no Liberty value at the stated point"; continue }
-                if {abs($v - $lv) > 0.0005} { lappend msgs "$name $pin $t: specify $v, Liberty $lv" }
+                if {[format %.3f $lv] ne $v} { lappend msgs "$name $pin $t: specify $v, Liberty $lv ([format %.3f $lv] to the writer's 1 ps)" }
             }
         }
     }
@@ -126,7 +134,7 @@ proc icarus_check {vfile lib power} {
             incr narcs
             set a [lsearch -inline -index 0 [dict get $mods $m arcs] $pin]
             set want [lindex $a [expr {$x eq "1" ? 3 : 4}]]
-            if {$want eq "" || abs($t - $want) > 0.0005} { lappend msgs "$m $pin output $x after $t ns, specify $want" }
+            if {$want eq "" || round($t * 1000) != round($want * 1000)} { lappend msgs "$m $pin output $x after $t ns, specify $want" }
         } elseif {[regexp {^@off (\S+) (\S)} $l -> m x] && $x ne "x"} {
             lappend msgs "$m with VPWR=0 gives $x, not x"
         }
@@ -134,6 +142,124 @@ proc icarus_check {vfile lib power} {
     set want 0
     dict for {m d} $mods { incr want [expr {3 * [llength [dict get $d arcs]]}] }
     if {$narcs != $want} { lappend msgs "$narcs arc edges simulated, $want expected" }
+    return $msgs
+}
+
+# the lines Verilog's preprocessor keeps with the macros of `defined` set
+# (`ifdef, `ifndef, `elsif, `else, `endif and `define only)
+proc vpp {text defined} {
+    set keep {}; set stack {}; set on 1
+    foreach line [split $text \n] {
+        if {![regexp {^\s*`(ifdef|ifndef|elsif|else|endif|define)\M\s*(\w*)} $line -> d m]} {
+            if {$on} { lappend keep $line }
+            continue
+        }
+        set is [expr {$m in $defined}]
+        switch $d {
+            ifdef - ifndef { set c [expr {$d eq "ifdef" ? $is : !$is}]; lappend stack [list $on $c]; set on [expr {$on && $c}] }
+            elsif { lassign [lindex $stack end] p t; set on [expr {$p && !$t && $is}]; lset stack end [list $p [expr {$t || $is}]] }
+            else { lassign [lindex $stack end] p t; set on [expr {$p && !$t}]; lset stack end [list $p 1] }
+            endif { set on [lindex $stack end 0]; set stack [lrange $stack 0 end-1] }
+            define { if {$on} { lappend defined $m } }
+        }
+    }
+    return [join $keep \n]
+}
+
+# port list of a module in preprocessed Verilog text, or "" if no such module
+proc port_list {text module} {
+    if {![regexp "\\mmodule\\s+$module\\s*\\((\[^;\]*)\\)\\s*;" $text -> pl]} { return "" }
+    regsub -all {//[^\n]*|/\*.*?\*/} $pl " " pl
+    return [lmap p [split $pl ,] {expr {[string trim $p] eq "" ? [continue] : [string trim $p]}}]
+}
+
+# a kit cell's ports in the kit model under USE_POWER_PINS (the kit file
+# preprocessed once)
+proc kit_ports {kc} {
+    if {![info exists ::kitv]} {
+        set f [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog sky130_fd_sc_hd.v]
+        set fh [open $f]; set ::kitv [vpp [read $fh] USE_POWER_PINS]; close $fh
+    }
+    return [port_list $::kitv $kc]
+}
+
+# the port order a module must have: the kit's where the pins are the same,
+# else its own signal ports then the kit's power tail
+proc want_ports {ours kit} {
+    if {[lsort $ours] eq [lsort $kit]} { return $kit }
+    set sup {VPWR VGND VPB VNB}
+    return [concat [lmap p $ours {expr {$p in $sup ? [continue] : $p}}] [lmap p $kit {expr {$p in $sup ? $p : [continue]}}]]
+}
+
+# each module of a Verilog file (under USE_POWER_PINS) with its kit cell and
+# wanted port order: dict module -> {ports want kit}, or an error
+proc port_orders {vfile} {
+    set fh [open $vfile]; set text [vpp [read $fh] USE_POWER_PINS]; close $fh
+    set cells [cells]; set out [dict create]
+    foreach {- name} [regexp -all -inline {\mmodule\s+(\w+)} $text] {
+        set d [regsub {^nemat_row__} $name ""]
+        if {![dict exists $cells $d]} { error "$name: no description cells/$d.tcl" }
+        set kc [dict get $cells $d kit]
+        set kit [kit_ports $kc]
+        if {![llength $kit]} { error "$name: kit model has no module $kc" }
+        dict set out $name [dict create ports [port_list $text $name] want [want_ports [port_list $text $name] $kit] kit $kc]
+    }
+    return $out
+}
+
+# modules whose ports under USE_POWER_PINS are not in the kit's order
+proc order_problems {vfile} {
+    if {[catch {port_orders $vfile} orders]} { return [list $orders] }
+    set msgs {}
+    dict for {name o} $orders {
+        if {[dict get $o ports] ne [dict get $o want]} {
+            lappend msgs "$name: ports {[dict get $o ports]}, kit order ([dict get $o kit]) {[dict get $o want]}"
+        }
+    }
+    return $msgs
+}
+
+# an Icarus testbench (USE_POWER_PINS) connecting every module by position in
+# the kit's port order, powered; returns the lines it prints (or an error)
+proc icarus_positional {vfile lib tag} {
+    set flat [libflat $lib]
+    set tb [list "`timescale 1ns / 1ps" "module tb;"]
+    set body {}
+    set power {VPWR 1'b1 VGND 1'b0 VPB 1'b1 VNB 1'b0}
+    dict for {name o} [port_orders $vfile] {
+        set ins {}; set conn {}
+        foreach p [dict get $o want] {
+            set dk [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($p)/direction"]
+            if {[dict exists $power $p]} { lappend conn [dict get $power $p]; continue }
+            if {$dk eq ""} { error "$name: port $p is no pin of the Liberty" }
+            if {[dict get $flat $dk] eq "input"} { lappend ins $p; lappend tb "reg ${name}_$p;" } else { set out $p; lappend tb "wire ${name}_$p;" }
+            lappend conn ${name}_$p
+        }
+        lappend tb "$name u_$name ([join $conn {, }]);"
+        set fn [dict get $flat [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($out)/function"]]
+        foreach st [nemat::spice::states $ins] {
+            dict for {p v} $st { lappend body "${name}_$p = $v;" }
+            lappend body "#5 \$display(\"@pos $name [join [dict values $st] {}] %b [nemat::spice::fn_eval $fn $st]\", ${name}_$out);"
+        }
+    }
+    lappend tb "initial begin" {*}$body "\$finish;" "end" "endmodule"
+    set tbf [file join $::faults tb_pos_$tag.v]
+    set fh [open $tbf w]; puts $fh [join $tb \n]; close $fh
+    set vvp [file rootname $tbf].vvp
+    exec iverilog -DUSE_POWER_PINS -o $vvp $vfile $tbf 2>@1
+    return [split [exec vvp -n $vvp 2>@1] \n]
+}
+
+# what the positional testbench shows wrong: states whose output is not the function
+proc positional_check {vfile lib tag} {
+    if {[catch {icarus_positional $vfile $lib $tag} lines]} { return [list "positional testbench: [lindex [split $lines \n] 0]"] }
+    set msgs {}; set n 0
+    foreach l $lines {
+        if {![regexp {^@pos (\S+) (\S+) (\S+) (\S+)} $l -> m s got want]} { continue }
+        incr n
+        if {$got ne $want} { lappend msgs "$m connected by position, state $s: output $got, function gives $want" }
+    }
+    if {!$n} { lappend msgs "positional testbench printed no state" }
     return $msgs
 }
 
@@ -146,6 +272,13 @@ foreach {tag v lib} [list committed $v_c $lib_c regenerated $v_r $lib_r] {
     set msgs [compare $v $lib]
     check "$tag specify = tt Liberty at the stated point" [expr {![llength $msgs]}] [lindex $msgs 0] $v
 }
+foreach {tag v lib} [list committed $v_c $lib_c regenerated $v_r $lib_r] {
+    if {![file exists $v] || ![file exists $lib]} { continue }
+    set msgs [order_problems $v]
+    check "$tag ports in the kit's order under USE_POWER_PINS" [expr {![llength $msgs]}] [lindex $msgs 0] $v
+    set msgs [positional_check $v $lib $tag]
+    check "$tag icarus by position in the kit's order: function" [expr {![llength $msgs]}] [lindex $msgs 0] $v
+}
 foreach power {0 1} {
     set msgs [icarus_check $v_r $lib_r $power]
     check "icarus [expr {$power ? "with" : "without"}] USE_POWER_PINS: function and delays" [expr {![llength $msgs]}] [lindex $msgs 0] $v_r
@@ -153,10 +286,38 @@ foreach power {0 1} {
 
 # fault: one specify delay 1 ps longer
 set fh [open $v_r]; set text [read $fh]; close $fh
+set text0 $text
 regexp {=\s*\(\s*([0-9.]+)\s*,} $text -> d
 set copy [file join $faults one_delay_changed.v]
 set fh [open $copy w]
 puts -nonewline $fh [regsub {=\s*\(\s*[0-9.]+\s*,} $text "= ([format %.3f [expr {$d + 0.001}]],"]
 close $fh
 check "fault delay changed by 1 ps fails" [expr {[llength [compare $copy $lib_r]] > 0}] "a changed specify delay passed" $copy
+
+# gate: a Liberty delay at an exact half picosecond, written by the writer,
+# passes (the writer's rounding, not a 0.5 ps tolerance)
+set m [dict get [modules $v_r] [lindex [dict keys [modules $v_r]] 0]]
+lassign [lindex [dict get $m arcs] 0] pin - out r
+set cell [lindex [dict keys [modules $v_r]] 0]
+set lv [lib_at [libflat $lib_r] $cell $out $pin cell_rise [dict get $m slew] [dict get $m load]]
+set fh [open $lib_r]; set text [read $fh]; close $fh
+set half [format %.10f [expr {$r + 0.0005}]]
+set libcopy [file join $faults half_ps.lib]
+if {[llength [regexp -all -inline -- [string map {. \\.} $lv] $text]] != 1} {
+    fail "gate half-ps Liberty delay passes" "the delay $lv is not unique in the text" $lib_r
+} else {
+    set fh [open $libcopy w]; puts -nonewline $fh [string map [list $lv $half] $text]; close $fh
+    set vcopy [file join $faults half_ps.v]
+    nemat::verilog::write $vcopy $libcopy [dict get $m slew] [dict get $m load]
+    set msgs [concat [compare $vcopy $libcopy] [icarus_check $vcopy $libcopy 0]]
+    check "gate half-ps Liberty delay ($half ns) passes" [expr {![llength $msgs]}] [lindex $msgs 0] $vcopy
+}
+
+# fault: the power ports in another order (VGND before VPWR)
+set copy [file join $faults power_order.v]
+set fh [open $copy w]; puts -nonewline $fh [string map {"VPWR, VGND," "VGND, VPWR,"} $text0]; close $fh
+set msgs [order_problems $copy]
+check "fault power ports out of the kit's order fails the order check" [expr {[lsearch -glob $msgs "*: ports {* VGND VPWR *}, kit order *"] >= 0}] "the copy passed: {$msgs}" $copy
+set msgs [positional_check $copy $lib_r power_order]
+check "fault power ports out of the kit's order gives x by position" [expr {[lsearch -glob $msgs "* connected by position, state *: output x, function gives *"] >= 0}] "the positional testbench saw no x: {$msgs}" $copy
 done
