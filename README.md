@@ -65,9 +65,8 @@ in `reports/<cell>.md`; those not yet met are rows of `UNMET.md`.
 - The committed LEF equals the regenerated one, each committed Liberty figure
   lies within 1% (or 0.5 ps) of it, the Verilog delays are the Liberty's, and
   every LEF pin lies on a layout label of its name.
-- Each Liberty attribute matches its source: area = LEF SIZE, limits within the
-  characterised grid and the fanout's inputs, pg_pins, supply pins and the
-  Verilog port order as the kit cell's.
+- Liberty area = LEF SIZE, limits within the characterised grid; pg_pins,
+  supply pins and Verilog port order as the kit cell's.
 - The independent bench (`tests/bench/`, its own decks and Liberty reader)
   checks every Liberty entry type and every report figure.
 - The block `block/pp8` (8 `nemat_row__and2b_1` and kit flops, spec in
