@@ -16,10 +16,11 @@
 #   the kit's cell its description names (cells/<cell>.tcl `kit`), in the kit
 #   Liberty of the same corner; pins are matched by name, else by direction.
 # Fault cases on damaged copies of the regenerated tt file, each caught by its
-# own message: area halved; output max_capacitance x10; an input
-# max_transition above the largest slew; the output max_transition set to its
-# largest table transition (above the inputs' limit); the inputs' limit
-# lowered under the output's; pg_pins VPB and VNB dropped; related_power_pin
+# own message: area halved, and 1 nm^2 over; output max_capacitance x10, and
+# 1.2% over the largest load; an input max_transition 1.5x and 1.2% over the
+# largest slew (the committed files sit at both limits and pass); the output
+# max_transition set to its largest table transition (above the inputs'
+# limit); the inputs' limit lowered under the output's; pg_pins VPB and VNB dropped; related_power_pin
 # and related_ground_pin swapped on one pin.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
@@ -306,8 +307,14 @@ set in0 [lindex $ins 0]
 set cases [list \
     area_halved area [subst1 $text {(\n\s+area : )[0-9.]+;} "\\1[format %.10f [expr {$area / 2}]];"] \
         "$cn: area [format %.10f [expr {$area / 2}]] um^2, LEF SIZE *" \
+    area_1nm2_over area [subst1 $text {(\n\s+area : )[0-9.]+;} "\\1[format %.10f [expr {$area + 1e-6}]];"] \
+        "$cn: area [format %.10f [expr {$area + 1e-6}]] um^2, LEF SIZE *" \
     max_capacitance_x10 limits [subst1 $text {max_capacitance : [0-9.]+;} "max_capacitance : [format %.10f [expr {$mc * 10}]];"] \
         "$cn $out: max_capacitance * pF above the largest characterised load *" \
+    max_capacitance_1.2pc_over limits [subst1 $text {max_capacitance : [0-9.]+;} "max_capacitance : [format %.10f [expr {$lmax * 1.012}]];"] \
+        "$cn $out: max_capacitance * pF above the largest characterised load *" \
+    input_max_transition_1.2pc_over limits [in_pin $text $in0 $mt "max_transition : [format %.10f [expr {$smax * 1.012}]];"] \
+        "$cn $in0: max_transition * ns above the largest characterised slew *" \
     input_max_transition_over_slew limits [in_pin $text $in0 $mt "max_transition : [format %.10f [expr {$smax * 1.5}]];"] \
         "$cn $in0: max_transition * ns above the largest characterised slew *" \
     output_max_transition_over_fanout limits [in_pin $text $out $mt "max_transition : [format %.10f $tmax];"] \
