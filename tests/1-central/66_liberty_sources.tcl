@@ -20,8 +20,8 @@
 # 1.2% over the largest load; an input max_transition 1.5x and 1.2% over the
 # largest slew (the committed files sit at both limits and pass); the output
 # max_transition set to its largest table transition (above the inputs'
-# limit); the inputs' limit lowered under the output's; pg_pins VPB and VNB dropped; related_power_pin
-# and related_ground_pin swapped on one pin.
+# limit); the inputs' limit lowered under the output's; pg_pins VPB and VNB
+# dropped; related_power_pin and related_ground_pin swapped on one pin.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
