@@ -145,25 +145,12 @@ proc icarus_check {vfile lib power} {
     return $msgs
 }
 
-# the lines Verilog's preprocessor keeps with the macros of `defined` set
-# (`ifdef, `ifndef, `elsif, `else, `endif and `define only)
-proc vpp {text defined} {
-    set keep {}; set stack {}; set on 1
-    foreach line [split $text \n] {
-        if {![regexp {^\s*`(ifdef|ifndef|elsif|else|endif|define)\M\s*(\w*)} $line -> d m]} {
-            if {$on} { lappend keep $line }
-            continue
-        }
-        set is [expr {$m in $defined}]
-        switch $d {
-            ifdef - ifndef { set c [expr {$d eq "ifdef" ? $is : !$is}]; lappend stack [list $on $c]; set on [expr {$on && $c}] }
-            elsif { lassign [lindex $stack end] p t; set on [expr {$p && !$t && $is}]; lset stack end [list $p [expr {$t || $is}]] }
-            else { lassign [lindex $stack end] p t; set on [expr {$p && !$t}]; lset stack end [list $p 1] }
-            endif { set on [lindex $stack end 0]; set stack [lrange $stack 0 end-1] }
-            define { if {$on} { lappend defined $m } }
-        }
-    }
-    return [join $keep \n]
+# a Verilog file as Icarus's preprocessor gives it with USE_POWER_PINS defined
+proc powered {vfile} {
+    set out [file join $::faults pp_[file tail $vfile]]
+    exec iverilog -E -DUSE_POWER_PINS -o $out $vfile 2>@1
+    set fh [open $out]; set text [read $fh]; close $fh
+    return $text
 }
 
 # port list of a module in preprocessed Verilog text, or "" if no such module
@@ -177,8 +164,7 @@ proc port_list {text module} {
 # preprocessed once)
 proc kit_ports {kc} {
     if {![info exists ::kitv]} {
-        set f [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog sky130_fd_sc_hd.v]
-        set fh [open $f]; set ::kitv [vpp [read $fh] USE_POWER_PINS]; close $fh
+        set ::kitv [powered [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog sky130_fd_sc_hd.v]]
     }
     return [port_list $::kitv $kc]
 }
@@ -194,7 +180,7 @@ proc want_ports {ours kit} {
 # each module of a Verilog file (under USE_POWER_PINS) with its kit cell and
 # wanted port order: dict module -> {ports want kit}, or an error
 proc port_orders {vfile} {
-    set fh [open $vfile]; set text [vpp [read $fh] USE_POWER_PINS]; close $fh
+    set text [powered $vfile]
     set cells [cells]; set out [dict create]
     foreach {- name} [regexp -all -inline {\mmodule\s+(\w+)} $text] {
         set d [regsub {^nemat_row__} $name ""]
