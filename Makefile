@@ -21,9 +21,10 @@ build/cells.mk: $(wildcard cells/*.tcl) scripts/cells_mk.tcl tcl/nemat/template.
 	@mkdir -p $(@D) && tclsh scripts/cells_mk.tcl $@ $(filter cells/%,$^)
 include build/cells.mk
 
-# cells per template and characterisation corners
-CELLS_row := $(CELLS)
+# the templates, the cells of each (every cell in every template) and the
+# characterisation corners
 TEMPLATES := row
+$(foreach t,$(TEMPLATES),$(eval CELLS_$t := $(CELLS)))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

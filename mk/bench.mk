@@ -1,23 +1,28 @@
 # Independent bench (tests/bench/): re-simulates Magic extractions with
 # parasitics in ngspice, one session per netlist and corner, apart from the
-# characteriser. Run folders, per row cell: build/row/<cell>/bench/<corner>/
-# (ours, with the function probes through tests/cases/<cell>_vectors.txt and
-# the A_N/B-swapped fault copy) and build/row/<cell>/bench/kit_<corner>/ (its
-# nearest kit cell, CELL_KIT_<cell> from its description, on the same bench).
+# characteriser. Run folders, per template and cell:
+# build/<T>/<cell>/bench/<corner>/ (ours, with the function probes through
+# tests/cases/<cell>_vectors.txt and the A_N/B-swapped fault copy), and for a
+# row cell build/row/<cell>/bench/kit_<corner>/ (its nearest kit cell,
+# CELL_KIT_<cell> from its description, on the same bench).
 BENCH_SRC := $(wildcard tests/bench/*.tcl tests/bench/deck/*.sp)
 
 .PHONY: bench
-bench: $(foreach c,$(CELLS_row),$(foreach k,$(CORNERS),build/row/$c/bench/$k/figures.txt) \
-	build/row/$c/bench/kit_tt_025C_1v80/figures.txt)
+bench: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),build/$t/$c/bench/$k/figures.txt))) \
+	$(foreach c,$(CELLS_row),build/row/$c/bench/kit_tt_025C_1v80/figures.txt)
 
-# one row cell: $(1) cell
-define bench_row_cell
-$(foreach k,$(CORNERS),build/row/$(1)/bench/$(k)/figures.txt): build/row/$(1)/bench/%/figures.txt: \
-		build/row/$(1)/ext/nemat_row__$(1).pex.spice $(BENCH_SRC) tests/cases/$(1)_vectors.txt
-	tclsh tests/bench/run_bench.tcl $$< nemat_row__$(1) $$* $$(@D) -func
+# one cell of a template: $(1) template, $(2) cell
+define bench_cell
+$(foreach k,$(CORNERS),build/$(1)/$(2)/bench/$(k)/figures.txt): build/$(1)/$(2)/bench/%/figures.txt: \
+		build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC) tests/cases/$(2)_vectors.txt
+	tclsh tests/bench/run_bench.tcl $$< nemat_$(1)__$(2) $$* $$(@D) -func
+endef
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call bench_cell,$t,$c))))
 
+# a row cell's kit cell on the same bench: $(1) cell
+define bench_kit
 $(foreach k,$(CORNERS),build/row/$(1)/bench/kit_$(k)/figures.txt): build/row/$(1)/bench/kit_%/figures.txt: \
 		build/kit/$(CELL_KIT_$(1))/ext/$(CELL_KIT_$(1)).pex.spice $(BENCH_SRC)
 	tclsh tests/bench/run_bench.tcl $$< $(CELL_KIT_$(1)) $$* $$(@D)
 endef
-$(foreach c,$(CELLS_row),$(eval $(call bench_row_cell,$c)))
+$(foreach c,$(CELLS_row),$(eval $(call bench_kit,$c)))

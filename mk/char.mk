@@ -1,9 +1,10 @@
-# char: characterisation of the row cells with ngspice (one session per cell
-# and corner, one thread), the Liberty per corner, the Verilog models, the
-# cell reports against the kit, and their committed copies.
-#   build/row/<cell>/char/<corner>/nemat_row__<cell>.char   (figures; run/ holds deck and log)
+# char: characterisation of every cell of every template with ngspice (one
+# session per cell and corner, one thread), the Liberty per template and
+# corner, the Verilog models, the row cells' reports against the kit, and
+# their committed copies.
+#   build/<T>/<cell>/char/<corner>/nemat_<T>__<cell>.char   (figures; run/ holds deck and log)
 #   build/kit/<kitcell>/char/<corner>/<kitcell>.char        (the kit cell, same bench)
-#   build/row/lib/nemat_row__<corner>.lib, build/row/lib/nemat_row.v
+#   build/<T>/lib/nemat_<T>__<corner>.lib, build/<T>/lib/nemat_<T>.v
 #   build/row/<cell>/report/<cell>.md and unmet.rows -> reports/<cell>.md, UNMET.md
 # Each corner is its own target, so make -j2 runs the two side by side.
 
@@ -16,22 +17,21 @@ CHAR_V_LOAD := 0.01
 
 CHAR_PKG := tcl/nemat/nemat.tcl tcl/nemat/spice.tcl
 CHAR_KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
-CHAR_LIBS_row := $(foreach k,$(CORNERS),build/row/lib/nemat_row__$k.lib)
 
-LIB_FILES += $(foreach k,$(CORNERS),lib/row/nemat_row__$k.lib) lib/row/nemat_row.v
+LIB_FILES += $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),lib/$t/nemat_$t__$k.lib) lib/$t/nemat_$t.v)
 REPORT_FILES += $(foreach c,$(CELLS_row),reports/$c.md)
 
 .PHONY: char liberty
-char: $(foreach c,$(CELLS_row),$(foreach k,$(CORNERS),build/row/$c/char/$k/nemat_row__$c.char))
-liberty: $(CHAR_LIBS_row) build/row/lib/nemat_row.v
+char: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),build/$t/$c/char/$k/nemat_$t__$c.char)))
+liberty: $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),build/$t/lib/nemat_$t__$k.lib) build/$t/lib/nemat_$t.v)
 
-# one row cell at one corner
-define char_row_cell
-build/row/$(1)/char/$(2)/nemat_row__$(1).char: build/row/$(1)/ext/nemat_row__$(1).pex.spice scripts/characterise.tcl $(CHAR_PKG)
+# one cell of a template at one corner: $(1) template, $(2) cell, $(3) corner
+define char_cell
+build/$(1)/$(2)/char/$(3)/nemat_$(1)__$(2).char: build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice scripts/characterise.tcl $(CHAR_PKG)
 	@mkdir -p $$(@D)
-	@tclsh scripts/characterise.tcl $$< nemat_row__$(1) '$(CELL_FUNC_$(1))' $(2) $$@ >$$(@D)/characterise.out
+	@tclsh scripts/characterise.tcl $$< nemat_$(1)__$(2) '$(CELL_FUNC_$(2))' $(3) $$@ >$$(@D)/characterise.out
 endef
-$(foreach c,$(CELLS_row),$(foreach k,$(CORNERS),$(eval $(call char_row_cell,$c,$k))))
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),$(eval $(call char_cell,$t,$c,$k)))))
 
 # a row cell's kit counterpart at the report corner
 define char_kit_cell
@@ -41,17 +41,23 @@ build/kit/$(CELL_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(1)).char: bui
 endef
 $(foreach c,$(CELLS_row),$(eval $(call char_kit_cell,$c)))
 
-# the Liberty of the row template at one corner
+# the Liberty of a template at one corner, its Verilog, their committed copies:
+# $(1) template
 define char_lib
-build/row/lib/nemat_row__$(1).lib: $(foreach c,$(CELLS_row),build/row/$c/char/$(1)/nemat_row__$c.char build/row/$c/nemat_row__$c.lef) scripts/write_liberty.tcl tcl/nemat/liberty.tcl
-	@tclsh scripts/write_liberty.tcl $$@ nemat_row__$(1) $$(foreach c,$(CELLS_row),build/row/$$c/char/$(1)/nemat_row__$$c.char build/row/$$c/nemat_row__$$c.lef) >/dev/null
+$(foreach k,$(CORNERS),build/$(1)/lib/nemat_$(1)__$(k).lib): build/$(1)/lib/nemat_$(1)__%.lib: \
+		$(foreach c,$(CELLS_$(1)),build/$(1)/$c/char/%/nemat_$(1)__$c.char build/$(1)/$c/nemat_$(1)__$c.lef) \
+		scripts/write_liberty.tcl tcl/nemat/liberty.tcl
+	@tclsh scripts/write_liberty.tcl $$@ nemat_$(1)__$$* $$(foreach c,$(CELLS_$(1)),build/$(1)/$$c/char/$$*/nemat_$(1)__$$c.char build/$(1)/$$c/nemat_$(1)__$$c.lef) >/dev/null
+
+build/$(1)/lib/nemat_$(1).v: build/$(1)/lib/nemat_$(1)__tt_025C_1v80.lib scripts/write_verilog.tcl tcl/nemat/verilog.tcl tcl/nemat/liberty.tcl
+	@tclsh scripts/write_verilog.tcl $$@ $$< $(CHAR_V_SLEW) $(CHAR_V_LOAD) >/dev/null
+
+$(foreach k,$(CORNERS),lib/$(1)/nemat_$(1)__$(k).lib) lib/$(1)/nemat_$(1).v: lib/$(1)/%: build/$(1)/lib/%
+	@mkdir -p $$(@D) && cp $$< $$@
 endef
-$(foreach k,$(CORNERS),$(eval $(call char_lib,$k)))
+$(foreach t,$(TEMPLATES),$(eval $(call char_lib,$t)))
 
-build/row/lib/nemat_row.v: build/row/lib/nemat_row__tt_025C_1v80.lib scripts/write_verilog.tcl tcl/nemat/verilog.tcl tcl/nemat/liberty.tcl
-	@tclsh scripts/write_verilog.tcl $@ $< $(CHAR_V_SLEW) $(CHAR_V_LOAD) >/dev/null
-
-# a cell's report against its kit cell, and its UNMET rows
+# a row cell's report against its kit cell, and its UNMET rows
 define char_report
 build/row/$(1)/report/$(1).md: build/row/$(1)/char/$(CHAR_REPORT_CORNER)/nemat_row__$(1).char build/row/$(1)/nemat_row__$(1).lef build/kit/$(CELL_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(1)).char scripts/report_cell.tcl tcl/nemat/liberty.tcl
 	@tclsh scripts/report_cell.tcl $(1) row $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $(CHAR_KIT_LEF) $$@ $$(@D)/unmet.rows >/dev/null
@@ -61,7 +67,3 @@ reports/$(1).md: build/row/$(1)/report/$(1).md scripts/update_unmet.tcl
 	@tclsh scripts/update_unmet.tcl UNMET.md reports/$(1).md build/row/$(1)/report/unmet.rows >/dev/null
 endef
 $(foreach c,$(CELLS_row),$(eval $(call char_report,$c)))
-
-# committed copies
-$(foreach k,$(CORNERS),lib/row/nemat_row__$k.lib) lib/row/nemat_row.v: lib/row/%: build/row/lib/%
-	@mkdir -p $(@D) && cp $< $@

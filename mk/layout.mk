@@ -60,9 +60,9 @@ endef
 # faults: the damages of scripts/drc_lvs_fault.tcl, and swap-<L1>-<L2> (two
 # labels' texts exchanged); a test asks for the cell and fault it checks
 LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact swap-A_N-B
-$(foreach c,$(CELLS_row),$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,row,$(c),$(f)))))
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
 
-LAYOUT_PAIRS := $(sort $(foreach c,$(CELLS_row),row/$(c)) $(TEMPLATE)/$(CELL))
+LAYOUT_PAIRS := $(sort $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$t/$(c))) $(TEMPLATE)/$(CELL))
 $(foreach p,$(LAYOUT_PAIRS),$(eval $(call LAYOUT_rules,$(firstword $(subst /, ,$(p))),$(lastword $(subst /, ,$(p))))))
 
 .PHONY: cell

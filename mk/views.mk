@@ -1,16 +1,14 @@
 # views: Magic extraction with parasitics (ours and kit cells), per-cell LEF,
-# the library LEF of the row template and its committed copy in lib/row/.
+# the library LEF of each template and its committed copy in lib/<template>/.
 # Each output is written under a temporary name and renamed when complete, so
 # a failed step leaves the earlier output untouched.
 
 KIT_MAG_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-LEF_row := build/row/lib/nemat_row.lef
-PEX_row := $(foreach c,$(CELLS_row),build/row/$c/ext/nemat_row__$c.pex.spice)
-LIB_FILES += lib/row/nemat_row.lef
+LIB_FILES += $(foreach t,$(TEMPLATES),lib/$t/nemat_$t.lef)
 
 .PHONY: pex lef
-pex: $(PEX_row)
-lef: $(LEF_row)
+pex: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),build/$t/$c/ext/nemat_$t__$c.pex.spice))
+lef: $(foreach t,$(TEMPLATES),build/$t/lib/nemat_$t.lef)
 
 # run a Magic stage script ($(1)) with environment settings ($(2)); its log
 # goes to $(3); a stage that fails prints its error line and the log's name
@@ -18,18 +16,18 @@ views_magic = $(2) $(MAGIC) $(ROOT)/scripts/$(1) </dev/null >$(3) 2>&1; \
 	rc=$$?; if [ $$rc -ne 0 ]; then \
 	  echo "$(1): $$(grep -m1 ERROR $(3) || echo exit $$rc) ($(3))"; exit 1; fi
 
-# a row cell's extraction with C and R, and its LEF
-define views_row_cell
-build/row/$(1)/ext/nemat_row__$(1).pex.spice: build/row/$(1)/nemat_row__$(1).mag scripts/extract_pex.tcl
+# a cell's extraction with C and R, and its LEF: $(1) template, $(2) cell
+define views_cell
+build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice: build/$(1)/$(2)/nemat_$(1)__$(2).mag scripts/extract_pex.tcl
 	@mkdir -p $$(@D)
 	@$$(call views_magic,extract_pex.tcl,PEX_MAG=$(ROOT)/$$< PEX_OUT=$(ROOT)/$$(@:.spice=.tmp.spice),$(ROOT)/$$(@D)/pex.log)
 	@mv $$(@:.spice=.tmp.spice) $$@
 
-build/row/$(1)/nemat_row__$(1).lef: build/row/$(1)/nemat_row__$(1).mag scripts/write_lef.tcl tcl/nemat/lef.tcl
+build/$(1)/$(2)/nemat_$(1)__$(2).lef: build/$(1)/$(2)/nemat_$(1)__$(2).mag scripts/write_lef.tcl tcl/nemat/lef.tcl
 	@$$(call views_magic,write_lef.tcl,LEF_MAG=$(ROOT)/$$< LEF_OUT=$(ROOT)/$$(@D)/lef.tmp.lef,$(ROOT)/$$(@D)/lef.log)
 	@mv $$(@D)/lef.tmp.lef $$@
 endef
-$(foreach c,$(CELLS_row),$(eval $(call views_row_cell,$c)))
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call views_cell,$t,$c))))
 
 # a kit cell's extraction, the same way: build/kit/<kitcell>/ext/<kitcell>.pex.spice
 build/kit/%.pex.spice: scripts/extract_pex.tcl
@@ -42,9 +40,12 @@ build/kit/%.pex.spice: scripts/extract_pex.tcl
 	  $(call views_magic,extract_pex.tcl,PEX_MAG=$$mag PEX_OUT=$(ROOT)/$(@:.spice=.tmp.spice),$(ROOT)/$(@D)/pex.log)
 	@mv $(@:.spice=.tmp.spice) $@
 
-# the library LEF: the kit's header and one MACRO per row cell
-$(LEF_row): $(foreach c,$(CELLS_row),build/row/$c/nemat_row__$c.lef) scripts/assemble_lef.tcl tcl/nemat/lef.tcl
-	@tclsh scripts/assemble_lef.tcl $@ $(filter %.lef,$^)
+# the library LEF of a template: the kit's header and one MACRO per cell
+define views_lib
+build/$(1)/lib/nemat_$(1).lef: $(foreach c,$(CELLS_$(1)),build/$(1)/$c/nemat_$(1)__$c.lef) scripts/assemble_lef.tcl tcl/nemat/lef.tcl
+	@tclsh scripts/assemble_lef.tcl $$@ $$(filter %.lef,$$^)
 
-lib/row/nemat_row.lef: $(LEF_row)
-	@mkdir -p $(@D) && cp $< $@
+lib/$(1)/nemat_$(1).lef: build/$(1)/lib/nemat_$(1).lef
+	@mkdir -p $$(@D) && cp $$< $$@
+endef
+$(foreach t,$(TEMPLATES),$(eval $(call views_lib,$t)))

@@ -46,5 +46,22 @@ proc cells {} {
     return $out
 }
 
+# the value of a make variable of the Makefile (e.g. TEMPLATES, CELLS_row)
+proc make_var {name} {
+    set rule "nemat-print-var: ; @echo \$($name)"
+    if {[catch {exec make -C $::root -s --no-print-directory --eval $rule nemat-print-var 2>@1} out]} {
+        fail "make variable $name" "make failed: [lindex [split [string trim $out] \n] end]" Makefile
+        done
+    }
+    return [string trim $out]
+}
+
+# every {template cell} pair the library builds, templates in the Makefile's order
+proc pairs {} {
+    set out {}
+    foreach t [make_var TEMPLATES] { foreach c [make_var CELLS_$t] { lappend out [list $t $c] } }
+    return $out
+}
+
 # end a test: exit 1 if any case failed
 proc done {} { exit [expr {$::nfail ? 1 : 0}] }
