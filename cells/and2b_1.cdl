@@ -9,8 +9,8 @@ MN1 A A_N VGND VNB nfet_01v8 w=0.42 l=0.15
 * NAND2: Y = !(A & B), B at the VGND end of the series stack
 MP2 Y A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 MP3 Y B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
-MN2 Y A N1 VNB nfet_01v8 w=0.55 l=0.15
-MN3 N1 B VGND VNB nfet_01v8 w=0.55 l=0.15
+MN2 Y A N1 VNB nfet_01v8 w=0.42 l=0.15
+MN3 N1 B VGND VNB nfet_01v8 w=0.42 l=0.15
 * output inverter: X = !Y
 MP4 X Y VPWR VPB pfet_01v8_hvt w=1.0 l=0.15
 MN4 X Y VGND VNB nfet_01v8 w=0.65 l=0.15

@@ -1,35 +1,43 @@
 # and2b_1: X = !A_N & B, drawn as inverter, NAND2, inverter (8 devices),
 # sizes as in cells/and2b_1.cdl (dev names its devices).
 #
-# Columns (gates) left to right in Euler order: A_N | B | A | Y. The pull-up
-# row runs unbroken, A | A_N | VPWR | B | Y | A | VPWR | Y | X; the pull-down
-# row breaks once, between the NAND stack and the output inverter,
-# A | A_N | VGND | B | N1 | A | Y || VGND | Y | X. Gap k lies right of column
-# k (gap 0 at the left end); N1 is internal (no contact).
+# Columns (gates) in Euler order: A_N | A | B | Y. The pull-up row runs
+# unbroken, A | A_N | VPWR | A | Y | B | VPWR | Y | X; the pull-down row
+# breaks once, after the input inverter, VGND | A_N | A || Y | A | N1 | B |
+# VGND | Y | X. Gap k lies right of column k (gap 0 at the left end); N1 is
+# internal (no contact). In a width step the contact column stands in the
+# wider device's part, but for `narrow` sides in the common part (gap 3's
+# pull-down contact: low, clear of the Y pc). Columns A and B jog: over the pull-downs they stand
+# right of where they stand over the pull-ups, so the break on the
+# pull-down row costs no length on the pull-up row.
 #
-# Width: 7 sites. The rules alone give 2.775 um for these columns (the break
-# needs 0.79 um, the 0.42/0.55 pull-down step in gap 1 needs poly.4 + poly.7),
-# over the 2.76 um of 6 sites. Gap 1 gets 0.135 um more so that the A_N poly
-# contact, set right of its gate to clear the A strip in gap 0 by li.3, keeps
-# poly.2 to the B contact pad.
-#
-# Coordinates are microns or expressions over rule(<name>) (the rule table)
-# and the template's anchors: c<k> (column k), c<k>n / c<k>p (its pull-down /
-# pull-up channel), p<k> / n<k> (contacts of gap k; n<k>L / n<k>R either side
-# of a break), pc<k> (poly contact of column k), cell, and the points below;
-# fields .x .y .l .r .b .t. In a column's pc, "c." means that column.
-# Routes are {net width points}; width "-" is the layer's minimum. The A_N
-# and B pads reach up by 0.2 um more, for a router's via.
+# The compactor (nemat::compact) places everything along the columns from
+# the rule table; x entries are only hints of order (which side of what).
+# v coordinates are rule expressions over the template's anchors:
+# c<k> (column k; c<k>n / c<k>p its pull-down / pull-up part, j<k> its jog),
+# p<k> / n<k>
+# (contacts of gap k; n<k>L / n<k>R either side of a break), pc<k> (poly
+# contact of column k), cell, and the points below; fields .x .y .l .r .b
+# .t. In a column's pc and jog, "c." means that column.
+# Routes are {net width points}; width "-" is the layer's minimum, else a
+# rule expression; {net rect x1 y1 x2 y2} is a rectangle.
 # function: each output's Liberty expression; kit: the nearest
 # sky130_fd_sc_hd cell, which the reports compare against.
+#
+# Middle of the cell, from the bottom: the A_N pc low at the left (its pin
+# reaches a track at the left edge); A jogs just over the pull-downs and B
+# one poly.2 over A's jog, so A's pull-down part may stand under B's
+# pull-up part;
+# the A route and its pc one li.3 over the A_N pad; the Y route from the
+# gap-1/gap-2 contacts to the Y pc, as low as the wide Y pull-down allows;
+# the B pc one li.3 over it.
 return [dict create \
     cell and2b_1 \
     function {X (!A_N&B)} \
     kit sky130_fd_sc_hd__and2b_1 \
-    sites 7 \
     pins {
         A_N {input locali pc1.l pc1.b pc1.r pc1.t}
-        B {input locali pc2.l pc2.b pc2.r pc2.t}
+        B {input locali pc3.l pc3.b pc3.r pc3.t}
         VGND {ground}
         VNB {pwell}
         VPB {nwell}
@@ -39,34 +47,33 @@ return [dict create \
     internal {N1} \
     columns {
         {gate A_N p {w 0.42 dev MP1} n {w 0.42 dev MN1}
-            pc {x n0.r+rule(li.3)+rule(licon.1)/2 y c3n.t+rule(licon.14)+rule(licon.1)/2+0.5}}
-        {gate B p {w 0.42 dev MP3} n {w 0.55 dev MN3}
-            pc {x c.x y c3n.t+rule(licon.14)+rule(licon.1)/2+0.5}}
-        {gate A p {w 0.42 dev MP2} n {w 0.55 dev MN2}
-            pc {x c.x y c3n.t+rule(licon.14)+rule(licon.1)/2}}
+            pc {x c.l y c1n.t+rule(licon.14)+rule(licon.1)/2 li h}}
+        {gate A p {w 0.42 dev MP2} n {w 0.42 dev MN2}
+            jog c2n.t+rule(poly.8)+rule(poly.1a)/2
+            pc {x c.x y c1n.t+rule(licon.14)+rule(licon.1)/2}}
+        {gate B p {w 0.42 dev MP3} n {w 0.42 dev MN3}
+            jog j2.t+rule(poly.2)+rule(poly.1a)/2
+            pc {x c.x y max(pc4.t+rule(li.5)+rule(li.3)+rule(li.5),j3.t+rule(poly.2)+rule(licon.8a))+rule(licon.1)/2}}
         {gate Y p {w 1.0 dev MP4} n {w 0.65 dev MN4}
-            pc {x n3R.x y c4n.t+rule(licon.14)+rule(licon.1)/2 li h}}
+            pc {x c.x y c4n.t+rule(licon.14)+rule(licon.1)/2}}
     } \
     gaps {
-        {p A n A}
-        {p VPWR n VGND extra 0.135}
+        {p A n VGND}
+        {p VPWR n {A | Y}}
         {p Y n N1}
-        {p VPWR n {Y | VGND}}
+        {p VPWR n VGND narrow {p n}}
         {p X n X}
     } \
     points {
-        yv {x pc3.r+rule(li.3)+rule(li.1)/2 y 0}
-        yj {x 0 y n3L.t+rule(li.5)-rule(li.1)/2}
+        xv {x n4.r y n4.y}
+        ah {x p0.x y p1.b-rule(li.5)-rule(li.3)-rule(li.1)/2}
+        yq {x n1R.x y n1R.t+rule(li.5)-rule(li.1)/2}
     } \
     li1 {
-        {A - {n0.x n0.y p0.x p0.y}}
-        {A - {n0.x pc3.y pc3.x pc3.y}}
-        {Y - {p2.x p2.y  yv.x p2.y  yv.x yj.y  n3L.x yj.y}}
-        {Y - {yv.x pc4.y pc4.x pc4.y}}
-        {X - {n4.x n4.y p4.x p4.y}}
-        {A_N - {pc1.x pc1.y pc1.x pc1.t+0.2}}
-        {B - {pc2.x pc2.y pc2.x pc2.t+0.2}}
-    } \
-    met1 {
+        {A - {p0.x p0.y  p0.x ah.y  n1L.x ah.y  n1L.x n1L.y}}
+        {A rect n1L.l pc2.b-rule(li.5) pc2.r pc2.t+rule(li.5)}
+        {Y - {p2.x p2.y  p2.x yq.y  n1R.x yq.y}}
+        {Y - {p2.x pc4.y  pc4.x pc4.y}}
+        {X - {n4.x n4.y  xv.x n4.y  xv.x p4.y  p4.x p4.y}}
     } \
 ]

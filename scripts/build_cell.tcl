@@ -46,7 +46,9 @@ set rc [catch {
     foreach ext {geom.tcl mag gds} { file rename -force $tmp/$name.$ext $out/$name.$ext }
     cd $out
     file delete -force $tmp
-    puts "build_cell: $name: [dict get $g sites] sites ([format %.2f [dict get $g W]] x [format %.2f [dict get $g H]] um) -> [shown $root $out]"
+    set size [expr {[dict get $g sites] ? "[dict get $g sites] sites, " : ""}]
+    puts "build_cell: $name: ${size}[format %.3f [dict get $g W]] x [format %.3f [dict get $g H]] um (compacted [format %.3f [dict get $g len]] um) -> [shown $root $out]"
+    puts "build_cell: $name: critical path: [dict get $g critical]"
 } err]
 if {$rc} {
     if {[info exists tmp]} { catch {cd /; file delete -force $tmp} }

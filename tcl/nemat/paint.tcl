@@ -5,6 +5,10 @@
 # one-line error naming the description file and the item being drawn.
 namespace eval nemat::paint {
     variable src "?"        ;# description file being drawn (for errors)
+    # the placement of the logical drawing (u along the columns, v across the
+    # cell, as a row cell has them) in the edit cell: {} as it is (row), or
+    # {turn P}: turned by 90 degrees into a strip P wide, x = P - v, y = u
+    variable place {}
     # the field's layer names (and Magic aliases) -> Magic type
     variable names {
         ndiff ndiff pdiff pdiff nsubdiff nsubdiff psubdiff psubdiff
@@ -50,8 +54,20 @@ proc nemat::paint::ongrid {v item} {
     return [expr {$n * $g}]
 }
 
-# Magic's box in microns
+# set the placement of the logical drawing: {} or {turn P}
+proc nemat::paint::placement {p} { variable place; set place $p }
+
+# a logical rectangle {u1 v1 u2 v2} where the placement puts it in the cell
+proc nemat::paint::placed {x1 y1 x2 y2} {
+    variable place
+    if {![llength $place]} { return [list $x1 $y1 $x2 $y2] }
+    set P [lindex $place 1]
+    return [list [expr {$P - max($y1, $y2)}] [expr {min($x1, $x2)}] [expr {$P - min($y1, $y2)}] [expr {max($x1, $x2)}]]
+}
+
+# Magic's box in microns, over a logical rectangle where the placement puts it
 proc nemat::paint::box {x1 y1 x2 y2} {
+    lassign [placed $x1 $y1 $x2 $y2] x1 y1 x2 y2
     magic::box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
 }
 
@@ -154,18 +170,24 @@ proc nemat::paint::draw_contact {layer cx cy args} {
 # its left edge at x: as many cuts as licon.1/licon.2 allow inside licon.5c,
 # centred on the grid; returns the cuts (li1 over them is the caller's)
 proc nemat::paint::diff_contacts {layer x ya yb {item "diffusion contacts"}} {
+    set c [nemat::rules::get licon.1]
+    return [lmap y [contact_rows $ya $yb] {
+        draw_contact $layer [expr {$x + $c/2.0}] [expr {$y + $c/2.0}] -above none -item $item
+    }]
+}
+
+# the bottom edges of the cuts of a contact column over [ya, yb]: as many as
+# licon.1/licon.2 allow inside licon.5c, centred on the grid
+proc nemat::paint::contact_rows {ya yb} {
     set c [nemat::rules::get licon.1]; set s [nemat::rules::get licon.2]
     set e [nemat::rules::get licon.5c]; set q [nemat::rules::grid]
     set h [expr {$yb - $ya}]
     set n [expr {max(1, int(floor(($h - 2*$e + $s) / ($c + $s) + 1e-9)))}]
     set tot [expr {$n * $c + ($n - 1) * $s}]
     set y0 [expr {floor(($ya + ($h - $tot) / 2.0) / $q + 1e-6) * $q}]
-    set cuts {}
-    for {set i 0} {$i < $n} {incr i} {
-        set y [expr {$y0 + $i * ($c + $s)}]
-        lappend cuts [draw_contact $layer [expr {$x + $c/2.0}] [expr {$y + $c/2.0}] -above none -item $item]
-    }
-    return $cuts
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {round(($y0 + $i * ($c + $s)) / $q) * $q}] }
+    return $out
 }
 
 # a diffusion rectangle (ndiff/pdiff) and, optionally, a contact column in it
@@ -177,12 +199,15 @@ proc nemat::paint::diffusion {layer x1 y1 x2 y2 {cx ""} {ya ""} {yb ""} {item di
     return [diff_contacts $cont $cx $ya $yb $item]
 }
 
-# a gate column: the poly line from y1 to y2 (poly.8 past both channels),
-# then each channel {fet-type ya yb} painted over it
-proc nemat::paint::gate {x1 x2 channels {item gate}} {
+# a gate column: the poly line from y1 to y2 (poly.8 past its channels, or
+# to the jog at `to` on the side away from them), then each channel
+# {fet-type ya yb} painted over it
+proc nemat::paint::gate {x1 x2 channels {item gate} {to ""}} {
     set p8 [nemat::rules::get poly.8]
     set ys [concat {*}[lmap c $channels {lrange $c 1 2}]]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $p8}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + $p8}]
+    if {$to ne "" && $to < $y1} { set y1 $to }
+    if {$to ne "" && $to > $y2} { set y2 $to }
     rect poly $x1 $y1 $x2 $y2 $item
     foreach c $channels {
         lassign $c t ya yb
@@ -247,5 +272,7 @@ proc nemat::paint::property {key value} { magic::property $key $value }
 proc nemat::paint::rectprop {key args} {
     if {[llength $args] % 4} { fail "property $key" "needs x1 y1 x2 y2 per rectangle" }
     foreach v $args { ongrid $v "property $key" }
-    magic::property $key {*}[lmap v $args {format %.3fum $v}]
+    set vals {}
+    foreach {x1 y1 x2 y2} $args { lappend vals {*}[placed $x1 $y1 $x2 $y2] }
+    magic::property $key {*}[lmap v $vals {format %.3fum $v}]
 }

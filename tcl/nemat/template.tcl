@@ -1,30 +1,55 @@
-# nemat::template: the frames a cell description is drawn into. Template
-# `row` abuts sky130_fd_sc_hd: 2.72 um high, a whole number of 0.46 um sites,
-# met1 rails 0.48 um with li1 rails and an mcon per site as the kit's hd cells
-# have them (no tap inside: kit tap cells stand beside), nwell over the upper
-# part, pfet_01v8_hvt pull-ups (scpmoshvt) on top and nfet_01v8 pull-downs
-# (scnmos) below, signal pins on li1, areaid.standardc (from FIXED_BBOX and the
+# nemat::template: the frames a cell description is drawn into, and the
+# drawing itself. A description is drawn in logical coordinates: u along the
+# columns, v across the cell (0 at the ground line, the frame's height at the
+# power line), as a row cell has them; each template places that drawing in
+# its cell (nemat::paint placement): as it is for `row`, turned by 90 degrees
+# for `slice` (nemat::retarget).
+#
+# Template `row` abuts sky130_fd_sc_hd: 2.72 um high, a whole number of
+# 0.46 um sites, met1 rails 0.48 um with li1 rails and an mcon per site as the
+# kit's hd cells have them (no tap inside: kit tap cells stand beside), nwell
+# over the upper part, pfet_01v8_hvt pull-ups (scpmoshvt) on top and nfet_01v8
+# pull-downs (scnmos) below, signal pins on li1 over a crossing of the
+# platform's li1 tracks, areaid.standardc (from FIXED_BBOX and the
 # standard-cell FETs), LEF properties and mask hints.
+# Template `slice` is a datapath bit slice P wide, P = 8 met1 pitches of
+# 0.34 um = 2.72 um: the row's cross-section, so every cell that fits a row
+# fits a slice with the same CDL widths, at the smallest such pitch. The
+# cell is turned by 90 degrees: its columns follow one another along the
+# strip, the rails become vertical met1 straps centred on the strip's long
+# edges (shared with the mirrored neighbouring bit, nwell meeting nwell), no
+# site, the length the compactor gives; well ties come from a slice tap cell
+# stacked at the latch-up interval (nemat::template::tap).
 #
 # Only the frame facts below are typed here (the hd frame, read off the kit's
-# cells); every spacing, width, enclosure and extension comes from the rule
-# table. Column x positions are computed from the rules; the description
-# gives the order, widths, breaks, pc places and routes (see cells/*.tcl).
+# cells, and the platform's li1 tracks); every spacing, width, enclosure and
+# extension comes from the rule table. Column, contact, pc and route
+# positions along u come from the compactor (nemat::compact) over the rule
+# table; the description gives the order, widths, breaks, pc and point
+# hints, v positions and routes (see cells/*.tcl).
 namespace eval nemat::template {
-    # row frame (microns): height, site, met1 rail width, nwell bottom edge,
-    # how far nwell/implants reach past the cell, the implant boundaries
+    # frames (microns): height (v), site (or none), met1 rail width, nwell
+    # bottom edge, how far nwell/implants reach past the cell, the implant
+    # boundaries, LEF form; row: the platform's li1 tracks (x, y: offset pitch)
     variable row {
         height 2.72 site 0.46 rail 0.48 nwell_bot 1.305 ext 0.19
         nsdm_top 1.015 psdm_bot 1.355 hvtp_bot 1.25
         lefclass CORE lefsite unithd lefsymmetry {X Y R90}
+        tracks {0.23 0.46 0.17 0.34}
+    }
+    variable slice {
+        height 2.72 site {} rail 0.48 nwell_bot 1.305 ext 0.19
+        nsdm_top 1.015 psdm_bot 1.355 hvtp_bot 1.25
+        lefclass BLOCK lefsite {} lefsymmetry {X Y}
+        tracks {} pitch_unit 0.34
     }
     variable g        ;# geometry of the cell being drawn (dict)
     variable anchors  ;# dict name -> {x y l r b t}
     # the keys a description may hold, at the top and inside its entries;
     # any other key is a bad-input error naming the file and the item
     variable keys {
-        top {cell function kit sites pins internal columns gaps points li1 met1 mcon}
-        column {gate l p n pc} device {w dev} pc {x y poly li} gap {p n extra} point {x y}
+        top {cell function kit pins internal columns gaps points li1 met1 mcon}
+        column {gate l p n pc jog} device {w dev} pc {x y poly li} gap {p n narrow} point {x y}
     }
     # the keys a description must hold
     variable required {cell function kit pins columns gaps}
@@ -206,26 +231,51 @@ proc nemat::template::check_pins {desc descfile cdl {cdlshown ""}} {
     return $cpins
 }
 
-# draw a description into the edit cell in a template; returns the geometry
-proc nemat::template::draw {template desc descfile cdl {cdlshown ""}} {
-    variable g; variable anchors
-    nemat::paint::source_file $descfile
-    set order [check_pins $desc $descfile $cdl $cdlshown]
-    switch -- $template {
-        row { return [row::draw $desc $order] }
-        default { error "$descfile: template: unknown template '$template'" }
-    }
+
+# the frame of a template; bad input names it
+proc nemat::template::frame_of {template {item template}} {
+    variable row; variable slice
+    switch -- $template { row { return $row } slice { return $slice } }
+    nemat::paint::fail $item "unknown template '$template' (templates: row, slice)"
 }
 
-namespace eval nemat::template::row {
-    namespace upvar ::nemat::template g g anchors anchors row frame
+# draw a description into the edit cell in a template (placed there by
+# nemat::retarget); returns the geometry
+proc nemat::template::draw {template desc descfile cdl {cdlshown ""} {opts {}}} {
+    nemat::paint::source_file $descfile
+    set order [check_pins $desc $descfile $cdl $cdlshown]
+    return [nemat::retarget::draw $template $desc $order $opts]
+}
+
+# The drawing of a description in logical coordinates (u, v) into a frame.
+namespace eval nemat::template::core {
+    namespace upvar ::nemat::template g g anchors anchors
+    variable frame      ;# the frame drawn into
+    variable opts       ;# round sites|grid, tracks 0|1, fault ""|strap_gap
+    variable uanch      ;# anchors for the compactor: name -> field -> {node off} (u) | number (v)
+    variable shapes     ;# shapes for the compactor: dicts tag net v1 v2 l r item, l/r lists of {node off}
+    variable plans      ;# gap plans: "k s" -> dict kind, pieces, common, tall, side
+    variable graph      ;# the constraint graph (nemat::compact)
+    variable pos        ;# solved positions: node -> um
+    variable unode      ;# the node a u coordinate expression refers to
+    variable pinrects   ;# signal pins: pin -> {l r v1 v2}
+    # spacing between shapes by their tags (either order)
+    variable spacing {
+        gate gate poly.2  gate poly poly.2  poly poly poly.2
+        li li li.3  licon licon licon.2  licon pcont licon.2  pcont pcont licon.2
+        licon gate licon.11  pcont ndiff licon.14  pcont pdiff {licon.9 + psdm.5a}
+        poly ndiff poly.4  poly pdiff poly.4
+        met1 met1 met1.2  mcon mcon mcon.2
+    }
+    # the rule whose half a shape of a tag keeps from the cell's ends
+    variable endrule {gate poly.2 poly poly.2 li li.3 licon licon.2 pcont licon.2 met1 met1.2 mcon mcon.2}
 }
 
 # rule value shorthand
-proc nemat::template::row::R {name {layers {}}} { return [nemat::rules::get $name $layers] }
+proc nemat::template::core::R {name {layers {}}} { return [nemat::rules::get $name $layers] }
 
 # snap a value to the grid: round (default), floor or ceil
-proc nemat::template::row::snap {v {how round}} {
+proc nemat::template::core::snap {v {how round}} {
     set q [nemat::rules::grid]
     set x [expr {$v / $q}]
     switch -- $how {
@@ -237,71 +287,47 @@ proc nemat::template::row::snap {v {how round}} {
 }
 
 # frame value
-proc nemat::template::row::F {key} { variable frame; return [dict get $frame $key] }
+proc nemat::template::core::F {key} { variable frame; return [dict get $frame $key] }
 
 # parse a gap side: {kind break|node, l node, r node}
-proc nemat::template::row::side {spec} {
+proc nemat::template::core::side {spec} {
     set i [lsearch -exact $spec |]
     if {$i >= 0} { return [list kind break l [lindex $spec 0] r [lindex $spec 2]] }
     return [list kind node l $spec r $spec]
 }
 
 # side s of gap k in the description
-proc nemat::template::row::gapspec {desc k s} {
+proc nemat::template::core::gapspec {desc k s} {
     set gk [lindex [dict get $desc gaps] $k]
     if {![dict exists $gk $s]} { nemat::paint::fail "gap $k" "no '$s' node" }
     return [dict get $gk $s]
 }
 
 # is a node contacted (not listed as internal)?
-proc nemat::template::row::contacted {desc node} {
+proc nemat::template::core::contacted {desc node} {
     set internal [expr {[dict exists $desc internal] ? [dict get $desc internal] : {}}]
     return [expr {$node ni $internal}]
 }
 
-# width the diffusion needs on one side of a gate to hold a contact
-proc nemat::template::row::half {} {
-    return [expr {max([R licon.11] + [R licon.1] + [R licon.5a], [R poly.7])}]
-}
-
-# minimum width of one side of gap k (columns a, b: neighbours; "" at ends)
-proc nemat::template::row::side_need {desc s k ncol} {
-    set sd [side [gapspec $desc $k $s]]
-    set end [expr {$k == 0 || $k == $ncol}]
-    if {$end} {
-        return [expr {[half] + [R diff/tap.3] / 2.0}]
-    }
-    set ha [height $desc $k $s]; set hb [height $desc [expr {$k+1}] $s]
-    if {[dict get $sd kind] eq "break"} {
-        set hl [expr {[contacted $desc [dict get $sd l]] ? [half] : [R poly.7]}]
-        set hr [expr {[contacted $desc [dict get $sd r]] ? [half] : [R poly.7]}]
-        return [expr {$hl + [R diff/tap.3] + $hr}]
-    }
-    set need [expr {[contacted $desc [dict get $sd l]] ? 2*[R licon.11] + [R licon.1] : [R poly.2]}]
-    if {$ha != $hb} { set need [expr {max($need, [R poly.4] + [R poly.7])}] }
-    return $need
-}
-
 # device width of column k (1-based) on side s
-proc nemat::template::row::height {desc k s} {
+proc nemat::template::core::height {desc k s} {
     return [dict get [lindex [dict get $desc columns] [expr {$k-1}]] $s w]
 }
 
 # gate length of column k
-proc nemat::template::row::glen {desc k} {
+proc nemat::template::core::glen {desc k} {
     set c [lindex [dict get $desc columns] [expr {$k-1}]]
     return [expr {[dict exists $c l] ? [dict get $c l] : [R poly.1a]}]
 }
 
-# compute the geometry: x of every column, y of every channel, cell width
-proc nemat::template::row::place {desc} {
+# the columns checked (widths, gate lengths, gap count); the v lines of the
+# channels: pull-ups hang from ypt, pull-downs stand on ynb
+proc nemat::template::core::vlines {desc} {
     variable g
     set cols [dict get $desc columns]; set n [llength $cols]
     if {[llength [dict get $desc gaps]] != $n + 1} {
         nemat::paint::fail gaps "$n columns need [expr {$n+1}] gaps, found [llength [dict get $desc gaps]]"
     }
-    set H [F height]; set site [F site]
-    # y: pull-ups hang from the top line, pull-downs stand on the mirrored bottom line
     set maxp 0; set maxn 0; set k 0
     foreach c $cols {
         incr k
@@ -319,281 +345,849 @@ proc nemat::template::row::place {desc} {
         set maxp [expr {max($maxp, [dict get $c p w])}]
         set maxn [expr {max($maxn, [dict get $c n w])}]
     }
+    set H [F height]
     set ypt [snap [expr {[F nwell_bot] + [R diff/tap.8] + $maxp}]]
     set ynb [snap [expr {$H - $ypt}]]
     if {$ynb + $maxn > [F nwell_bot] - [R diff/tap.9] + 1e-9} {
         nemat::paint::fail columns "pull-downs of [format %.3f $maxn] um reach within diff/tap.9 of the nwell"
     }
-    # x: gap widths from the rules plus the description's extra
-    set widths {}
-    for {set k 0} {$k <= $n} {incr k} {
-        set gk [lindex [dict get $desc gaps] $k]
-        set w [expr {max([side_need $desc p $k $n], [side_need $desc n $k $n])}]
-        if {[dict exists $gk extra]} { set w [expr {$w + [dict get $gk extra]}] }
-        lappend widths [snap $w ceil]
-    }
-    set total 0
-    foreach w $widths { set total [expr {$total + $w}] }
-    for {set k 1} {$k <= $n} {incr k} { set total [expr {$total + [glen $desc $k]}] }
-    set sites [expr {int(ceil($total / $site - 1e-9))}]
-    if {[dict exists $desc sites]} {
-        if {[dict get $desc sites] < $sites} {
-            nemat::paint::fail sites "[dict get $desc sites] sites, but the columns need [format %.3f $total] um ($sites sites)"
-        }
-        set sites [dict get $desc sites]
-    }
-    set W [expr {$sites * $site}]
-    set left [snap [expr {($W - $total) / 2.0}] floor]
-    # column edges
-    set x [expr {$left + [lindex $widths 0]}]
-    set cx {}
-    for {set k 1} {$k <= $n} {incr k} {
-        set l [glen $desc $k]
-        lappend cx [list [snap $x] [snap [expr {$x + $l}]]]
-        set x [snap [expr {$x + $l + [lindex $widths $k]}]]
-    }
-    set g [dict create W $W H $H sites $sites ypt $ypt ynb $ynb n $n cx $cx widths $widths left $left]
-    return $g
+    set g [dict create H $H n $n ypt $ypt ynb $ynb]
 }
 
-# left/right x of column k
-proc nemat::template::row::cl {k} { variable g; return [lindex [dict get $g cx] [expr {$k-1}] 0] }
-proc nemat::template::row::cr {k} { variable g; return [lindex [dict get $g cx] [expr {$k-1}] 1] }
-
-# y range of column k's channel on side s
-proc nemat::template::row::yrange {desc k s} {
+# v range of column k's channel on side s
+proc nemat::template::core::yrange {desc k s} {
     variable g
     set w [height $desc $k $s]
     if {$s eq "p"} { return [list [expr {[dict get $g ypt] - $w}] [dict get $g ypt]] }
     return [list [dict get $g ynb] [expr {[dict get $g ynb] + $w}]]
 }
 
-# record an anchor: name -> {x y l r b t}
-proc nemat::template::row::anchor {name x1 y1 x2 y2} {
-    variable anchors
-    dict set anchors $name [dict create x [expr {($x1+$x2)/2.0}] y [expr {($y1+$y2)/2.0}] \
-        l $x1 r $x2 b $y1 t $y2]
+# the v of column k's jog (its poly line runs over the pull-up at one u and
+# over the pull-down at another, joined across at this v), or "" if straight;
+# the jog keeps poly.8 from both channels
+proc nemat::template::core::jog {desc k} {
+    variable g
+    set c [lindex [dict get $desc columns] [expr {$k-1}]]
+    if {![dict exists $c jog]} { return "" }
+    set item "column $k ([dict get $c gate]) jog"
+    set jy [cexpr [regsub -all {\mc\.} [dict get $c jog] c$k.] $item]
+    set h [expr {[glen $desc $k] / 2.0}]
+    lassign [yrange $desc $k n] na nb; lassign [yrange $desc $k p] pa pb
+    if {$jy - $h < $nb + [R poly.8] - 1e-9 || $jy + $h > $pa - [R poly.8] + 1e-9} {
+        nemat::paint::fail $item [format "at %.3f um it comes within poly.8 of a channel (%.3f..%.3f um free)" $jy [expr {$nb + [R poly.8] + $h}] [expr {$pa - [R poly.8] - $h}]]
+    }
+    return $jy
 }
 
-# evaluate a coordinate expression over anchors and rules, e.g. "p2.x",
-# "c3.r+0.05", "pc3.r+rule(li.3)+rule(li.1)/2"
-proc nemat::template::row::ev {e item} {
-    variable anchors
+# the plan of gap k on side s: kind end|gap|step|break, the diffusion's v
+# ranges, and its contact columns (pieces: name node v-range)
+proc nemat::template::core::plan {desc k s} {
+    variable g
+    set n [dict get $g n]
+    set sd [side [gapspec $desc $k $s]]
+    if {$k == 0 || $k == $n} {
+        set col [expr {$k == 0 ? 1 : $n}]
+        return [dict create kind end col $col v [yrange $desc $col $s] \
+            pieces [list [list $s$k [dict get $sd l] [yrange $desc $col $s]]]]
+    }
+    lassign [yrange $desc $k $s] la lb
+    lassign [yrange $desc [expr {$k+1}] $s] ra rb
+    if {[dict get $sd kind] eq "break"} {
+        return [dict create kind break vl [list $la $lb] vr [list $ra $rb] \
+            pieces [list [list $s${k}L [dict get $sd l] [list $la $lb]] [list $s${k}R [dict get $sd r] [list $ra $rb]]]]
+    }
+    set common [list [expr {max($la, $ra)}] [expr {min($lb, $rb)}]]
+    if {$la == $ra && $lb == $rb} {
+        return [dict create kind gap v $common pieces [list [list $s$k [dict get $sd l] $common]]]
+    }
+    # a width step: the contact column in the taller part, or in the
+    # narrower (common) part where the gap's `narrow` names the side
+    set tallright [expr {($rb - $ra) > ($lb - $la)}]
+    set tall [expr {$tallright ? [list $ra $rb] : [list $la $lb]}]
+    set gk [lindex [dict get $desc gaps] $k]
+    set narrow [expr {[dict exists $gk narrow] && $s in [dict get $gk narrow]}]
+    return [dict create kind step v $common tall $tall tallright $tallright narrow $narrow \
+        pieces [list [list $s$k [dict get $sd l] [expr {$narrow ? $common : $tall}]]]]
+}
+
+# u anchor field: {node offset}; v fields are numbers
+proc nemat::template::core::uanchor {name node l r y1 y2} {
+    variable uanch
+    dict set uanch $name [dict create l [list $node $l] r [list $node $r] \
+        x [list $node [expr {($l + $r) / 2.0}]] b $y1 t $y2 y [expr {($y1 + $y2) / 2.0}]]
+}
+
+# evaluate a coordinate expression over rules and anchors: a v coordinate
+# (number) or, with u set, a u coordinate {node offset}; a u coordinate may
+# refer to the positions of one node only
+proc nemat::template::core::cexpr {e item {u 0}} {
+    variable unode ""
     set s [regsub -all {rule\(([^()]+)\)} $e {[rv {\1} $item]}]
-    set s [regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.([xylrbt])\M} $s {[av \1 \2 $item]}]
+    set s [regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.([xylrbt])\M} $s {[af \1 \2 $item $u]}]
     if {[catch {set v [expr [subst $s]]} err]} {
+        if {[string match "$::nemat::paint::src:*" $err]} { error $err }
         nemat::paint::fail $item "bad coordinate '$e': $err"
     }
-    return [snap $v]
+    if {!$u} { return [snap $v] }
+    return [list [expr {$unode eq "" ? "start" : $unode}] [snap $v]]
 }
 
 # a rule value for a coordinate expression (bad names are the item's error)
-proc nemat::template::row::rv {name item} {
+proc nemat::template::core::rv {name item} {
     if {[catch {nemat::rules::get $name} v]} { nemat::paint::fail $item $v }
     return $v
 }
 
-# value of an anchor field
-proc nemat::template::row::av {name f item} {
-    variable anchors
-    if {![dict exists $anchors $name]} { nemat::paint::fail $item "unknown anchor '$name'" }
-    return [dict get $anchors $name $f]
+# the value of an anchor field in a coordinate expression (u: its offset)
+proc nemat::template::core::af {name f item u} {
+    variable uanch; variable unode
+    if {![dict exists $uanch $name]} { nemat::paint::fail $item "unknown anchor '$name'" }
+    if {![dict exists $uanch $name $f]} { nemat::paint::fail $item "anchor '$name' has no field .$f" }
+    set v [dict get $uanch $name $f]
+    if {$f ni {x l r}} { return $v }
+    if {!$u} { nemat::paint::fail $item "a position along the columns ($name.$f) in a coordinate across them" }
+    lassign $v node off
+    if {$unode ne "" && $unode ne $node} { nemat::paint::fail $item "refers to the positions of $unode and $node at once" }
+    set unode $node
+    return $off
 }
 
-# li1 over a contact stack: a strip, to the rail for a rail net, else kept
-# li.3 from the rail li (with a li.5 side pad on a contact that loses its end)
-proc nemat::template::row::contact_li {cuts node s rails item} {
+# add a shape for the compactor: tag, net, v range, left and right edges
+# (lists of {node offset}: the shape reaches the least left and the most right)
+proc nemat::template::core::shape {tag net v1 v2 ls rs item} {
+    variable shapes
+    lappend shapes [dict create tag $tag net $net v1 $v1 v2 $v2 l $ls r $rs item $item]
+}
+
+# li1 rectangles over a contact column whose cuts stand at u 0..C (v rows
+# of its cuts): a strip, to the rail for a rail net, else kept li.3 from the
+# rail li (with a li.5 side pad on a contact that loses its end)
+proc nemat::template::core::contact_li {rows node s rails} {
     variable g
-    set H [dict get $g H]; set e [R li.5]
-    set x1 [lindex $cuts 0 0]; set x2 [lindex $cuts 0 2]
-    set y1 [expr {[lindex $cuts 0 1] - $e}]; set y2 [expr {[lindex $cuts end 3] + $e}]
+    set H [dict get $g H]; set e [R li.5]; set C [R licon.1]
+    set y1 [expr {[lindex $rows 0] - $e}]; set y2 [expr {[lindex $rows end] + $C + $e}]
     set lim_b [expr {[R li.1] / 2.0 + [R li.3]}]
     set lim_t [expr {$H - $lim_b}]
+    set out {}
     if {$node eq [dict get $rails $s]} {
         if {$s eq "p"} { set y2 $H } else { set y1 0 }
     }
     if {$y2 > $lim_t && !($s eq "p" && $node eq [dict get $rails p])} {
         set y2 $lim_t
-        lassign [lindex $cuts end] a b c d
-        nemat::paint::rect locali [expr {$a - $e}] $b [expr {$c + $e}] $d $item
+        lappend out [list -$e [lindex $rows end] [expr {$C + $e}] [expr {[lindex $rows end] + $C}]]
     }
     if {$y1 < $lim_b && !($s eq "n" && $node eq [dict get $rails n])} {
         set y1 $lim_b
-        lassign [lindex $cuts 0] a b c d
-        nemat::paint::rect locali [expr {$a - $e}] $b [expr {$c + $e}] $d $item
+        lappend out [list -$e [lindex $rows 0] [expr {$C + $e}] [expr {[lindex $rows 0] + $C}]]
     }
-    nemat::paint::rect locali $x1 $y1 $x2 $y2 $item
+    return [linsert $out 0 [list 0 $y1 $C $y2]]
 }
 
-# draw the diffusion and contacts of gap k on side s
-proc nemat::template::row::gap_side {desc k s rails} {
-    variable g
-    set n [dict get $g n]
-    set sd [side [gapspec $desc $k $s]]
+# an edge of the constraint graph: pos(to) >= pos(from) + w, named by rule
+proc nemat::template::core::E {from to w rule item} {
+    variable graph
+    nemat::compact::edge graph $from $to $w $rule $item
+}
+
+# the rule edges of gap k on side s: gate to contact (licon.11), contact in
+# diffusion (licon.5a), diffusion past a gate (poly.7), breaks (diff/tap.3),
+# width steps (poly.4 from the narrower gate), half diff/tap.3 at the ends
+proc nemat::template::core::gap_edges {desc k s} {
+    variable plans; variable g
+    set pl [dict get $plans "$k $s"]
+    set n [dict get $g n]; set C [R licon.1]
+    set L11 [R licon.11]; set L5 [R licon.5a]; set P7 [R poly.7]; set half [expr {[R diff/tap.3] / 2.0}]
+    set item "gap $k $s"
+    switch -- [dict get $pl kind] {
+        end {
+            lassign [lindex [dict get $pl pieces] 0] name node
+            set d d$s$k; set c c[dict get $pl col]$s; set L [glen $desc [dict get $pl col]]
+            if {$k == 0} {
+                E start $d $half diff/tap.3/2 "$item end"
+                E $d $c $P7 poly.7 $item
+                if {[contacted $desc $node]} { E $d $name $L5 licon.5a $item; E $name $c [expr {$C + $L11}] "licon.1 + licon.11" $item }
+            } else {
+                E $c $d [expr {$L + $P7}] poly.7 $item
+                E $d end $half diff/tap.3/2 "$item end"
+                if {[contacted $desc $node]} { E $c $name [expr {$L + $L11}] licon.11 $item; E $name $d [expr {$C + $L5}] "licon.1 + licon.5a" $item }
+            }
+        }
+        gap {
+            lassign [lindex [dict get $pl pieces] 0] name node
+            set L [glen $desc $k]
+            if {[contacted $desc $node]} {
+                E c$k$s $name [expr {$L + $L11}] licon.11 $item
+                E $name c[expr {$k+1}]$s [expr {$C + $L11}] "licon.1 + licon.11" $item
+            } else {
+                E c$k$s c[expr {$k+1}]$s [expr {$L + [R poly.2]}] poly.2 $item
+            }
+        }
+        step {
+            lassign [lindex [dict get $pl pieces] 0] name node
+            set L [glen $desc $k]; set t t$s$k; set b c[expr {$k+1}]$s
+            set in [expr {[contacted $desc $node] && ![dict get $pl narrow]}]
+            if {[contacted $desc $node] && [dict get $pl narrow]} {
+                E c$k$s $name [expr {$L + $L11}] licon.11 $item; E $name $b [expr {$C + $L11}] "licon.1 + licon.11" $item
+            }
+            if {[dict get $pl tallright]} {
+                E c$k$s $t [expr {$L + [R poly.4]}] poly.4 "$item step"
+                E $t $b $P7 poly.7 "$item step"
+                if {$in} { E $t $name $L5 licon.5a $item; E $name $b [expr {$C + $L11}] "licon.1 + licon.11" $item }
+            } else {
+                E c$k$s $t [expr {$L + $P7}] poly.7 "$item step"
+                E $t $b [R poly.4] poly.4 "$item step"
+                if {$in} { E c$k$s $name [expr {$L + $L11}] licon.11 $item; E $name $t [expr {$C + $L5}] "licon.1 + licon.5a" $item }
+            }
+        }
+        break {
+            lassign [dict get $pl pieces] pl_ pr_
+            lassign $pl_ nl nodel; lassign $pr_ nr noder
+            set L [glen $desc $k]; set dl d$s${k}L; set dr d$s${k}R; set b c[expr {$k+1}]$s
+            E c$k$s $dl [expr {$L + $P7}] poly.7 "$item break"
+            E $dl $dr [R diff/tap.3] diff/tap.3 "$item break"
+            E $dr $b $P7 poly.7 "$item break"
+            if {[contacted $desc $nodel]} { E c$k$s $nl [expr {$L + $L11}] licon.11 $item; E $nl $dl [expr {$C + $L5}] "licon.1 + licon.5a" $item }
+            if {[contacted $desc $noder]} { E $dr $nr $L5 licon.5a $item; E $nr $b [expr {$C + $L11}] "licon.1 + licon.11" $item }
+        }
+    }
+}
+
+# the diffusion rectangles of gap k side s: list of {v1 v2 ls rs} (u edges
+# as lists of {node offset})
+proc nemat::template::core::gap_diffusion {desc k s} {
+    variable plans
+    set pl [dict get $plans "$k $s"]
+    set L [expr {$k > 0 ? [glen $desc $k] : 0}]
+    set right [list [list c$k$s $L]]; set left [list [list c[expr {$k+1}]$s 0]]
+    switch -- [dict get $pl kind] {
+        end {
+            set c c[dict get $pl col]$s
+            if {$k == 0} { return [list [list {*}[dict get $pl v] [list [list d$s$k 0]] [list [list $c 0]]]] }
+            return [list [list {*}[dict get $pl v] [list [list $c [glen $desc [dict get $pl col]]]] [list [list d$s$k 0]]]]
+        }
+        gap { return [list [list {*}[dict get $pl v] $right $left]] }
+        step {
+            set t [list [list t$s$k 0]]
+            set out [list [list {*}[dict get $pl v] $right $left]]
+            if {[dict get $pl tallright]} { lappend out [list {*}[dict get $pl tall] $t $left] } else { lappend out [list {*}[dict get $pl tall] $right $t] }
+            return $out
+        }
+        break {
+            return [list [list {*}[dict get $pl vl] $right [list [list d$s${k}L 0]]] \
+                         [list {*}[dict get $pl vr] [list [list d$s${k}R 0]] $left]]
+        }
+    }
+}
+
+# the compaction's anchors and shapes of the transistor rows: columns,
+# diffusion, contact columns with their li1 (v known, u symbolic)
+proc nemat::template::core::row_shapes {desc rails} {
+    variable plans; variable g
+    set n [dict get $g n]; set C [R licon.1]
+    set k 0
+    foreach c [dict get $desc columns] {
+        incr k
+        set L [glen $desc $k]; set p8 [R poly.8]; set net [dict get $c gate]; set item "column $k ($net)"
+        lassign [yrange $desc $k n] na nb; lassign [yrange $desc $k p] pa pb
+        uanchor c${k}n c${k}n 0 $L $na $nb
+        uanchor c${k}p c${k}p 0 $L $pa $pb
+        uanchor c$k c${k}p 0 $L $na $pb
+        set jy [jog $desc $k]
+        if {$jy eq ""} {
+            nemat::compact::equal ::nemat::template::core::graph c${k}p c${k}n 0 "straight column" $item
+            shape gate $net [expr {$na - $p8}] [expr {$pb + $p8}] [list [list c${k}p 0]] [list [list c${k}p $L]] $item
+            continue
+        }
+        set h [expr {$L / 2.0}]
+        uanchor j$k c${k}p 0 $L [expr {$jy - $h}] [expr {$jy + $h}]
+        shape gate $net [expr {$jy - $h}] [expr {$pb + $p8}] [list [list c${k}p 0]] [list [list c${k}p $L]] "$item pull-up"
+        shape gate $net [expr {$na - $p8}] [expr {$jy + $h}] [list [list c${k}n 0]] [list [list c${k}n $L]] "$item pull-down"
+        shape poly $net [expr {$jy - $h}] [expr {$jy + $h}] [list [list c${k}p 0] [list c${k}n 0]] [list [list c${k}p $L] [list c${k}n $L]] "$item jog"
+    }
+    for {set k 0} {$k <= $n} {incr k} {
+        foreach s {p n} {
+            dict set plans "$k $s" [plan $desc $k $s]
+            foreach r [gap_diffusion $desc $k $s] {
+                lassign $r v1 v2 ls rs
+                shape ${s}diff "gap $k $s" $v1 $v2 $ls $rs "gap $k $s diffusion"
+            }
+            foreach pc [dict get $plans "$k $s" pieces] {
+                lassign $pc name node vr
+                if {![contacted $desc $node]} continue
+                set rows [nemat::paint::contact_rows {*}$vr]
+                uanchor $name $name 0 $C [lindex $rows 0] [expr {[lindex $rows end] + $C}]
+                shape licon $node [lindex $rows 0] [expr {[lindex $rows end] + $C}] [list [list $name 0]] [list [list $name $C]] "contacts $name ($node)"
+                foreach r [contact_li $rows $node $s $rails] {
+                    lassign $r u1 v1 u2 v2
+                    shape li $node $v1 $v2 [list [list $name $u1]] [list [list $name $u2]] "li1 of $name ($node)"
+                }
+            }
+        }
+    }
+}
+
+# a poly contact's v: cut bottom edge from the pc's y; the pc's rects in u
+# offsets from its cut's left edge (poly pad and li1 pad) and their v ranges
+proc nemat::template::core::pc_geom {y polydir lidir} {
+    set C [R licon.1]; set a [R licon.8]; set a8 [R licon.8a]; set e [R li.5]
+    set y1 [snap [expr {$y - $C / 2.0}]]; set y2 [expr {$y1 + $C}]
+    set pu [expr {$polydir eq "h" ? $a8 : $a}]; set pv [expr {$polydir eq "v" ? $a8 : $a}]
+    set lu [expr {$lidir eq "h" ? $e : 0}]; set lv [expr {$lidir eq "v" ? $e : 0}]
+    return [dict create cut [list $y1 $y2] poly [list [expr {-$pu}] [expr {$y1 - $pv}] [expr {$C + $pu}] [expr {$y2 + $pv}]] \
+        li [list [expr {-$lu}] [expr {$y1 - $lv}] [expr {$C + $lu}] [expr {$y2 + $lv}]]]
+}
+
+# the compaction's anchors, shapes and hints of the poly contacts: the cut,
+# its poly (pad and the stub to its gate) and li1 pad; returns dict pc -> hint
+proc nemat::template::core::pc_shapes {desc} {
+    set hints [dict create]; set C [R licon.1]
+    # their v first, each once the pcs it refers to have theirs
+    set todo [lsearch -all [lmap c [dict get $desc columns] {dict exists $c pc}] 1]
+    set ys [dict create]
+    while {[llength $todo]} {
+        set left {}
+        foreach i $todo {
+            set k [expr {$i + 1}]; set c [lindex [dict get $desc columns] $i]
+            set item "pc of column $k ([dict get $c gate])"
+            if {[catch {cexpr [regsub -all {\mc\.} [dict get $c pc y] c$k.] $item} y]} {
+                if {[regexp {unknown anchor 'pc\d+'} $y]} { lappend left $i; set why $y; continue }
+                error $y
+            }
+            dict set ys $k $y
+            lassign [dict get [pc_geom $y v v] cut] y1 y2
+            uanchor pc$k pc$k 0 $C $y1 $y2
+        }
+        if {[llength $left] == [llength $todo]} { error $why }
+        set todo $left
+    }
+    dict for {k y} $ys {
+        set c [lindex [dict get $desc columns] [expr {$k - 1}]]
+        set item "pc of column $k ([dict get $c gate])"
+        set pc [dict merge {x c.x poly v li v} [dict get $c pc]]
+        set part c$k[pc_part $desc $k $y]
+        dict set hints pc$k [cexpr [regsub -all {\mc\.} [dict get $pc x] $part.] $item 1]
+        set pg [pc_geom $y [dict get $pc poly] [dict get $pc li]]
+        lassign [dict get $pg cut] y1 y2
+        set net [dict get $c gate]; set L [glen $desc $k]
+        shape pcont $net $y1 $y2 [list [list pc$k 0]] [list [list pc$k $C]] "$item cut"
+        lassign [dict get $pg poly] u1 v1 u2 v2
+        shape poly $net $v1 $v2 [list [list pc$k $u1] [list $part 0]] [list [list pc$k $u2] [list $part $L]] "$item poly"
+        lassign [dict get $pg li] u1 v1 u2 v2
+        shape li $net $v1 $v2 [list [list pc$k $u1]] [list [list pc$k $u2]] "$item li1"
+    }
+    return $hints
+}
+
+# where the contact columns start out, for the order of the shapes (the
+# description's routes are drawn against it): beside the gate at a cell
+# end, centred in a gap, beside the taller gate in a width step, beside its
+# own gate in a break; as lower bounds {from node distance} from the gate
+# left of them (positions init from the rule edges alone)
+proc nemat::template::core::initial_contacts {desc init} {
+    variable plans; variable g
+    set C [R licon.1]; set L11 [R licon.11]; set out {}
+    dict for {ks pl} $plans {
+        lassign $ks k s
+        set r [expr {$k > 0 ? [dict get $init c$k$s] + [glen $desc $k] : ""}]
+        set l [expr {$k < [dict get $g n] ? [dict get $init c[expr {$k+1}]$s] : ""}]
+        foreach pc [dict get $pl pieces] {
+            set name [lindex $pc 0]
+            if {![dict exists $init $name]} continue
+            switch -- [dict get $pl kind] {
+                end { set x [expr {$k == 0 ? $l - $L11 - $C : $r + $L11}] }
+                gap { set x [snap [expr {($r + $l - $C) / 2.0}] floor] }
+                step {
+                    if {[dict get $pl narrow]} { set x [snap [expr {($r + $l - $C) / 2.0}] floor] } else {
+                        set x [expr {[dict get $pl tallright] ? $l - $L11 - $C : $r + $L11}]
+                    }
+                }
+                break { set x [expr {[string match *L $name] ? $r + $L11 : $l - $L11 - $C}] }
+            }
+            set gate [expr {$k > 0 ? "c$k$s" : "start"}]
+            lappend out [list $gate $name [expr {$x - [dict get $init $gate]}]]
+        }
+    }
+    return $out
+}
+
+# the part of column k a poly contact at v joins: p (pull-up) or n, by its
+# jog (a straight column: p, which stands over both)
+proc nemat::template::core::pc_part {desc k y} {
+    set jy [jog $desc $k]
+    return [expr {$jy ne "" && $y < $jy ? "n" : "p"}]
+}
+
+# the compaction's anchors and hints of the named points
+proc nemat::template::core::point_shapes {desc} {
+    set hints [dict create]
+    if {![dict exists $desc points]} { return $hints }
+    dict for {name p} [dict get $desc points] {
+        set item "point $name"
+        set y [cexpr [dict get $p y] $item]
+        uanchor $name point:$name 0 0 $y $y
+        dict set hints point:$name [cexpr [dict get $p x] $item 1]
+    }
+    return $hints
+}
+
+# a route's width: "-" the layer's minimum, else a rule expression
+proc nemat::template::core::route_width {key w item} {
+    if {$w eq "-"} { return [R [expr {$key eq "li1" ? "li.1" : "met1.1"}]] }
+    return [cexpr $w $item]
+}
+
+# the compaction's shapes of the li1 and met1 routes and mcon vias: a
+# vertical segment ties its ends' positions (an equality), a horizontal one
+# reaches from the lesser to the greater
+proc nemat::template::core::route_shapes {desc} {
+    foreach {key tag} {li1 li met1 met1} {
+        if {![dict exists $desc $key]} continue
+        foreach r [dict get $desc $key] {
+            lassign $r net w pts
+            set item "$key route $net"
+            if {$w eq "rect"} {
+                lassign [lrange $r 2 end] x1 y1 x2 y2
+                shape $tag $net [cexpr $y1 $item] [cexpr $y2 $item] [list [cexpr $x1 $item 1]] [list [cexpr $x2 $item 1]] "$key rect $net"
+                continue
+            }
+            set w [route_width $key $w $item]
+            if {[llength $pts] < 2 || [llength $pts] % 2} { nemat::paint::fail $item "a route needs two or more x y points" }
+            set vs {}
+            foreach {x y} $pts { lappend vs [list [cexpr $x $item 1] [cexpr $y $item]] }
+            set h [expr {$w / 2.0}]
+            if {[llength $vs] == 1} { set vs [list [lindex $vs 0] [lindex $vs 0]] }
+            foreach a [lrange $vs 0 end-1] b [lrange $vs 1 end] {
+                lassign $a ua va; lassign $b ub vb
+                lassign $ua na oa; lassign $ub nb ob
+                if {$va != $vb} {
+                    if {$na ne $nb} { nemat::compact::equal ::nemat::template::core::graph $na $nb [expr {$oa - $ob}] "vertical $key" $item }
+                    if {$na eq $nb && $oa != $ob} { nemat::paint::fail $item "segment from ($na+$oa, $va) to ($nb+$ob, $vb) is not Manhattan" }
+                }
+                shape $tag $net [expr {min($va, $vb) - $h}] [expr {max($va, $vb) + $h}] \
+                    [list [list $na [expr {$oa - $h}]] [list $nb [expr {$ob - $h}]]] \
+                    [list [list $na [expr {$oa + $h}]] [list $nb [expr {$ob + $h}]]] $item
+            }
+        }
+    }
+    if {![dict exists $desc mcon]} return
+    set m [R mcon.1]; set a [R met1.4]; set d [expr {[R met1.5] - $a}]
+    foreach v [dict get $desc mcon] {
+        lassign $v net x y dir
+        if {$dir eq ""} { set dir v }
+        set item "mcon $net"
+        lassign [cexpr $x $item 1] n o; set y [cexpr $y $item]
+        set h [expr {$m / 2.0}]
+        foreach tag {mcon li} { shape $tag $net [expr {$y - $h}] [expr {$y + $h}] [list [list $n [expr {$o - $h}]]] [list [list $n [expr {$o + $h}]]] $item }
+        set eu [expr {$h + $a + ($dir eq "h" ? $d : 0)}]; set ev [expr {$h + $a + ($dir eq "v" ? $d : 0)}]
+        shape met1 $net [expr {$y - $ev}] [expr {$y + $ev}] [list [list $n [expr {$o - $eu}]]] [list [list $n [expr {$o + $eu}]]] $item
+    }
+}
+
+# the signal pins' rectangles (u edges {node off}, v range), in a template
+# with tracks reaching in v over a track with room for an mcon, and along u
+# over the track x that ext gives (pin -> x); their li1 shapes; returns
+# dict pin -> {l r v1 v2 lefts rights}
+proc nemat::template::core::pin_shapes {desc order {ext {}}} {
+    variable frame
+    set out [dict create]
+    set m [R mcon.1]
+    foreach p $order {
+        set spec [dict get $desc pins $p]
+        if {[lindex $spec 0] ni {input output}} continue
+        lassign [lrange $spec 1 end] layer x1 y1 x2 y2
+        set item "pin $p"
+        nemat::paint::type $layer $item
+        set l [cexpr $x1 $item 1]; set r [cexpr $x2 $item 1]
+        set v1 [cexpr $y1 $item]; set v2 [cexpr $y2 $item]
+        set ls [list $l]; set rs [list $r]
+        if {[dict exists $ext $p]} {
+            lassign [dict get $ext $p] tx ty
+            lappend ls [list start [expr {$tx - $m / 2.0}]]; lappend rs [list start [expr {$tx + $m / 2.0}]]
+            set v1 [expr {min($v1, $ty - $m / 2.0)}]; set v2 [expr {max($v2, $ty + $m / 2.0)}]
+        }
+        shape li $p $v1 $v2 $ls $rs $item
+        dict set out $p [list $l $r $v1 $v2 $ls $rs]
+    }
+    return $out
+}
+
+# a shape's u extent at given positions: {least left, most right}
+proc nemat::template::core::extent {sh pos} {
+    set l [tcl::mathfunc::min {*}[lmap e [dict get $sh l] {expr {[dict get $pos [lindex $e 0]] + [lindex $e 1]}}]]
+    set r [tcl::mathfunc::max {*}[lmap e [dict get $sh r] {expr {[dict get $pos [lindex $e 0]] + [lindex $e 1]}}]]
+    return [list $l $r]
+}
+
+# two shapes of one net that overlap at positions init stay touching: the
+# right edge of the one whose centre lies left never passes the other's
+# left edge (the edge alternatives that overlapped)
+proc nemat::template::core::touch {a b init} {
+    lassign [extent $a $init] al ar; lassign [extent $b $init] bl br
+    lassign [expr {$al + $ar <= $bl + $br ? [list $a $b] : [list $b $a]}] x y
+    set rx [lindex [lsort -real -decreasing -index 2 [lmap e [dict get $x r] {list {*}$e [expr {[dict get $init [lindex $e 0]] + [lindex $e 1]}]}]] 0]
+    set ly [lindex [lsort -real -index 2 [lmap e [dict get $y l] {list {*}$e [expr {[dict get $init [lindex $e 0]] + [lindex $e 1]}]}]] 0]
+    E [lindex $ly 0] [lindex $rx 0] [expr {[lindex $ly 1] - [lindex $rx 1]}] touch "[dict get $x item] | [dict get $y item] (one net, kept joined)"
+}
+
+# the layer of a shape (gates and other poly are one layer)
+proc nemat::template::core::layer_of {sh} {
+    return [string map {gate poly} [dict get $sh tag]]
+}
+
+# the connected pieces of each net and layer at positions init: shape
+# index -> piece (shapes that overlap or abut, chained)
+proc nemat::template::core::pieces {init} {
+    variable shapes
+    set n [llength $shapes]
+    set up [lsearch -all [lrepeat $n x] x]
+    set ext [lmap sh $shapes {extent $sh $init}]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $shapes $i]; lassign [lindex $ext $i] al ar
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set b [lindex $shapes $j]
+            if {[dict get $a net] ne [dict get $b net] || [layer_of $a] ne [layer_of $b]} continue
+            lassign [lindex $ext $j] bl br
+            if {$al > $br + 1e-9 || $bl > $ar + 1e-9} continue
+            if {[dict get $a v1] > [dict get $b v2] + 1e-9 || [dict get $b v1] > [dict get $a v2] + 1e-9} continue
+            set ri [root $up $i]; set rj [root $up $j]
+            if {$ri != $rj} { lset up $ri $rj }
+        }
+    }
+    return [lmap i [lsearch -all [lrepeat $n x] x] {root $up $i}]
+}
+
+# the root of i in a union-find list
+proc nemat::template::core::root {up i} {
+    while {[lindex $up $i] != $i} { set i [lindex $up $i] }
+    return $i
+}
+
+# spacing edges between every two shapes whose rule applies, whose v ranges
+# come within the rule and which are not one connected piece of a net, in
+# their order at the initial positions (shapes apart in v by dv keep their corners
+# the rule apart: sqrt(s^2 - dv^2) along u, as both DRC decks measure); and
+# half a rule from each cell end
+proc nemat::template::core::spacing_edges {init} {
+    variable shapes; variable spacing; variable endrule
+    set rules [dict create]
+    foreach {a b r} $spacing { dict set rules "$a $b" $r; dict set rules "$b $a" $r }
+    set n [llength $shapes]
+    set piece [pieces $init]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $shapes $i]
+        if {[dict exists $endrule [dict get $a tag]]} {
+            set r [dict get $endrule [dict get $a tag]]; set h [expr {[R $r] / 2.0}]
+            foreach e [dict get $a l] { E start [lindex $e 0] [expr {$h - [lindex $e 1]}] $r/2 "[dict get $a item] to the cell end" }
+            foreach e [dict get $a r] { E [lindex $e 0] end [expr {[lindex $e 1] + $h}] $r/2 "[dict get $a item] to the cell end" }
+        }
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set b [lindex $shapes $j]
+            set key "[dict get $a tag] [dict get $b tag]"
+            if {![dict exists $rules $key]} continue
+            set rule [dict get $rules $key]; set s [R $rule]
+            # apart in v by dv: the distance along u that keeps the corners s apart
+            set dv [expr {max([dict get $a v1] - [dict get $b v2], [dict get $b v1] - [dict get $a v2])}]
+            if {$dv >= $s - 1e-9} continue
+            if {$dv > 1e-9} { set s [expr {sqrt($s * $s - $dv * $dv)}] }
+            lassign [extent $a $init] al ar; lassign [extent $b $init] bl br
+            set one [expr {[dict get $a net] eq [dict get $b net] && [lindex $piece $i] == [lindex $piece $j]}]
+            if {$al < $br - 1e-9 && $bl < $ar - 1e-9} {
+                if {[dict get $a net] ne [dict get $b net]} {
+                    nemat::paint::fail [dict get $a item] "overlaps [dict get $b item] (nets [dict get $a net], [dict get $b net]) where the description places them"
+                }
+                if {$dv <= 1e-9 && $one} { touch $a $b $init }
+                continue
+            }
+            if {$one} continue
+            lassign [expr {$al + $ar <= $bl + $br ? [list $a $b] : [list $b $a]}] x y
+            foreach rx [dict get $x r] {
+                foreach ly [dict get $y l] {
+                    E [lindex $rx 0] [lindex $ly 0] [expr {[lindex $rx 1] + $s - [lindex $ly 1]}] $rule "[dict get $x item] | [dict get $y item]"
+                }
+            }
+        }
+    }
+}
+
+# the constraint graph and shapes of a description: the rule edges of its
+# transistor rows, its pcs, points, routes and pins (a pin in ext reaching
+# along u over the track at ext's x); spacing edges in the order of the
+# shapes at `at` positions, or at the initial ones (rows by their rule
+# edges, contacts as the description's routes expect, pcs and points at
+# their hints). Returns the positions the order was taken at.
+proc nemat::template::core::build {desc order rails ext at} {
+    variable graph; variable shapes; variable uanch; variable plans; variable g
+    set graph [nemat::compact::new]; set shapes {}; set plans [dict create]
+    set uanch [dict create cell [dict create l {start 0} r {end 0} b 0 t [dict get $g H] y [expr {[dict get $g H] / 2.0}]]]
+    nemat::compact::node graph start "cell start"; nemat::compact::node graph end "cell end"
+    row_shapes $desc $rails
+    for {set k 0} {$k <= [dict get $g n]} {incr k} { foreach s {p n} { gap_edges $desc $k $s } }
+    # the start: the row rules at twice their distances, so the order of
+    # the shapes is the description's, not squeezed
+    set loose $graph
+    dict set loose edges [lmap e [dict get $graph edges] {lreplace $e 2 2 [expr {2 * [lindex $e 2]}]}]
+    set bounds [initial_contacts $desc [nemat::compact::solve $loose start]]
+    set C [R licon.1]
+    dict for {node h} [dict merge [pc_shapes $desc] [point_shapes $desc]] {
+        lassign $h hn ho
+        set d [expr {$ho - ([string match pc* $node] ? $C / 2.0 : 0)}]
+        lappend bounds [list $hn $node $d] [list $node $hn [expr {-$d}]]
+        E start $node 0 "cell start" $node
+    }
+    route_shapes $desc
+    variable pinrects [pin_shapes $desc $order $ext]
+    if {$at eq ""} {
+        # the initial positions: the rule edges and the routes' ties, with
+        # the contacts where the routes expect them and pcs, points at their hints
+        set rules $graph
+        set n [llength [dict get $loose edges]]
+        dict set graph edges [concat [dict get $loose edges] [lrange [dict get $graph edges] $n end]]
+        foreach b $bounds { E {*}$b hint "where the description starts it" }
+        set at [nemat::compact::solve $graph start]
+        set graph $rules
+    }
+    spacing_edges $at
+    return $at
+}
+
+# the li1 track near a position (x: offset 0, pitch 1 of the tracks; y: 2,
+# 3): the one at or below it (0) or above (1)
+proc nemat::template::core::track_near {u axis which} {
+    lassign [lrange [F tracks] [expr {$axis eq "x" ? 0 : 2}] end] off pitch
+    return [expr {$off + (int(floor(($u - $off) / $pitch + 1e-9)) + $which) * $pitch}]
+}
+
+# the y tracks a pin's v range may reach: the one inside it with room for
+# an mcon (m), else the nearest each side
+proc nemat::template::core::track_ys {v1 v2 m} {
+    set h [expr {$m / 2.0}]
+    set inside [track_near [expr {$v2 - $h}] y 0]
+    if {$inside >= $v1 + $h - 1e-9} { return [list $inside] }
+    return [list [track_near $v1 y 0] [track_near $v2 y 1]]
+}
+
+# every choice of li1 track crossing for the signal pins (the x tracks each
+# side of the pin's centre at positions pos, the y tracks track_ys gives):
+# list of dicts pin -> {x y}
+proc nemat::template::core::track_choices {pos} {
+    variable pinrects
+    set m [R mcon.1]
+    set out [list [dict create]]
+    dict for {p r} $pinrects {
+        lassign $r l rr v1 v2
+        set c [expr {([dict get $pos [lindex $l 0]] + [lindex $l 1] + [dict get $pos [lindex $rr 0]] + [lindex $rr 1]) / 2.0}]
+        set next {}
+        foreach o $out {
+            foreach w {0 1} { foreach y [track_ys $v1 $v2 $m] { lappend next [dict replace $o $p [list [track_near $c x $w] $y]] } }
+        }
+        set out $next
+    }
+    return $out
+}
+
+# place a description along u: build and solve; with tracks, each signal
+# pin's li1 then reaches over a track crossing, the choice of tracks giving
+# the shortest cell; the cell's length rounded to sites or the grid. Sets
+# the geometry (length, sites, columns, jogs, critical path).
+proc nemat::template::core::place {desc order rails} {
+    variable graph; variable pos; variable g; variable opts
+    build $desc $order $rails {} ""
+    set pos [nemat::compact::solve $graph start]
+    if {[llength [F tracks]]} {
+        set first $pos; set best ""; set why ""
+        foreach ext [track_choices $first] {
+            if {[catch {build $desc $order $rails $ext $first; nemat::compact::solve $graph start} p2]} { set why $p2; continue }
+            if {$best eq "" || [dict get $p2 end] < [lindex $best 1] - 1e-9} { set best [list $ext [dict get $p2 end]] }
+        }
+        if {$best eq ""} { nemat::paint::fail pins "no choice of li1 tracks for the signal pins fits: $why" }
+        build $desc $order $rails [lindex $best 0] $first
+        set pos [nemat::compact::solve $graph start]
+    }
+    set len [dict get $pos end]
+    if {[dict get $opts round] eq "sites"} {
+        set sites [expr {int(ceil($len / [F site] - 1e-9))}]
+        set W [snap [expr {$sites * [F site]}]]
+    } else { set sites 0; set W $len }
+    set cxp {}; set cxn {}
+    for {set k 1} {$k <= [dict get $g n]} {incr k} {
+        foreach s {p n} {
+            lappend cx$s [list [dict get $pos c$k$s] [snap [expr {[dict get $pos c$k$s] + [glen $desc $k]}]]]
+        }
+    }
+    dict set g cxn $cxn; dict set g jogs [lmap k [lsearch -all [lrepeat [dict get $g n] x] x] {jog $desc [expr {$k+1}]}]
+    set path [nemat::compact::critical $graph start end]
+    dict set g W $W; dict set g sites $sites; dict set g len $len; dict set g cx $cxp
+    dict set g critical [nemat::compact::chain $path]
+    dict set g critical_edges $path
+    return $g
+}
+
+# a position: node + offset (microns)
+proc nemat::template::core::at {e} {
+    variable pos
+    return [snap [expr {[dict get $pos [lindex $e 0]] + [lindex $e 1]}]]
+}
+
+# record a drawn anchor: name -> {x y l r b t}
+proc nemat::template::core::anchor {name x1 y1 x2 y2} {
+    variable anchors
+    dict set anchors $name [dict create x [expr {($x1+$x2)/2.0}] y [expr {($y1+$y2)/2.0}] \
+        l $x1 r $x2 b $y1 t $y2]
+}
+
+# the drawn anchors from the solved positions
+proc nemat::template::core::fix_anchors {} {
+    variable uanch
+    dict for {name a} $uanch {
+        anchor $name [at [dict get $a l]] [dict get $a b] [at [dict get $a r]] [dict get $a t]
+    }
+}
+
+# evaluate a coordinate expression over the drawn anchors and the rules
+proc nemat::template::core::ev {e item} {
+    set s [regsub -all {rule\(([^()]+)\)} $e {[rv {\1} $item]}]
+    set s [regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.([xylrbt])\M} $s {[dv \1 \2 $item]}]
+    if {[catch {set v [expr [subst $s]]} err]} {
+        if {[string match "$::nemat::paint::src:*" $err]} { error $err }
+        nemat::paint::fail $item "bad coordinate '$e': $err"
+    }
+    return [snap $v]
+}
+
+# a drawn anchor's field
+proc nemat::template::core::dv {name f item} {
+    variable anchors
+    if {![dict exists $anchors $name $f]} { nemat::paint::fail $item "unknown anchor '$name.$f'" }
+    return [dict get $anchors $name $f]
+}
+
+# draw gap k on side s: its diffusion and its contact columns with li1
+proc nemat::template::core::draw_gap {desc k s rails} {
+    variable plans
     set diff [expr {$s eq "p" ? "pdiff" : "ndiff"}]
     set cont [expr {$s eq "p" ? "pdiffc" : "ndiffc"}]
-    set L11 [R licon.11]; set C [R licon.1]; set hf [half]
     set item "gap $k $s"
-    if {$k == 0 || $k == $n} {
-        set col [expr {$k == 0 ? 1 : $n}]
-        lassign [yrange $desc $col $s] ya yb
-        if {$k == 0} {
-            set xe [cl 1]; set xs [expr {$xe - $hf}]; set xc [expr {$xe - $L11 - $C}]
-        } else {
-            set xs [cr $n]; set xe [expr {$xs + $hf}]; set xc [expr {$xs + $L11}]
-        }
-        set node [dict get $sd l]
-        if {[contacted $desc $node]} {
-            stack [nemat::paint::diffusion $diff $xs $ya $xe $yb $xc $ya $yb $item] $node $s $rails "$s$k" $item
-        } else {
-            nemat::paint::diffusion $diff $xs $ya $xe $yb "" "" "" $item
-        }
-        return
+    foreach r [gap_diffusion $desc $k $s] {
+        lassign $r v1 v2 ls rs
+        nemat::paint::rect $diff [tcl::mathfunc::min {*}[lmap e $ls {at $e}]] $v1 [tcl::mathfunc::max {*}[lmap e $rs {at $e}]] $v2 $item
     }
-    set xl [cr $k]; set xr [cl [expr {$k+1}]]
-    lassign [yrange $desc $k $s] la lb
-    lassign [yrange $desc [expr {$k+1}] $s] ra rb
-    if {[dict get $sd kind] eq "break"} {
-        set nl [dict get $sd l]; set nr [dict get $sd r]
-        set wl [expr {[contacted $desc $nl] ? $hf : [R poly.7]}]
-        set wr [expr {[contacted $desc $nr] ? $hf : [R poly.7]}]
-        set cl [expr {[contacted $desc $nl] ? $xl + $L11 : ""}]
-        set cr [expr {[contacted $desc $nr] ? $xr - $L11 - $C : ""}]
-        set cuts [nemat::paint::diffusion $diff $xl $la [expr {$xl + $wl}] $lb $cl $la $lb $item]
-        if {$cl ne ""} { stack $cuts $nl $s $rails "$s${k}L" $item }
-        set cuts [nemat::paint::diffusion $diff [expr {$xr - $wr}] $ra $xr $rb $cr $ra $rb $item]
-        if {$cr ne ""} { stack $cuts $nr $s $rails "$s${k}R" $item }
-        return
-    }
-    set node [dict get $sd l]
-    # common part: the narrower channel's height across the whole gap
-    set ca [expr {max($la, $ra)}]; set cb [expr {min($lb, $rb)}]
-    nemat::paint::rect $diff $xl $ca $xr $cb $item
-    set xc [snap [expr {($xl + $xr - $C) / 2.0}] floor]
-    set ya $ca; set yb $cb
-    if {$la != $ra || $lb != $rb} {
-        # step to the taller channel, poly.4 from the narrower gate, poly.7 long
-        set tallright [expr {($rb - $ra) > ($lb - $la)}]
-        set ta [expr {$tallright ? $ra : $la}]; set tb [expr {$tallright ? $rb : $lb}]
-        set room [expr {$xr - $xl - [R poly.4] - [R licon.5a] - $C - $L11}]
-        if {$tallright} {
-            set xs [expr {$xr - [R poly.7]}]
-            if {$room >= 0} { set xc [expr {$xr - $L11 - $C}]; set xs [expr {min($xs, $xc - [R licon.5a])}]; set ya $ta; set yb $tb }
-            set xs [expr {max($xs, $xl + [R poly.4])}]
-            nemat::paint::rect $diff $xs $ta $xr $tb $item
-        } else {
-            set xs [expr {$xl + [R poly.7]}]
-            if {$room >= 0} { set xc [expr {$xl + $L11}]; set xs [expr {max($xs, $xc + $C + [R licon.5a])}]; set ya $ta; set yb $tb }
-            set xs [expr {min($xs, $xr - [R poly.4])}]
-            nemat::paint::rect $diff $xl $ta $xs $tb $item
+    foreach pc [dict get $plans "$k $s" pieces] {
+        lassign $pc name node vr
+        if {![contacted $desc $node]} continue
+        set x [at [list $name 0]]
+        set cuts [nemat::paint::diff_contacts $cont $x {*}$vr $item]
+        foreach r [contact_li [lmap c $cuts {lindex $c 1}] $node $s $rails] {
+            lassign $r u1 v1 u2 v2
+            nemat::paint::rect locali [expr {$x + $u1}] $v1 [expr {$x + $u2}] $v2 $item
         }
-    }
-    if {[contacted $desc $node]} {
-        stack [nemat::paint::diff_contacts $cont $xc $ya $yb $item] $node $s $rails "$s$k" $item
     }
 }
 
-# li1 over a contact column, recorded as an anchor
-proc nemat::template::row::stack {cuts node s rails name item} {
-    contact_li $cuts $node $s $rails $item
-    anchor $name [lindex $cuts 0 0] [lindex $cuts 0 1] [lindex $cuts end 2] [lindex $cuts end 3]
-}
-
-# draw the transistor columns: channels, poly, and each column's pc
-proc nemat::template::row::columns {desc} {
+# draw the transistor columns: channels over the poly lines
+proc nemat::template::core::draw_columns {desc} {
     variable g
     set k 0
     foreach c [dict get $desc columns] {
         incr k
-        set item "column $k ([dict get $c gate])"
-        set l [cl $k]; set r [cr $k]
+        lassign [lindex [dict get $g cx] [expr {$k-1}]] l r
+        lassign [lindex [dict get $g cxn] [expr {$k-1}]] ln rn
         lassign [yrange $desc $k n] na nb
         lassign [yrange $desc $k p] pa pb
-        nemat::paint::gate $l $r [list [list scnmos $na $nb] [list scpmoshvt $pa $pb]] $item
-        anchor c$k $l $na $r $pb
-        anchor c${k}n $l $na $r $nb
-        anchor c${k}p $l $pa $r $pb
+        set jy [lindex [dict get $g jogs] [expr {$k-1}]]
+        set item "column $k ([dict get $c gate])"
+        if {$jy eq ""} {
+            nemat::paint::gate $l $r [list [list scnmos $na $nb] [list scpmoshvt $pa $pb]] $item
+            continue
+        }
+        set h [expr {($r - $l) / 2.0}]
+        nemat::paint::gate $l $r [list [list scpmoshvt $pa $pb]] $item [expr {$jy - $h}]
+        nemat::paint::gate $ln $rn [list [list scnmos $na $nb]] $item [expr {$jy + $h}]
+        nemat::paint::rect poly [expr {min($l, $ln)}] [expr {$jy - $h}] [expr {max($r, $rn)}] [expr {$jy + $h}] "$item jog"
     }
 }
 
-# draw each column's poly contact (after anchors exist): pad, stub, li1
-proc nemat::template::row::pcs {desc} {
+# draw each column's poly contact: cut, pad, stub to its gate, li1 pad
+proc nemat::template::core::draw_pcs {desc} {
+    variable g; variable anchors
     set k 0
     foreach c [dict get $desc columns] {
         incr k
         if {![dict exists $c pc]} continue
-        set item "pc of column $k ([dict get $c gate])"
-        set pc [dict merge {x c.x poly v li v} [dict get $c pc]]
-        set x [ev [regsub -all {\mc\.} [dict get $pc x] c$k.] $item]
-        set y [ev [regsub -all {\mc\.} [dict get $pc y] c$k.] $item]
-        set cut [nemat::paint::poly_contact $x $y [cl $k] [cr $k] [dict get $pc poly] [dict get $pc li] $item]
-        anchor pc$k {*}$cut
+        set pc [dict merge {poly v li v} [dict get $c pc]]
+        set a [dict get $anchors pc$k]
+        set part [expr {[pc_part $desc $k [dict get $a y]] eq "n" ? "cxn" : "cx"}]
+        lassign [lindex [dict get $g $part] [expr {$k-1}]] l r
+        nemat::paint::poly_contact [dict get $a x] [dict get $a y] $l $r [dict get $pc poly] [dict get $pc li] \
+            "pc of column $k ([dict get $c gate])"
     }
 }
 
-# named points of the description (anchors for routes): name {x expr y expr}
-proc nemat::template::row::points {desc} {
-    if {![dict exists $desc points]} return
-    dict for {name p} [dict get $desc points] {
-        set item "point $name"
-        set x [ev [dict get $p x] $item]; set y [ev [dict get $p y] $item]
-        anchor $name $x $y $x $y
-    }
-}
-
-# li1 and met1 routes and mcon vias from the description
-proc nemat::template::row::routes {desc} {
+# draw the li1 and met1 routes and mcon vias of the description
+proc nemat::template::core::draw_routes {desc} {
     foreach {key layer} {li1 locali met1 metal1} {
         if {![dict exists $desc $key]} continue
         foreach r [dict get $desc $key] {
             lassign $r net w pts
             set item "$key route $net"
-            if {$w eq "-"} { set w [R [expr {$key eq "li1" ? "li.1" : "met1.1"}]] }
-            set xy [lmap p $pts {ev $p $item}]
-            nemat::paint::wire $layer $w $xy $item
+            if {$w eq "rect"} {
+                nemat::paint::rect $layer {*}[lmap c [lrange $r 2 end] {ev $c "$key rect $net"}] "$key rect $net"
+                continue
+            }
+            nemat::paint::wire $layer [route_width $key $w $item] [lmap p $pts {ev $p $item}] $item
         }
     }
-    if {[dict exists $desc mcon]} {
-        foreach m [dict get $desc mcon] {
-            lassign $m net x y dir
-            if {$dir eq ""} { set dir v }
-            set item "mcon $net"
-            nemat::paint::draw_contact viali [ev $x $item] [ev $y $item] -above $dir -item $item
-        }
+    if {![dict exists $desc mcon]} return
+    foreach m [dict get $desc mcon] {
+        lassign $m net x y dir
+        if {$dir eq ""} { set dir v }
+        set item "mcon $net"
+        nemat::paint::draw_contact viali [ev $x $item] [ev $y $item] -above $dir -item $item
     }
 }
 
-# rails, wells, labels, ports, properties
-proc nemat::template::row::frame {desc order} {
+# the u centres of the contacts under a rail of length W: one per site
+# centre (the kit's hd form), or with no site as many as mcon.1/mcon.2 allow,
+# centred
+proc nemat::template::core::rail_contacts {W} {
     variable g
+    if {[F site] ne ""} { return [lmap i [lsearch -all [lrepeat [dict get $g sites] x] x] {expr {($i + 0.5) * [F site]}}] }
+    set m [R mcon.1]; set s [R mcon.2]
+    set n [expr {int(floor($W / ($m + $s) + 1e-9))}]
+    set first [snap [expr {($W - ($n * $m + ($n - 1) * $s)) / 2.0 + $m / 2.0}] floor]
+    return [lmap i [lsearch -all [lrepeat $n x] x] {expr {$first + $i * ($m + $s)}}]
+}
+
+# rails (met1, li1 under it, mcons), wells; the strap_gap fault ends the
+# met1 rails one grid step under met1.2 short of the far end
+proc nemat::template::core::draw_frame {} {
+    variable g; variable opts
     set W [dict get $g W]; set H [dict get $g H]
     set rh [expr {[F rail] / 2.0}]; set lh [expr {[R li.1] / 2.0}]
-    set ext [F ext]; set site [F site]
-    # rails: met1 0.48 um, li1 under it, one mcon per site
+    set ext [F ext]
+    set short [expr {[dict get $opts fault] eq "strap_gap" ? [R met1.2] - [nemat::rules::grid] : 0}]
     foreach {y net} [list 0 VGND $H VPWR] {
-        nemat::paint::rect metal1 0 [expr {$y - $rh}] $W [expr {$y + $rh}] "rail $net"
+        nemat::paint::rect metal1 0 [expr {$y - $rh}] [expr {$W - $short}] [expr {$y + $rh}] "rail $net"
         nemat::paint::rect locali 0 [expr {$y - $lh}] $W [expr {$y + $lh}] "rail $net"
-        for {set i 0} {$i < [dict get $g sites]} {incr i} {
-            nemat::paint::draw_contact viali [expr {($i + 0.5) * $site}] $y -above none -item "rail $net"
+        foreach u [rail_contacts $W] {
+            nemat::paint::draw_contact viali $u $y -above none -item "rail $net"
         }
     }
-    # wells: nwell over the pull-ups past the cell, pwell (substrate marker) below
     nemat::paint::rect nwell -$ext [F nwell_bot] [expr {$W + $ext}] [expr {$H + $ext}] nwell
     nemat::paint::rect pwell 0 -$lh $W [F nwell_bot] pwell
 }
 
-# pins as ports in the CDL's order; power on the rails, wells at site 0
-proc nemat::template::row::pins {desc order} {
+# pins as ports in the CDL's order: power on the rails, wells at the first
+# site's centre, signal pins as li1 over their (track-reaching) rectangles
+proc nemat::template::core::draw_pins {desc order pins} {
     variable g
     set W [dict get $g W]; set H [dict get $g H]
     set rh [expr {[F rail] / 2.0}]; set lh [expr {[R li.1] / 2.0}]
-    set site [F site]; set m [R mcon.1]
-    set mx1 [expr {($site - $m) / 2.0}]; set mx2 [expr {$mx1 + $m}]
+    set m [R mcon.1]; set c [lindex [rail_contacts $W] 0]
+    set mx1 [expr {$c - $m / 2.0}]; set mx2 [expr {$c + $m / 2.0}]
     set i 0
     foreach p $order {
         incr i
-        set spec [dict get $desc pins $p]
-        set use [lindex $spec 0]
+        set use [lindex [dict get $desc pins $p] 0]
         switch -- $use {
             power - ground {
                 set y [expr {$use eq "power" ? $H : 0}]
@@ -608,10 +1202,11 @@ proc nemat::template::row::pins {desc order} {
                 nemat::paint::label $p pwell $mx1 -$lh $mx2 $lh -port $i -class bidirectional -use ground
             }
             input - output {
-                lassign [lrange $spec 1 end] layer x1 y1 x2 y2
-                set item "pin $p"
-                nemat::paint::label $p $layer [ev $x1 $item] [ev $y1 $item] [ev $x2 $item] [ev $y2 $item] \
-                    -port $i -class $use -use signal -item $item
+                lassign [dict get $pins $p] - - v1 v2 ls rs
+                set x1 [tcl::mathfunc::min {*}[lmap e $ls {at $e}]]; set x2 [tcl::mathfunc::max {*}[lmap e $rs {at $e}]]
+                set layer [lindex [dict get $desc pins $p] 1]
+                nemat::paint::rect $layer $x1 $v1 $x2 $v2 "pin $p"
+                nemat::paint::label $p $layer $x1 $v1 $x2 $v2 -port $i -class $use -use signal -item "pin $p"
             }
             default { nemat::paint::fail "pin $p" "unknown pin kind '$use'" }
         }
@@ -619,39 +1214,46 @@ proc nemat::template::row::pins {desc order} {
 }
 
 # cell properties: abutment box, LEF form, and mask hints for the implants
-proc nemat::template::row::props {} {
+proc nemat::template::core::props {} {
     variable g
     set W [dict get $g W]; set H [dict get $g H]; set ext [F ext]
     nemat::paint::rectprop FIXED_BBOX 0 0 $W $H
     nemat::paint::property LEFclass [F lefclass]
-    nemat::paint::property LEFsite [F lefsite]
+    if {[F lefsite] ne ""} { nemat::paint::property LEFsite [F lefsite] }
     nemat::paint::property LEFsymmetry [F lefsymmetry]
     nemat::paint::rectprop MASKHINTS_NSDM 0 -$ext $W [F nsdm_top]
     nemat::paint::rectprop MASKHINTS_PSDM 0 [F psdm_bot] $W [expr {$H + $ext}]
     nemat::paint::rectprop MASKHINTS_HVTP 0 [F hvtp_bot] $W $H
 }
 
-# draw a description in the row template into the edit cell
-proc nemat::template::row::draw {desc order} {
-    variable g; variable anchors
-    set anchors [dict create]
-    place $desc
+# the rail nets of a description: p (power) and n (ground)
+proc nemat::template::core::rails {desc} {
     set rails [dict create p VPWR n VGND]
     foreach {p spec} [dict get $desc pins] {
         if {[lindex $spec 0] eq "power"} { dict set rails p $p }
         if {[lindex $spec 0] eq "ground"} { dict set rails n $p }
     }
-    anchor cell 0 0 [dict get $g W] [dict get $g H]
+    return $rails
+}
+
+# draw a description into the edit cell in a frame (logical coordinates;
+# nemat::paint's placement puts them in the cell); options: round
+# sites|grid, fault ""|strap_gap. Returns the geometry.
+proc nemat::template::core::draw {fr desc order o} {
+    variable frame $fr; variable opts [dict merge {round sites fault ""} $o]
+    variable anchors [dict create]; variable g
+    vlines $desc
+    set rails [rails $desc]
+    place $desc $order $rails
+    variable pinrects
+    fix_anchors
     nemat::paint::unlock scnmos scpmoshvt
-    for {set k 0} {$k <= [dict get $g n]} {incr k} {
-        foreach s {p n} { gap_side $desc $k $s $rails }
-    }
-    columns $desc
-    pcs $desc
-    points $desc
-    routes $desc
-    frame $desc $order
-    pins $desc $order
+    for {set k 0} {$k <= [dict get $g n]} {incr k} { foreach s {p n} { draw_gap $desc $k $s $rails } }
+    draw_columns $desc
+    draw_pcs $desc
+    draw_routes $desc
+    draw_frame
+    draw_pins $desc $order $pinrects
     props
     return $g
 }

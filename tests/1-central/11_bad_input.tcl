@@ -38,7 +38,7 @@ foreach {case want} {
     layout_pin_not_in_cdl {{pin C} {cells/and2b_1.cdl}}
     layout_pin_missing  {{pin X} {cells/and2b_1.cdl}}
     layout_unknown_key  {{description} {unknown key 'lil'}}
-    layout_unknown_column_key {{column 2 (B)} {unknown key 'pcc'}}
+    layout_unknown_column_key {{column 2 (A)} {unknown key 'pcc'}}
     cdl_missing_terminal {{MN1} {3 terminals and a model}}
     cdl_bad_number      {{MP3} {bad number 'w=0.4x2'}}
     cdl_unknown_model   {{MN4} {unknown device model 'nfet_01v9'}}

@@ -1,0 +1,130 @@
+# nemat::compact: the 1-D compactor. A constraint graph whose nodes are
+# positions along the compaction axis (column edges, contact columns, poly
+# contacts, route segments across the axis, pin pads, cell ends) and whose
+# edges are minimum distances, each named by the rule (or sum of rules) of
+# the rule table it comes from: pos(to) >= pos(from) + weight. Solved by
+# longest path from the source node (Bellman-Ford: edges may be negative, for
+# upper bounds and equalities); a positive cycle is an infeasible set, one
+# error line naming its items. Positions are whole grid steps; a weight off
+# the grid is rounded up (never closer than the rule).
+namespace eval nemat::compact {
+    variable lastpred   ;# the longest-path tree of the last solve: node -> edge
+}
+
+# a new, empty graph
+proc nemat::compact::new {} { return [dict create nodes {} edges {}] }
+
+# add a node (once) with the item it stands for
+proc nemat::compact::node {gVar name {item ""}} {
+    upvar $gVar g
+    if {![dict exists $g nodes $name]} { dict set g nodes $name [expr {$item eq "" ? $name : $item}] }
+}
+
+# a distance in microns as whole grid steps, rounded up
+proc nemat::compact::steps {w} {
+    set q [nemat::rules::grid]
+    return [expr {int(ceil($w / $q - 1e-6))}]
+}
+
+# add an edge: pos(to) >= pos(from) + w (microns), named by rule and item
+proc nemat::compact::edge {gVar from to w rule item} {
+    upvar $gVar g
+    node g $from; node g $to
+    dict lappend g edges [list $from $to [steps $w] $rule $item]
+}
+
+# pos(b) = pos(a) + d: an edge each way
+proc nemat::compact::equal {gVar a b d rule item} {
+    upvar $gVar g
+    edge g $a $b $d $rule $item
+    edge g $b $a [expr {-$d}] $rule $item
+}
+
+# longest paths from the source: dict node -> position (grid steps); nodes
+# the source does not reach are an error naming them
+proc nemat::compact::longest {g source} {
+    set nodes [dict keys [dict get $g nodes]]
+    set edges [dict get $g edges]
+    set pos [dict create $source 0]
+    set pred [dict create]
+    set n [llength $nodes]
+    for {set i 0} {$i <= $n} {incr i} {
+        set changed ""
+        foreach e $edges {
+            lassign $e a b w
+            if {![dict exists $pos $a]} continue
+            set v [expr {[dict get $pos $a] + $w}]
+            if {![dict exists $pos $b] || $v > [dict get $pos $b]} {
+                dict set pos $b $v; dict set pred $b $e; set changed $b
+            }
+        }
+        if {$changed eq ""} break
+    }
+    if {$changed ne ""} { error "compact: infeasible constraints: [cycle $g $pred $changed]" }
+    foreach v $nodes {
+        if {![dict exists $pos $v]} { error "compact: [dict get $g nodes $v] ($v) is not placed from $source by any constraint" }
+    }
+    variable lastpred $pred
+    return $pos
+}
+
+# the positive cycle through the predecessors of a node still relaxing,
+# as one line: item (rule) -> item ... and its excess in microns
+proc nemat::compact::cycle {g pred v} {
+    for {set i 0} {$i < [dict size [dict get $g nodes]]} {incr i} { set v [lindex [dict get $pred $v] 0] }
+    set start $v; set chain {}; set sum 0
+    while 1 {
+        set e [dict get $pred $v]
+        lassign $e a b w rule item
+        set chain [linsert $chain 0 "$item ($rule, [um $w])"]
+        incr sum $w
+        set v $a
+        if {$v eq $start} break
+    }
+    return "[join $chain { -> }] closes a cycle [um $sum] um long (each edge asks for at least its distance)"
+}
+
+# grid steps as microns
+proc nemat::compact::um {n} { return [format %.3f [expr {$n * [nemat::rules::grid]}]] }
+
+# solve: positions in microns, dict node -> um
+proc nemat::compact::solve {g source} {
+    set out [dict create]
+    dict for {v n} [longest $g $source] { dict set out $v [expr {round($n * [nemat::rules::grid] * 1e6) / 1e6}] }
+    return $out
+}
+
+# the critical path to a node: the edges that set its position, back to
+# the source (the longest-path tree), in order, each {from to weight(um) rule item}
+proc nemat::compact::critical {g source sink} {
+    variable lastpred
+    longest $g $source
+    set path {}; set v $sink
+    while {$v ne $source} {
+        if {![dict exists $lastpred $v]} { error "compact: nothing places $v" }
+        lassign [dict get $lastpred $v] a b w rule item
+        set path [linsert $path 0 [list $a $b [um $w] $rule $item]]
+        set v $a
+    }
+    return $path
+}
+
+# the rule names along a critical path, as one line
+proc nemat::compact::chain {path} {
+    return [join [lmap e $path {lindex $e 3}] " + "]
+}
+
+# every edge that does not hold for given positions (microns): list of
+# "item: rule wants d um, has h um"
+proc nemat::compact::violations {g pos} {
+    set out {}
+    foreach e [dict get $g edges] {
+        lassign $e a b w rule item
+        set have [steps_of [expr {[dict get $pos $b] - [dict get $pos $a]}]]
+        if {$have < $w} { lappend out "$item: $rule wants [um $w] um, has [um $have] um" }
+    }
+    return $out
+}
+
+# microns as whole grid steps, rounded to the nearest
+proc nemat::compact::steps_of {d} { return [expr {round($d / [nemat::rules::grid])}] }

@@ -1,0 +1,32 @@
+# nemat::retarget: draws one cell description (cells/<cell>.tcl, with its
+# CDL cells/<cell>.cdl) in a target template. The description holds nothing
+# template-specific; the target gives the frame and the placement:
+#   row    as drawn: columns along x, rails at the bottom and top, the
+#          compacted length rounded up to whole sites, pins over li1 tracks
+#   slice  turned by 90 degrees into a strip P wide: the columns follow one
+#          another along the strip (y), re-pitched by the compactor with no
+#          site grid; the rails become vertical met1 straps centred on the
+#          strip's long edges, the rail nets' contacts reaching them; the
+#          nwell lies against the VPWR strap and reaches past it, so a
+#          neighbouring bit mirrored about that edge meets nwell with nwell
+#          (the well flip for abutment), and pwell against the VGND strap
+# Both compact with nemat::compact over the rule table (the template core).
+namespace eval nemat::retarget {}
+
+# the placement of the logical drawing in a template's cell (nemat::paint)
+proc nemat::retarget::placement {template frame} {
+    return [expr {$template eq "slice" ? [list turn [dict get $frame height]] : {}}]
+}
+
+# draw a description (pins in the CDL's order) in a target template into
+# the edit cell; options: fault strap_gap (the straps one grid step under
+# met1.2 apart where cells stack). Returns the geometry.
+proc nemat::retarget::draw {template desc order {opts {}}} {
+    set frame [nemat::template::frame_of $template]
+    nemat::paint::placement [placement $template $frame]
+    set round [expr {[dict get $frame site] eq "" ? "grid" : "sites"}]
+    set g [nemat::template::core::draw $frame $desc $order [dict merge [dict create round $round] $opts]]
+    dict set g template $template
+    dict set g placement [placement $template $frame]
+    return $g
+}
