@@ -1,24 +1,79 @@
-# Issue 2, item 5d: the Magic extraction with parasitics (C and R) of
-# nemat_row__and2b_1 in ngspice at tt_025C_1v80 and ss_100C_1v60 gives, after
-# every input state and every single-input transition, the X that the Verilog
-# model (build/row/lib/nemat_row.v) gives in Icarus for the same vectors
-# (tests/cases/and2b_1_vectors.txt). Fault copies that must be caught: the
-# extraction with A_N and B swapped (simulated in the same ngspice session),
-# and the Verilog model with X inverted.
+# Issue 2, item 5d, for every {template cell} pair the library builds (testlib
+# `pairs`): the Magic extraction with parasitics (C and R) of nemat_<T>__<cell>
+# in ngspice (the independent bench, build/<T>/<cell>/bench/<corner>/) at
+# tt_025C_1v80 and ss_100C_1v60 gives, after every input state and every
+# single-input transition, the output that the Verilog model
+# (build/<T>/lib/nemat_<T>.v) gives in Icarus for the same vectors
+# (tests/cases/<cell>_vectors.txt, written by tests/bench/gen_vectors.tcl from
+# the cell's description; the committed file must be what it writes now).
+# The cell's signal inputs are the CDL's pins its function reads, in CDL
+# order; its outputs, the function's. Fault copies that must be caught, per
+# pair: the bench's copy of the extraction with A_N and B swapped (simulated in
+# the same ngspice session), and the Verilog model with its outputs inverted.
+# Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench bench.tcl]
 source [file join $::root tests bench vsim.tcl]
 
-set cell nemat_row__and2b_1
 set corners {tt_025C_1v80 ss_100C_1v60}
-set vecfile [file join $::root tests cases and2b_1_vectors.txt]
-set benchdir [file join $::root build row and2b_1 bench]
+
+# read a whole file
+proc slurp {path} {
+    set fh [open $path r]; set t [read $fh]; close $fh
+    return $t
+}
+
+# the pins of the .SUBCKT line of cells/<cell>.cdl (continuations joined)
+proc cdl_pins {cell} {
+    set text [regsub -all {\n\+} [slurp [file join $::root cells $cell.cdl]] " "]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
+        error "cells/$cell.cdl has no .SUBCKT $cell"
+    }
+    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
+}
+
+# the cell's signal inputs: the CDL pins its function reads, in CDL order
+proc signal_inputs {cell fn} {
+    set names {}
+    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
+}
+
+# a vectors file: {inputs its header names, vectors (lists of bits)}; raise if malformed
+proc read_vectors {path} {
+    set names {}; set vs {}; set n 0
+    foreach line [split [slurp $path] \n] {
+        incr n
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[regexp {^#\s*\S+ vectors: ([^,]*),} $line -> h]} { set names $h; continue }
+        if {[string index $line 0] eq "#"} continue
+        if {![regexp {^[01](\s+[01])*$} $line]} { error "$path:$n: bad vector '$line'" }
+        lappend vs [regexp -all -inline {\S+} $line]
+    }
+    return [list $names $vs]
+}
+
+# what the vectors miss: states, single-input transitions, steps changing more than one input
+proc coverage {n vectors} {
+    set states {}; set steps {}; set multi 0
+    foreach v $vectors { dict set states $v 1 }
+    for {set i 1} {$i < [llength $vectors]} {incr i} {
+        set a [lindex $vectors [expr {$i - 1}]]; set b [lindex $vectors $i]
+        set diff 0
+        foreach x $a y $b { incr diff [expr {$x ne $y}] }
+        if {$diff != 1} { incr multi } else { dict set steps "[join $a {}]>[join $b {}]" 1 }
+    }
+    set ns [expr {1 << $n}]; set nt [expr {$n * (1 << $n)}]
+    if {[dict size $states] == $ns && [dict size $steps] == $nt && $multi == 0} { return "" }
+    return "[dict size $states]/$ns states, [dict size $steps]/$nt transitions, $multi steps changing other than one input"
+}
 
 # the mismatches of ngspice values against Icarus values, as text ("" if none)
-proc mismatches {vectors spice icarus} {
+proc mismatches {inputs vectors spice icarus} {
     set bad {}
     foreach v $vectors s $spice i $icarus n [lsearch -all $vectors *] {
-        if {$s ne $i || $s ni {0 1}} { lappend bad "vector $n (A_N B = $v): ngspice X=$s, Icarus X=$i" }
+        if {$s ne $i || ![regexp {^[01]+$} $s]} { lappend bad "vector $n ([join $inputs { }] = $v): ngspice $s, Icarus $i" }
     }
     return [join $bad "; "]
 }
@@ -33,56 +88,95 @@ proc spice_values {fig cellname n} {
     return $out
 }
 
-# the vectors visit all 4 states and make all 8 single-input transitions
-set vectors [bench::vectors $vecfile]
-set states {}; set steps {}; set multi 0
-foreach v $vectors { dict set states $v 1 }
-for {set i 1} {$i < [llength $vectors]} {incr i} {
-    lassign [lindex $vectors [expr {$i - 1}]] a0 b0
-    lassign [lindex $vectors $i] a1 b1
-    if {($a0 != $a1) + ($b0 != $b1) != 1} { incr multi } else { dict set steps "$a0$b0>$a1$b1" 1 }
-}
-check "vectors cover every state and single-input transition" \
-    [expr {[dict size $states] == 4 && [dict size $steps] == 8 && $multi == 0}] \
-    "[dict size $states]/4 states, [dict size $steps]/8 transitions, $multi steps changing both inputs" \
-    tests/cases/and2b_1_vectors.txt
-
-# Icarus on the Verilog model
-set vmodel [need build/row/lib/nemat_row.v]
-if {[catch {vsim::run [file join $benchdir icarus] $vmodel $cell $vectors $vecfile} icarus]} {
-    fail "Icarus runs the Verilog model" $icarus build/row/lib/nemat_row.v
-    done
-}
-ok "Icarus runs the Verilog model ([join $icarus {}])"
-
-# ngspice on the extraction at each corner (one session each: the cell and its
-# A_N/B-swapped copy side by side)
-set spice_tt {}
-foreach corner $corners {
-    set ff [need build/row/and2b_1/bench/$corner/figures.txt]
-    set fig [bench::load $ff]
-    set sv [spice_values $fig $cell [llength $vectors]]
-    if {$corner eq [lindex $corners 0]} { set spice_tt $sv }
-    set bad [mismatches $vectors $sv $icarus]
-    check "extraction matches Icarus at $corner ([join $sv {}])" [expr {$bad eq ""}] $bad build/row/and2b_1/bench/$corner/bench.log
-    # fault: A_N and B swapped in a copy of the extraction
-    set fv [spice_values $fig ${cell}__swapAB [llength $vectors]]
-    set fbad [mismatches $vectors $fv $icarus]
-    check "fault caught: extraction with A_N and B swapped mismatches Icarus at $corner" [expr {$fbad ne ""}] \
-        "the swapped copy matched Icarus on every vector" build/row/and2b_1/bench/$corner/${cell}__swapAB.spice
+# the committed vectors file against gen_vectors' output now, and its coverage;
+# returns the vectors, or "" if they cannot be used
+proc check_vectors {t c inputs} {
+    set rel tests/cases/${c}_vectors.txt
+    set vecfile [file join $::root $rel]
+    set fresh [file join $::root build tests 1-central vectors ${c}_vectors.txt]
+    file mkdir [file dirname $fresh]
+    if {[catch {exec tclsh [file join $::root tests bench gen_vectors.tcl] $c $fresh 2>@1} err]} {
+        fail "$t/$c vectors are gen_vectors' output" "gen_vectors.tcl failed: $err" tests/bench/gen_vectors.tcl
+    } elseif {![file exists $vecfile]} {
+        fail "$t/$c vectors are gen_vectors' output" "no committed vectors file (tclsh tests/bench/gen_vectors.tcl $c writes it)" $rel
+    } else {
+        check "$t/$c vectors are gen_vectors' output" [expr {[slurp $fresh] eq [slurp $vecfile]}] \
+            "the committed file differs from what gen_vectors.tcl writes now ([file tail $fresh])" $rel
+    }
+    if {![file exists $vecfile] || [catch {read_vectors $vecfile} r]} {
+        fail "$t/$c vectors cover every state and single-input transition" \
+            [expr {[file exists $vecfile] ? $r : "no file"}] $rel
+        return ""
+    }
+    lassign $r names vectors
+    set miss [coverage [llength $inputs] $vectors]
+    if {$names ne $inputs} { set miss "the file's columns {$names} are not the cell's inputs {$inputs}" }
+    check "$t/$c vectors cover every state and single-input transition" [expr {$miss eq ""}] $miss $rel
+    return [expr {$miss eq "" ? $vectors : ""}]
 }
 
-# fault: the Verilog model with X inverted must mismatch the tt extraction
-set inv [file join $benchdir fault nemat_row_x_inverted.v]
-file mkdir [file dirname $inv]
-if {[catch {
-    vsim::invert_copy $vmodel $inv $cell
-    vsim::run [file join $benchdir fault icarus] $inv $cell $vectors $vecfile
-} ficarus]} {
-    fail "fault caught: Verilog with X inverted" "the fault copy did not run: $ficarus" $inv
-} else {
-    set fbad [mismatches $vectors $spice_tt $ficarus]
-    check "fault caught: Verilog with X inverted mismatches the extraction" [expr {$fbad ne ""}] \
-        "the inverted model matched the extraction on every vector" $inv
+# ngspice at each corner (the cell and the bench's A_N/B-swapped copy in one
+# session) against Icarus; returns the tt values
+proc check_corners {t c name inputs vectors icarus} {
+    set tt {}
+    foreach corner $::corners {
+        set ff [need build/$t/$c/bench/$corner/figures.txt "$t/$c extraction matches Icarus at $corner"]
+        set fig [bench::load $ff]
+        set sv [spice_values $fig $name [llength $vectors]]
+        if {$corner eq [lindex $::corners 0]} { set tt $sv }
+        set bad [mismatches $inputs $vectors $sv $icarus]
+        check "$t/$c extraction matches Icarus at $corner ([join $sv {}])" [expr {$bad eq ""}] $bad \
+            build/$t/$c/bench/$corner/bench.log
+        set fv [spice_values $fig ${name}__swapAB [llength $vectors]]
+        set fbad [mismatches $inputs $vectors $fv $icarus]
+        check "$t/$c fault caught: extraction with A_N and B swapped mismatches Icarus at $corner" [expr {$fbad ne ""}] \
+            "the swapped copy matched Icarus on every vector" build/$t/$c/bench/$corner/${name}__swapAB.spice
+    }
+    return $tt
+}
+
+# the Verilog model with its outputs inverted must mismatch the tt extraction
+proc check_inverted {t c name inputs outputs vectors vmodel spice_tt} {
+    set case "$t/$c fault caught: Verilog with [join $outputs {, }] inverted mismatches the extraction"
+    set benchdir [file join $::root build $t $c bench]
+    set inv [file join $benchdir fault nemat_${t}_outputs_inverted.v]
+    file mkdir [file dirname $inv]
+    if {[catch {
+        vsim::invert_copy $vmodel $inv $name $outputs
+        vsim::run [file join $benchdir fault icarus] $inv $name $inputs $outputs $vectors tests/cases/${c}_vectors.txt
+    } ficarus]} {
+        fail $case "the fault copy did not run: $ficarus" $inv
+    } else {
+        check $case [expr {[mismatches $inputs $vectors $spice_tt $ficarus] ne ""}] \
+            "the inverted model matched the extraction on every vector" $inv
+    }
+}
+
+# every check of one pair
+proc check_pair {t c fn} {
+    set name nemat_${t}__$c
+    set inputs [signal_inputs $c $fn]
+    set outputs [dict keys $fn]
+    set vectors [check_vectors $t $c $inputs]
+    if {$vectors eq ""} return
+    set vmodel [need build/$t/lib/nemat_$t.v "$t/$c Icarus runs the Verilog model"]
+    set dir [file join $::root build $t $c bench icarus]
+    if {[catch {vsim::run $dir $vmodel $name $inputs $outputs $vectors tests/cases/${c}_vectors.txt} icarus]} {
+        fail "$t/$c Icarus runs the Verilog model" $icarus build/$t/lib/nemat_$t.v
+        return
+    }
+    ok "$t/$c Icarus runs the Verilog model ([join $icarus {}])"
+    if {[llength $outputs] != 1} {
+        fail "$t/$c extraction matches Icarus" "the bench probes one output; the cell has {$outputs}" tests/bench/bench.tcl
+        return
+    }
+    set tt [check_corners $t $c $name $inputs $vectors $icarus]
+    check_inverted $t $c $name $inputs $outputs $vectors $vmodel $tt
+}
+
+set facts [cells]
+foreach p [pairs] {
+    lassign $p t c
+    check_pair $t $c [dict get $facts $c function]
 }
 done

@@ -1,6 +1,8 @@
 # vsim: the independent bench's Icarus driver. Writes a testbench that steps
-# a Verilog model through the same vectors as the ngspice function probe and
-# reads X after each vector; also damages a model copy (output inverted).
+# a Verilog model's inputs through the same vectors as the ngspice function
+# probe and reads its outputs after each vector; also damages a model copy
+# (outputs inverted). Inputs and outputs are given by the caller (a cell's
+# signal inputs in CDL order, and its function's outputs).
 namespace eval vsim {
     variable dir [file normalize [file dirname [info script]]]
     # ns per vector: past any specify delay of the model
@@ -27,37 +29,55 @@ proc vsim::ports {path mod} {
     return $out
 }
 
-# the testbench for a model and a list of {A_N B} vectors
-proc vsim::testbench {path model mod vectors vecfile} {
+# the port connections of the device under test: signals by name, supplies tied
+proc vsim::connections {model mod inputs outputs} {
+    set ports [ports $model $mod]
+    foreach need [concat $inputs $outputs] {
+        if {$need ni $ports} { error "vsim: $model: module $mod has no port $need" }
+    }
     set conn {}
-    foreach p [ports $model $mod] {
+    foreach p $ports {
+        if {$p in $inputs || $p in $outputs} { lappend conn ".$p\($p\)"; continue }
         switch -- $p {
-            A_N - B - X { lappend conn ".$p\($p\)" }
             VPWR - VPB { lappend conn ".$p\(1'b1\)" }
             VGND - VNB { lappend conn ".$p\(1'b0\)" }
             default { error "vsim: $model: module $mod has an unknown port $p" }
         }
     }
-    foreach need {A_N B X} {
-        if {[lsearch -exact [ports $model $mod] $need] < 0} { error "vsim: $model: module $mod has no port $need" }
+    return $conn
+}
+
+# the template tb.v.in with its reg and wire lines declaring the inputs and outputs
+proc vsim::template {inputs outputs} {
+    set fh [open [file join $vsim::dir tb.v.in] r]; set t [read $fh]; close $fh
+    if {![regsub -line {^(\s*)reg\s[^;]*;} $t "\\1reg [join $inputs {, }];" t]
+        || ![regsub -line {^(\s*)wire\s[^;]*;} $t "\\1wire [join $outputs {, }];" t]} {
+        error "vsim: tb.v.in has no reg and wire declaration lines"
     }
+    return $t
+}
+
+# the testbench for a model and a list of vectors (one bit per input each)
+proc vsim::testbench {path model mod inputs outputs vectors vecfile} {
+    set conn [connections $model $mod $inputs $outputs]
     set stim {}; set i 0
     foreach v $vectors {
-        lassign $v a b
-        append stim "    A_N = 1'b$a; B = 1'b$b; #$vsim::hold; \$display(\"vec $i %b\", X);\n"
+        if {[llength $v] != [llength $inputs]} { error "vsim: vector $i {$v} is not one bit per input ($inputs)" }
+        append stim "    [join [lmap p $inputs b $v {string cat "$p = 1'b$b;"}] { }] #$vsim::hold;"
+        append stim " \$display(\"vec $i %b\", {[join $outputs {, }]});\n"
         incr i
     }
-    set fh [open [file join $vsim::dir tb.v.in] r]; set t [read $fh]; close $fh
     set t [string map [list @MODULE@ $mod @CONNECT@ [join $conn ", "] @STIM@ [string trimright $stim] \
-        @VECTORS@ $vecfile @HOLD@ $vsim::hold] $t]
+        @VECTORS@ $vecfile @HOLD@ $vsim::hold] [template $inputs $outputs]]
     set fh [open $path w]; puts -nonewline $fh $t; close $fh
 }
 
-# run Icarus (specify delays on) on a model; return X after each vector
-proc vsim::run {dir model mod vectors vecfile} {
+# run Icarus (specify delays on) on a model; return the outputs after each
+# vector (one string of bits per vector, outputs in the order given)
+proc vsim::run {dir model mod inputs outputs vectors vecfile} {
     file mkdir $dir
     set tb [file join $dir tb.v]
-    testbench $tb $model $mod $vectors $vecfile
+    testbench $tb $model $mod $inputs $outputs $vectors $vecfile
     set exe [file join $dir tb.vvp]
     if {[catch {exec iverilog -gspecify -o $exe $tb $model 2>@1} err]} {
         error "vsim: iverilog failed on $model: [lindex [split $err \n] 0]"
@@ -71,13 +91,13 @@ proc vsim::run {dir model mod vectors vecfile} {
     return $vals
 }
 
-# copy a model with module `mod` made to drive the inverse of X (a fault)
-proc vsim::invert_copy {src dst mod} {
+# copy a model with module `mod` made to drive the inverse of each output (a fault)
+proc vsim::invert_copy {src dst mod outputs} {
     set fh [open $src r]; set txt [read $fh]; close $fh
     if {![regsub "\\mmodule(\\s+)$mod\\M" $txt "module\\1${mod}__inner" txt]} { error "vsim: $src: no module $mod" }
     set ports [ports $src $mod]
-    set conn [join [lmap p $ports {expr {$p eq "X" ? ".X(xi)" : ".$p\($p\)"}}] ", "]
-    set decl [join [lmap p $ports {expr {$p eq "X" ? "  output X;" : "  input $p;"}}] \n]
-    append txt "\n// fault copy: X inverted\nmodule $mod ([join $ports {, }]);\n$decl\n  wire xi;\n  ${mod}__inner i ($conn);\n  assign X = ~xi;\nendmodule\n"
+    set conn [join [lmap p $ports {expr {$p in $outputs ? ".$p\(${p}__i\)" : ".$p\($p\)"}}] ", "]
+    set decl [join [lmap p $ports {expr {$p in $outputs ? "  output $p;\n  wire ${p}__i;\n  assign $p = ~${p}__i;" : "  input $p;"}}] \n]
+    append txt "\n// fault copy: [join $outputs {, }] inverted\nmodule $mod ([join $ports {, }]);\n$decl\n  ${mod}__inner i ($conn);\nendmodule\n"
     set fh [open $dst w]; puts -nonewline $fh $txt; close $fh
 }
