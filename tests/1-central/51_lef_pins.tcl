@@ -1,11 +1,19 @@
-# Every LEF pin lies on a layout label of the same name: for each PIN of the
-# committed lib/row/nemat_row.lef, at least one PORT RECT contains or touches a
-# label of that name on the same layer of the cell's .mag, and every RECT lies
-# on the labelled shape (the paint of that layer connected to the label).
-# Layer names are resolved through the kit's Magic tech file (the lef section
-# and each contact's residues). The kit's own and2b_1 (LEF against .mag) must
-# pass; copies of our LEF with a pin moved off its shape, or a pin rect grown
-# one grid step (0.005 um) past it, must fail.
+# Every LEF pin lies on a layout label of the same name, for every {template
+# cell} pair the library builds (testlib `pairs`): for each PIN of the macro
+# nemat_<T>__<cell> in the committed lib/<T>/nemat_<T>.lef, at least one PORT
+# RECT contains or touches a label of that name on the same layer of the
+# cell's .mag, and every RECT lies on the labelled shape (the paint of that
+# layer connected to the label); and every pin of cells/<cell>.cdl is a pin of
+# the macro. The same for every template (a row cell's power pins are met1
+# rails, a slice cell's vertical met1 straps: each is checked against the
+# labels of its own cell). Layer names are resolved through the kit's Magic
+# tech file (the lef section and each contact's residues). The kit's own
+# and2b_1 (LEF against .mag) must pass; per pair, copies of the library LEF
+# with each signal input pin (the CDL's pins the function reads) moved one
+# site (0.46 um) to the right, or the first output pin's first rect grown one
+# grid step (0.005 um) on the right, must fail. A macro of a committed library
+# that is no cell of its template fails too. Cases are named
+# "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
 set pdk $::env(PDK_ROOT)
@@ -221,43 +229,93 @@ proc move_site {x1 y1 x2 y2} { list [expr {$x1 + 0.46}] $y1 [expr {$x2 + 0.46}] 
 # rect grown one grid step (0.005 um) on the right
 proc grow_step {x1 y1 x2 y2} { list $x1 $y1 [expr {$x2 + 0.005}] $y2 }
 
-lassign [tech_layers $tech] layers lambda_nm
-
-# the kit's and2b_1: its LEF macro against its .mag (the checker's control)
-set kit sky130_fd_sc_hd__and2b_1
-set kitpins [dict get [read_lef $kitref/lef/sky130_fd_sc_hd.lef] $kit]
-set errs [check_pins $kitpins [read_mag $kitref/mag/$kit.mag $lambda_nm] $layers]
-check kit_pins_on_labels [expr {![llength $errs]}] [join $errs "; "] "$kit LEF against $kit.mag"
-
-# every macro of the committed row library against its freshly built layout
-set lef [file join $::root lib row nemat_row.lef]
-if {![file exists $lef]} { fail lef_pins "no committed LEF" lib/row/nemat_row.lef; done }
-set macros [read_lef $lef]
-if {![dict size $macros]} { fail lef_pins "no MACRO" lib/row/nemat_row.lef }
-dict for {macro pins} $macros {
-    if {![regexp {^nemat_row__(.+)$} $macro -> cell]} {
-        fail pins_$macro "macro $macro is not a row cell" lib/row/nemat_row.lef; continue
+# the pins of the .SUBCKT line of cells/<cell>.cdl (continuations joined)
+proc cdl_pins {cell} {
+    set text [regsub -all {\n\+} [slurp [file join $::root cells $cell.cdl]] " "]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
+        error "cells/$cell.cdl has no .SUBCKT $cell"
     }
-    set magpath [need build/row/$cell/nemat_row__$cell.mag]
-    set mag [read_mag $magpath $lambda_nm]
-    set errs [check_pins $pins $mag $layers]
-    check pins_on_labels_$cell [expr {![llength $errs]}] [join $errs "; "] "lib/row/nemat_row.lef against build/row/$cell/nemat_row__$cell.mag"
+    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
 }
 
-# faults on copies of the library LEF in build/, against and2b_1's layout
-set cell and2b_1
-set mag [read_mag [need build/row/$cell/nemat_row__$cell.mag] $lambda_nm]
-set fdir [file join $::root build row $cell lef_faults]
-file mkdir $fdir
-foreach {case pin fn} {
-    fault_pin_B_moved_one_site B {all move_site}
-    fault_pin_A_N_moved_one_site A_N {all move_site}
-    fault_pin_X_grown_one_step X {first grow_step}
-} {
-    set copy [damage_pin $lef [file join $fdir $case.lef] $pin $fn]
-    set pins [dict get [read_lef $copy] nemat_row__$cell]
+# the cell's signal inputs: the CDL pins its function reads, in CDL order
+proc signal_inputs {cell fn} {
+    set names {}
+    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
+}
+
+# the committed library LEF of a template, read: dict macro -> pins; "" if missing
+proc library {t} {
+    set lef [file join $::root lib $t nemat_$t.lef]
+    if {![file exists $lef]} { fail "$t lef_pins" "no committed LEF" lib/$t/nemat_$t.lef; return "" }
+    set macros [read_lef $lef]
+    if {![dict size $macros]} { fail "$t lef_pins" "no MACRO" lib/$t/nemat_$t.lef }
+    foreach macro [dict keys $macros] {
+        if {![regexp "^nemat_${t}__(.+)\$" $macro -> c] || [list $t $c] ni $::pairs} {
+            fail "$t pins_$macro" "macro $macro is not a $t cell" lib/$t/nemat_$t.lef
+        }
+    }
+    return $macros
+}
+
+# one pair's macro against its freshly built layout; returns the layout read, or ""
+proc check_pair {t c macros} {
+    global layers lambda_nm
+    set name nemat_${t}__$c
+    set case "$t/$c pins_on_labels"
+    if {![dict exists $macros $name]} { fail $case "no MACRO $name" lib/$t/nemat_$t.lef; return "" }
+    set pins [dict get $macros $name]
+    if {[catch {read_mag [need build/$t/$c/$name.mag $case] $lambda_nm} mag]} {
+        fail $case $mag build/$t/$c/$name.mag; return ""
+    }
     set errs [check_pins $pins $mag $layers]
-    check $case [string match "*pin $pin *" [join $errs]] \
-        "the LEF with pin $pin off its shape passed" build/row/$cell/lef_faults/$case.lef
+    set have [lsort -unique [lmap p $pins {lindex $p 0}]]
+    foreach p [cdl_pins $c] { if {$p ni $have} { lappend errs "pin $p of cells/$c.cdl is no pin of the macro" } }
+    check $case [expr {![llength $errs]}] [join $errs "; "] "lib/$t/nemat_$t.lef against build/$t/$c/$name.mag"
+    return $mag
+}
+
+# faults on copies of a library LEF in build/<T>/<cell>/lef_faults/, against the pair's layout
+proc check_faults {t c mag fn} {
+    global layers
+    set name nemat_${t}__$c
+    set lef [file join $::root lib $t nemat_$t.lef]
+    set fdir [file join $::root build $t $c lef_faults]
+    file mkdir $fdir
+    set faults {}
+    foreach pin [signal_inputs $c $fn] { lappend faults fault_pin_${pin}_moved_one_site $pin {all move_site} }
+    set x [lindex [dict keys $fn] 0]
+    lappend faults fault_pin_${x}_grown_one_step $x {first grow_step}
+    foreach {case pin f} $faults {
+        set copy [damage_pin $lef [file join $fdir $case.lef] $pin $f]
+        set pins [dict get [read_lef $copy] $name]
+        set errs [check_pins $pins $mag $layers]
+        check "$t/$c $case" [string match "*pin $pin *" [join $errs]] \
+            "the LEF with pin $pin off its shape passed" build/$t/$c/lef_faults/$case.lef
+    }
+}
+
+lassign [tech_layers $tech] layers lambda_nm
+set pairs [pairs]
+set facts [cells]
+
+# the kit cells of our cells (and2b_1's: sky130_fd_sc_hd__and2b_1), their LEF
+# macros against their .mag: the checker's control
+set kitlef [read_lef $kitref/lef/sky130_fd_sc_hd.lef]
+foreach kit [lsort -unique [lmap c [dict keys $facts] {dict get $facts $c kit}]] {
+    set errs [check_pins [dict get $kitlef $kit] [read_mag $kitref/mag/$kit.mag $lambda_nm] $layers]
+    check "kit_pins_on_labels $kit" [expr {![llength $errs]}] [join $errs "; "] "$kit LEF against $kit.mag"
+}
+
+foreach t [lsort -unique [lmap p $pairs {lindex $p 0}]] {
+    set macros [library $t]
+    if {$macros eq ""} continue
+    foreach p $pairs {
+        lassign $p pt c
+        if {$pt ne $t} continue
+        set mag [check_pair $t $c $macros]
+        if {$mag ne ""} { check_faults $t $c $mag [dict get $facts $c function] }
+    }
 }
 done
