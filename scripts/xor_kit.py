@@ -1,12 +1,16 @@
-"""KLayout XOR of a cell against every sky130_fd_sc_hd cell of the same width.
+"""KLayout XOR of a cell against every sky130_fd_sc_hd cell of the same footprint.
 
 Compares the layers diff, poly, li1 and met1 (numbers read from the kit's
-KLayout layer properties) of one cell of a GDS with each kit cell whose LEF
-width equals the cell's, in four orientations (as drawn, mirrored about the
-vertical axis, about the horizontal axis, and both). A kit cell is equal when
-the XOR of every layer is empty. Prints one line per step; the last line is
-"equal: none" or "equal: <kit cell> <orientation>, ...".
-Exit 0 if equal to none, 1 if equal to a kit cell, 2 on bad input.
+KLayout layer properties) of one cell of a GDS with each kit cell in each of
+the eight orientations of a rectangle (as drawn, mirrored about the vertical
+axis, about the horizontal axis, both; and each of those turned by 90
+degrees) in which the kit cell's LEF footprint equals the cell's: a row cell
+meets kit cells of its width as drawn and mirrored, a slice cell (a row cell
+turned by 90 degrees) meets them turned. A kit cell is equal when the XOR of
+every layer is empty. Prints one line per step; the last line is
+"equal: none" or "equal: <kit cell> <orientation>, ...". Exit 0 if equal to
+none, 1 if equal to a kit cell, 2 on bad input (also when no kit cell has the
+cell's footprint in any orientation: nothing was compared).
 
 usage: xor_kit.py GDS CELL LEF [--kit-gds F] [--kit-lef F] [--lyp F]
 """
@@ -76,15 +80,31 @@ def regions(ly, cell, nums):
     return out
 
 
-def orientations(width, height):
-    """name -> transformation that maps a cell of this size onto its footprint"""
-    w, h = round(width * 1000), round(height * 1000)
-    return {
-        "R0": db.Trans(0, False, 0, 0),
-        "MY": db.Trans(2, True, w, 0),   # mirrored about the vertical axis
-        "MX": db.Trans(0, True, 0, h),   # mirrored about the horizontal axis
-        "R180": db.Trans(2, False, w, h),
-    }
+# the orientations of a rectangle: name -> KLayout (rotation, mirror); the
+# mirror (about the x axis) comes first, then the rotation counterclockwise
+ORIENTATIONS = {
+    "R0": (0, False),
+    "MY": (2, True),      # mirrored about the vertical axis
+    "MX": (0, True),      # mirrored about the horizontal axis
+    "R180": (2, False),
+    "R90": (1, False),    # turned by 90 degrees counterclockwise
+    "R270": (3, False),
+    "MXR90": (1, True),   # mirrored about the horizontal axis, then turned by 90
+    "MYR90": (3, True),   # mirrored about the vertical axis, then turned by 90
+}
+
+
+def placements(width, height, ours):
+    """name -> transformation that maps a kit cell of this size (um) onto our
+    footprint (nm, from the origin), for each orientation in which it fits"""
+    box = db.Box(0, 0, round(width * 1000), round(height * 1000))
+    out = {}
+    for name, (rot, mirror) in ORIENTATIONS.items():
+        t = db.Trans(rot, mirror, 0, 0)
+        b = box.transformed(t)
+        if (b.width(), b.height()) == ours:
+            out[name] = db.Trans(-b.left, -b.bottom) * t
+    return out
 
 
 def xor_area(a, b, trans):
@@ -119,23 +139,27 @@ def main():
         die(f"cell {a.cell} in {a.gds} has no {', '.join(empty)}")
 
     kit_sizes = lef_sizes(a.kit_lef)
-    same = sorted(m for m, s in kit_sizes.items()
-                  if abs(s[0] - ours_size[0]) < 5e-4 and abs(s[1] - ours_size[1]) < 5e-4)
+    if not kit_sizes:
+        die(f"no MACRO with a SIZE in {a.kit_lef}")
+    ours_nm = (round(ours_size[0] * 1000), round(ours_size[1] * 1000))
+    fits = {m: placements(*s, ours_nm) for m, s in sorted(kit_sizes.items())}
+    fits = {m: p for m, p in fits.items() if p}
     kly = read_gds(a.kit_gds)
-    orient = orientations(*ours_size)
     print(f"xor_kit: {a.cell} {ours_size[0]:.3f} x {ours_size[1]:.3f} um against "
-          f"{len(same)} kit cells of that size, layers {' '.join(LAYERS)} "
+          f"{len(fits)} kit cells of that footprint in {sum(len(p) for p in fits.values())} "
+          f"placements, layers {' '.join(LAYERS)} "
           f"({', '.join(f'{n} {l}/{d}' for n, (l, d) in nums.items())}), "
-          f"orientations {' '.join(orient)}")
-    if not same:
-        die(f"no kit cell of size {ours_size[0]:.3f} x {ours_size[1]:.3f} in {a.kit_lef}")
+          f"orientations {' '.join(ORIENTATIONS)}")
+    if not fits:
+        die(f"no kit cell of footprint {ours_size[0]:.3f} x {ours_size[1]:.3f} um "
+            f"in any orientation in {a.kit_lef}")
     equal, nearest = [], None
-    for name in same:
+    for name, place in fits.items():
         kc = kly.cell(name)
         if kc is None:
             die(f"kit cell {name} of {a.kit_lef} missing from {a.kit_gds}")
         kit = regions(kly, kc, nums)
-        for oname, t in orient.items():
+        for oname, t in place.items():
             area = xor_area(ours, kit, t)
             if nearest is None or area < nearest[0]:
                 nearest = (area, name, oname)

@@ -1,9 +1,14 @@
-"""KLayout XOR (scripts/xor_kit.py) of diff, poly, li1 and met1 of our row
-cells against every sky130_fd_sc_hd cell of the same width, in four
-orientations: each of ours must be equal to none. The check must fail on a
-kit cell's own GDS (copied from the kit file into build/), also when mirrored,
-and must see a copy that differs from the kit cell by one li1 shape moved one
-grid step (0.005 um) as equal to none.
+"""KLayout XOR (scripts/xor_kit.py) of diff, poly, li1 and met1 of every
+{template cell} pair the library builds (the Makefile's TEMPLATES and
+CELLS_<template>, as testlib's `pairs`) against every sky130_fd_sc_hd cell
+whose footprint matches the cell's in any of eight orientations (as drawn,
+mirrored either way or both, each also turned by 90 degrees: a slice cell is
+a row cell turned by 90 degrees): each of ours must be equal to none.
+Per pair, the check must fail on the cell's kit cell's own GDS (copied from
+the kit file into build/kit/<kit cell>/), also when mirrored and when turned
+by 90 degrees, and must see a copy that differs from the kit cell by one li1
+shape moved one grid step (0.005 um) as equal to none. Cases are named
+"<template>/<cell> <what>".
 """
 import os
 import subprocess
@@ -14,8 +19,7 @@ import klayout.db as db
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd"
-KIT_CELL = "sky130_fd_sc_hd__and2b_1"
-CELLS = ["and2b_1"]
+KIT_LEF = f"{KIT}/lef/sky130_fd_sc_hd.lef"
 failed = 0
 
 
@@ -31,15 +35,44 @@ def fail(case, what, where):
     print(f"FAIL {case}: {' '.join(what.split())} ({where})", flush=True)
 
 
-def need(target):
-    """build a make target (relative to the root); on failure report and exit"""
-    r = subprocess.run(["make", "-C", ROOT, "-s", "--no-print-directory", target],
+def make(args, case, where):
+    """run make in the root; on failure report the case and exit"""
+    r = subprocess.run(["make", "-C", ROOT, "-s", "--no-print-directory", *args],
                        capture_output=True, text=True)
     if r.returncode:
         last = (r.stdout + r.stderr).strip().splitlines()[-1:] or ["?"]
-        fail(f"build {target}", f"make {target} failed: {last[0]}", target)
+        fail(case, f"make {' '.join(args)} failed: {last[0]}", where)
         sys.exit(1)
+    return r.stdout.strip()
+
+
+def need(target, case=None):
+    """build a make target (relative to the root); on failure report and exit"""
+    make([target], case or f"build {target}", target)
     return os.path.join(ROOT, target)
+
+
+def make_var(name):
+    """the value of a make variable of the Makefile (as testlib's make_var)"""
+    rule = f"nemat-print-var: ; @echo $({name})"
+    return make(["--eval", rule, "nemat-print-var"], f"make variable {name}", "Makefile")
+
+
+def pairs():
+    """every (template, cell) pair the library builds, templates in the Makefile's order"""
+    return [(t, c) for t in make_var("TEMPLATES").split() for c in make_var(f"CELLS_{t}").split()]
+
+
+def lef_size(path, macro):
+    """(width, height) in nm of a macro's SIZE in a LEF file, or None"""
+    cur = None
+    for line in open(path):
+        w = line.split()
+        if len(w) >= 2 and w[0] == "MACRO":
+            cur = w[1]
+        elif len(w) >= 4 and w[0] == "SIZE" and cur == macro:
+            return round(float(w[1]) * 1000), round(float(w[3]) * 1000)
+    return None
 
 
 def xor(gds, cell, lef):
@@ -54,15 +87,15 @@ def xor(gds, cell, lef):
     return r.returncode, equal, " | ".join(lines)
 
 
-def kit_copy(path, trans=None, nudge_li1=False):
+def kit_copy(kit_cell, path, trans=None, nudge_li1=False):
     """write the kit cell, from the kit's GDS, to path (optionally transformed,
     or with its first li1 shape moved 5 nm to the right)"""
     src = db.Layout()
     src.read(f"{KIT}/gds/sky130_fd_sc_hd.gds")
     ly = db.Layout()
     ly.dbu = src.dbu
-    top = ly.create_cell(KIT_CELL)
-    top.copy_tree(src.cell(KIT_CELL))
+    top = ly.create_cell(kit_cell)
+    top.copy_tree(src.cell(kit_cell))
     if trans is not None:
         top.transform(trans)
     if nudge_li1:
@@ -73,40 +106,69 @@ def kit_copy(path, trans=None, nudge_li1=False):
     return path
 
 
-# ours: equal to no kit cell
-for cell in CELLS:
-    name = f"nemat_row__{cell}"
-    gds = need(f"build/row/{cell}/{name}.gds")
-    lef = need(f"build/row/{cell}/{name}.lef")
+def lef_copy(path, macro, size):
+    """a LEF holding one macro's SIZE (nm), for a turned copy of a kit cell"""
+    with open(path, "w") as f:
+        f.write(f"MACRO {macro}\n  SIZE {size[0] / 1000:.3f} BY {size[1] / 1000:.3f} ;\nEND {macro}\n")
+    return path
+
+
+def check_ours(t, c):
+    """ours: equal to no kit cell"""
+    name = f"nemat_{t}__{c}"
+    case = f"{t}/{c} xor_kit"
+    gds = need(f"build/{t}/{c}/{name}.gds", case)
+    lef = need(f"build/{t}/{c}/{name}.lef", case)
     rc, equal, out = xor(gds, name, lef)
     if equal is None or rc == 2:
-        fail(f"xor_kit_{cell}", f"xor_kit.py gave no verdict: {out}", f"build/row/{cell}/{name}.gds")
+        fail(case, f"xor_kit.py gave no verdict: {out}", f"build/{t}/{c}/{name}.gds")
     elif equal:
-        fail(f"xor_kit_{cell}", f"{name} equals kit cell {', '.join(equal)} in diff, poly, li1, met1",
-             f"build/row/{cell}/{name}.gds")
+        fail(case, f"{name} equals kit cell {', '.join(equal)} in diff, poly, li1, met1",
+             f"build/{t}/{c}/{name}.gds")
     else:
-        ok(f"xor_kit_{cell}")
-
-# faults: the kit cell's own GDS, as drawn and mirrored, must be found equal
-kdir = os.path.join(ROOT, "build", "kit", KIT_CELL)
-klef = f"{KIT}/lef/sky130_fd_sc_hd.lef"
-width = 2760  # nm, the kit and2b_1's SIZE in its LEF, checked below
-for case, fname, trans, want in [
-        ("fault_kit_cell_found", "kit_copy.gds", None, f"{KIT_CELL} R0"),
-        ("fault_kit_cell_mirrored_found", "kit_copy_mirrored.gds", db.Trans(2, True, width, 0), f"{KIT_CELL} MY")]:
-    path = kit_copy(os.path.join(kdir, fname), trans)
-    rc, equal, out = xor(path, KIT_CELL, klef)
-    if equal is not None and want in equal and rc == 1 and "2.760 x 2.720" in out:
         ok(case)
-    else:
-        fail(case, f"xor_kit.py did not find {want}: {out}", f"build/kit/{KIT_CELL}/{fname}")
 
-# just past the limit: one li1 shape moved one grid step is no longer equal
-path = kit_copy(os.path.join(kdir, "kit_copy_li1_step.gds"), nudge_li1=True)
-rc, equal, out = xor(path, KIT_CELL, klef)
-if equal == [] and rc == 0:
-    ok("kit_cell_one_step_off_not_equal")
-else:
-    fail("kit_cell_one_step_off_not_equal", f"xor_kit.py missed a 0.005 um change: {out}",
-         f"build/kit/{KIT_CELL}/kit_copy_li1_step.gds")
-sys.exit(1 if failed else 0)
+
+def check_kit_faults(t, c, kit_cell):
+    """the kit cell's own GDS, as drawn, mirrored and turned, must be found
+    equal; one li1 shape one grid step off must not"""
+    kdir = os.path.join(ROOT, "build", "kit", kit_cell)
+    size = lef_size(KIT_LEF, kit_cell)
+    if size is None:
+        fail(f"{t}/{c} fault_kit_cell_found", f"no SIZE of {kit_cell}", KIT_LEF)
+        return
+    w, h = size
+    turned = lef_copy(os.path.join(kdir, "kit_copy_r90.lef"), kit_cell, (h, w))
+    for case, fname, trans, lef, dims, want in [
+            ("fault_kit_cell_found", "kit_copy.gds", None, KIT_LEF, (w, h), "R0"),
+            ("fault_kit_cell_mirrored_found", "kit_copy_mirrored.gds", db.Trans(2, True, w, 0),
+             KIT_LEF, (w, h), "MY"),
+            ("fault_kit_cell_turned_found", "kit_copy_r90.gds", db.Trans(1, False, h, 0),
+             turned, (h, w), "R90")]:
+        path = kit_copy(kit_cell, os.path.join(kdir, fname), trans)
+        rc, equal, out = xor(path, kit_cell, lef)
+        dim = f"{dims[0] / 1000:.3f} x {dims[1] / 1000:.3f}"
+        if equal is not None and f"{kit_cell} {want}" in equal and rc == 1 and dim in out:
+            ok(f"{t}/{c} {case}")
+        else:
+            fail(f"{t}/{c} {case}", f"xor_kit.py did not find {kit_cell} {want} ({dim} um): {out}",
+                 f"build/kit/{kit_cell}/{fname}")
+    # just past the limit: one li1 shape moved one grid step is no longer equal
+    path = kit_copy(kit_cell, os.path.join(kdir, "kit_copy_li1_step.gds"), nudge_li1=True)
+    rc, equal, out = xor(path, kit_cell, KIT_LEF)
+    if equal == [] and rc == 0:
+        ok(f"{t}/{c} kit_cell_one_step_off_not_equal")
+    else:
+        fail(f"{t}/{c} kit_cell_one_step_off_not_equal", f"xor_kit.py missed a 0.005 um change: {out}",
+             f"build/kit/{kit_cell}/kit_copy_li1_step.gds")
+
+
+def main():
+    for t, c in pairs():
+        check_ours(t, c)
+        check_kit_faults(t, c, make_var(f"CELL_KIT_{c}"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
