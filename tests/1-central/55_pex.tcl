@@ -1,14 +1,20 @@
-# The Magic extraction for simulation (C and R): ours and the kit's and2b_1.
-# Each netlist: the subckt is the cell, its ports in the CDL's order, the
-# CDL's devices (model, w, l), nonzero parasitic caps on every port, extresist
-# resistors; and it simulates in ngspice (combined sky130 library, tt) with
-# X = !A_N & B in all four input states, instanced by position in CDL order.
-# Fault cases damage copies in build/ and must be caught by the same checks.
+# The Magic extraction for simulation (C and R), for every {template cell}
+# pair the library builds (testlib `pairs`): ours, nemat_<T>__<cell>, and its
+# kit cell's (the description's `kit`). Each netlist: the subckt is the cell,
+# its ports in the CDL's order, the CDL's devices (model, w, l), nonzero
+# parasitic caps on every port, extresist resistors; and it simulates in
+# ngspice (combined sky130 library, tt) with each output as the cell's
+# function gives it (Liberty operators ! & | ^, C precedence) in every input
+# state, instanced by position in CDL order. The cell's signal inputs are the
+# CDL's pins its function reads; VPWR, VPB are tied high, VGND, VNB low.
+# Fault cases per pair damage copies in build/<T>/<cell>/ext/faults/ and must
+# be caught by the same checks: the first two ports swapped, no caps, no
+# resistors, the first device dropped, the first device twice as wide; in
+# ngspice, ours with its first two signal inputs swapped on the subckt line.
+# Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
 set pdk $::env(PDK_ROOT)
-set ours_cell nemat_row__and2b_1
-set kit_cell sky130_fd_sc_hd__and2b_1
 set kit_cdl $pdk/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
 set vdd 1.8
 
@@ -116,48 +122,108 @@ proc check_pex {path cell cdl cdl_cell} {
     return $errs
 }
 
-# write a damaged copy of a netlist: the text through a string map or a line filter
-proc damage {src dst {map {}} {drop ""}} {
+# write a damaged copy of a netlist: the text through a string map, a line
+# filter, or a line rewrite {regexp replacement}
+proc damage {src dst {map {}} {drop ""} {rewrite {}}} {
     set fh [open $src r]; set text [read $fh]; close $fh
     set out {}
     foreach l [split [string map $map $text] \n] {
         if {$drop ne "" && [regexp $drop $l]} continue
+        if {[llength $rewrite]} { set l [regsub [lindex $rewrite 0] $l [lindex $rewrite 1]] }
         lappend out $l
     }
     set fh [open $dst w]; puts -nonewline $fh [join $out \n]; close $fh
     return $dst
 }
 
-# a copy of a netlist with its subckt renamed (to instance it beside the original)
-proc renamed_copy {src dst from to} {
-    damage $src $dst [list ".subckt $from " ".subckt $to " ".ends" ".ends"]
+# the pins of the .SUBCKT line of cells/<cell>.cdl
+proc cdl_pins {cell} {
+    lindex [subckt [file join $::root cells $cell.cdl] $cell] 0
+}
+
+# the cell's signal inputs: the CDL pins its function reads, in CDL order
+proc signal_inputs {cell fn} {
+    set names {}
+    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
+}
+
+# the value (0/1) of a Liberty function expression for input values (dict pin -> 0/1)
+proc eval_function {e values} {
+    set t [string map {* & + |} $e]
+    set out ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|^()]|\S} $t] {
+        if {[regexp {^[A-Za-z_]} $tok]} {
+            if {![dict exists $values $tok]} { error "function '$e': unknown input $tok" }
+            append out [dict get $values $tok]
+        } elseif {$tok in {! & | ^ ( )}} {
+            append out $tok
+        } else {
+            error "function '$e': operator '$tok' not read"
+        }
+    }
+    # $out holds only 0, 1, operators and parentheses: evaluated as an expression
+    return [expr "!!($out)"]
+}
+
+# the input values of state s (first input the most significant bit): dict pin -> 0/1
+proc state_values {inputs s} {
+    set n [llength $inputs]; set d [dict create]
+    foreach p $inputs j [lsearch -all $inputs *] { dict set d $p [expr {($s >> ($n - 1 - $j)) & 1}] }
+    return $d
+}
+
+# PWL text for one input through the states: 2 ns a state, 100 ps edges
+proc state_pwl {inputs j vdd} {
+    set n [llength $inputs]; set prev 0; set pts {0 0}
+    for {set s 1} {$s < (1 << $n)} {incr s} {
+        set v [dict get [state_values $inputs $s] [lindex $inputs $j]]
+        if {$v != $prev} { lappend pts [expr {2 * $s - 0.1}]n [expr {$prev * $vdd}] [expr {2 * $s}]n [expr {$v * $vdd}] }
+        set prev $v
+    }
+    return $pts
 }
 
 # one ngspice run: each {inst cell netlist} instanced in the CDL's port order,
-# driven through the four input states; returns dict inst -> {X per state}
-proc simulate {dir insts ports} {
+# driven through every input state; returns dict inst -> {{outputs} per state}
+proc simulate {dir insts ports inputs outputs} {
     global pdk vdd
+    set nstates [expr {1 << [llength $inputs]}]
     set deck [file join $dir pex_sim.spice]
     set fh [open $deck w]
-    puts $fh "* pex netlists in ngspice, four input states"
+    puts $fh "* pex netlists in ngspice, every input state of [join $inputs { }]"
     puts $fh ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
     foreach i $insts { puts $fh ".include [lindex $i 2]" }
     puts $fh ".option gmin=1e-15\n.temp 25"
     puts $fh "Vpwr vpwr 0 $vdd\nVgnd vgnd 0 0"
-    # states (A_N,B): 00 01 10 11, 2 ns each, 100 ps edges
-    puts $fh "Van an 0 pwl(0 0 3.9n 0 4n $vdd)"
-    puts $fh "Vb b 0 pwl(0 0 1.9n 0 2n $vdd 3.9n $vdd 4n 0 5.9n 0 6n $vdd)"
-    set nets [dict create A_N an B b VGND vgnd VNB vgnd VPB vpwr VPWR vpwr]
+    set nets [dict create VGND vgnd VNB vgnd VPB vpwr VPWR vpwr]
+    foreach p $inputs j [lsearch -all $inputs *] {
+        puts $fh "Vin$j in$j 0 pwl([join [state_pwl $inputs $j $vdd]])"
+        dict set nets $p in$j
+    }
     set ctl {}
     foreach i $insts {
         lassign $i inst cell
-        set conns [lmap p $ports {expr {$p eq "X" ? "x_$inst" : [dict get $nets $p]}}]
-        puts $fh "X$inst [join $conns] $cell\nC$inst x_$inst 0 5f"
-        foreach s {0 1 2 3} {
-            lappend ctl "meas tran ${inst}_s$s find v(x_$inst) at=[expr {$s * 2 + 1.8}]n"
+        set conns {}
+        foreach p $ports {
+            if {$p in $outputs} {
+                lappend conns x_${inst}_[string tolower $p]
+            } elseif {[dict exists $nets $p]} {
+                lappend conns [dict get $nets $p]
+            } else {
+                error "port $p is no signal input, output or supply"
+            }
+        }
+        puts $fh "X$inst [join $conns] $cell"
+        foreach o $outputs {
+            set node x_${inst}_[string tolower $o]
+            puts $fh "C${inst}_[string tolower $o] $node 0 5f"
+            for {set s 0} {$s < $nstates} {incr s} {
+                lappend ctl "meas tran ${inst}_[string tolower $o]_s$s find v($node) at=[expr {$s * 2 + 1.8}]n"
+            }
         }
     }
-    puts $fh ".control\ntran 5p 8n\n[join $ctl \n]\n.endc\n.end"
+    puts $fh ".control\ntran 5p [expr {2 * $nstates}]n\n[join $ctl \n]\n.endc\n.end"
     close $fh
     # the kit's combined-library settings, and one thread (read before the deck)
     set fh [open [file join $dir .spiceinit] w]
@@ -173,69 +239,116 @@ proc simulate {dir insts ports} {
     foreach i $insts {
         set inst [lindex $i 0]
         set vals {}
-        foreach s {0 1 2 3} {
-            if {[regexp "(?n)^${inst}_s$s\\s*=\\s*(\\S+)" $out -> v]} { lappend vals $v } else { lappend vals "" }
+        for {set s 0} {$s < $nstates} {incr s} {
+            set vs {}
+            foreach o $outputs {
+                set m ${inst}_[string tolower $o]_s$s
+                lappend vs [expr {[regexp "(?n)^$m\\s*=\\s*(\\S+)" $out -> v] ? $v : ""}]
+            }
+            lappend vals $vs
         }
         dict set res $inst $vals
     }
     return $res
 }
 
-# the states whose X misses !A_N & B (a state: "A_N B got")
-proc wrong_states {vals} {
+# the states whose outputs miss the function (a state: "A_N=0 B=1 X=got")
+proc wrong_states {vals inputs fn} {
     global vdd
     set bad {}
-    foreach s {0 1 2 3} an {0 0 1 1} b {0 1 0 1} v $vals {
-        set want [expr {!$an && $b}]
-        if {$v eq "" || ($want && $v < 0.9 * $vdd) || (!$want && $v > 0.1 * $vdd)} {
-            lappend bad "A_N=$an B=$b X=[expr {$v eq {} ? {none} : $v}]"
+    foreach vs $vals s [lsearch -all $vals *] {
+        set in [state_values $inputs $s]
+        set miss 0; set got {}
+        foreach {o e} $fn v $vs {
+            if {[catch {eval_function $e $in} want]} { return [list "function of $o: $want"] }
+            if {$v eq "" || ($want && $v < 0.9 * $vdd) || (!$want && $v > 0.1 * $vdd)} { set miss 1 }
+            lappend got "$o=[expr {$v eq {} ? {none} : $v}]"
         }
+        if {$miss} { lappend bad "[join [lmap {p b} $in {string cat $p = $b}] { }] [join $got { }]" }
     }
     return $bad
 }
 
-set cdl [file join $::root cells and2b_1.cdl]
-set ours [need build/row/and2b_1/ext/$ours_cell.pex.spice]
-set kit [need build/kit/$kit_cell/ext/$kit_cell.pex.spice]
-set dir [file join $::root build row and2b_1 ext faults]
-file delete -force $dir; file mkdir $dir
-lassign [subckt $cdl and2b_1] cdl_ports
+# a copy of a netlist with the w= of its first device (X card) doubled
+proc wider_first {src dst} {
+    set fh [open $src r]; set text [read $fh]; close $fh
+    set out {}; set done 0
+    foreach l [split $text \n] {
+        if {!$done && [regexp {^(X\S* .* w=)([0-9.]+)( .*)$} $l -> a w b]} {
+            set l "$a[expr {2 * $w}]$b"; set done 1
+        }
+        lappend out $l
+    }
+    set fh [open $dst w]; puts -nonewline $fh [join $out \n]; close $fh
+    return $dst
+}
 
-# the netlists as extracted
-foreach {case path cell ref refcell} [list \
-        pex_ours $ours $ours_cell $cdl and2b_1 \
-        pex_kit $kit $kit_cell $kit_cdl $kit_cell] {
-    set errs [check_pex $path $cell $ref $refcell]
-    check $case [expr {![llength $errs]}] [join $errs "; "] [file tail $path]
+# the netlists as extracted, ours and its kit cell's, against their CDLs
+proc check_netlists {t c name ours kit_cell kit} {
+    global kit_cdl
+    set cdl [file join $::root cells $c.cdl]
+    foreach {case path cell ref refcell} [list \
+            pex_ours $ours $name $cdl $c \
+            pex_kit $kit $kit_cell $kit_cdl $kit_cell] {
+        set errs [check_pex $path $cell $ref $refcell]
+        check "$t/$c $case" [expr {![llength $errs]}] [join $errs "; "] [file tail $path]
+    }
 }
 
 # fault copies: each must fail check_pex with the named kind of miss
-set faults [list \
-    fault_ports_swapped [damage $ours $dir/ports.spice [list "$ours_cell A_N B " "$ours_cell B A_N "]] ports \
-    fault_no_caps [damage $ours $dir/nocap.spice {} {^C[0-9]+ }] capacitance \
-    fault_no_res [damage $ours $dir/nores.spice {} {^R[0-9]+ }] resistance \
-    fault_device_missing [damage $ours $dir/nodev.spice {} {^X0 }] devices \
-    fault_width_changed [damage $ours $dir/width.spice {" w=0.42 " " w=0.84 "}] devices]
-foreach {case path kind} $faults {
-    set errs [check_pex $path $ours_cell $cdl and2b_1]
-    check $case [string match "*$kind*" [join $errs]] \
-        "the damaged copy passed the $kind check" [file tail $path]
+proc check_faults {t c name ours dir} {
+    set cdl [file join $::root cells $c.cdl]
+    lassign [cdl_pins $c] p1 p2
+    set faults [list \
+        fault_ports_swapped [damage $ours $dir/ports.spice [list "$name $p1 $p2 " "$name $p2 $p1 "]] ports \
+        fault_no_caps [damage $ours $dir/nocap.spice {} {^C[0-9]+ }] capacitance \
+        fault_no_res [damage $ours $dir/nores.spice {} {^R[0-9]+ }] resistance \
+        fault_device_missing [damage $ours $dir/nodev.spice {} {^X0 }] devices \
+        fault_width_changed [wider_first $ours $dir/width.spice] devices]
+    foreach {case path kind} $faults {
+        set errs [check_pex $path $name $cdl $c]
+        check "$t/$c $case" [string match "*$kind*" [join $errs]] \
+            "the damaged copy passed the $kind check" [file tail $path]
+    }
 }
 
-# ngspice: ours, the kit's, and ours with A_N and B swapped on the subckt line
-set swapped [damage $ours $dir/sim_swapped.spice \
-    [list ".subckt $ours_cell A_N B " ".subckt ${ours_cell}_swapped B A_N "]]
-set res [simulate $dir [list \
-    [list ours $ours_cell $ours] \
-    [list kit $kit_cell $kit] \
-    [list swapped ${ours_cell}_swapped $swapped]] $cdl_ports]
-foreach {case inst path} [list sim_ours ours $ours sim_kit kit $kit] {
-    set bad [wrong_states [dict get $res $inst]]
-    check $case [expr {![llength $bad]}] "X wrong in ngspice at [join $bad {, }]" \
-        "[file tail $path], build/row/and2b_1/ext/faults/pex_sim.log"
+# ngspice: ours, the kit's, and ours with its first two signal inputs swapped on the subckt line
+proc check_sim {t c name ours kit_cell kit dir fn} {
+    set inputs [signal_inputs $c $fn]
+    set where build/$t/$c/ext/faults/pex_sim.log
+    if {[llength $inputs] < 2} { fail "$t/$c fault_sim_ports_swapped" "fewer than two signal inputs ({$inputs})" cells/$c.cdl; return }
+    lassign $inputs i1 i2
+    set sw [lmap q [cdl_pins $c] {expr {$q eq $i1 ? $i2 : $q eq $i2 ? $i1 : $q}}]
+    set swapped [damage $ours $dir/sim_swapped.spice {} {} \
+        [list "^\\.subckt $name .*\$" ".subckt ${name}_swapped [join $sw]"]]
+    if {[catch {simulate $dir [list \
+            [list ours $name $ours] \
+            [list kit $kit_cell $kit] \
+            [list swapped ${name}_swapped $swapped]] [cdl_pins $c] $inputs [dict keys $fn]} res]} {
+        fail "$t/$c sim_ours" $res $where; return
+    }
+    foreach {case inst path} [list sim_ours ours $ours sim_kit kit $kit] {
+        set bad [wrong_states [dict get $res $inst] $inputs $fn]
+        check "$t/$c $case" [expr {![llength $bad]}] "outputs wrong in ngspice at [join $bad {, }]" \
+            "[file tail $path], $where"
+    }
+    check "$t/$c sim_scale_um" [dict get $res scale] "ngspice did not set scale 1e-06 for the um sizes Magic writes" $where
+    check "$t/$c fault_sim_ports_swapped" [llength [wrong_states [dict get $res swapped] $inputs $fn]] \
+        "ngspice gave [join $fn { = }] with $i1 and $i2 swapped" [file tail $swapped]
 }
-check sim_scale_um [dict get $res scale] "ngspice did not set scale 1e-06 for the um sizes Magic writes" \
-    build/row/and2b_1/ext/faults/pex_sim.log
-check fault_sim_ports_swapped [llength [wrong_states [dict get $res swapped]]] \
-    "ngspice gave X = !A_N & B with A_N and B swapped" [file tail $swapped]
+
+set facts [cells]
+foreach p [pairs] {
+    lassign $p t c
+    set name nemat_${t}__$c
+    set kit_cell [dict get $facts $c kit]
+    set fn [dict get $facts $c function]
+    set ours [need build/$t/$c/ext/$name.pex.spice "$t/$c pex_ours"]
+    set kit [need build/kit/$kit_cell/ext/$kit_cell.pex.spice "$t/$c pex_kit"]
+    set dir [file join $::root build $t $c ext faults]
+    file delete -force $dir; file mkdir $dir
+    check_netlists $t $c $name $ours $kit_cell $kit
+    check_faults $t $c $name $ours $dir
+    check_sim $t $c $name $ours $kit_cell $kit $dir $fn
+}
 done
