@@ -1,15 +1,29 @@
-# The committed lib/row/nemat_row.lef equals the one regenerated from source
-# (build/row/lib/nemat_row.lef), byte for byte: Magic's `lef write` puts no date
-# in the file, so nothing is stripped. The regenerated LEF has the kit's form:
-# the kit LEF's header, and per macro CLASS CORE, SITE unithd, SYMMETRY X Y R90,
-# ORIGIN 0 0, a SIZE of whole sites by the site height (from the kit's tech
-# LEF), the CDL's pins with their directions, signal pins on li1 only, VPWR and
-# VGND on met1 with SHAPE ABUTMENT, VPB on nwell, VNB on pwell, and an OBS.
-# Damaged copies in build/ must fail the check they aim at.
+# For every template of the Makefile's TEMPLATES: the committed
+# lib/<T>/nemat_<T>.lef equals the one regenerated from source
+# (build/<T>/lib/nemat_<T>.lef), byte for byte: Magic's `lef write` puts no
+# date in the file, so nothing is stripped. The regenerated LEF holds one
+# macro nemat_<T>__<cell> per cell of CELLS_<T>, the kit LEF's header, and per
+# macro FOREIGN its name, ORIGIN 0 0, a SIZE, the CDL's pins with their
+# directions, signal pins on li1 only, VPWR and VGND on met1, VPB on nwell,
+# VNB on pwell, and an OBS; and the form of its template:
+# - row, the kit's form: CLASS CORE, SITE unithd, SYMMETRY X Y R90, a SIZE of
+#   whole sites by the site height (from the kit's tech LEF), VPWR and VGND
+#   with SHAPE ABUTMENT;
+# - slice, the macro form (issue 6): CLASS BLOCK, no SITE, a SIZE whose width
+#   is the slice pitch, a whole multiple of the met1 pitch (0.34 um, from the
+#   kit's tech LEF) and the same for every slice cell.
+# A template with no known form fails. Damaged copies in build/ must fail the
+# check they aim at, each with its own message: on the row LEF for the kit's
+# form (a RECT moved one grid step, a byte added, no SITE, CLASS BLOCK, a
+# signal pin on met1, no OBS, no SHAPE ABUTMENT), and on a slice-form
+# specimen (the row LEF turned into the slice form, which must pass) for the
+# slice form (a SITE added, CLASS CORE, a signal pin on met1, no OBS, a width
+# off the met1 pitch, two macros of different widths).
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
 set pdk $::env(PDK_ROOT)
 set kitref $pdk/sky130A/libs.ref/sky130_fd_sc_hd
+set tlef $kitref/techlef/sky130_fd_sc_hd__nom.tlef
 
 # read a whole file as bytes
 proc slurp {path} {
@@ -32,10 +46,17 @@ proc first_difference {a b} {
 
 # the site's width and height in um from the kit's tech LEF
 proc site_size {site} {
-    global kitref
-    set t [slurp [lindex [glob $kitref/techlef/*nom*.tlef] 0]]
-    if {![regexp "SITE $site\\s.*?SIZE (\\S+) BY (\\S+) ;" $t -> w h]} { error "no SITE $site in the kit's tech LEF" }
+    if {![regexp "SITE $site\\s.*?SIZE (\\S+) BY (\\S+) ;" [slurp $::tlef] -> w h]} { error "no SITE $site in $::tlef" }
     return [list $w $h]
+}
+
+# a routing layer's pitch in um from the kit's tech LEF
+proc layer_pitch {layer} {
+    set t [slurp $::tlef]
+    set a [string first "\nLAYER $layer\n" $t]
+    set b [string first "\nEND $layer\n" $t $a]
+    if {$a < 0 || $b < 0 || ![regexp {\n\s*PITCH\s+(\S+)\s*;} [string range $t $a $b] -> p]} { error "no PITCH of $layer in $::tlef" }
+    return $p
 }
 
 # the CDL's pins of a subckt: dict pin -> direction (I, O, B) from *.PININFO
@@ -80,53 +101,121 @@ proc read_lef {path} {
     return $macros
 }
 
-# check the kit's form of a library LEF; returns "what failed" strings
-proc check_form {path} {
-    global kitref
+# a "what failed" string if property k of a macro is not want
+proc prop_err {m p k want} {
+    if {[dict exists $p $k] && [dict get $p $k] eq $want} { return "" }
+    return "$m: [expr {[dict exists $p $k] ? "$k [dict get $p $k]" : "no $k"}], not $k $want"
+}
+
+# the pin form of a template: {direction use shape layers} a pin must have;
+# power pins VPWR and VGND carry SHAPE ABUTMENT in the kit's form (row) only
+proc pin_want {template pin cpins} {
+    set abut [expr {$template eq "row" ? "ABUTMENT" : "*"}]
+    switch -- $pin {
+        VPWR { return [list INOUT POWER $abut met1] }
+        VGND { return [list INOUT GROUND $abut met1] }
+        VPB { return [list INOUT POWER "" nwell] }
+        VNB { return [list INOUT GROUND "" pwell] }
+    }
+    set cd [expr {[dict exists $cpins $pin] ? [dict get $cpins $pin] : "-"}]
+    return [list [dict get {I INPUT O OUTPUT B INOUT - NOT_IN_CDL} $cd] SIGNAL "" li1]
+}
+
+# what fails in a macro's pins against its cell's CDL and the template's pin form
+proc pin_errs {m d template cell} {
+    set cdl [file join $::root cells $cell.cdl]
+    if {[catch {cdl_pins $cdl $cell} cpins]} { return [list "$m: $cpins"] }
+    set errs {}
+    set pins [dict get $d pins]
+    if {[lsort [dict keys $pins]] ne [lsort [dict keys $cpins]]} {
+        lappend errs "$m: pins {[lsort [dict keys $pins]]}, the CDL has {[lsort [dict keys $cpins]]}"
+    }
+    dict for {pin pd} $pins {
+        set want [pin_want $template $pin $cpins]
+        set got [list [dict get $pd dir] [dict get $pd use] [dict get $pd shape] [dict get $pd layers]]
+        if {![string match $want $got]} { lappend errs "$m: pin $pin is {$got}, wants {$want} (direction use shape layers)" }
+    }
+    return $errs
+}
+
+# what fails in the kit's form of a row macro: class, site, symmetry, whole sites
+proc row_errs {m p} {
+    set errs {}
+    foreach {k want} {CLASS CORE SYMMETRY {X Y R90} SITE unithd} {
+        set e [prop_err $m $p $k $want]
+        if {$e ne ""} { lappend errs $e }
+    }
+    if {![dict exists $p SIZE]} { return $errs }
+    lassign [site_size unithd] sw sh
+    lassign [dict get $p SIZE] w - h
+    set sites [expr {$w / $sw}]
+    if {abs($sites - round($sites)) > 1e-6 || abs($h - $sh) > 1e-6} {
+        lappend errs "$m: SIZE $w BY $h is not whole $sw um sites by $sh um"
+    }
+    return $errs
+}
+
+# what fails in the macro form of a slice macro: class, no site, its width a
+# whole multiple of the met1 pitch
+proc slice_errs {m p} {
+    set errs {}
+    set e [prop_err $m $p CLASS BLOCK]
+    if {$e ne ""} { lappend errs $e }
+    if {[dict exists $p SITE]} { lappend errs "$m: SITE [dict get $p SITE], a slice macro has no SITE" }
+    if {![dict exists $p SIZE]} { return $errs }
+    set pitch [layer_pitch met1]
+    set w [lindex [dict get $p SIZE] 0]
+    set k [expr {$w / $pitch}]
+    if {abs($k - round($k)) > 1e-6} { lappend errs "$m: width $w um is not a whole multiple of the met1 pitch $pitch um" }
+    return $errs
+}
+
+# what fails in a library LEF's frame: the kit's header, END LIBRARY, one
+# macro nemat_<template>__<cell> per cell
+proc library_errs {path template cells macros} {
     set errs {}
     set text [slurp $path]
-    set kithead [join [lrange [split [slurp $kitref/lef/sky130_fd_sc_hd.lef] \n] 0 3] \n]
+    set kithead [join [lrange [split [slurp $::kitref/lef/sky130_fd_sc_hd.lef] \n] 0 3] \n]
     if {[string first "$kithead\n" $text] != 0} { lappend errs "header is not the kit LEF's" }
     if {![regexp {\nEND LIBRARY\n$} $text]} { lappend errs "does not end with END LIBRARY" }
-    lassign [site_size unithd] sw sh
-    set macros [read_lef $path]
     if {![dict size $macros]} { lappend errs "no MACRO" }
-    dict for {m d} $macros {
-        set p [dict get $d props]
-        foreach {k want} [list CLASS CORE FOREIGN $m ORIGIN {0.000 0.000} SYMMETRY {X Y R90} SITE unithd] {
-            if {![dict exists $p $k] || [dict get $p $k] ne $want} {
-                lappend errs "$m: [expr {[dict exists $p $k] ? "$k [dict get $p $k]" : "no $k"}], not $k $want"
-            }
-        }
-        if {![dict exists $p SIZE]} { lappend errs "$m: no SIZE"; continue }
-        lassign [dict get $p SIZE] w - h
-        set sites [expr {$w / $sw}]
-        if {abs($sites - round($sites)) > 1e-6 || abs($h - $sh) > 1e-6} {
-            lappend errs "$m: SIZE $w BY $h is not whole $sw um sites by $sh um"
-        }
-        if {![dict get $d obs]} { lappend errs "$m: no OBS" }
-        if {![regexp {^nemat_row__(.+)$} $m -> cell]} { lappend errs "$m: not a row cell"; continue }
-        set cdl [file join $::root cells $cell.cdl]
-        if {[catch {cdl_pins $cdl $cell} cpins]} { lappend errs "$m: $cpins"; continue }
-        set pins [dict get $d pins]
-        if {[lsort [dict keys $pins]] ne [lsort [dict keys $cpins]]} {
-            lappend errs "$m: pins {[lsort [dict keys $pins]]}, the CDL has {[lsort [dict keys $cpins]]}"
-        }
-        dict for {pin pd} $pins {
-            set want [switch -- $pin {
-                VPWR {list INOUT POWER ABUTMENT met1}
-                VGND {list INOUT GROUND ABUTMENT met1}
-                VPB {list INOUT POWER "" nwell}
-                VNB {list INOUT GROUND "" pwell}
-                default {
-                    set cd [expr {[dict exists $cpins $pin] ? [dict get $cpins $pin] : "?"}]
-                    list [dict get {I INPUT O OUTPUT B INOUT ? ?} $cd] SIGNAL "" li1
-                }
-            }]
-            set got [list [dict get $pd dir] [dict get $pd use] [dict get $pd shape] [dict get $pd layers]]
-            if {$got ne $want} { lappend errs "$m: pin $pin is {$got}, wants {$want} (direction use shape layers)" }
-        }
+    set want [lsort [lmap c $cells {string cat nemat_${template}__ $c}]]
+    if {[lsort [dict keys $macros]] ne $want} { lappend errs "macros {[lsort [dict keys $macros]]}, the template builds {$want}" }
+    return $errs
+}
+
+# what fails in one macro: FOREIGN, ORIGIN, SIZE, OBS, the template's form, its pins
+proc macro_errs {m d template} {
+    set errs {}
+    set p [dict get $d props]
+    foreach {k v} [list FOREIGN $m ORIGIN {0.000 0.000}] {
+        set e [prop_err $m $p $k $v]
+        if {$e ne ""} { lappend errs $e }
     }
+    lappend errs {*}[${template}_errs $m $p]
+    if {![dict exists $p SIZE]} { lappend errs "$m: no SIZE" }
+    if {![dict get $d obs]} { lappend errs "$m: no OBS" }
+    if {![regexp "^nemat_${template}__(.+)\$" $m -> cell]} { return [lappend errs "$m: not a $template cell"] }
+    return [concat $errs [pin_errs $m $d $template $cell]]
+}
+
+# what fails in the slice pitch: every slice macro of one width
+proc width_errs {macros} {
+    set widths {}
+    dict for {m d} $macros {
+        if {[dict exists $d props SIZE]} { lappend widths $m [lindex [dict get $d props SIZE] 0] }
+    }
+    if {[llength [lsort -unique -real [dict values $widths]]] <= 1} { return {} }
+    return [list "slice macros of different widths (the slice pitch is one): [join [lmap {m w} $widths {string cat "$m $w"}] {, }]"]
+}
+
+# what fails in the form of a template's library LEF holding the given cells
+proc check_form {path template cells} {
+    if {$template ni {row slice}} { return [list "no LEF form known for template $template (tests/1-central/50_lef.tcl)"] }
+    set macros [read_lef $path]
+    set errs [library_errs $path $template $cells $macros]
+    dict for {m d} $macros { lappend errs {*}[macro_errs $m $d $template] }
+    if {$template eq "slice"} { lappend errs {*}[width_errs $macros] }
     return $errs
 }
 
@@ -140,21 +229,24 @@ proc damage {src dst re to} {
     return $dst
 }
 
-set regen [need build/row/lib/nemat_row.lef]
-set committed [file join $::root lib row nemat_row.lef]
+# the form name of a template in case names
+proc form_name {template} { return [dict get {row "the kit's form" slice "the slice macro form"} $template] }
 
-# the committed LEF equals the regenerated one
-if {![file exists $committed]} {
-    fail lef_committed_equal "no committed LEF (run make lib)" lib/row/nemat_row.lef
-} else {
-    set d [first_difference $committed $regen]
-    check lef_committed_equal [expr {$d eq ""}] "committed and regenerated LEF differ at $d (make lib refreshes it)" \
-        "lib/row/nemat_row.lef vs build/row/lib/nemat_row.lef"
+# every template: committed equals regenerated, and the regenerated LEF has its form
+foreach t [make_var TEMPLATES] {
+    set regen [need build/$t/lib/nemat_$t.lef]
+    set committed [file join $::root lib $t nemat_$t.lef]
+    if {![file exists $committed]} {
+        fail "lef_committed_equal $t" "no committed LEF (run make lib)" lib/$t/nemat_$t.lef
+    } else {
+        set d [first_difference $committed $regen]
+        check "lef_committed_equal $t" [expr {$d eq ""}] "committed and regenerated LEF differ at $d (make lib refreshes it)" \
+            "lib/$t/nemat_$t.lef vs build/$t/lib/nemat_$t.lef"
+    }
+    set errs [check_form $regen $t [make_var CELLS_$t]]
+    set fname [expr {$t in {row slice} ? [form_name $t] : "a known form"}]
+    check "lef_form $t: $fname" [expr {![llength $errs]}] [join $errs "; "] build/$t/lib/nemat_$t.lef
 }
-
-# the regenerated LEF has the kit's form
-set errs [check_form $regen]
-check lef_kit_form [expr {![llength $errs]}] [join $errs "; "] build/row/lib/nemat_row.lef
 
 # control of the writer: Magic (write_lef.tcl) and the assembler, run on the
 # kit's first two cells, give the kit's library LEF up to its second macro
@@ -180,26 +272,70 @@ set want "[string range $kit_lef 0 [expr {$cut + 1}]]\nEND LIBRARY\n"
 check kit_lef_reproduced [expr {[file exists $kitlib] && [slurp $kitlib] eq $want}] \
     "Magic and the assembler did not reproduce the kit LEF for [join $two {, }]: $out" build/kit/lef/kit_two.lef
 
-# faults on copies in build/: each must be caught
+# faults on copies of the row LEF in build/: each must be caught
+set regen [file join $::root build row lib nemat_row.lef]
+set rowcells [make_var CELLS_row]
 set fdir [file join $::root build row lib faults]
 file mkdir $fdir
 regexp {RECT ([-0-9.]+) } [slurp $regen] -> x1
 set x1b [format %.3f [expr {$x1 + 0.005}]]
 set copy [damage $regen $fdir/rect_step.lef "RECT $x1 " "RECT $x1b "]
-check fault_lef_rect_one_step_changed [expr {[first_difference $regen $copy] ne ""}] \
+check "fault_lef_rect_one_step_changed row" [expr {[first_difference $regen $copy] ne ""}] \
     "a LEF with a RECT moved 0.005 um compared equal" build/row/lib/faults/rect_step.lef
 set copy [damage $regen $fdir/space.lef {END LIBRARY\n} "END LIBRARY \n"]
-check fault_lef_trailing_space [expr {[first_difference $regen $copy] ne ""}] \
+check "fault_lef_trailing_space row" [expr {[first_difference $regen $copy] ne ""}] \
     "a LEF with one byte added compared equal" build/row/lib/faults/space.lef
 foreach {case re to kind} {
     fault_lef_no_site {  SITE unithd ;\n} "" "no SITE"
     fault_lef_class_block {CLASS CORE ;} "CLASS BLOCK ;" "CLASS BLOCK"
     fault_lef_signal_on_met1 {LAYER li1 ;} "LAYER met1 ;" "wants {* li1}"
     fault_lef_no_obs {\n  OBS\n.*?\n  END\n} "\n" "no OBS"
+    fault_lef_no_abutment {SHAPE ABUTMENT ;\n\s*} "" "wants {INOUT * ABUTMENT met1}"
 } {
     set copy [damage $regen $fdir/$case.lef $re $to]
-    set errs [check_form $copy]
-    check $case [string match "*$kind*" [join $errs]] "the damaged LEF passed the form check ($kind expected)" \
+    set errs [check_form $copy row $rowcells]
+    check "$case row" [string match "*$kind*" [join $errs]] "the damaged LEF passed the kit's form check ($kind expected)" \
         build/row/lib/faults/$case.lef
 }
+
+# a template with no known form fails whatever its LEF holds
+set errs [check_form $regen nosuch $rowcells]
+check "lef_form nosuch: an unknown template fails" [string match "*no LEF form known for template nosuch*" [join $errs]] \
+    "the row LEF passed as template nosuch: {$errs}" build/row/lib/nemat_row.lef
+
+# the slice form's specimen: the row LEF turned into the slice form (macros
+# renamed, CLASS BLOCK, no SITE, the width rounded up to the met1 pitch); it
+# must pass, and each damaged copy of it must fail with its own message
+set pitch [layer_pitch met1]
+set t [string map {nemat_row__ nemat_slice__ "CLASS CORE ;" "CLASS BLOCK ;" "  SITE unithd ;\n" ""} [slurp $regen]]
+foreach {all w} [regexp -all -inline {SIZE ([0-9.]+) BY} $t] {
+    set t [string map [list $all "SIZE [format %.3f [expr {ceil($w / $pitch - 1e-9) * $pitch}]] BY"] $t]
+}
+set specimen $fdir/slice_specimen.lef
+set fh [open $specimen wb]; puts -nonewline $fh $t; close $fh
+set errs [check_form $specimen slice $rowcells]
+check "slice form: specimen passes (row LEF as slice macros)" [expr {![llength $errs]}] [join $errs "; "] build/row/lib/faults/slice_specimen.lef
+regexp {SIZE ([0-9.]+) BY} $t -> sw
+set off [format %.3f [expr {$sw - 0.17}]]
+foreach {case re to kind} [list \
+    fault_lef_site_added {(  SIZE [^\n]*\n)} "\\1  SITE unithd ;\n" "a slice macro has no SITE" \
+    fault_lef_class_core {CLASS BLOCK ;} "CLASS CORE ;" "CLASS CORE, not CLASS BLOCK" \
+    fault_lef_signal_on_met1 {LAYER li1 ;} "LAYER met1 ;" "wants {* li1}" \
+    fault_lef_no_obs {\n  OBS\n.*?\n  END\n} "\n" "no OBS" \
+    fault_lef_width_off_pitch "SIZE $sw BY" "SIZE $off BY" "is not a whole multiple of the met1 pitch" \
+] {
+    set copy [damage $specimen $fdir/slice_$case.lef $re $to]
+    set errs [check_form $copy slice $rowcells]
+    check "$case slice" [string match "*$kind*" [join $errs]] "the damaged LEF passed the slice form check ($kind expected): {$errs}" \
+        build/row/lib/faults/slice_$case.lef
+}
+# two slice macros of different widths (both whole pitches) fail
+set m [lindex [dict keys [read_lef $specimen]] 0]
+set block [string range $t [string first "MACRO $m\n" $t] [expr {[string first "\nEND $m\n" $t] + [string length "\nEND $m\n"] - 1}]]
+set wide [string map [list $m ${m}_wide "SIZE $sw BY" "SIZE [format %.3f [expr {$sw + $pitch}]] BY"] $block]
+set copy $fdir/slice_fault_lef_two_widths.lef
+set fh [open $copy wb]; puts -nonewline $fh [string map [list "\nEND LIBRARY\n" "\n$wide\nEND LIBRARY\n"] $t]; close $fh
+set errs [check_form $copy slice [concat $rowcells [lmap c $rowcells {string cat $c _wide}]]]
+check "fault_lef_two_widths slice" [string match "*slice macros of different widths*" [join $errs]] \
+    "slice macros of two widths passed the slice form check: {$errs}" build/row/lib/faults/slice_fault_lef_two_widths.lef
 done
