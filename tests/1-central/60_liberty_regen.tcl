@@ -1,14 +1,17 @@
-# 60: every committed Liberty figure (lib/row/nemat_row__<corner>.lib) lies
-# within 1% of the regenerated one (build/row/lib/), or 0.5 ps for times
-# (delays, transitions, max_transition), whichever is larger; indices and text attributes are equal, and both files hold the
-# same entries. Gate cases on damaged copies of the regenerated file: a
-# figure of each kind (time, capacitance, energy, leakage) 1.2% over and
-# 1.2% under must fail, 0.8% over must pass; a delay halved must fail.
+# 60: for every template of the Makefile's TEMPLATES and every corner of its
+# CORNERS, every committed Liberty figure (lib/<T>/nemat_<T>__<corner>.lib)
+# lies within 1% of the regenerated one (build/<T>/lib/), or 0.5 ps for times
+# (delays, transitions, max_transition), whichever is larger; indices and
+# text attributes are equal, and both files hold the same entries. Gate
+# cases on damaged copies of the regenerated row tt file (they test the
+# comparison itself): a figure of each kind (time, capacitance, energy,
+# leakage) 1.2% over and 1.2% under must fail, 0.8% over must pass; a delay
+# halved must fail.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
 
-set corners {tt_025C_1v80 ss_100C_1v60}
+set corners [make_var CORNERS]
 set faults [file join $::root build tests 1-central 60_liberty_regen]
 
 # kind of a flattened Liberty entry: time, energy, index, or figure
@@ -64,20 +67,22 @@ proc damage {src dst value factor} {
     return $dst
 }
 
-foreach c $corners {
-    set regen [need build/row/lib/nemat_row__$c.lib]
-    set committed [file join $::root lib row nemat_row__$c.lib]
-    if {![file exists $committed]} {
-        fail "committed $c" "no committed Liberty" lib/row/nemat_row__$c.lib
-        continue
+foreach t [make_var TEMPLATES] {
+    foreach c $corners {
+        set regen [need build/$t/lib/nemat_${t}__$c.lib]
+        set committed [file join $::root lib $t nemat_${t}__$c.lib]
+        if {![file exists $committed]} {
+            fail "committed $t $c" "no committed Liberty" lib/$t/nemat_${t}__$c.lib
+            continue
+        }
+        set msgs [compare $committed $regen]
+        check "committed $t $c within 1% of regenerated" [expr {![llength $msgs]}] \
+            "[llength $msgs] entries differ, first: [lindex $msgs 0]" lib/$t/nemat_${t}__$c.lib
     }
-    set msgs [compare $committed $regen]
-    check "committed $c within 1% of regenerated" [expr {![llength $msgs]}] \
-        "[llength $msgs] entries differ, first: [lindex $msgs 0]" lib/row/nemat_row__$c.lib
 }
 
-# gate and fault cases on copies of the regenerated tt file
-set regen [file join $::root build row lib nemat_row__tt_025C_1v80.lib]
+# gate and fault cases on copies of the regenerated row tt file
+set regen [need build/row/lib/nemat_row__tt_025C_1v80.lib]
 file mkdir $faults
 set kinds {
     time {/cell_rise\([^/]*\)/values\[}
@@ -87,20 +92,20 @@ set kinds {
 }
 foreach {k re} $kinds {
     set pv [pick $regen $re]
-    if {$pv eq ""} { fail "gate $k" "no $k figure to damage" $regen; continue }
+    if {$pv eq ""} { fail "gate row $k" "no $k figure to damage" $regen; continue }
     lassign $pv p v
     foreach {tag f must} {over 1.012 fail under 0.988 fail inside 1.008 pass} {
         set copy [damage $regen [file join $faults $k.$tag.lib] $v $f]
         set n [llength [compare $copy $regen]]
         if {$must eq "fail"} {
-            check "gate $k $tag 1.2% fails" [expr {$n > 0}] "a $k figure scaled by $f passed ($p)" $copy
+            check "gate row $k $tag 1.2% fails" [expr {$n > 0}] "a $k figure scaled by $f passed ($p)" $copy
         } else {
-            check "gate $k inside 0.8% passes" [expr {$n == 0}] "a $k figure scaled by $f failed ($p)" $copy
+            check "gate row $k inside 0.8% passes" [expr {$n == 0}] "a $k figure scaled by $f failed ($p)" $copy
         }
     }
 }
 set pv [pick $regen {timing\(related_pin=A_N\)/cell_fall\([^/]*\)/values\[}]
 lassign $pv p v
 set copy [damage $regen [file join $faults delay_halved.lib] $v 0.5]
-check "fault delay halved fails" [expr {[llength [compare $copy $regen]] > 0}] "a halved delay passed ($p)" $copy
+check "fault row delay halved fails" [expr {[llength [compare $copy $regen]] > 0}] "a halved delay passed ($p)" $copy
 done
