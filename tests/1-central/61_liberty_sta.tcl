@@ -1,11 +1,13 @@
-# 61: OpenSTA reads each Liberty file of the row template (committed and
-# regenerated) with no error and no warning, and finds every cell group of
-# the file with its timing arcs. sta exits 0 whatever it finds, so the check
-# reads what it prints. Broken copies must fail: a syntax error (a colon
-# removed), and a table row one value short.
+# 61: OpenSTA reads each Liberty file of every template of the Makefile's
+# TEMPLATES at every corner of its CORNERS (committed lib/<T>/ and
+# regenerated build/<T>/lib/) with no error and no warning, and finds every
+# cell group of the file with its timing arcs. sta exits 0 whatever it finds,
+# so the check reads what it prints. Broken copies of the regenerated row tt
+# file must fail: a syntax error (a colon removed), and a table row one value
+# short.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
-set corners {tt_025C_1v80 ss_100C_1v60}
+set corners [make_var CORNERS]
 set ::faults [file join $::root build tests 1-central 61_liberty_sta]
 file mkdir $::faults
 set ::nread 0
@@ -44,24 +46,26 @@ proc sta_reads {lib} {
     return ""
 }
 
-foreach c $corners {
-    foreach lib [list [file join $::root lib row nemat_row__$c.lib] [need build/row/lib/nemat_row__$c.lib]] {
-        set rel [string range $lib [string length $::root/] end]
-        if {![file exists $lib]} { fail "sta reads $rel" "no such file" $rel; continue }
-        set why [sta_reads $lib]
-        check "sta reads $rel" [expr {$why eq ""}] $why $rel
+foreach t [make_var TEMPLATES] {
+    foreach c $corners {
+        foreach lib [list [file join $::root lib $t nemat_${t}__$c.lib] [need build/$t/lib/nemat_${t}__$c.lib]] {
+            set rel [string range $lib [string length $::root/] end]
+            if {![file exists $lib]} { fail "sta reads $rel" "no such file" $rel; continue }
+            set why [sta_reads $lib]
+            check "sta reads $rel" [expr {$why eq ""}] $why $rel
+        }
     }
 }
 
-# broken copies of the regenerated tt file
-set regen [file join $::root build row lib nemat_row__tt_025C_1v80.lib]
+# broken copies of the regenerated row tt file (they test the reading itself)
+set regen [need build/row/lib/nemat_row__tt_025C_1v80.lib]
 set fh [open $regen]; set text [read $fh]; close $fh
 set copy [file join $::faults no_colon.lib]
 set fh [open $copy w]; puts -nonewline $fh [regsub {rise_capacitance : } $text {rise_capacitance }]; close $fh
-check "broken copy (syntax) fails" [expr {[sta_reads $copy] ne ""}] "sta read a file with a colon removed cleanly" $copy
+check "broken row copy (syntax) fails" [expr {[sta_reads $copy] ne ""}] "sta read a file with a colon removed cleanly" $copy
 set copy [file join $::faults short_row.lib]
 set fh [open $copy w]
 puts -nonewline $fh [regsub {(cell_rise \([^\n]*\n[^\n]*\n[^\n]*\n\s*values\("[^,"]+), [^,"]+} $text {\1}]
 close $fh
-check "broken copy (short table row) fails" [expr {[sta_reads $copy] ne ""}] "sta read a table row one value short cleanly" $copy
+check "broken row copy (short table row) fails" [expr {[sta_reads $copy] ne ""}] "sta read a table row one value short cleanly" $copy
 done
