@@ -1,8 +1,9 @@
-# 62: the Verilog models (lib/row/nemat_row.v, and the regenerated
-# build/row/lib/nemat_row.v) carry specify delays equal to the tt Liberty's
-# cell_rise and cell_fall at the grid point their comment states, rounded as
-# the writer rounds (format %.3f, the 1 ps of their timescale), with the
-# Liberty's timing sense; and in Icarus each model gives its Liberty function
+# 62: for every template of the Makefile's TEMPLATES, the Verilog models
+# (lib/<T>/nemat_<T>.v, and the regenerated build/<T>/lib/nemat_<T>.v) carry
+# specify delays equal to the tt Liberty's cell_rise and cell_fall at the
+# grid point their comment states, rounded as the writer rounds (format
+# %.3f, the 1 ps of their timescale), with the Liberty's timing sense; and
+# in Icarus each model gives its Liberty function
 # for every input state and the specify delays (in integer ps) on every arc,
 # without and with USE_POWER_PINS (power off gives x).
 # Under USE_POWER_PINS each module's ports are in the kit's order, as the
@@ -11,8 +12,9 @@
 # the kit's power tail (VPWR, VGND, VPB, VNB); and an Icarus testbench that
 # connects every module by position in that order (VPWR=1 VGND=0 VPB=1
 # VNB=0) sees the function for every input state.
-# Faults: a copy with one delay changed by 1 ps must fail; a copy with VGND
-# before VPWR must fail the order check and the positional testbench.
+# Faults on copies of the regenerated row model (they test the checks
+# themselves): a copy with one delay changed by 1 ps must fail; a copy with
+# VGND before VPWR must fail the order check and the positional testbench.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
@@ -86,9 +88,9 @@ proc compare {vfile lib} {
     return $msgs
 }
 
-# an Icarus testbench of every module: truth table and arc delays;
-# returns the lines it prints (or an error)
-proc icarus {vfile lib power} {
+# an Icarus testbench of every module: truth table and arc delays; its files
+# named by tag; returns the lines it prints (or an error)
+proc icarus {vfile lib power tag} {
     set flat [libflat $lib]
     set tb [list "`timescale 1ns / 1ps" "module tb;" "realtime t0;"]
     set body {}
@@ -115,7 +117,7 @@ proc icarus {vfile lib power} {
         if {$power} { lappend body "${name}_pwr = 0; #5 \$display(\"@off $name %b\", ${name}_$out);" }
     }
     lappend tb "initial begin" {*}$body "\$finish;" "end" "endmodule"
-    set tbf [file join $::faults tb_[expr {$power ? "pp" : "np"}].v]
+    set tbf [file join $::faults tb_${tag}_[expr {$power ? "pp" : "np"}].v]
     set fh [open $tbf w]; puts $fh [join $tb \n]; close $fh
     set opts [expr {$power ? {-DUSE_POWER_PINS} : {}}]
     set vvp [file rootname $tbf].vvp
@@ -124,8 +126,8 @@ proc icarus {vfile lib power} {
 }
 
 # what an Icarus run shows wrong: truth table, delays, power-off output
-proc icarus_check {vfile lib power} {
-    if {[catch {icarus $vfile $lib $power} lines]} { return [list "iverilog: [lindex [split $lines \n] 0]"] }
+proc icarus_check {vfile lib power tag} {
+    if {[catch {icarus $vfile $lib $power $tag} lines]} { return [list "iverilog: [lindex [split $lines \n] 0]"] }
     set mods [modules $vfile]; set msgs {}; set narcs 0
     foreach l $lines {
         if {[regexp {^@tt (\S+) (\S+) (\S+) (\S+)} $l -> m s got want] && $got ne $want} {
@@ -177,13 +179,14 @@ proc want_ports {ours kit} {
     return [concat [lmap p $ours {expr {$p in $sup ? [continue] : $p}}] [lmap p $kit {expr {$p in $sup ? $p : [continue]}}]]
 }
 
-# each module of a Verilog file (under USE_POWER_PINS) with its kit cell and
-# wanted port order: dict module -> {ports want kit}, or an error
-proc port_orders {vfile} {
+# each module of a template's Verilog file (under USE_POWER_PINS) with the kit
+# cell its description names and the wanted port order: dict module ->
+# {ports want kit}, or an error
+proc port_orders {vfile template} {
     set text [powered $vfile]
     set cells [cells]; set out [dict create]
     foreach {- name} [regexp -all -inline {\mmodule\s+(\w+)} $text] {
-        set d [regsub {^nemat_row__} $name ""]
+        if {![regexp "^nemat_${template}__(.+)\$" $name -> d]} { error "$name: not a $template cell (nemat_${template}__<cell>)" }
         if {![dict exists $cells $d]} { error "$name: no description cells/$d.tcl" }
         set kc [dict get $cells $d kit]
         set kit [kit_ports $kc]
@@ -194,8 +197,8 @@ proc port_orders {vfile} {
 }
 
 # modules whose ports under USE_POWER_PINS are not in the kit's order
-proc order_problems {vfile} {
-    if {[catch {port_orders $vfile} orders]} { return [list $orders] }
+proc order_problems {vfile template} {
+    if {[catch {port_orders $vfile $template} orders]} { return [list $orders] }
     set msgs {}
     dict for {name o} $orders {
         if {[dict get $o ports] ne [dict get $o want]} {
@@ -207,12 +210,12 @@ proc order_problems {vfile} {
 
 # an Icarus testbench (USE_POWER_PINS) connecting every module by position in
 # the kit's port order, powered; returns the lines it prints (or an error)
-proc icarus_positional {vfile lib tag} {
+proc icarus_positional {vfile lib tag template} {
     set flat [libflat $lib]
     set tb [list "`timescale 1ns / 1ps" "module tb;"]
     set body {}
     set power {VPWR 1'b1 VGND 1'b0 VPB 1'b1 VNB 1'b0}
-    dict for {name o} [port_orders $vfile] {
+    dict for {name o} [port_orders $vfile $template] {
         set ins {}; set conn {}
         foreach p [dict get $o want] {
             set dk [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($p)/direction"]
@@ -237,8 +240,8 @@ proc icarus_positional {vfile lib tag} {
 }
 
 # what the positional testbench shows wrong: states whose output is not the function
-proc positional_check {vfile lib tag} {
-    if {[catch {icarus_positional $vfile $lib $tag} lines]} { return [list "positional testbench: [lindex [split $lines \n] 0]"] }
+proc positional_check {vfile lib tag template} {
+    if {[catch {icarus_positional $vfile $lib $tag $template} lines]} { return [list "positional testbench: [lindex [split $lines \n] 0]"] }
     set msgs {}; set n 0
     foreach l $lines {
         if {![regexp {^@pos (\S+) (\S+) (\S+) (\S+)} $l -> m s got want]} { continue }
@@ -249,26 +252,32 @@ proc positional_check {vfile lib tag} {
     return $msgs
 }
 
-set lib_c [file join $::root lib row nemat_row__tt_025C_1v80.lib]
-set v_c [file join $::root lib row nemat_row.v]
+foreach t [make_var TEMPLATES] {
+    set lib_c [file join $::root lib $t nemat_${t}__tt_025C_1v80.lib]
+    set v_c [file join $::root lib $t nemat_$t.v]
+    set lib_r [need build/$t/lib/nemat_${t}__tt_025C_1v80.lib]
+    set v_r [need build/$t/lib/nemat_$t.v]
+    foreach {tag v lib} [list committed $v_c $lib_c regenerated $v_r $lib_r] {
+        if {![file exists $v] || ![file exists $lib]} { fail "$t $tag specify = Liberty" "missing $v or $lib" $v; continue }
+        set msgs [compare $v $lib]
+        check "$t $tag specify = tt Liberty at the stated point" [expr {![llength $msgs]}] [lindex $msgs 0] $v
+    }
+    foreach {tag v lib} [list committed $v_c $lib_c regenerated $v_r $lib_r] {
+        if {![file exists $v] || ![file exists $lib]} { continue }
+        set msgs [order_problems $v $t]
+        check "$t $tag ports in the kit's order under USE_POWER_PINS" [expr {![llength $msgs]}] [lindex $msgs 0] $v
+        set msgs [positional_check $v $lib ${t}_$tag $t]
+        check "$t $tag icarus by position in the kit's order: function" [expr {![llength $msgs]}] [lindex $msgs 0] $v
+    }
+    foreach power {0 1} {
+        set msgs [icarus_check $v_r $lib_r $power $t]
+        check "$t icarus [expr {$power ? "with" : "without"}] USE_POWER_PINS: function and delays" [expr {![llength $msgs]}] [lindex $msgs 0] $v_r
+    }
+}
+
+# the row model and tt Liberty, regenerated: the copies below damage them
 set lib_r [need build/row/lib/nemat_row__tt_025C_1v80.lib]
 set v_r [need build/row/lib/nemat_row.v]
-foreach {tag v lib} [list committed $v_c $lib_c regenerated $v_r $lib_r] {
-    if {![file exists $v] || ![file exists $lib]} { fail "$tag specify = Liberty" "missing $v or $lib" $v; continue }
-    set msgs [compare $v $lib]
-    check "$tag specify = tt Liberty at the stated point" [expr {![llength $msgs]}] [lindex $msgs 0] $v
-}
-foreach {tag v lib} [list committed $v_c $lib_c regenerated $v_r $lib_r] {
-    if {![file exists $v] || ![file exists $lib]} { continue }
-    set msgs [order_problems $v]
-    check "$tag ports in the kit's order under USE_POWER_PINS" [expr {![llength $msgs]}] [lindex $msgs 0] $v
-    set msgs [positional_check $v $lib $tag]
-    check "$tag icarus by position in the kit's order: function" [expr {![llength $msgs]}] [lindex $msgs 0] $v
-}
-foreach power {0 1} {
-    set msgs [icarus_check $v_r $lib_r $power]
-    check "icarus [expr {$power ? "with" : "without"}] USE_POWER_PINS: function and delays" [expr {![llength $msgs]}] [lindex $msgs 0] $v_r
-}
 
 # fault: one specify delay 1 ps longer
 set fh [open $v_r]; set text [read $fh]; close $fh
@@ -278,7 +287,7 @@ set copy [file join $faults one_delay_changed.v]
 set fh [open $copy w]
 puts -nonewline $fh [regsub {=\s*\(\s*[0-9.]+\s*,} $text "= ([format %.3f [expr {$d + 0.001}]],"]
 close $fh
-check "fault delay changed by 1 ps fails" [expr {[llength [compare $copy $lib_r]] > 0}] "a changed specify delay passed" $copy
+check "fault row delay changed by 1 ps fails" [expr {[llength [compare $copy $lib_r]] > 0}] "a changed specify delay passed" $copy
 
 # gate: a Liberty delay at an exact half picosecond, written by the writer,
 # passes (the writer's rounding, not a 0.5 ps tolerance)
@@ -290,20 +299,20 @@ set fh [open $lib_r]; set text [read $fh]; close $fh
 set half [format %.10f [expr {$r + 0.0005}]]
 set libcopy [file join $faults half_ps.lib]
 if {[llength [regexp -all -inline -- [string map {. \\.} $lv] $text]] != 1} {
-    fail "gate half-ps Liberty delay passes" "the delay $lv is not unique in the text" $lib_r
+    fail "gate row half-ps Liberty delay passes" "the delay $lv is not unique in the text" $lib_r
 } else {
     set fh [open $libcopy w]; puts -nonewline $fh [string map [list $lv $half] $text]; close $fh
     set vcopy [file join $faults half_ps.v]
     nemat::verilog::write $vcopy $libcopy [dict get $m slew] [dict get $m load]
-    set msgs [concat [compare $vcopy $libcopy] [icarus_check $vcopy $libcopy 0]]
-    check "gate half-ps Liberty delay ($half ns) passes" [expr {![llength $msgs]}] [lindex $msgs 0] $vcopy
+    set msgs [concat [compare $vcopy $libcopy] [icarus_check $vcopy $libcopy 0 half_ps]]
+    check "gate row half-ps Liberty delay ($half ns) passes" [expr {![llength $msgs]}] [lindex $msgs 0] $vcopy
 }
 
 # fault: the power ports in another order (VGND before VPWR)
 set copy [file join $faults power_order.v]
 set fh [open $copy w]; puts -nonewline $fh [string map {"VPWR, VGND," "VGND, VPWR,"} $text0]; close $fh
-set msgs [order_problems $copy]
-check "fault power ports out of the kit's order fails the order check" [expr {[lsearch -glob $msgs "*: ports {* VGND VPWR *}, kit order *"] >= 0}] "the copy passed: {$msgs}" $copy
-set msgs [positional_check $copy $lib_r power_order]
-check "fault power ports out of the kit's order gives x by position" [expr {[lsearch -glob $msgs "* connected by position, state *: output x, function gives *"] >= 0}] "the positional testbench saw no x: {$msgs}" $copy
+set msgs [order_problems $copy row]
+check "fault row power ports out of the kit's order fails the order check" [expr {[lsearch -glob $msgs "*: ports {* VGND VPWR *}, kit order *"] >= 0}] "the copy passed: {$msgs}" $copy
+set msgs [positional_check $copy $lib_r power_order row]
+check "fault row power ports out of the kit's order gives x by position" [expr {[lsearch -glob $msgs "* connected by position, state *: output x, function gives *"] >= 0}] "the positional testbench saw no x: {$msgs}" $copy
 done
