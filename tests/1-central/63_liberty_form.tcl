@@ -1,4 +1,6 @@
-# 63: the form of each committed Liberty file (lib/row/nemat_row__<corner>.lib):
+# 63: the form of each committed Liberty file of every template of the
+# Makefile's TEMPLATES, at every corner of its CORNERS
+# (lib/<T>/nemat_<T>__<corner>.lib):
 # - no N/A anywhere;
 # - every timing and output power table is full 3x3 on the grid of the
 #   requirements (input slew 10, 100, 1000 ps; load 0.5, 10, 100 fF), every
@@ -11,20 +13,24 @@
 # - a cell_footprint of our own (the cell name less its drive, no kit name);
 # - units, thresholds and operating conditions as the kit's Liberty of the
 #   same corner, and the cell, pin and timing groups hold the same attributes
-#   as the kit's cell of the same function (sky130_fd_sc_hd__<base>).
-# Gate cases on damaged copies: a capacitance of 0.49 fF fails and one of
+#   as the kit's cell its description names (cells/<cell>.tcl `kit`, through
+#   `cells`; never a name made from our cell's name).
+# Gate cases on damaged copies of the committed row tt file (they test the
+# checks themselves): the cell renamed nemat_row__and2_1 (a kit cell's name,
+# but no description) fails; a capacitance of 0.49 fF fails and one of
 # exactly 0.5 fF passes (rise and fall), an N/A fails, a table row one value
 # short fails, a flipped timing sense fails, the kit's footprint fails.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
 
-set corners {tt_025C_1v80 ss_100C_1v60}
+set corners [make_var CORNERS]
 set slews {0.01 0.1 1.0}
 set loads {0.0005 0.01 0.1}
 set capmin 0.0005
 set kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set faults [file join $::root build tests 1-central 63_liberty_form]
+set ::cells [cells]
 file mkdir $faults
 
 # statements of a group body with a given name
@@ -36,19 +42,39 @@ proc attr {body name} { return [lindex [lsearch -inline -index 1 $body $name] 2]
 # numbers of a complex attribute (index or values) as rows of numbers
 proc rows {body name} { return [lmap r [attr $body $name] {lmap v [split $r ,] {string trim $v}}] }
 
-# the kit's header and its cell of the same base name, parsed
-proc kit_groups {corner cell} {
-    set f [file join $::kitlib sky130_fd_sc_hd__$corner.lib]
-    set fh [open $f]; set text [read $fh]; close $fh
+# the kit Liberty's text at a corner (read once)
+proc kit_text {corner} {
+    if {![info exists ::kittext($corner)]} {
+        set fh [open [file join $::kitlib sky130_fd_sc_hd__$corner.lib]]; set ::kittext($corner) [read $fh]; close $fh
+    }
+    return $::kittext($corner)
+}
+
+# the kit Liberty's header at a corner, parsed
+proc kit_head {corner} {
+    set text [kit_text $corner]
     set i [string first "\n    cell (" $text]
     set k 0
-    set head [lindex [nemat::liberty::statements [nemat::liberty::tokens "[string range $text 0 $i]\}"] k] 0 3]
-    regsub {^nemat_row__} $cell sky130_fd_sc_hd__ kc
+    return [lindex [nemat::liberty::statements [nemat::liberty::tokens "[string range $text 0 $i]\}"] k] 0 3]
+}
+
+# the kit cell a template's Liberty cell is compared with: the one its
+# description names (`cells`), found from our cell name less nemat_<T>__
+proc kit_name {template cn} {
+    if {![regexp "^nemat_${template}__(.+)\$" $cn -> d]} { error "$cn: not a $template cell (nemat_${template}__<cell>)" }
+    if {![dict exists $::cells $d]} { error "$cn: no description cells/$d.tcl" }
+    return [dict get $::cells $d kit]
+}
+
+# the kit's cell group of a name at a corner, parsed; an error if the kit has none
+proc kit_cell {corner kc} {
+    set text [kit_text $corner]
     set j [string first "cell (\"$kc\")" $text]
+    if {$j < 0} { error "kit Liberty $corner has no cell $kc" }
     set e [string first "\n    cell (" $text [expr {$j + 1}]]
+    if {$e < 0} { set e [string length $text] }
     set k 0
-    set kcell [lindex [nemat::liberty::statements [nemat::liberty::tokens [string range $text $j $e]] k] 0 3]
-    return [list $head $kcell]
+    return [lindex [nemat::liberty::statements [nemat::liberty::tokens [string range $text $j $e]] k] 0 3]
 }
 
 # one table: index rows as the grid (n, m) wants, values full of numbers
@@ -76,8 +102,8 @@ proc table_problems {t want1 want2 what} {
 # names of the statements of a body, sorted and unique
 proc names {body} { return [lsort -unique [lmap s $body {lindex $s 1}]] }
 
-# everything wrong with one Liberty file's form
-proc problems {lib corner} {
+# everything wrong with the form of one Liberty file of a template
+proc problems {lib corner template} {
     set p {}
     set fh [open $lib]; set text [read $fh]; close $fh
     if {[regexp -nocase {n/a} $text]} { lappend p "N/A in the file" }
@@ -85,7 +111,7 @@ proc problems {lib corner} {
     set L [lindex $tree 0 3]
     set cells [all $L cell]
     if {![llength $cells]} { return [list "no cell"] }
-    lassign [kit_groups $corner [lindex $cells 0 2 0]] khead kcell
+    set khead [kit_head $corner]
     foreach a {time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit
                capacitive_load_unit input_threshold_pct_rise input_threshold_pct_fall
                output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
@@ -99,6 +125,7 @@ proc problems {lib corner} {
     foreach a {voltage temperature} { if {[attr $oc $a] != [attr $koc $a]} { lappend p "operating_conditions $a [attr $oc $a], kit [attr $koc $a]" } }
     foreach c $cells {
         set cn [lindex $c 2 0]; set body [lindex $c 3]
+        if {[catch {kit_cell $corner [kit_name $template $cn]} kcell]} { lappend p $kcell; continue }
         if {[names $body] ne [names $kcell]} { lappend p "$cn: cell attributes {[names $body]}, kit {[names $kcell]}" }
         set fp [attr $body cell_footprint]
         if {![regexp {^(.+)_[0-9]+$} $cn -> base] || $fp ne $base || [string match sky130* $fp]} { lappend p "$cn: footprint '$fp'" }
@@ -189,12 +216,14 @@ proc cap_copy {src name pin which v} {
     return $dst
 }
 
-foreach c $corners {
-    need build/row/lib/nemat_row__$c.lib
-    set lib [file join $::root lib row nemat_row__$c.lib]
-    if {![file exists $lib]} { fail "form $c" "no committed Liberty" lib/row/nemat_row__$c.lib; continue }
-    set p [problems $lib $c]
-    check "form of lib/row/nemat_row__$c.lib" [expr {![llength $p]}] "[llength $p] problems, first: [lindex $p 0]" lib/row/nemat_row__$c.lib
+foreach t [make_var TEMPLATES] {
+    foreach c $corners {
+        need build/$t/lib/nemat_${t}__$c.lib
+        set lib [file join $::root lib $t nemat_${t}__$c.lib]
+        if {![file exists $lib]} { fail "form $t $c" "no committed Liberty" lib/$t/nemat_${t}__$c.lib; continue }
+        set p [problems $lib $c $t]
+        check "form of lib/$t/nemat_${t}__$c.lib" [expr {![llength $p]}] "[llength $p] problems, first: [lindex $p 0]" lib/$t/nemat_${t}__$c.lib
+    }
 }
 
 set c tt_025C_1v80
@@ -211,13 +240,14 @@ if {[file exists $lib]} {
         short_row {(cell_fall \(.*?values\("[0-9.]+), [0-9.]+,} {\1,} "*a row of 2 values, 3 wanted"
         sense_flipped {negative_unate} {positive_unate} "*timing_sense positive_unate, the function gives negative_unate"
         kit_footprint {cell_footprint : "[^"]*"} {cell_footprint : "sky130_fd_sc_hd__and2b"} "*footprint 'sky130_fd_sc_hd__and2b'"
+        named_as_kit_and2_1 {cell \("nemat_row__and2b_1"\)} {cell ("nemat_row__and2_1")} "nemat_row__and2_1: no description cells/and2_1.tcl"
     } { lappend cases $name [damaged $lib $name $re $sub] $want }
     foreach {name copy want} $cases {
-        set p [problems $copy $c]
+        set p [problems $copy $c row]
         if {$want ne ""} {
-            check "gate $name fails" [expr {[lsearch -glob $p $want] >= 0}] "a copy with $name passed: {$p}" $copy
+            check "gate row $name fails" [expr {[lsearch -glob $p $want] >= 0}] "a copy with $name passed: {$p}" $copy
         } else {
-            check "gate $name passes (limit inclusive)" [expr {![llength $p]}] "a copy with $name failed: [lindex $p 0]" $copy
+            check "gate row $name passes (limit inclusive)" [expr {![llength $p]}] "a copy with $name failed: [lindex $p 0]" $copy
         }
     }
 }
