@@ -1,30 +1,48 @@
 # 65: the ngspice runner's contract and its bad-input errors.
-# Runner: each corner's run of and2b_1 is one ngspice session on one deck,
-# with one thread (.spiceinit), gmin 1e-15, and the models loaded once from a
-# pruned file built in build/ from the kit's combined library, holding only
-# the device subcircuits the netlist uses; the deck alters parameters in a
-# .control loop; every figure record is complete.
-# Bad input gets one line naming the file and the item, exit status 1, and
-# leaves an earlier output untouched: a netlist without pin B, a function
-# naming a pin the netlist lacks, a missing netlist, and no kit (nokit).
+# Runner: the run of every cell of every template of the Makefile's
+# TEMPLATES, at every corner of its CORNERS, is one ngspice session on one
+# deck, with one thread (.spiceinit), gmin 1e-15, and the models loaded once
+# from a pruned file built in build/ from the kit's combined library, holding
+# only the device subcircuits the netlist uses; the deck alters parameters in
+# a .control loop; every figure record is there: per input of the cell's
+# function, a 3x3 grid of its arc, one capacitance and 3 input-pin energies,
+# and one leakage per input state.
+# Bad input (on row and2b_1's extraction: the runner itself) gets one line
+# naming the file and the item, exit status 1, and leaves an earlier output
+# untouched: a netlist without pin B, a function naming a pin the netlist
+# lacks, a missing netlist, and no kit (nokit).
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
-set cell and2b_1
-set corners {tt_025C_1v80 ss_100C_1v60}
+set corners [make_var CORNERS]
+set cells [cells]
 set faults [file join $::root build tests 1-central 65_char_runner]
 file mkdir $faults
 
 # read a file
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-foreach c $corners {
-    need build/row/$cell/char/$c/nemat_row__$cell.char
-    set run [file join $::root build row $cell char $c run]
+# the inputs of a cell's function (its description's), sorted
+proc fn_inputs {fn} {
+    set ins {}
+    foreach {out expr} $fn { lappend ins {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expr] }
+    return [lsort -unique $ins]
+}
+
+# the figure records a run of a one-output function must give: per input a
+# 3x3 arc grid, a capacitance and 3 input-pin energies; a leakage per state
+proc want_records {fn} {
+    set n [llength [fn_inputs $fn]]
+    return [expr {$n * (3 * 3 + 1 + 3) + (1 << $n)}]
+}
+
+# what breaks the runner's contract in one run of cell c of template t at corner k
+proc runner_problems {t c k} {
+    set run [file join $::root build $t $c char $k run]
     set decks [glob -nocomplain -directory $run *.spice]
     set models [lsearch -all -inline -glob $decks */models_*.spice]
     set decks [lsearch -all -inline -not -glob $decks */models_*.spice]
     set p {}
-    if {[llength $decks] != 1} { lappend p "[llength $decks] decks" }
+    if {[llength $decks] != 1} { return [list "[llength $decks] decks"] }
     set deck [lindex $decks 0]; set text [slurp $deck]
     set log [slurp [file rootname $deck].log]
     if {[llength [regexp -all -inline -line {^\.include .*models_\w+\.spice$} $text]] != 1} { lappend p "models not included exactly once" }
@@ -38,13 +56,26 @@ foreach c $corners {
     } else {
         set m [slurp [lindex $models 0]]
         set subs [lsort [regexp -all -inline -line -nocase {^\.subckt\s+\S+} $m]]
-        set used [lsort -unique [regexp -all -inline {sky130_fd_pr__\w+} [slurp [file join $::root build row $cell ext nemat_row__$cell.pex.spice]]]]
+        set used [lsort -unique [regexp -all -inline {sky130_fd_pr__\w+} [slurp [file join $::root build $t $c ext nemat_${t}__$c.pex.spice]]]]
         set subs [lmap s $subs {lindex $s 1}]
         if {$subs ne $used} { lappend p "model subcircuits {$subs}, netlist uses {$used}" }
     }
+    set fn [dict get $::cells $c function]
+    if {[llength $fn] != 2} { lappend p "function {$fn}: the record count is known for one output only" }
     set nrec [llength [regexp -all -inline -line {^@R } $log]]
-    if {$nrec != 2 * 9 + 2 + 2 * 3 + 4} { lappend p "$nrec figure records, [expr {2 * 9 + 2 + 2 * 3 + 4}] expected" }
-    check "runner $c: one session, one thread, pruned models, loop" [expr {![llength $p]}] [lindex $p 0] $run
+    if {$nrec != [want_records $fn]} { lappend p "$nrec figure records, [want_records $fn] expected" }
+    return $p
+}
+
+foreach t [make_var TEMPLATES] {
+    foreach c [make_var CELLS_$t] {
+        foreach k $corners {
+            need build/$t/$c/char/$k/nemat_${t}__$c.char
+            set p [runner_problems $t $c $k]
+            check "runner $t $c $k: one session, one thread, pruned models, loop" [expr {![llength $p]}] [lindex $p 0] \
+                build/$t/$c/char/$k/run
+        }
+    }
 }
 
 # run the characteriser; return {status first-line-of-stderr}
@@ -62,11 +93,12 @@ proc bad_input {name netlist subckt spec want {env {}}} {
     lassign [characterise $netlist $subckt $spec $out $env] code line
     set kept [expr {[slurp $out] eq "earlier output"}]
     set named [expr {[string match *$want* $line]}]
-    check "bad input $name: one-line error, earlier output kept" [expr {$code == 1 && $named && $kept}] \
+    check "bad input row $name: one-line error, earlier output kept" [expr {$code == 1 && $named && $kept}] \
         "status $code, kept $kept, message '$line' (wanted '$want')" $out
 }
 
-set pex [file join $::root build row $cell ext nemat_row__$cell.pex.spice]
+set cell and2b_1
+set pex [need build/row/$cell/ext/nemat_row__$cell.pex.spice]
 set text [slurp $pex]
 set nob [file join $faults no_pin_B.spice]
 set fh [open $nob w]
