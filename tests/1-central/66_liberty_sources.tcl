@@ -1,9 +1,11 @@
-# 66: every cell of each Liberty file of the row template (committed
-# lib/row/nemat_row__<corner>.lib and regenerated build/row/lib/, both corners)
-# holds its attributes as their sources give them:
-# - area equals the LEF SIZE of the same macro (the committed Liberty against
-#   lib/row/nemat_row.lef, the regenerated one against build/row/lib/), exact
-#   to the product of the LEF's 3-decimal width and height;
+# 66: every cell of each Liberty file of every template of the Makefile's
+# TEMPLATES (committed lib/<T>/nemat_<T>__<corner>.lib and regenerated
+# build/<T>/lib/, every corner of its CORNERS) holds its attributes as their
+# sources give them:
+# - area equals the LEF SIZE of the same macro in its template's LEF (the
+#   committed Liberty against lib/<T>/nemat_<T>.lef, the regenerated one
+#   against build/<T>/lib/), exact to the product of the LEF's 3-decimal
+#   width and height;
 # - limits within the characterised grid: output max_capacitance <= the
 #   largest load (index_2) of the cell's timing tables, every pin's
 #   max_transition <= the largest slew (index_1), and each output's
@@ -15,7 +17,9 @@
 #   related_power_pin, related_ground_pin and related_bias_pin exactly as on
 #   the kit's cell its description names (cells/<cell>.tcl `kit`), in the kit
 #   Liberty of the same corner; pins are matched by name, else by direction.
-# Fault cases on damaged copies of the regenerated tt file, each caught by its
+#   The same for every template: a slice cell's power is the kit cell's too.
+# Fault cases on damaged copies of the regenerated row tt file (they test the
+# checks themselves), each caught by its
 # own message: area halved, and 1 nm^2 over; output max_capacitance x10, and
 # 1.2% over the largest load; an input max_transition 1.5x and 1.2% over the
 # largest slew (the committed files sit at both limits and pass); the output
@@ -26,7 +30,7 @@ source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
 
-set corners {tt_025C_1v80 ss_100C_1v60}
+set corners [make_var CORNERS]
 set ::kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set ::faults [file join $::root build tests 1-central 66_liberty_sources]
 set ::cells [cells]
@@ -225,12 +229,13 @@ proc supply_ref_problems {cn body kc kbody} {
 }
 
 # power problems: pg_pins and the pins' supply references against the kit
-# cell the description names, in the kit Liberty of the same corner
-proc pg_problems {lib corner} {
+# cell the description names, in the kit Liberty of the same corner; the
+# description is our cell's name less nemat_<template>__
+proc pg_problems {lib corner template} {
     set p {}
     foreach c [lib_cells $lib] {
         lassign $c cn body
-        set d [regsub {^nemat_row__} $cn ""]
+        if {![regexp "^nemat_${template}__(.+)\$" $cn -> d]} { lappend p "$cn: not a $template cell (nemat_${template}__<cell>)"; continue }
         if {![dict exists $::cells $d]} { lappend p "$cn: no description cells/$d.tcl"; continue }
         set kc [dict get $::cells $d kit]
         if {[catch {kit_cell $corner $kc} kbody]} { lappend p "$cn: $kbody"; continue }
@@ -240,20 +245,22 @@ proc pg_problems {lib corner} {
 }
 
 # the three checks of one Liberty file: {kind problems} pairs
-proc run_checks {lib lef corner} {
-    return [list area [area_problems $lib $lef] limits [limit_problems $lib $corner] power [pg_problems $lib $corner]]
+proc run_checks {lib lef corner template} {
+    return [list area [area_problems $lib $lef] limits [limit_problems $lib $corner] power [pg_problems $lib $corner $template]]
 }
 
 set what {area "area = LEF SIZE" limits "limits within the characterised grid and the fanout's" power "pg_pins and supply pins as the kit cell's"}
-foreach c $corners {
-    foreach {tag lib lef} [list committed lib/row/nemat_row__$c.lib lib/row/nemat_row.lef \
-                                regenerated build/row/lib/nemat_row__$c.lib build/row/lib/nemat_row.lef] {
-        if {$tag eq "regenerated"} { need $lib; need $lef }
-        if {![file exists [file join $::root $lib]] || ![file exists [file join $::root $lef]]} {
-            fail "$tag $c sources" "missing $lib or $lef" $lib; continue
-        }
-        foreach {k p} [run_checks [file join $::root $lib] [file join $::root $lef] $c] {
-            check "$tag $c [dict get $what $k]" [expr {![llength $p]}] "[llength $p] problems, first: [lindex $p 0]" $lib
+foreach t [make_var TEMPLATES] {
+    foreach c $corners {
+        foreach {tag lib lef} [list committed lib/$t/nemat_${t}__$c.lib lib/$t/nemat_$t.lef \
+                                    regenerated build/$t/lib/nemat_${t}__$c.lib build/$t/lib/nemat_$t.lef] {
+            if {$tag eq "regenerated"} { need $lib; need $lef }
+            if {![file exists [file join $::root $lib]] || ![file exists [file join $::root $lef]]} {
+                fail "$tag $t $c sources" "missing $lib or $lef" $lib; continue
+            }
+            foreach {k p} [run_checks [file join $::root $lib] [file join $::root $lef] $c $t] {
+                check "$tag $t $c [dict get $what $k]" [expr {![llength $p]}] "[llength $p] problems, first: [lindex $p 0]" $lib
+            }
         }
     }
 }
@@ -289,8 +296,8 @@ proc largest_transition {lib out} {
 }
 
 set c tt_025C_1v80
-set lib [file join $::root build row lib nemat_row__$c.lib]
-set lef [file join $::root build row lib nemat_row.lef]
+set lib [need build/row/lib/nemat_row__$c.lib]
+set lef [need build/row/lib/nemat_row.lef]
 set text [slurp $lib]
 set body [lindex [lib_cells $lib] 0 1]
 set cn [lindex [lib_cells $lib] 0 0]
@@ -327,12 +334,12 @@ set cases [list \
         "$cn $in0: related_power_pin 'VGND', kit * 'VPWR'"]
 foreach {name kind damaged want} $cases {
     set copy [save $name $damaged]
-    set p [dict get [run_checks $copy $lef $c] $kind]
-    check "fault $name fails" [expr {[lsearch -glob $p $want] >= 0}] "a copy with $name did not give '$want': {$p}" $copy
+    set p [dict get [run_checks $copy $lef $c row] $kind]
+    check "fault row $name fails" [expr {[lsearch -glob $p $want] >= 0}] "a copy with $name did not give '$want': {$p}" $copy
 }
 # the dropped pg_pins give one message each, the swap one for each attribute
-set p [pg_problems [file join $::faults pg_vpb_vnb_dropped.lib] $c]
-check "fault pg_vpb_vnb_dropped names VPB too" [expr {[lsearch -glob $p "$cn: no pg_pin VPB *"] >= 0}] "no message for VPB: {$p}" pg_vpb_vnb_dropped.lib
-set p [pg_problems [file join $::faults supply_pins_swapped.lib] $c]
-check "fault supply_pins_swapped names the ground pin too" [expr {[lsearch -glob $p "$cn $in0: related_ground_pin 'VPWR', kit * 'VGND'"] >= 0}] "no message for related_ground_pin: {$p}" supply_pins_swapped.lib
+set p [pg_problems [file join $::faults pg_vpb_vnb_dropped.lib] $c row]
+check "fault row pg_vpb_vnb_dropped names VPB too" [expr {[lsearch -glob $p "$cn: no pg_pin VPB *"] >= 0}] "no message for VPB: {$p}" pg_vpb_vnb_dropped.lib
+set p [pg_problems [file join $::faults supply_pins_swapped.lib] $c row]
+check "fault row supply_pins_swapped names the ground pin too" [expr {[lsearch -glob $p "$cn $in0: related_ground_pin 'VPWR', kit * 'VGND'"] >= 0}] "no message for related_ground_pin: {$p}" supply_pins_swapped.lib
 done
