@@ -1,12 +1,17 @@
-# Issue 2, item 8: the independent bench (tests/bench/, its own decks, .meas
-# lines and Liberty reader) re-simulates the Magic extraction with parasitics
-# at tt_025C_1v80 and ss_100C_1v60 and checks every Liberty entry type of
-# nemat_row__and2b_1 at three grid points (100 ps/10 fF, 10 ps/100 fF,
-# 1000 ps/0.5 fF; both arcs): cell_rise, cell_fall, rise_transition,
-# fall_transition, rise_power, fall_power, rise_capacitance, fall_capacitance,
-# leakage_power per state, timing_sense (and function, cell_leakage_power).
+# Issue 2, item 8, and issue 6: for every cell of every template of the
+# Makefile's TEMPLATES (nemat_<T>__<cell>), the independent bench
+# (tests/bench/, its own decks, .meas lines and Liberty reader) re-simulates
+# the Magic extraction with parasitics at every corner of CORNERS
+# (build/<T>/<cell>/bench/<corner>/figures.txt) and checks every Liberty
+# entry type of the cell in build/<T>/lib/ at three grid points
+# (100 ps/10 fF, 10 ps/100 fF, 1000 ps/0.5 fF; both arcs): cell_rise,
+# cell_fall, rise_transition, fall_transition, rise_power, fall_power,
+# rise_capacitance, fall_capacitance, leakage_power per state, timing_sense
+# (and function, cell_leakage_power). The bench knows and2b_1's pins (A_N, B,
+# X), whatever the template; a cell with others fails at its bench run.
 # Tolerances and why they catch each fault: tests/bench/libcheck.tcl.
-# Damaged copies that must fail (build/row/and2b_1/bench/faults/<corner>/):
+# The committed lib/<T>/ Liberty passes the same comparison.
+# Damaged copies that must fail (build/<T>/<cell>/bench/faults/<corner>/):
 # one value halved and one doubled (each entry type), rise and fall swapped
 # (delays, transitions, capacitances), timing sense flipped, the leakiest
 # state given the least leaky's leakage, an input capacitance of 0.49 fF, and
@@ -14,8 +19,7 @@
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench libcheck.tcl]
 
-set cell nemat_row__and2b_1
-set corners {tt_025C_1v80 ss_100C_1v60}
+set corners [make_var CORNERS]
 set entries {cell_rise cell_fall rise_transition fall_transition rise_power fall_power
     rise_capacitance fall_capacitance leakage_power timing_sense function cell_leakage_power}
 
@@ -43,15 +47,19 @@ proc report_items {tag items where} {
     return $nfail
 }
 
-foreach corner $corners {
-    set fig [bench::load [need build/row/and2b_1/bench/$corner/figures.txt]]
-    set lib [need build/row/lib/nemat_row__$corner.lib]
-    set where build/row/lib/nemat_row__$corner.lib
+# every check of one cell of a template at one corner against its bench figures
+proc bench_checks {t c corner} {
+    set cell nemat_${t}__$c
+    set tag "$t $c $corner"
+    set figs build/$t/$c/bench/$corner/figures.txt
+    set fig [bench::load [need $figs]]
+    set where build/$t/lib/nemat_${t}__$corner.lib
+    set lib [need $where]
     if {[catch {libcheck::compare $lib $cell $fig $corner} items]} {
-        fail "$corner Liberty read" $items $where
-        continue
+        fail "$tag Liberty read" $items $where
+        return
     }
-    report_items $corner $items $where
+    report_items $tag $items $where
 
     # the gate points: 5% of every checked delay exceeds 2 ps, so the 6% copies test the 5% gate
     set small {}
@@ -60,20 +68,20 @@ foreach corner $corners {
             lappend small "[lrange $k 1 4]=[bench::num [expr {$v * 1e12}]]ps"
         }
     }
-    check "$corner gate points: every checked delay over 40 ps" [expr {$small eq ""}] "5% is under 2 ps at $small" build/row/and2b_1/bench/$corner/figures.txt
+    check "$tag gate points: every checked delay over 40 ps" [expr {$small eq ""}] "5% is under 2 ps at $small" $figs
 
     # the bench's own calibration: a known capacitor is recovered within 0.5%
     set cal {}
     dict for {k v} $fig {
         if {[lindex $k 0] eq "capref" && abs($v - [lindex $k 1]) > 0.005 * [lindex $k 1]} { lappend cal "[lindex $k 1] F -> $v F" }
     }
-    check "$corner bench calibration: known capacitors recovered within 0.5%" [expr {$cal eq ""}] [join $cal "; "] build/row/and2b_1/bench/$corner/bench.log
+    check "$tag bench calibration: known capacitors recovered within 0.5%" [expr {$cal eq ""}] [join $cal "; "] build/$t/$c/bench/$corner/bench.log
 
     # damaged copies: each must fail the same comparison
-    set fdir [file join $::root build row and2b_1 bench faults $corner]
+    set fdir [file join $::root build $t $c bench faults $corner]
     file delete -force $fdir
     if {[catch {libcheck::faults $lib $cell $fig $fdir} copies]} {
-        fail "$corner fault copies" "could not damage a copy: $copies" $where
+        fail "$tag fault copies" "could not damage a copy: $copies" $where
         set copies {}
     }
     # a copy is caught when it fails, on an entry type it damaged, where the
@@ -85,19 +93,19 @@ foreach corner $corners {
         lappend capdiff $p [expr {abs($r - $f) / $f}]
     }
     set capswap [expr {max([dict get $capdiff A_N], [dict get $capdiff B]) > 2 * $libcheck::tol_cap_rel}]
-    foreach c $copies {
-        lassign $c name f ents
+    foreach cp $copies {
+        lassign $cp name f ents
         set new [libcheck::new_failures $items [libcheck::compare $f $cell $fig $corner] $ents]
         if {[string match "rise_capacitance and fall_capacitance swapped" $name] && !$capswap && ![llength $new]} {
             ok [format "%s no fault to catch: %s (bench rise and fall differ by %.2f%% on A_N, %.2f%% on B, within twice the %g%% tolerance)" \
-                $corner $name [expr {100 * [dict get $capdiff A_N]}] [expr {100 * [dict get $capdiff B]}] [expr {100 * $libcheck::tol_cap_rel}]]
+                $tag $name [expr {100 * [dict get $capdiff A_N]}] [expr {100 * [dict get $capdiff B]}] [expr {100 * $libcheck::tol_cap_rel}]]
             continue
         }
-        check "$corner fault caught: $name" [expr {[llength $new] > 0}] \
+        check "$tag fault caught: $name" [expr {[llength $new] > 0}] \
             "no new failure of [join $ents {, }] (the undamaged Liberty passes there?)" $f
     }
     if {[catch {libcheck::gate_copies $lib $cell $fig [file join $fdir gate]} gates]} {
-        fail "$corner gate copies" "could not damage a copy: $gates" $where
+        fail "$tag gate copies" "could not damage a copy: $gates" $where
         set gates {}
     }
     foreach word {over under} {
@@ -113,19 +121,26 @@ foreach corner $corners {
             }
             if {!$hit} { lappend missed "$name ($f)" }
         }
-        check "$corner gate: each of $n checked delays 6% $word fails the 5% gate" [expr {$n > 0 && $missed eq ""}] \
+        check "$tag gate: each of $n checked delays 6% $word fails the 5% gate" [expr {$n > 0 && $missed eq ""}] \
             "not caught: [join $missed {; }]" $fdir/gate
     }
 
     # the committed copy passes the same comparison
-    set committed [file join $::root lib row nemat_row__$corner.lib]
+    set crel lib/$t/nemat_${t}__$corner.lib
+    set committed [file join $::root $crel]
     if {![file exists $committed]} {
-        fail "$corner committed Liberty" "missing" lib/row/nemat_row__$corner.lib
+        fail "$tag committed Liberty" "missing" $crel
     } elseif {[catch {libcheck::failures [libcheck::compare $committed $cell $fig $corner]} bad]} {
-        fail "$corner committed Liberty" $bad lib/row/nemat_row__$corner.lib
+        fail "$tag committed Liberty" $bad $crel
     } else {
-        check "$corner committed Liberty passes the bench" [expr {![llength $bad]}] \
-            "[llength $bad] off: [join [lmap i [lrange $bad 0 2] {libcheck::describe $i}] {; }]" lib/row/nemat_row__$corner.lib
+        check "$tag committed Liberty passes the bench" [expr {![llength $bad]}] \
+            "[llength $bad] off: [join [lmap i [lrange $bad 0 2] {libcheck::describe $i}] {; }]" $crel
+    }
+}
+
+foreach t [make_var TEMPLATES] {
+    foreach c [make_var CELLS_$t] {
+        foreach corner $corners { bench_checks $t $c $corner }
     }
 }
 done

@@ -113,6 +113,13 @@ proc bench::hold {ramp load} {
     expr {$ramp + 1e-9 + 80e-12 * ($load / 1e-15)}
 }
 
+# the vectors file of one of our cells, nemat_<T>__<cell> of any template:
+# tests/cases/<cell>_vectors.txt
+proc bench::vectors_file {cell} {
+    if {![regexp {^nemat_[a-z0-9]+__(.+)$} $cell -> base]} { error "bench: $cell is not one of our cells (nemat_<template>__<cell>)" }
+    return [file normalize [file join $bench::dir .. cases ${base}_vectors.txt]]
+}
+
 # the vectors of a vectors file: list of {A_N B}
 proc bench::vectors {path} {
     set fh [open $path r]; set vs {}

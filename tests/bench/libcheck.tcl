@@ -150,7 +150,7 @@ proc libcheck::compare {path cellname fig corner} {
     set vs [lsort -integer -unique [lmap k [dict keys $fig] {expr {[lindex $k 0] eq "func" && [lindex $k 1] eq $cellname ? [lindex $k 2] : [continue]}}]]
     set fbad {}
     if {[llength $vs]} {
-        set vecs [bench::vectors [file join $bench::dir .. cases and2b_1_vectors.txt]]
+        set vecs [bench::vectors [bench::vectors_file $cellname]]
         foreach i $vs {
             lassign [lindex $vecs $i] a b
             set want [dict get $fig [list func $cellname $i]]
