@@ -1,6 +1,6 @@
-# Replace the rows of one source (e.g. reports/and2b_1.md) in UNMET.md's
-# table by the rows of a file; every other line stays as it is, so a rerun
-# gives the same file.
+# Replace the rows of one source (a datasheet, e.g. datasheets/row/and2b_1.md)
+# in UNMET.md's table by the rows of a file; every other line stays as it
+# is, so a rerun gives the same file.
 # usage: tclsh scripts/update_unmet.tcl <UNMET.md> <source> <rows-file>
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh scripts/update_unmet.tcl <UNMET.md> <source> <rows-file>"

@@ -5,7 +5,7 @@ namespace eval nemat {
     variable dir [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $dir]]
 }
-foreach part {rules paint template lef spice liberty verilog} {
+foreach part {rules paint template lef spice liberty verilog datasheet} {
     source [file join $nemat::dir $part.tcl]
 }
 package provide nemat 0.1
