@@ -1,11 +1,10 @@
 # char: characterisation of every cell of every template with ngspice (one
 # session per cell and corner, one thread), the Liberty per template and
-# corner, the Verilog models, the row cells' reports against the kit, and
-# their committed copies.
+# corner, the Verilog models and their committed copies (the datasheets,
+# against the kit cell or the row version, are in mk/datasheet.mk).
 #   build/<T>/<cell>/char/<corner>/nemat_<T>__<cell>.char   (figures; run/ holds deck and log)
 #   build/kit/<kitcell>/char/<corner>/<kitcell>.char        (the kit cell, same bench)
 #   build/<T>/lib/nemat_<T>__<corner>.lib, build/<T>/lib/nemat_<T>.v
-#   build/row/<cell>/report/<cell>.md and unmet.rows -> reports/<cell>.md, UNMET.md
 # Each corner is its own target, so make -j2 runs the two side by side.
 
 # a cell's function (<output>=<Liberty expression>) and its nearest kit cell
@@ -19,7 +18,6 @@ CHAR_PKG := tcl/nemat/nemat.tcl tcl/nemat/spice.tcl
 CHAR_KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
 LIB_FILES += $(foreach t,$(TEMPLATES),$(foreach k,$(CORNERS),lib/$t/nemat_$t__$k.lib) lib/$t/nemat_$t.v)
-REPORT_FILES += $(foreach c,$(CELLS_row),reports/$c.md)
 
 .PHONY: char liberty
 char: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),build/$t/$c/char/$k/nemat_$t__$c.char)))
@@ -56,14 +54,3 @@ $(foreach k,$(CORNERS),lib/$(1)/nemat_$(1)__$(k).lib) lib/$(1)/nemat_$(1).v: lib
 	@mkdir -p $$(@D) && cp $$< $$@
 endef
 $(foreach t,$(TEMPLATES),$(eval $(call char_lib,$t)))
-
-# a row cell's report against its kit cell, and its UNMET rows
-define char_report
-build/row/$(1)/report/$(1).md: build/row/$(1)/char/$(CHAR_REPORT_CORNER)/nemat_row__$(1).char build/row/$(1)/nemat_row__$(1).lef build/kit/$(CELL_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(1)).char scripts/report_cell.tcl tcl/nemat/liberty.tcl
-	@tclsh scripts/report_cell.tcl $(1) row $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $(CHAR_KIT_LEF) $$@ $$(@D)/unmet.rows >/dev/null
-
-reports/$(1).md: build/row/$(1)/report/$(1).md scripts/update_unmet.tcl
-	@mkdir -p $$(@D) && cp $$< $$@
-	@tclsh scripts/update_unmet.tcl UNMET.md reports/$(1).md build/row/$(1)/report/unmet.rows >/dev/null
-endef
-$(foreach c,$(CELLS_row),$(eval $(call char_report,$c)))
