@@ -12,7 +12,7 @@ nearest cell.
 On a fresh machine with the tools of `scripts/setup.sh` on PATH and the kit at
 `$PDK_ROOT` (default /opt/pdk), from the root of a clone:
 
-    make lib     # builds every cell and view into build/, refreshes lib/ and reports/
+    make lib     # builds every cell and view into build/, refreshes lib/, datasheets/ and UNMET.md
     make test    # rebuilds from source into build/ and runs every check
 
 Test command: `make test`
@@ -36,7 +36,7 @@ environment, else the Makefile's defaults (`/opt/pdk`, `sky130A`,
 make, and with no kit prints one `nokit` line and runs nothing.
 
 `make -j2 lib` runs the two characterisation corners side by side. `make lib`
-also rewrites each cell's rows of `UNMET.md` from its report.
+also rewrites each cell's rows of `UNMET.md` from its datasheet.
 
 Parts on their own (each a file target under `build/`, so any check can ask
 for what it needs):
@@ -47,7 +47,8 @@ for what it needs):
 | `make pex`, `make lef` | extraction with C and R (`build/row/<cell>/ext/*.pex.spice`), cell and library LEF |
 | `make build/kit/<kitcell>/ext/<kitcell>.pex.spice` | a kit cell extracted the same way, to compare on one bench |
 | `make char`, `make liberty` | ngspice characterisation of every row cell at both corners; Liberty and Verilog in `build/row/lib/` |
-| `make bench` | the independent bench (`tests/bench/`) on ours and the kit's cell |
+| `make bench` | the independent bench (`tests/bench/`) on ours and the kit's cell, and over each datasheet's slew x load grid |
+| `make datasheet` | each cell's datasheet and layout picture in `build/<T>/<cell>/datasheet/<cell>.{md,png}` |
 | `make block` | the routed block `block/pp8` and its sign-off in `build/block/pp8/` |
 
 ## Cells
@@ -56,7 +57,7 @@ Adding a cell is adding two files, `cells/<cell>.tcl` (the description) and
 `cells/<cell>.cdl` (its hand-written schematic): nothing in the Makefile or
 `mk/` names a cell. The cell list, each output's Liberty function (the
 description's `function`, e.g. `function {X (!A_N&B)}`) and the nearest kit
-cell its report compares with (`kit sky130_fd_sc_hd__and2b_1`) are read from
+cell its datasheet compares with (`kit sky130_fd_sc_hd__and2b_1`) are read from
 the descriptions into `build/cells.mk` by `scripts/cells_mk.tcl`. A
 description key the template does not know (`lil` for `li1`) and a malformed
 CDL line (a missing terminal, a bad number, a device model our templates do
@@ -67,8 +68,13 @@ and what is wrong, before anything is drawn.
 |---|---|---|---|---|
 | and2b_1 | row | 7 sites, 3.22 x 2.72 um | X = !A_N & B (inverter, NAND2, inverter) | sky130_fd_sc_hd__and2b_1 (6 sites) |
 
-Figures against the kit cell, both Magic-extracted and run on one bench, are
-in `reports/<cell>.md`; those not yet met are rows of `UNMET.md`.
+Each cell has a one-page datasheet, `datasheets/<template>/<cell>.md`, with a
+picture of its layout beside it (`<cell>.png`, KLayout with the kit's layer
+properties): function and truth table, pins, size, the main arc's tables at
+tt, energy per output edge, leakage per input state, and its figures against
+the kit cell (a row cell; both Magic-extracted and run on one bench) or
+against its row version (a slice: area and main-arc delay). Figures not yet
+met are rows of `UNMET.md`, each naming its datasheet.
 
 ## Sign-off, per cell
 
@@ -92,7 +98,10 @@ in `reports/<cell>.md`; those not yet met are rows of `UNMET.md`.
 - Liberty area = LEF SIZE, limits within the characterised grid; pg_pins,
   supply pins and Verilog port order as the kit cell's.
 - The independent bench (`tests/bench/`, its own decks and Liberty reader)
-  checks every Liberty entry type and every report figure.
+  checks every Liberty entry type and every datasheet figure.
+- Each committed datasheet equals the regenerated one within the Liberty
+  tolerances, its picture byte for byte (KLayout renders deterministically
+  here), and `UNMET.md` has exactly one row per figure not met.
 - The block `block/pp8` (8 `nemat_row__and2b_1` and kit flops, spec in
   `block/pp8/spec.tcl`) is placed and routed by the OpenROAD flow and passes
   KLayout and Magic DRC, Magic+netgen LVS and sign-off STA with OpenRCX
@@ -113,10 +122,10 @@ on this machine; none is replaced.
 
 | path | what |
 |---|---|
-| `tcl/nemat/` | the package: one file a part, each a namespace `nemat::<part>` (rules, paint, template, lef, spice, liberty, verilog) |
+| `tcl/nemat/` | the package: one file a part, each a namespace `nemat::<part>` (rules, paint, template, lef, spice, liberty, verilog, datasheet) |
 | `cells/<cell>.tcl`, `cells/<cell>.cdl` | a cell's Tcl description (function, nearest kit cell, columns in Euler order, widths, breaks, routes, pins; coordinates may use `rule(<name>)` and the template's anchors, so it holds no rule value) and its hand-written schematic |
 | `lib/<template>/` | committed views: LEF, Liberty per corner, Verilog |
-| `reports/` | short committed reports, one per cell |
+| `datasheets/<template>/` | committed datasheets, one page and one layout picture per cell |
 | `mk/*.mk` | Makefile fragments, one per part of the flow |
 | `scripts/` | small scripts named for what they do: a Magic, netgen, OpenROAD or KLayout stage each (`build_cell`, `extract_*`, `drc_*`, `lvs_*`, `write_lef`, `characterise`, `block_*`); each decides pass or fail from what its tool printed |
 | `block/<block>/` | a routed OpenROAD block: structural Verilog, its one spec file (`spec.tcl`), SDC, flow config |
