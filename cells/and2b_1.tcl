@@ -5,9 +5,11 @@
 # unbroken, A | A_N | VPWR | A | Y | B | VPWR | Y | X; the pull-down row
 # breaks once, after the input inverter, VGND | A_N | A || Y | A | N1 | B |
 # VGND | Y | X. Gap k lies right of column k (gap 0 at the left end); N1 is
-# internal (no contact). In a width step the contact column stands in the
-# wider device's part, but for `narrow` sides in the common part (gap 3's
-# pull-down contact: low, clear of the Y pc). Columns A and B jog: over the pull-downs they stand
+# internal (no contact). In a width step the contact column stands beside
+# the wider device, its cuts over that device's channel, or for `narrow`
+# sides over the common band only, and with at most `cuts` cuts against its
+# rail (gap 3: clear of the Y pc below, and of the npc that Magic bridges
+# between the B and Y pcs, licon.4). Columns A and B jog: over the pull-downs they stand
 # right of where they stand over the pull-ups, so the break on the
 # pull-down row costs no length on the pull-up row.
 #
@@ -61,7 +63,7 @@ return [dict create \
         {p A n VGND}
         {p VPWR n {A | Y}}
         {p Y n N1}
-        {p VPWR n VGND narrow {p n}}
+        {p VPWR n VGND narrow n cuts {p 2}}
         {p X n X}
     } \
     points {

@@ -33,8 +33,8 @@ module nemat_row__and2b_1 (
 
     specify
         // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
-        (A_N -=> X) = (0.271, 0.215);
-        (B +=> X) = (0.187, 0.225);
+        (A_N -=> X) = (0.281, 0.216);
+        (B +=> X) = (0.197, 0.217);
     endspecify
 endmodule
 `endcelldefine

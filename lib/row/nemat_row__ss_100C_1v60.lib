@@ -86,24 +86,24 @@ library ("nemat_row__ss_100C_1v60") {
 
     cell ("nemat_row__and2b_1") {
         leakage_power () {
-            value : 0.0118852000;
+            value : 0.0079587700;
             when : "!A_N&!B";
         }
         leakage_power () {
-            value : 0.0113057000;
+            value : 0.0118973000;
             when : "!A_N&B";
         }
         leakage_power () {
-            value : 0.0096400900;
+            value : 0.0081594100;
             when : "A_N&!B";
         }
         leakage_power () {
-            value : 0.0129214000;
+            value : 0.0081878400;
             when : "A_N&B";
         }
-        area : 8.7584000000;
+        area : 7.5072000000;
         cell_footprint : "nemat_row__and2b";
-        cell_leakage_power : 0.0114380975;
+        cell_leakage_power : 0.0090508300;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -127,44 +127,44 @@ library ("nemat_row__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A_N") {
-            capacitance : 0.0016003632;
+            capacitance : 0.0015069714;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0015922532;
+            fall_capacitance : 0.0014973597;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("0.0050057900, 0.0047905600, 0.0047360600");
+                    values("0.0050269200, 0.0048073500, 0.0047535000");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("0.0010329500, 0.0008841590, 0.0007868960");
+                    values("0.0010264500, 0.0008787150, 0.0007806860");
                 }
             }
             max_transition : 1.0000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0016084733;
+            rise_capacitance : 0.0015165831;
         }
         pin ("B") {
-            capacitance : 0.0017258413;
+            capacitance : 0.0015684085;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0017235610;
+            fall_capacitance : 0.0015611883;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("0.0012919600, 0.0012873100, 0.0012875400");
+                    values("0.0013862700, 0.0013953900, 0.0013955700");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("-0.0012874100, -0.0012896200, -0.0012896500");
+                    values("-0.0013942400, -0.0013964100, -0.0013963700");
                 }
             }
             max_transition : 1.0000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0017281216;
+            rise_capacitance : 0.0015756286;
         }
         pin ("X") {
             direction : "output";
@@ -173,34 +173,34 @@ library ("nemat_row__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0070788900, -0.0047049600, -0.1197675600", \
-                        "0.0070162810, -0.0047734590, -0.1197843090", \
-                        "0.0067546040, -0.0050533560, -0.1200935960");
+                    values("0.0068903000, -0.0048358200, -0.1198297300", \
+                        "0.0068327050, -0.0048952350, -0.1198886050", \
+                        "0.0065899640, -0.0051638760, -0.1201468260");
                 }
                 related_pin : "A_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0086594100, 0.0211578100, 0.1362382100", \
-                        "0.0086325400, 0.0211471400, 0.1363254400", \
-                        "0.0084637400, 0.0209341400, 0.1365949400");
+                    values("0.0083633800, 0.0207660800, 0.1359620800", \
+                        "0.0083469500, 0.0207637500, 0.1357456500", \
+                        "0.0082275000, 0.0206220000, 0.1363085000");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0080419800, -0.0037180600, -0.1186347600", \
-                        "0.0078361300, -0.0039094100, -0.1188338100", \
-                        "0.0076956600, -0.0042103000, -0.1189473400");
+                    values("0.0074558600, -0.0044017800, -0.1194595000", \
+                        "0.0073010300, -0.0045309300, -0.1195879400", \
+                        "0.0071495600, -0.0047995300, -0.1196663500");
                 }
                 related_pin : "B";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0086110000, 0.0211484100, 0.1368864100", \
-                        "0.0085330300, 0.0210551200, 0.1365126200", \
-                        "0.0083037200, 0.0206996500, 0.1361626500");
+                    values("0.0083747600, 0.0207633400, 0.1363462400", \
+                        "0.0082978200, 0.0206853100, 0.1361394100", \
+                        "0.0080845000, 0.0204161700, 0.1359213700");
                 }
             }
             max_capacitance : 0.1000000000;
@@ -212,31 +212,31 @@ library ("nemat_row__ss_100C_1v60") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.2267250000, 0.3017030000, 0.7764640000", \
-                        "0.2638530000, 0.3390050000, 0.8113800000", \
-                        "0.4442590000, 0.5195060000, 0.9960780000");
+                    values("0.2245650000, 0.3008440000, 0.7849410000", \
+                        "0.2618630000, 0.3383540000, 0.8189340000", \
+                        "0.4384920000, 0.5150690000, 1.0004500000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.2436680000, 0.3549770000, 1.3272000000", \
-                        "0.2851460000, 0.3969410000, 1.3662700000", \
-                        "0.6680010000, 0.7802270000, 1.7511900000");
+                    values("0.2668990000, 0.3818280000, 1.3708900000", \
+                        "0.3085010000, 0.4239040000, 1.4072400000", \
+                        "0.6925530000, 0.8083950000, 1.7967800000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0394608000, 0.1043530000, 0.7145890000", \
-                        "0.0394621000, 0.1043860000, 0.7150620000", \
-                        "0.0397363000, 0.1046480000, 0.7150450000");
+                    values("0.0395339000, 0.1056270000, 0.7282600000", \
+                        "0.0395305000, 0.1056490000, 0.7281770000", \
+                        "0.0397931000, 0.1058750000, 0.7283160000");
                 }
                 related_pin : "A_N";
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0446844000, 0.1829080000, 1.5453600000", \
-                        "0.0446843000, 0.1829110000, 1.5453900000", \
-                        "0.0456658000, 0.1834910000, 1.5454300000");
+                    values("0.0481565000, 0.1872050000, 1.5702100000", \
+                        "0.0481609000, 0.1872420000, 1.5702000000", \
+                        "0.0489931000, 0.1876740000, 1.5702300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -245,31 +245,31 @@ library ("nemat_row__ss_100C_1v60") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.2187470000, 0.2949640000, 0.7730030000", \
-                        "0.2606390000, 0.3374640000, 0.8109570000", \
-                        "0.6914190000, 0.7755570000, 1.2565900000");
+                    values("0.2022260000, 0.2786020000, 0.7639420000", \
+                        "0.2456250000, 0.3225930000, 0.8037000000", \
+                        "0.6693900000, 0.7551410000, 1.2442000000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.1297720000, 0.2411660000, 1.2110900000", \
-                        "0.1606220000, 0.2721680000, 1.2427700000", \
-                        "0.3320120000, 0.4515950000, 1.4242700000");
+                    values("0.1521630000, 0.2668780000, 1.2521800000", \
+                        "0.1850950000, 0.3000630000, 1.2862800000", \
+                        "0.4017450000, 0.5254160000, 1.5133400000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0417532000, 0.1062310000, 0.7158390000", \
-                        "0.0417567000, 0.1062640000, 0.7164570000", \
-                        "0.0529001000, 0.1138130000, 0.7169550000");
+                    values("0.0408725000, 0.1068380000, 0.7284230000", \
+                        "0.0408751000, 0.1068020000, 0.7290340000", \
+                        "0.0535207000, 0.1155430000, 0.7294700000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0442449000, 0.1827220000, 1.5451300000", \
-                        "0.0442358000, 0.1827020000, 1.5453500000", \
-                        "0.0569224000, 0.1883220000, 1.5455500000");
+                    values("0.0478115000, 0.1871270000, 1.5700100000", \
+                        "0.0478143000, 0.1871160000, 1.5702000000", \
+                        "0.0600269000, 0.1929570000, 1.5702100000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

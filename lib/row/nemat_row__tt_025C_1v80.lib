@@ -86,24 +86,24 @@ library ("nemat_row__tt_025C_1v80") {
 
     cell ("nemat_row__and2b_1") {
         leakage_power () {
-            value : 0.0028802300;
+            value : 0.0028178700;
             when : "!A_N&!B";
         }
         leakage_power () {
-            value : 0.0083753000;
+            value : 0.0083739900;
             when : "!A_N&B";
         }
         leakage_power () {
-            value : 0.0067814400;
+            value : 0.0067718000;
             when : "A_N&!B";
         }
         leakage_power () {
-            value : 0.0069029400;
+            value : 0.0068229500;
             when : "A_N&B";
         }
-        area : 8.7584000000;
+        area : 7.5072000000;
         cell_footprint : "nemat_row__and2b";
-        cell_leakage_power : 0.0062349775;
+        cell_leakage_power : 0.0061966525;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {
@@ -127,44 +127,44 @@ library ("nemat_row__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A_N") {
-            capacitance : 0.0016989528;
+            capacitance : 0.0016097474;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0016600661;
+            fall_capacitance : 0.0015670635;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("0.0062247200, 0.0059527700, 0.0063630900");
+                    values("0.0062181400, 0.0059416100, 0.0063539400");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("0.0012716100, 0.0010306900, 0.0014386100");
+                    values("0.0012600000, 0.0010184200, 0.0014303400");
                 }
             }
             max_transition : 1.0000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0017378395;
+            rise_capacitance : 0.0016524313;
         }
         pin ("B") {
-            capacitance : 0.0018565676;
+            capacitance : 0.0016938208;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.0017969356;
+            fall_capacitance : 0.0016271001;
             internal_power () {
                 fall_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("0.0016788400, 0.0016897800, 0.0016901200");
+                    values("0.0018097900, 0.0018257000, 0.0018258600");
                 }
                 rise_power ("power_inputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
-                    values("-0.0016876600, -0.0016912100, -0.0016913800");
+                    values("-0.0018227500, -0.0018267100, -0.0018267700");
                 }
             }
             max_transition : 1.0000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0019161996;
+            rise_capacitance : 0.0017605415;
         }
         pin ("X") {
             direction : "output";
@@ -173,34 +173,34 @@ library ("nemat_row__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0087625900, -0.0061754100, -0.1519929100", \
-                        "0.0086178100, -0.0063288900, -0.1522343900", \
-                        "0.0082944900, -0.0066875100, -0.1523911100");
+                    values("0.0086315000, -0.0061922000, -0.1518948000", \
+                        "0.0084804800, -0.0063592200, -0.1520949200", \
+                        "0.0081390600, -0.0067513400, -0.1523725400");
                 }
                 related_pin : "A_N";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0108403800, 0.0266802800, 0.1731372800", \
-                        "0.0107603300, 0.0266359300, 0.1733202300", \
-                        "0.0105546100, 0.0263303100, 0.1719969100");
+                    values("0.0104089600, 0.0260568600, 0.1725248600", \
+                        "0.0103544900, 0.0260374900, 0.1727723900", \
+                        "0.0102285600, 0.0258689600, 0.1716010600");
                 }
             }
             internal_power () {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0099570600, -0.0049467400, -0.1505448400", \
-                        "0.0096299200, -0.0052616800, -0.1509135800", \
-                        "0.0099402800, -0.0052626200, -0.1505076200");
+                    values("0.0092597100, -0.0058080900, -0.1515969900", \
+                        "0.0090054000, -0.0060285000, -0.1518493000", \
+                        "0.0092831400, -0.0059737600, -0.1514171600");
                 }
                 related_pin : "B";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0107546400, 0.0266669600, 0.1727536600", \
-                        "0.0105921300, 0.0264582100, 0.1724972100", \
-                        "0.0105501400, 0.0261640800, 0.1724853800");
+                    values("0.0104404200, 0.0260537500, 0.1717767500", \
+                        "0.0102767900, 0.0259077100, 0.1716697100", \
+                        "0.0102545600, 0.0257771700, 0.1721007700");
                 }
             }
             max_capacitance : 0.1000000000;
@@ -212,31 +212,31 @@ library ("nemat_row__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.1371380000, 0.1871110000, 0.5055550000", \
-                        "0.1650400000, 0.2151630000, 0.5362120000", \
-                        "0.2210350000, 0.2712080000, 0.5907350000");
+                    values("0.1368470000, 0.1880310000, 0.5143190000", \
+                        "0.1643460000, 0.2156710000, 0.5453560000", \
+                        "0.2167340000, 0.2680970000, 0.5956200000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.1514660000, 0.2314680000, 0.9419340000", \
-                        "0.1907220000, 0.2712790000, 0.9782480000", \
-                        "0.4733430000, 0.5543020000, 1.2645400000");
+                    values("0.1597890000, 0.2415320000, 0.9643500000", \
+                        "0.1991880000, 0.2814970000, 1.0027700000", \
+                        "0.4811020000, 0.5639720000, 1.2855000000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0255890000, 0.0688406000, 0.4743310000", \
-                        "0.0255963000, 0.0688879000, 0.4744670000", \
-                        "0.0258651000, 0.0691235000, 0.4734920000");
+                    values("0.0257003000, 0.0700483000, 0.4859900000", \
+                        "0.0257034000, 0.0700644000, 0.4857740000", \
+                        "0.0259608000, 0.0702037000, 0.4851220000");
                 }
                 related_pin : "A_N";
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0303327000, 0.1334130000, 1.1435500000", \
-                        "0.0303430000, 0.1334270000, 1.1434000000", \
-                        "0.0317170000, 0.1341470000, 1.1435100000");
+                    values("0.0321095000, 0.1363190000, 1.1643600000", \
+                        "0.0321109000, 0.1363390000, 1.1645800000", \
+                        "0.0333145000, 0.1369190000, 1.1645700000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
@@ -245,31 +245,31 @@ library ("nemat_row__tt_025C_1v80") {
                 cell_fall ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.1343670000, 0.1854970000, 0.5058760000", \
-                        "0.1735890000, 0.2252550000, 0.5420930000", \
-                        "0.5073100000, 0.5729420000, 0.9001430000");
+                    values("0.1247210000, 0.1759360000, 0.5029570000", \
+                        "0.1648990000, 0.2166440000, 0.5404050000", \
+                        "0.4890450000, 0.5560390000, 0.8900000000");
                 }
                 cell_rise ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0819004000, 0.1622060000, 0.8702470000", \
-                        "0.1062580000, 0.1866200000, 0.8925110000", \
-                        "0.1823310000, 0.2708530000, 0.9808270000");
+                    values("0.0908708000, 0.1724750000, 0.8925660000", \
+                        "0.1154440000, 0.1973520000, 0.9152920000", \
+                        "0.2081090000, 0.2990050000, 1.0207600000");
                 }
                 fall_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0278475000, 0.0703791000, 0.4749550000", \
-                        "0.0278447000, 0.0703822000, 0.4751730000", \
-                        "0.0459044000, 0.0848931000, 0.4769110000");
+                    values("0.0271919000, 0.0710234000, 0.4861080000", \
+                        "0.0271847000, 0.0710277000, 0.4862510000", \
+                        "0.0461820000, 0.0864243000, 0.4882500000");
                 }
                 related_pin : "B";
                 rise_transition ("del_1_3_3") {
                     index_1("0.0100000000, 0.1000000000, 1.0000000000");
                     index_2("0.0005000000, 0.0100000000, 0.1000000000");
-                    values("0.0300206000, 0.1332950000, 1.1432900000", \
-                        "0.0301959000, 0.1333090000, 1.1432300000", \
-                        "0.0453099000, 0.1386710000, 1.1438500000");
+                    values("0.0318346000, 0.1362650000, 1.1643700000", \
+                        "0.0319429000, 0.1362670000, 1.1644600000", \
+                        "0.0466670000, 0.1418250000, 1.1649100000");
                 }
                 timing_sense : "positive_unate";
                 timing_type : "combinational";

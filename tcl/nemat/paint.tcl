@@ -169,22 +169,28 @@ proc nemat::paint::draw_contact {layer cx cy args} {
 # a column of diffusion contacts (ndiffc/pdiffc) filling y range [ya, yb] with
 # its left edge at x: as many cuts as licon.1/licon.2 allow inside licon.5c,
 # centred on the grid; returns the cuts (li1 over them is the caller's)
-proc nemat::paint::diff_contacts {layer x ya yb {item "diffusion contacts"}} {
+proc nemat::paint::diff_contacts {layer x ya yb {item "diffusion contacts"} {align centre} {most 0}} {
     set c [nemat::rules::get licon.1]
-    return [lmap y [contact_rows $ya $yb] {
+    return [lmap y [contact_rows $ya $yb $align $most] {
         draw_contact $layer [expr {$x + $c/2.0}] [expr {$y + $c/2.0}] -above none -item $item
     }]
 }
 
 # the bottom edges of the cuts of a contact column over [ya, yb]: as many as
-# licon.1/licon.2 allow inside licon.5c, centred on the grid
-proc nemat::paint::contact_rows {ya yb} {
+# licon.1/licon.2 allow inside licon.5c (at most `most`, if not 0), centred
+# on the grid, or against the low or high end (licon.5c from it)
+proc nemat::paint::contact_rows {ya yb {align centre} {most 0}} {
     set c [nemat::rules::get licon.1]; set s [nemat::rules::get licon.2]
     set e [nemat::rules::get licon.5c]; set q [nemat::rules::grid]
     set h [expr {$yb - $ya}]
     set n [expr {max(1, int(floor(($h - 2*$e + $s) / ($c + $s) + 1e-9)))}]
+    if {$most > 0} { set n [expr {min($n, $most)}] }
     set tot [expr {$n * $c + ($n - 1) * $s}]
-    set y0 [expr {floor(($ya + ($h - $tot) / 2.0) / $q + 1e-6) * $q}]
+    switch -- $align {
+        low { set y0 [expr {$ya + $e}] }
+        high { set y0 [expr {$yb - $e - $tot}] }
+        default { set y0 [expr {floor(($ya + ($h - $tot) / 2.0) / $q + 1e-6) * $q}] }
+    }
     set out {}
     for {set i 0} {$i < $n} {incr i} { lappend out [expr {round(($y0 + $i * ($c + $s)) / $q) * $q}] }
     return $out

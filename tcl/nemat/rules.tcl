@@ -16,6 +16,7 @@ namespace eval nemat::rules {
     variable canon          ;# dict: any type name -> canonical name
     variable residues       ;# dict: contact type -> its residue types
     variable unit 0.001     ;# microns per DRC unit (set by load)
+    variable cifops         ;# gdsii output style: "layer from op" -> um
     variable grid 0.005     ;# manufacturing grid in microns (set by load)
     # the Magic types our LV standard cells draw, and the metal stack above
     variable std {ndiff pdiff scnmos scpmoshvt poly polycont ndiffc pdiffc
@@ -42,6 +43,7 @@ proc nemat::rules::load {{file ""}} {
     set lines [join_continued [split $text \n]]
     read_types $lines
     read_scale $lines
+    read_cif $lines
     set table [dict create]
     foreach {lineno stmt variant} [drc_statements $lines] {
         set e [parse_statement $stmt $lineno $variant]
@@ -246,6 +248,35 @@ proc nemat::rules::line {name {layers {}}} {
     foreach e [entries $name] {
         if {[dict get $e full] && [is_std $e] && [dict get $e value] == $v
             && (![llength $layers] || [matches $e $layers])} { return [dict get $e line] }
+    }
+}
+
+# the value (microns) of the first `op` operation (grow, bridge, ...) of the
+# first rule for a CIF layer from a type (e.g. NPC from pc) in the gdsii
+# output style of the tech file: how Magic generates a mask layer
+proc nemat::rules::cif {layer from op} {
+    variable techfile; variable cifops
+    if {![info exists cifops]} { load }
+    set key "$layer $from $op"
+    if {![dict exists $cifops $key]} { error "rules: no '$op' for CIF layer $layer from $from in the gdsii style of $techfile" }
+    return [dict get $cifops $key]
+}
+
+# read the gdsii output style's layer operations: "layer from op" -> um
+# (its distances are in nanometers: the style's scalefactor is in nanometers)
+proc nemat::rules::read_cif {lines} {
+    variable cifops
+    set cifops [dict create]; set style ""; set layer ""
+    foreach {n l} [section $lines cifoutput] {
+        set w [regexp -all -inline {\S+} [regsub {#.*} $l ""]]
+        switch -- [lindex $w 0] {
+            style { set style [lindex $w 1]; set layer ""; continue }
+            layer { set layer "[lindex $w 1] [lindex $w 2]"; continue }
+            templayer { set layer ""; continue }
+        }
+        if {$style ne "gdsii" || $layer eq "" || [llength $w] < 2 || ![string is double -strict [lindex $w 1]]} continue
+        set key "$layer [lindex $w 0]"
+        if {![dict exists $cifops $key]} { dict set cifops $key [expr {[lindex $w 1] / 1000.0}] }
     }
 }
 

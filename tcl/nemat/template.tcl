@@ -30,18 +30,20 @@
 namespace eval nemat::template {
     # frames (microns): height (v), site (or none), met1 rail width, nwell
     # bottom edge, how far nwell/implants reach past the cell, the implant
-    # boundaries, LEF form; row: the platform's li1 tracks (x, y: offset pitch)
+    # boundaries, LEF form; row: the platform's li1 tracks (x, y: offset
+    # pitch); the band in which the kit's hd cells carry npc across their
+    # ends (an abutting cell's npc merges there)
     variable row {
         height 2.72 site 0.46 rail 0.48 nwell_bot 1.305 ext 0.19
         nsdm_top 1.015 psdm_bot 1.355 hvtp_bot 1.25
         lefclass CORE lefsite unithd lefsymmetry {X Y R90}
-        tracks {0.23 0.46 0.17 0.34}
+        tracks {0.23 0.46 0.17 0.34} npc_band {0.975 1.345}
     }
     variable slice {
         height 2.72 site {} rail 0.48 nwell_bot 1.305 ext 0.19
         nsdm_top 1.015 psdm_bot 1.355 hvtp_bot 1.25
         lefclass BLOCK lefsite {} lefsymmetry {X Y}
-        tracks {} pitch_unit 0.34
+        tracks {} pitch_unit 0.34 npc_band {0.975 1.345}
     }
     variable g        ;# geometry of the cell being drawn (dict)
     variable anchors  ;# dict name -> {x y l r b t}
@@ -49,7 +51,7 @@ namespace eval nemat::template {
     # any other key is a bad-input error naming the file and the item
     variable keys {
         top {cell function kit pins internal columns gaps points li1 met1 mcon}
-        column {gate l p n pc jog} device {w dev} pc {x y poly li} gap {p n narrow} point {x y}
+        column {gate l p n pc jog} device {w dev} pc {x y poly li} gap {p n narrow cuts} point {x y}
     }
     # the keys a description must hold
     variable required {cell function kit pins columns gaps}
@@ -400,8 +402,9 @@ proc nemat::template::core::plan {desc k s} {
     if {$la == $ra && $lb == $rb} {
         return [dict create kind gap v $common pieces [list [list $s$k [dict get $sd l] $common]]]
     }
-    # a width step: the contact column in the taller part, or in the
-    # narrower (common) part where the gap's `narrow` names the side
+    # a width step: the contact column beside the taller gate, its cuts
+    # over the taller channel, or over the common band where the gap's
+    # `narrow` names the side
     set tallright [expr {($rb - $ra) > ($lb - $la)}]
     set tall [expr {$tallright ? [list $ra $rb] : [list $la $lb]}]
     set gk [lindex [dict get $desc gaps] $k]
@@ -458,6 +461,20 @@ proc nemat::template::core::shape {tag net v1 v2 ls rs item} {
     variable shapes
     lappend shapes [dict create tag $tag net $net v1 $v1 v2 $v2 l $ls r $rs item $item]
 }
+
+# the most cuts gap k's contact column on side s may have (the gap's
+# `cuts {side n ...}`), 0 for as many as fit
+proc nemat::template::core::most_cuts {desc k s} {
+    set gk [lindex [dict get $desc gaps] $k]
+    if {![dict exists $gk cuts] || ![dict exists [dict get $gk cuts] $s]} { return 0 }
+    set n [dict get $gk cuts $s]
+    if {![string is integer -strict $n] || $n < 1} { nemat::paint::fail "gap $k" "cuts on side $s: '$n' is not a positive whole number" }
+    return $n
+}
+
+# where a contact column's cuts gather: against the rail of its side (the
+# pull-ups' high, the pull-downs' low), leaving the middle to the routes
+proc nemat::template::core::rail_side {s} { return [expr {$s eq "p" ? "high" : "low"}] }
 
 # li1 rectangles over a contact column whose cuts stand at u 0..C (v rows
 # of its cuts): a strip, to the rail for a rail net, else kept li.3 from the
@@ -525,10 +542,7 @@ proc nemat::template::core::gap_edges {desc k s} {
         step {
             lassign [lindex [dict get $pl pieces] 0] name node
             set L [glen $desc $k]; set t t$s$k; set b c[expr {$k+1}]$s
-            set in [expr {[contacted $desc $node] && ![dict get $pl narrow]}]
-            if {[contacted $desc $node] && [dict get $pl narrow]} {
-                E c$k$s $name [expr {$L + $L11}] licon.11 $item; E $name $b [expr {$C + $L11}] "licon.1 + licon.11" $item
-            }
+            set in [contacted $desc $node]
             if {[dict get $pl tallright]} {
                 E c$k$s $t [expr {$L + [R poly.4]}] poly.4 "$item step"
                 E $t $b $P7 poly.7 "$item step"
@@ -614,7 +628,7 @@ proc nemat::template::core::row_shapes {desc rails} {
             foreach pc [dict get $plans "$k $s" pieces] {
                 lassign $pc name node vr
                 if {![contacted $desc $node]} continue
-                set rows [nemat::paint::contact_rows {*}$vr]
+                set rows [nemat::paint::contact_rows {*}$vr [rail_side $s] [most_cuts $desc $k $s]]
                 uanchor $name $name 0 $C [lindex $rows 0] [expr {[lindex $rows end] + $C}]
                 shape licon $node [lindex $rows 0] [expr {[lindex $rows end] + $C}] [list [list $name 0]] [list [list $name $C]] "contacts $name ($node)"
                 foreach r [contact_li $rows $node $s $rails] {
@@ -696,11 +710,7 @@ proc nemat::template::core::initial_contacts {desc init} {
             switch -- [dict get $pl kind] {
                 end { set x [expr {$k == 0 ? $l - $L11 - $C : $r + $L11}] }
                 gap { set x [snap [expr {($r + $l - $C) / 2.0}] floor] }
-                step {
-                    if {[dict get $pl narrow]} { set x [snap [expr {($r + $l - $C) / 2.0}] floor] } else {
-                        set x [expr {[dict get $pl tallright] ? $l - $L11 - $C : $r + $L11}]
-                    }
-                }
+                step { set x [expr {[dict get $pl tallright] ? $l - $L11 - $C : $r + $L11}] }
                 break { set x [expr {[string match *L $name] ? $r + $L11 : $l - $L11 - $C}] }
             }
             set gate [expr {$k > 0 ? "c$k$s" : "start"}]
@@ -1075,7 +1085,7 @@ proc nemat::template::core::draw_gap {desc k s rails} {
         lassign $pc name node vr
         if {![contacted $desc $node]} continue
         set x [at [list $name 0]]
-        set cuts [nemat::paint::diff_contacts $cont $x {*}$vr $item]
+        set cuts [nemat::paint::diff_contacts $cont $x {*}$vr $item [rail_side $s] [most_cuts $desc $k $s]]
         foreach r [contact_li [lmap c $cuts {lindex $c 1}] $node $s $rails] {
             lassign $r u1 v1 u2 v2
             nemat::paint::rect locali [expr {$x + $u1}] $v1 [expr {$x + $u2}] $v2 $item
@@ -1224,6 +1234,28 @@ proc nemat::template::core::props {} {
     nemat::paint::rectprop MASKHINTS_NSDM 0 -$ext $W [F nsdm_top]
     nemat::paint::rectprop MASKHINTS_PSDM 0 [F psdm_bot] $W [expr {$H + $ext}]
     nemat::paint::rectprop MASKHINTS_HVTP 0 [F hvtp_bot] $W $H
+    set npc [npc_ends]
+    if {[llength $npc]} { nemat::paint::rectprop MASKHINTS_NPC {*}$npc }
+}
+
+# npc reaching the cell's ends: Magic grows each poly contact's cut into npc
+# and bridges npc closer than its bridge distance (cifoutput NPC); npc that
+# comes that close to a cell end would face an abutting cell's npc, so it is
+# carried to the end over the kit's npc band, at least the bridge distance
+# wide. Returns the rectangles (x1 y1 x2 y2 ...)
+proc nemat::template::core::npc_ends {} {
+    variable anchors; variable g
+    set grow [nemat::rules::cif NPC pc grow]; set bridge [nemat::rules::cif NPC pc bridge]
+    lassign [F npc_band] bb bt
+    set W [dict get $g W]; set out {}
+    dict for {name a} $anchors {
+        if {![regexp {^pc\d+$} $name]} continue
+        set l [expr {[dict get $a l] - $grow}]; set r [expr {[dict get $a r] + $grow}]
+        set b [expr {min([dict get $a b] - $grow, $bb)}]; set t [expr {max([dict get $a t] + $grow, $bt)}]
+        if {$l < $bridge - 1e-9} { lappend out 0 $b [expr {max($r, $bridge)}] $t }
+        if {$W - $r < $bridge - 1e-9} { lappend out [expr {min($l, $W - $bridge)}] $b $W $t }
+    }
+    return $out
 }
 
 # the rail nets of a description: p (power) and n (ground)

@@ -25,8 +25,8 @@ X = (!A_N&B) (the Liberty function of X)
 
 | pin | direction | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A_N | input | 1.7378 | 1.6601 |
-| B | input | 1.9162 | 1.7969 |
+| A_N | input | 1.6524 | 1.5671 |
+| B | input | 1.7605 | 1.6271 |
 | X | output | - | - |
 | VGND | primary_ground | - | - |
 | VNB | pwell | - | - |
@@ -37,7 +37,7 @@ X = (!A_N&B) (the Liberty function of X)
 
 | width (um) | height (um) | area (um^2) |
 |---|---|---|
-| 3.220 | 2.720 | 8.7584 |
+| 2.760 | 2.720 | 7.5072 |
 
 From the LEF SIZE.
 
@@ -50,39 +50,39 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 151.47 | 231.47 | 941.93 |
-| 100 | 190.72 | 271.28 | 978.25 |
-| 1000 | 473.34 | 554.30 | 1264.54 |
+| 10 | 159.79 | 241.53 | 964.35 |
+| 100 | 199.19 | 281.50 | 1002.77 |
+| 1000 | 481.10 | 563.97 | 1285.50 |
 
 ### A_N->X cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 137.14 | 187.11 | 505.56 |
-| 100 | 165.04 | 215.16 | 536.21 |
-| 1000 | 221.04 | 271.21 | 590.74 |
+| 10 | 136.85 | 188.03 | 514.32 |
+| 100 | 164.35 | 215.67 | 545.36 |
+| 1000 | 216.73 | 268.10 | 595.62 |
 
 ### A_N->X rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 30.33 | 133.41 | 1143.55 |
-| 100 | 30.34 | 133.43 | 1143.40 |
-| 1000 | 31.72 | 134.15 | 1143.51 |
+| 10 | 32.11 | 136.32 | 1164.36 |
+| 100 | 32.11 | 136.34 | 1164.58 |
+| 1000 | 33.31 | 136.92 | 1164.57 |
 
 ### A_N->X fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 25.59 | 68.84 | 474.33 |
-| 100 | 25.60 | 68.89 | 474.47 |
-| 1000 | 25.87 | 69.12 | 473.49 |
+| 10 | 25.70 | 70.05 | 485.99 |
+| 100 | 25.70 | 70.06 | 485.77 |
+| 1000 | 25.96 | 70.20 | 485.12 |
 
 ## Energy
 
 | figure | unit | value |
 |---|---|---|
-| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.6452 |
+| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.3192 |
 
 The supply energy (VPWR and VPB) of one rising and one falling output edge
 driven by A_N, less C V^2 of the load, halved: the A_N arc's rise_power plus
@@ -92,10 +92,10 @@ fall_power plus A_N's pin rise_power plus fall_power, halved.
 
 | A_N | B | leakage (pW) |
 |---|---|---|
-| 0 | 0 | 2.8802 |
-| 0 | 1 | 8.3753 |
-| 1 | 0 | 6.7814 |
-| 1 | 1 | 6.9029 |
+| 0 | 0 | 2.8179 |
+| 0 | 1 | 8.3740 |
+| 1 | 0 | 6.7718 |
+| 1 | 1 | 6.8230 |
 
 Power from VPWR and VPB at the operating point of each input state.
 
@@ -108,17 +108,17 @@ delay 50%-50%, transition 20%-80%. Area from each cell's LEF SIZE.
 
 | id | figure | unit | ours | kit | ours/kit | met |
 |---|---|---|---|---|---|---|
-| area | cell area (LEF SIZE) | um^2 | 8.7584 | 7.5072 | 1.1667 | no |
-| a_n_x_cell_rise | A_N->X cell_rise | ps | 271.2790 | 284.1670 | 0.9546 | yes |
-| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.1630 | 217.4140 | 0.9896 | yes |
-| a_n_x_rise_transition | A_N->X rise_transition | ps | 133.4270 | 137.5020 | 0.9704 | yes |
-| a_n_x_fall_transition | A_N->X fall_transition | ps | 68.8879 | 69.9453 | 0.9849 | yes |
-| a_n_x_energy | A_N->X internal energy per output edge | fJ | 13.6452 | 13.3914 | 1.0190 | no |
-| a_n_capacitance | A_N input capacitance | fF | 1.6990 | 1.6699 | 1.0174 | no |
-| b_capacitance | B input capacitance | fF | 1.8566 | 1.8945 | 0.9800 | yes |
-| leakage | mean leakage over input states | pW | 6.2350 | 6.1991 | 1.0058 | no |
+| area | cell area (LEF SIZE) | um^2 | 7.5072 | 7.5072 | 1.0000 | yes |
+| a_n_x_cell_rise | A_N->X cell_rise | ps | 281.4970 | 284.1670 | 0.9906 | yes |
+| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.6710 | 217.4140 | 0.9920 | yes |
+| a_n_x_rise_transition | A_N->X rise_transition | ps | 136.3390 | 137.5020 | 0.9915 | yes |
+| a_n_x_fall_transition | A_N->X fall_transition | ps | 70.0644 | 69.9453 | 1.0017 | no |
+| a_n_x_energy | A_N->X internal energy per output edge | fJ | 13.3192 | 13.3914 | 0.9946 | yes |
+| a_n_capacitance | A_N input capacitance | fF | 1.6097 | 1.6699 | 0.9640 | yes |
+| b_capacitance | B input capacitance | fF | 1.6938 | 1.8945 | 0.8941 | yes |
+| leakage | mean leakage over input states | pW | 6.1967 | 6.1991 | 0.9996 | yes |
 
 Lower is better for every figure; met is yes when ours <= kit.
-Not met, each a row of UNMET.md: area, a_n_x_energy, a_n_capacitance, leakage.
+Not met, each a row of UNMET.md: a_n_x_fall_transition.
 Energy per edge as above; capacitance: mean of rise and fall (Liberty
 capacitance); leakage: mean of the per-state power (cell_leakage_power).
