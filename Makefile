@@ -23,7 +23,7 @@ include build/cells.mk
 
 # the templates, the cells of each (every cell in every template) and the
 # characterisation corners
-TEMPLATES := row
+TEMPLATES := row slice
 $(foreach t,$(TEMPLATES),$(eval CELLS_$t := $(CELLS)))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -7,7 +7,7 @@
 CELL ?= $(firstword $(CELLS))
 TEMPLATE ?= row
 # the package parts a drawing depends on (not the characteriser's)
-LAYOUT_PKG := tcl/nemat/rules.tcl tcl/nemat/paint.tcl tcl/nemat/template.tcl
+LAYOUT_PKG := tcl/nemat/rules.tcl tcl/nemat/paint.tcl tcl/nemat/compact.tcl tcl/nemat/template.tcl tcl/nemat/retarget.tcl
 
 # the rules of one cell in one template: $(1) template, $(2) cell
 define LAYOUT_rules
@@ -27,13 +27,24 @@ build/$(1)/$(2)/lvs/nemat_$(1)__$(2).sch.spice: cells/$(2).cdl scripts/cdl_to_sp
 	@mkdir -p build/$(1)/$(2)/lvs
 	@tclsh scripts/cdl_to_spice.tcl $$< $(2) nemat_$(1)__$(2) $$@
 
-# DRC arrangements beside kit taps: tap|cell|tap and tap|cell|mirrored|cell|tap
-build/$(1)/$(2)/drc/nemat_$(1)__$(2)_taps.mag build/$(1)/$(2)/drc/nemat_$(1)__$(2)_taps.gds build/$(1)/$(2)/drc/nemat_$(1)__$(2)_array.mag build/$(1)/$(2)/drc/nemat_$(1)__$(2)_array.gds &: build/$(1)/$(2)/nemat_$(1)__$(2).mag scripts/drc_arrange.tcl
+# DRC arrangements beside tap cells (scripts/drc_arrange.tcl): a row cell
+# between the kit's taps and in an abutment array, a slice cell between the
+# slice's taps and in two mirrored bits of three stacked cells
+build/$(1)/$(2)/drc/nemat_$(1)__$(2)_taps.mag build/$(1)/$(2)/drc/nemat_$(1)__$(2)_taps.gds build/$(1)/$(2)/drc/nemat_$(1)__$(2)_array.mag build/$(1)/$(2)/drc/nemat_$(1)__$(2)_array.gds &: build/$(1)/$(2)/nemat_$(1)__$(2).mag scripts/drc_arrange.tcl $(LAYOUT_TAP_$(1))
 	@mkdir -p build/$(1)/$(2)/drc
 	@cd build/$(1)/$(2)/drc && MAG=$(ROOT)/build/$(1)/$(2)/nemat_$(1)__$(2).mag OUT=$(ROOT)/build/$(1)/$(2)/drc \
+	  TEMPLATE=$(1) TAP=$(addprefix $(ROOT)/,$(LAYOUT_TAP_$(1))) \
 	  $(MAGIC) $(ROOT)/scripts/drc_arrange.tcl </dev/null >arrange.out 2>&1; \
 	  grep -h '^arrange' arrange.out; ! grep -q '^arrange: error' arrange.out
 endef
+
+# the tap cell of a template that has its own (the slice's; a row uses the
+# kit's tap cells): build/<T>/tap/nemat_<T>__tap.{mag,gds}
+LAYOUT_TAP_slice := build/slice/tap/nemat_slice__tap.mag
+build/slice/tap/nemat_slice__tap.mag build/slice/tap/nemat_slice__tap.gds &: scripts/build_tap.tcl $(LAYOUT_PKG) tcl/nemat/retarget.tcl tcl/nemat/compact.tcl
+	@mkdir -p $(@D)
+	@cd $(@D) && TEMPLATE=slice OUT=$(ROOT)/$(@D) $(MAGIC) $(ROOT)/scripts/build_tap.tcl </dev/null >build.out 2>&1; \
+	  grep -h '^build_tap' build.out; grep -q '^build_tap: nemat_' build.out
 
 # a damaged copy of a built cell (fault checks): $(1) template, $(2) cell, $(3) fault
 define LAYOUT_fault_rules
@@ -46,8 +57,9 @@ build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2).mag: build/$(1)/$(2)/nemat_$(1)__$(
 	  $(MAGIC) $(ROOT)/scripts/drc_lvs_fault.tcl </dev/null >damage.out 2>&1; grep -h '^damage' damage.out; \
 	  grep -q '^damage: $(3)' damage.out || { rm -f $(ROOT)/$$@; exit 1; }; fi
 
-build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2)_taps.mag build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2)_taps.gds &: build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2).mag scripts/drc_arrange.tcl
+build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2)_taps.mag build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2)_taps.gds &: build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2).mag scripts/drc_arrange.tcl $(LAYOUT_TAP_$(1))
 	@cd build/$(1)/$(2)/faults/$(3) && MAG=$(ROOT)/build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2).mag OUT=$(ROOT)/build/$(1)/$(2)/faults/$(3) ONLY=taps \
+	  TEMPLATE=$(1) TAP=$(addprefix $(ROOT)/,$(LAYOUT_TAP_$(1))) \
 	  $(MAGIC) $(ROOT)/scripts/drc_arrange.tcl </dev/null >arrange.out 2>&1; \
 	  grep -h '^arrange' arrange.out; ! grep -q '^arrange: error' arrange.out
 

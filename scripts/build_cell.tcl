@@ -47,7 +47,9 @@ set rc [catch {
     cd $out
     file delete -force $tmp
     set size [expr {[dict get $g sites] ? "[dict get $g sites] sites, " : ""}]
-    puts "build_cell: $name: ${size}[format %.3f [dict get $g W]] x [format %.3f [dict get $g H]] um (compacted [format %.3f [dict get $g len]] um) -> [shown $root $out]"
+    # width x height as placed (a slice cell is turned: P wide, its length high)
+    lassign [expr {[llength [dict get $g placement]] ? [list [dict get $g H] [dict get $g W]] : [list [dict get $g W] [dict get $g H]]}] pw ph
+    puts "build_cell: $name: ${size}[format %.3f $pw] x [format %.3f $ph] um (compacted [format %.3f [dict get $g len]] um) -> [shown $root $out]"
     puts "build_cell: $name: critical path: [dict get $g critical]"
 } err]
 if {$rc} {

@@ -1,49 +1,69 @@
-# Magic batch: place a cell beside kit tap cells for DRC, in two arrangements:
+# Magic batch: place a cell beside tap cells for DRC, in two arrangements.
+# Row (cells side by side, between the kit's tap cells):
 #   <name>_taps:  sky130_fd_sc_hd__tapvpwrvgnd_1 | cell | tap
 #   <name>_array: tap | cell | cell mirrored (sideways) | cell | tap
+# Slice (cells stacked along the strip, between the slice's own tap cells):
+#   <name>_taps:  tap / cell / tap
+#   <name>_array: two bits side by side, the second mirrored about their
+#                 shared VPWR strap, each tap / cell / cell (upside down) /
+#                 cell / tap: three cells stacked in each, ties included
 # env: MAG (the cell's .mag, absolute), OUT (folder for the arrangements),
-#      optional ONLY=taps|array to write one of them.
-# Writes OUT/<name>_taps.{mag,gds} and OUT/<name>_array.{mag,gds}. The taps'
-# GDS comes from the kit (their .mag carry GDS_FILE); ours is written from
-# our .mag. Exits 2 on any error.
-set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+#      optional TEMPLATE (row, the default, or slice), TAP (the tap cell's
+#      .mag; row: the kit's), ONLY=taps|array to write one of them.
+# Writes OUT/<name>_taps.{mag,gds} and OUT/<name>_array.{mag,gds}. The kit
+# taps' GDS comes from the kit (their .mag carry GDS_FILE); ours is written
+# from our .mag. Exits 2 on any error.
 
-# width in microns of a loaded cell from its FIXED_BBOX
-proc bbox_width {cell} {
+# width and height in microns of a loaded cell from its FIXED_BBOX
+proc bbox_size {cell} {
     load $cell
     set fb [property FIXED_BBOX]
     if {[llength $fb] != 4} { error "$cell has no FIXED_BBOX" }
-    return [expr {([lindex $fb 2] - [lindex $fb 0]) * [cif scale out]}]
+    set s [cif scale out]
+    return [list [expr {([lindex $fb 2] - [lindex $fb 0]) * $s}] [expr {([lindex $fb 3] - [lindex $fb 1]) * $s}]]
 }
 
-# place cell (optionally flipped sideways) with its abutment box at x (um)
-proc place {cell x w flip} {
-    if {$flip} {
-        box values [format %.3fum [expr {$x + $w}]] 0 [format %.3fum [expr {$x + $w}]] 0
-        getcell $cell h child 0 0
-    } else {
-        box values [format %.3fum $x] 0 [format %.3fum $x] 0
-        getcell $cell child 0 0
-    }
+# place a cell with its abutment box's lower left at (x, y) um, as drawn or
+# flipped: h (sideways), v (upside down), 180 (both)
+proc place {cell x y size flip} {
+    lassign $size w h
+    set px [expr {$flip in {h 180} ? $x + $w : $x}]; set py [expr {$flip in {v 180} ? $y + $h : $y}]
+    box values [format %.3fum $px] [format %.3fum $py] [format %.3fum $px] [format %.3fum $py]
+    if {$flip eq ""} { getcell $cell child 0 0 } else { getcell $cell $flip child 0 0 }
 }
 
-# build one arrangement from a list of {cell flip} left to right
-proc arrange {top cells out widths} {
+# build one arrangement from a list of {cell x y flip}
+proc arrange {top cells out sizes} {
     foreach f [list $out/$top.mag $out/$top.gds] { file delete -force $f }
     load $top
     box values 0 0 0 0
-    set x 0.0
-    foreach {cell flip} $cells {
-        place $cell $x [dict get $widths $cell] $flip
-        set x [expr {$x + [dict get $widths $cell]}]
-    }
+    foreach {cell x y flip} $cells { place $cell $x $y [dict get $sizes $cell] $flip }
     select top cell
     save $top
     gds write $out/$top.gds
     foreach f [list $out/$top.mag $out/$top.gds] {
         if {![file exists $f]} { error "Magic wrote no $f" }
     }
-    puts "arrange: wrote $top ([format %.2f $x] um wide)"
+    puts "arrange: wrote $top"
+}
+
+# a row of cells {cell flip} left to right from x = 0
+proc row {cells sizes} {
+    set out {}; set x 0.0
+    foreach {cell flip} $cells { lappend out $cell $x 0 $flip; set x [expr {$x + [lindex [dict get $sizes $cell] 0]}] }
+    return $out
+}
+
+# a stack of cells {cell flip} upwards from y = 0 at x; a mirrored stack
+# turns each flip into its sideways mirror
+proc stack {cells sizes x mirror} {
+    set out {}; set y 0.0
+    foreach {cell flip} $cells {
+        if {$mirror} { set flip [dict get {"" h v 180} $flip] }
+        lappend out $cell $x $y $flip
+        set y [expr {$y + [lindex [dict get $sizes $cell] 1]}]
+    }
+    return $out
 }
 
 set rc [catch {
@@ -51,17 +71,35 @@ set rc [catch {
     set out [file normalize $env(OUT)]
     if {![file exists $mag]} { error "no layout at $mag" }
     set name [file rootname [file tail $mag]]
+    set tmpl [expr {[info exists env(TEMPLATE)] && $env(TEMPLATE) ne "" ? $env(TEMPLATE) : "row"}]
+    set tapmag [expr {[info exists env(TAP)] && $env(TAP) ne "" ? [file normalize $env(TAP)] : ""}]
     file mkdir $out
     cd $out
     addpath [file dirname $mag]
-    set widths [dict create $tap [bbox_width $tap] $name [bbox_width $mag]]
+    if {$tapmag ne ""} {
+        if {![file exists $tapmag]} { error "no tap cell at $tapmag" }
+        addpath [file dirname $tapmag]
+        set tap [file rootname [file tail $tapmag]]
+    } elseif {$tmpl eq "row"} {
+        set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+    } else { error "template $tmpl needs its tap cell (TAP)" }
+    set sizes [dict create $tap [bbox_size $tap] $name [bbox_size $mag]]
     set only [expr {[info exists env(ONLY)] ? $env(ONLY) : ""}]
-    if {$only in {"" taps}} {
-        arrange ${name}_taps [list $tap 0 $name 0 $tap 0] $out $widths
+    switch -- $tmpl {
+        row {
+            set taps [row [list $tap "" $name "" $tap ""] $sizes]
+            set array [row [list $tap "" $name "" $name h $name "" $tap ""] $sizes]
+        }
+        slice {
+            set P [lindex [dict get $sizes $name] 0]
+            set taps [stack [list $tap "" $name "" $tap ""] $sizes 0 0]
+            set bit [list $tap "" $name "" $name v $name "" $tap ""]
+            set array [concat [stack $bit $sizes 0 0] [stack $bit $sizes -$P 1]]
+        }
+        default { error "unknown template $tmpl" }
     }
-    if {$only in {"" array}} {
-        arrange ${name}_array [list $tap 0 $name 0 $name 1 $name 0 $tap 0] $out $widths
-    }
+    if {$only in {"" taps}} { arrange ${name}_taps $taps $out $sizes }
+    if {$only in {"" array}} { arrange ${name}_array $array $out $sizes }
 } err]
 if {$rc} {
     puts "arrange: error: $err"

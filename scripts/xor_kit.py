@@ -9,8 +9,11 @@ meets kit cells of its width as drawn and mirrored, a slice cell (a row cell
 turned by 90 degrees) meets them turned. A kit cell is equal when the XOR of
 every layer is empty. Prints one line per step; the last line is
 "equal: none" or "equal: <kit cell> <orientation>, ...". Exit 0 if equal to
-none, 1 if equal to a kit cell, 2 on bad input (also when no kit cell has the
-cell's footprint in any orientation: nothing was compared).
+none, 1 if equal to a kit cell, 2 on bad input (also when no kit cell comes
+within one site of the cell's footprint in any orientation: nothing was
+compared). A cell whose footprint no kit cell has (a slice cell, whose length
+is no whole number of sites) meets the kit cells whose footprint is within
+one site (the kit's hd site width) of it each way, lower left on lower left.
 
 usage: xor_kit.py GDS CELL LEF [--kit-gds F] [--kit-lef F] [--lyp F]
 """
@@ -94,17 +97,25 @@ ORIENTATIONS = {
 }
 
 
-def placements(width, height, ours):
+def placements(width, height, ours, slack=0):
     """name -> transformation that maps a kit cell of this size (um) onto our
-    footprint (nm, from the origin), for each orientation in which it fits"""
+    footprint (nm, from the origin), lower left on lower left, for each
+    orientation in which its footprint equals ours within slack (nm) along
+    each side"""
     box = db.Box(0, 0, round(width * 1000), round(height * 1000))
     out = {}
     for name, (rot, mirror) in ORIENTATIONS.items():
         t = db.Trans(rot, mirror, 0, 0)
         b = box.transformed(t)
-        if (b.width(), b.height()) == ours:
+        if abs(b.width() - ours[0]) <= slack and abs(b.height() - ours[1]) <= slack:
             out[name] = db.Trans(-b.left, -b.bottom) * t
     return out
+
+
+def site_nm(lef_text):
+    """the width (nm) of the hd site, from the kit's LEF text, or 0"""
+    m = re.search(r"SITE unithd\s.*?SIZE\s+([0-9.]+)\s+BY", lef_text, re.S)
+    return round(float(m.group(1)) * 1000) if m else 0
 
 
 def xor_area(a, b, trans):
@@ -121,6 +132,7 @@ def main():
     ap.add_argument("--kit-gds", default=f"{pdk}/{KIT}/gds/sky130_fd_sc_hd.gds")
     ap.add_argument("--kit-lef", default=f"{pdk}/{KIT}/lef/sky130_fd_sc_hd.lef")
     ap.add_argument("--lyp", default=f"{pdk}/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    ap.add_argument("--tech-lef", default=f"{pdk}/{KIT}/techlef/sky130_fd_sc_hd__nom.tlef")
     a = ap.parse_args()
 
     nums = layer_numbers(a.lyp)
@@ -144,9 +156,17 @@ def main():
     ours_nm = (round(ours_size[0] * 1000), round(ours_size[1] * 1000))
     fits = {m: placements(*s, ours_nm) for m, s in sorted(kit_sizes.items())}
     fits = {m: p for m, p in fits.items() if p}
+    within = ""
+    if not fits:
+        # a cell of no kit footprint (a slice cell's length is no whole
+        # number of sites): the kit cells within one site of it, each way
+        slack = site_nm(open(a.kit_lef).read()) or site_nm(open(a.tech_lef).read())
+        fits = {m: placements(*s, ours_nm, slack) for m, s in sorted(kit_sizes.items())}
+        fits = {m: p for m, p in fits.items() if p}
+        within = f" within {slack / 1000:.2f} um (one site)"
     kly = read_gds(a.kit_gds)
     print(f"xor_kit: {a.cell} {ours_size[0]:.3f} x {ours_size[1]:.3f} um against "
-          f"{len(fits)} kit cells of that footprint in {sum(len(p) for p in fits.values())} "
+          f"{len(fits)} kit cells of that footprint{within} in {sum(len(p) for p in fits.values())} "
           f"placements, layers {' '.join(LAYERS)} "
           f"({', '.join(f'{n} {l}/{d}' for n, (l, d) in nums.items())}), "
           f"orientations {' '.join(ORIENTATIONS)}")

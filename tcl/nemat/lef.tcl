@@ -11,10 +11,12 @@ namespace eval nemat::lef {
     variable trailer "\nEND LIBRARY\n"
 }
 
-# error naming the cell and the first LEF property it lacks (Magic, edit cell)
+# error naming the cell and the first LEF property it lacks (Magic, edit
+# cell); a CORE cell needs its SITE, a BLOCK (a slice macro) has none
 proc nemat::lef::check_props {cell} {
     variable props
     foreach p $props {
+        if {$p eq "LEFsite" && [string trim [property LEFclass]] ne "CORE"} continue
         if {[string trim [property $p]] eq ""} {
             error "lef: cell $cell has no property $p (set by the template)"
         }

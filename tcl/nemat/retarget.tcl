@@ -30,3 +30,14 @@ proc nemat::retarget::draw {template desc order {opts {}}} {
     dict set g placement [placement $template $frame]
     return $g
 }
+
+# draw a template's tap cell (the slice's well ties; a row uses the kit's)
+# into the edit cell. Returns the geometry.
+proc nemat::retarget::tap {template} {
+    set frame [nemat::template::frame_of $template]
+    nemat::paint::placement [placement $template $frame]
+    set g [nemat::template::core::tap $frame]
+    dict set g template $template
+    dict set g placement [placement $template $frame]
+    return $g
+}

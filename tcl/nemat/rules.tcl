@@ -252,8 +252,8 @@ proc nemat::rules::line {name {layers {}}} {
 }
 
 # the value (microns) of the first `op` operation (grow, bridge, ...) of the
-# first rule for a CIF layer from a type (e.g. NPC from pc) in the gdsii
-# output style of the tech file: how Magic generates a mask layer
+# first rule for a CIF layer or templayer from its types (e.g. NPC from pc)
+# in the gdsii output style of the tech file: how Magic generates a mask layer
 proc nemat::rules::cif {layer from op} {
     variable techfile; variable cifops
     if {![info exists cifops]} { load }
@@ -271,8 +271,7 @@ proc nemat::rules::read_cif {lines} {
         set w [regexp -all -inline {\S+} [regsub {#.*} $l ""]]
         switch -- [lindex $w 0] {
             style { set style [lindex $w 1]; set layer ""; continue }
-            layer { set layer "[lindex $w 1] [lindex $w 2]"; continue }
-            templayer { set layer ""; continue }
+            layer - templayer { set layer "[lindex $w 1] [lindex $w 2]"; continue }
         }
         if {$style ne "gdsii" || $layer eq "" || [llength $w] < 2 || ![string is double -strict [lindex $w 1]]} continue
         set key "$layer [lindex $w 0]"

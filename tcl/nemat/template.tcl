@@ -1289,3 +1289,60 @@ proc nemat::template::core::draw {fr desc order o} {
     props
     return $g
 }
+
+# the implant bands of a tap cell and where its taps stand (v), from the
+# frame and from how Magic grows implants (cifoutput: bloat, bridge): an
+# nsdm band at the ground edge and psdm over the p-tap, their mirror at the
+# power edge (psdm band, nsdm over the n-tap), as the kit's tap cell has them
+proc nemat::template::core::tap_plan {} {
+    set H [F height]; set ext [F ext]
+    set g [nemat::rules::cif baseNSDM ndiffres,mvndiffres grow]
+    set w [nemat::rules::cif extendNSDM baseNSDM bridge]
+    set pb [expr {-$ext + $w + $g}]
+    # a tap one contact wide, licon.7 past its contact, at least nsd.10b /
+    # psd.10b in area, an even number of grid steps long (its contact centred)
+    set len [expr {max([R licon.1] + 2 * [R licon.7], max([R nsd.10b], [R psd.10b]) / [R licon.1])}]
+    set q2 [expr {2 * [nemat::rules::grid]}]
+    set pt [snap [expr {$pb + ceil($len / $q2 - 1e-6) * $q2}]]
+    if {$pt + [R diff/tap.11] > [F nwell_bot] + 1e-9 || $H - $pt < [F nwell_bot] + [R diff/tap.10] - 1e-9} {
+        nemat::paint::fail "tap cell" "the taps do not fit between the rails and the nwell edge"
+    }
+    return [dict create pb $pb pt $pt nb [expr {$H - $pt}] nt [expr {$H - $pb}] \
+        nsdm [list -$ext [expr {-$ext + $w}] [expr {$H - $pt - $g}] [expr {$H + $ext - $w}]] \
+        psdm [list [expr {-$ext + $w}] [expr {$pt + $g}] [expr {$H + $ext - $w}] [expr {$H + $ext}]]]
+}
+
+# draw a tap cell into the edit cell in a frame: a p-tap tied to the ground
+# rail and an n-tap in the nwell tied to the power rail, one contact each,
+# centred along the cell; rails, wells, implant bands,
+# ports VPWR VGND VPB VNB. Returns the geometry.
+proc nemat::template::core::tap {fr} {
+    variable frame $fr; variable opts {round grid fault ""}; variable g
+    set C [R licon.1]; set e7 [R licon.7]; set e5 [R li.5]
+    # long enough for its taps diff/tap.3/2 from its ends, and for its nwell
+    # (reaching ext past each end) to be nwell.1 wide on its own
+    set W [snap [expr {max([R diff/tap.3] + $C, [R nwell.1] - 2 * [F ext])}] ceil]
+    set u1 [snap [expr {($W - $C) / 2.0}] floor]
+    set H [F height]
+    set g [dict create W $W H $H sites 0 len $W n 0 cx {} cxn {} jogs {} critical "diff/tap.3/2 + licon.1 + diff/tap.3/2" critical_edges {}]
+    set tp [tap_plan]
+    foreach {s lo hi diff cont rail} [list p [dict get $tp pb] [dict get $tp pt] psubdiff psubdiffcont 0 \
+                                          n [dict get $tp nb] [dict get $tp nt] nsubdiff nsubdiffcont $H] {
+        nemat::paint::rect $diff $u1 $lo [expr {$u1 + $C}] $hi "tap $s"
+        set cut [nemat::paint::draw_contact $cont [expr {$u1 + $C / 2.0}] [expr {($lo + $hi) / 2.0}] -above none -item "tap $s"]
+        lassign $cut x1 y1 x2 y2
+        nemat::paint::rect locali $x1 [expr {min($rail, $y1 - $e5)}] $x2 [expr {max($rail, $y2 + $e5)}] "tap $s"
+    }
+    draw_frame
+    set order {VGND VNB VPB VPWR}
+    set desc [dict create pins {VGND {ground} VNB {pwell} VPB {nwell} VPWR {power}}]
+    draw_pins $desc $order {}
+    nemat::paint::rectprop FIXED_BBOX 0 0 $W $H
+    nemat::paint::property LEFclass [F lefclass]
+    if {[F lefsite] ne ""} { nemat::paint::property LEFsite [F lefsite] }
+    nemat::paint::property LEFsymmetry [F lefsymmetry]
+    lassign [dict get $tp nsdm] a b c d; nemat::paint::rectprop MASKHINTS_NSDM 0 $a $W $b 0 $c $W $d
+    lassign [dict get $tp psdm] a b c d; nemat::paint::rectprop MASKHINTS_PSDM 0 $a $W $b 0 $c $W $d
+    nemat::paint::rectprop MASKHINTS_HVTP 0 [F hvtp_bot] $W $H
+    return $g
+}

@@ -206,7 +206,7 @@ foreach pair [pairs] {
         "truth-table row flipped" [list repcheck::edit_cell $page @ Function #1 $out repcheck::flip]] {
         set copy [file join $faults $t.$c.[string map {{ } _ / _} $name].md]
         {*}[lmap w $cmd {expr {$w eq "@" ? $copy : $w}}]
-        set n [llength [diffs $copy $regen]]
+        set n [llength [concat [diffs $copy $regen] [unmet_problems $copy $unmet $c $t]]]
         check "$t/$c fault caught: $name ($n differences)" [expr {$n > 0}] "the damaged copy passed" $copy
     }
     set lines [split [slurp $unmet] \n]
@@ -220,7 +220,7 @@ foreach pair [pairs] {
     if {$met ne ""} {
         set copy [file join $faults $t.$c.UNMET_row_added.md]
         set extra "| $c | $t | $met: added | 1 | <= 1 (x) | $rel |"
-        set at [expr {[llength $mine] ? [lindex $mine end] + 1 : [llength $lines]}]
+        set at [expr {[llength $mine] ? [lindex $mine end] + 1 : [lindex [lsearch -all -regexp $lines {^\|}] end] + 1}]
         set fh [open $copy w]; puts -nonewline $fh [join [linsert $lines $at $extra] \n]; close $fh
         check "$t/$c fault caught: UNMET.md with a row for $met, which is met" [expr {[llength [unmet_problems $page $copy $c $t]] > 0}] "the damaged copy passed" $copy
     }
@@ -237,7 +237,7 @@ foreach pair [pairs] {
 }
 
 # the slice template, planned: each slice datasheet against its row version
-if {[catch {exec make -C $::root -n --no-print-directory TEMPLATES=row\ slice lib-files bench 2>@1} plan]} {
+if {[catch {exec make -C $::root -n -B --no-print-directory TEMPLATES=row\ slice lib-files bench 2>@1} plan]} {
     fail "slice datasheets planned" "make -n failed: [lindex [split $plan \n] end]" Makefile
 } else {
     foreach c [make_var CELLS] {

@@ -1,0 +1,42 @@
+// nemat_slice.v: functional models with specify delays, written by
+// nemat::verilog from nemat_slice__tt_025C_1v80.lib (nemat_slice__tt_025C_1v80); do not edit.
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module nemat_slice__and2b_1 (
+    X,
+    A_N,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input  A_N;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+    wire   pwrgood = 1'b1;
+`endif
+    wire   fn_X = (~A_N & B);
+    buf    buf0 (X, pwrgood ? fn_X : 1'bx);
+
+    specify
+        // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
+        (A_N -=> X) = (0.281, 0.215);
+        (B +=> X) = (0.197, 0.217);
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire

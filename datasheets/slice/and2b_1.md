@@ -1,0 +1,116 @@
+# and2b_1 (slice): nemat_slice__and2b_1
+
+X = (!A_N&B), cell nemat_slice__and2b_1 of the slice template.
+Written by scripts/write_datasheet.tcl from the cell's Liberty at tt_025C_1v80,
+its LEF and its layout; do not edit. Timing, energy and leakage come from
+ngspice on the Magic extraction with parasitic C and R.
+
+![layout of nemat_slice__and2b_1](and2b_1.png)
+
+The layout (build/slice/and2b_1/nemat_slice__and2b_1.gds), drawn by KLayout with the
+kit's layer properties (sky130A.lyp).
+
+## Function
+
+X = (!A_N&B) (the Liberty function of X)
+
+| A_N | B | X |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | 1 |
+| 1 | 0 | 0 |
+| 1 | 1 | 0 |
+
+## Pins
+
+| pin | direction | rise capacitance (fF) | fall capacitance (fF) |
+|---|---|---|---|
+| A_N | input | 1.6233 | 1.5368 |
+| B | input | 1.7456 | 1.6116 |
+| X | output | - | - |
+| VGND | primary_ground | - | - |
+| VNB | pwell | - | - |
+| VPB | nwell | - | - |
+| VPWR | primary_power | - | - |
+
+## Size
+
+| width (um) | height (um) | area (um^2) |
+|---|---|---|
+| 2.720 | 2.750 | 7.4800 |
+
+From the LEF SIZE.
+
+## Timing: A_N->X at tt_025C_1v80
+
+Input slew (20-80%) down, output load across; delay 50%-50%, transition
+20%-80%; the input ramp runs 0-100% in slew/0.6.
+
+### A_N->X cell_rise (ps)
+
+| slew (ps) | 0.5 fF | 10 fF | 100 fF |
+|---|---|---|---|
+| 10 | 159.21 | 240.97 | 964.14 |
+| 100 | 198.61 | 280.93 | 1002.36 |
+| 1000 | 479.80 | 562.69 | 1284.80 |
+
+### A_N->X cell_fall (ps)
+
+| slew (ps) | 0.5 fF | 10 fF | 100 fF |
+|---|---|---|---|
+| 10 | 136.64 | 187.93 | 515.17 |
+| 100 | 164.06 | 215.50 | 546.19 |
+| 1000 | 215.86 | 267.33 | 595.87 |
+
+### A_N->X rise_transition (ps)
+
+| slew (ps) | 0.5 fF | 10 fF | 100 fF |
+|---|---|---|---|
+| 10 | 32.06 | 136.28 | 1164.69 |
+| 100 | 32.06 | 136.31 | 1164.91 |
+| 1000 | 33.27 | 136.88 | 1164.90 |
+
+### A_N->X fall_transition (ps)
+
+| slew (ps) | 0.5 fF | 10 fF | 100 fF |
+|---|---|---|---|
+| 10 | 25.67 | 70.26 | 488.77 |
+| 100 | 25.67 | 70.28 | 488.47 |
+| 1000 | 25.93 | 70.42 | 487.94 |
+
+## Energy
+
+| figure | unit | value |
+|---|---|---|
+| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.2719 |
+
+The supply energy (VPWR and VPB) of one rising and one falling output edge
+driven by A_N, less C V^2 of the load, halved: the A_N arc's rise_power plus
+fall_power plus A_N's pin rise_power plus fall_power, halved.
+
+## Leakage
+
+| A_N | B | leakage (pW) |
+|---|---|---|
+| 0 | 0 | 2.8212 |
+| 0 | 1 | 8.3804 |
+| 1 | 0 | 6.7736 |
+| 1 | 1 | 6.8247 |
+
+Power from VPWR and VPB at the operating point of each input state.
+
+## Against the row version: nemat_row__and2b_1
+
+The change in area (LEF SIZE) and in the main arc's delay at input
+slew 100 ps (20-80%) and load 10 fF; both versions extracted by Magic with
+parasitic C and R and characterised on the same ngspice bench
+(nemat::spice, scripts/characterise.tcl) at tt_025C_1v80 (tt, 25 C, 1.8 V).
+
+| id | figure | unit | ours | row | change | ours/row | met |
+|---|---|---|---|---|---|---|---|
+| area | cell area (LEF SIZE) | um^2 | 7.4800 | 7.5072 | -0.0272 | 0.9964 | yes |
+| a_n_x_cell_rise | A_N->X cell_rise | ps | 280.9330 | 281.4970 | -0.5640 | 0.9980 | yes |
+| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.4970 | 215.6710 | -0.1740 | 0.9992 | yes |
+
+Lower is better for every figure; met is yes when ours <= row.
+Not met, each a row of UNMET.md: none.
