@@ -2,7 +2,8 @@
 # parasitics in ngspice, one session per netlist and corner, apart from the
 # characteriser. Run folders, per template and cell:
 # build/<T>/<cell>/bench/<corner>/ (ours, with the function probes through
-# tests/cases/<cell>_vectors.txt and the A_N/B-swapped fault copy), and for a
+# tests/cases/<cell>_vectors.txt, the A_N/B-swapped fault copy and the
+# extraction of the layout with the A_N and B labels exchanged), and for a
 # row cell build/row/<cell>/bench/kit_<corner>/ (its nearest kit cell,
 # CELL_KIT_<cell> from its description, on the same bench).
 BENCH_SRC := $(wildcard tests/bench/*.tcl tests/bench/deck/*.sp)
@@ -14,8 +15,9 @@ bench: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),b
 # one cell of a template: $(1) template, $(2) cell
 define bench_cell
 $(foreach k,$(CORNERS),build/$(1)/$(2)/bench/$(k)/figures.txt): build/$(1)/$(2)/bench/%/figures.txt: \
-		build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC) tests/cases/$(2)_vectors.txt
-	tclsh tests/bench/run_bench.tcl $$< nemat_$(1)__$(2) $$* $$(@D) -func
+		build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC) tests/cases/$(2)_vectors.txt \
+		build/$(1)/$(2)/faults/swap-A_N-B/ext/nemat_$(1)__$(2).pex.spice
+	tclsh tests/bench/run_bench.tcl $$< nemat_$(1)__$(2) $$* $$(@D) -func build/$(1)/$(2)/faults/swap-A_N-B/ext/nemat_$(1)__$(2).pex.spice
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call bench_cell,$t,$c))))
 

@@ -74,6 +74,24 @@ endef
 LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact swap-A_N-B
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
 
+# faults the retargeter emits in the slice (scripts/build_cell.tcl with
+# RETARGET_FAULT): strap_gap, the straps one grid step under met1.2 apart
+# where cells stack; strap_at, exactly met1.2 apart (must stay clean); each
+# with its taps arrangement (tap / cell / tap)
+define LAYOUT_retarget_fault
+build/slice/$(1)/faults/$(2)/nemat_slice__$(1).mag: cells/$(1).tcl cells/$(1).cdl scripts/build_cell.tcl $(LAYOUT_PKG)
+	@rm -rf $$(@D) && mkdir -p $$(@D)
+	@cd $$(@D) && CELL=$(1) TEMPLATE=slice OUT=$(ROOT)/$$(@D) RETARGET_FAULT=$(2) \
+	  $(MAGIC) $(ROOT)/scripts/build_cell.tcl </dev/null >build.out 2>&1; \
+	  grep -h '^build_cell' build.out; grep -q '^build_cell: nemat_' build.out
+
+build/slice/$(1)/faults/$(2)/nemat_slice__$(1)_taps.mag build/slice/$(1)/faults/$(2)/nemat_slice__$(1)_taps.gds &: build/slice/$(1)/faults/$(2)/nemat_slice__$(1).mag scripts/drc_arrange.tcl $(LAYOUT_TAP_slice)
+	@cd $$(@D) && MAG=$(ROOT)/$$< OUT=$(ROOT)/$$(@D) ONLY=taps TEMPLATE=slice TAP=$(ROOT)/$(LAYOUT_TAP_slice) \
+	  $(MAGIC) $(ROOT)/scripts/drc_arrange.tcl </dev/null >arrange.out 2>&1; \
+	  grep -h '^arrange' arrange.out; ! grep -q '^arrange: error' arrange.out
+endef
+$(foreach c,$(CELLS_slice),$(foreach f,strap_gap strap_at,$(eval $(call LAYOUT_retarget_fault,$c,$f))))
+
 LAYOUT_PAIRS := $(sort $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$t/$(c))) $(TEMPLATE)/$(CELL))
 $(foreach p,$(LAYOUT_PAIRS),$(eval $(call LAYOUT_rules,$(firstword $(subst /, ,$(p))),$(lastword $(subst /, ,$(p))))))
 

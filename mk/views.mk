@@ -29,6 +29,16 @@ build/$(1)/$(2)/nemat_$(1)__$(2).lef: build/$(1)/$(2)/nemat_$(1)__$(2).mag scrip
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call views_cell,$t,$c))))
 
+# a damaged copy's extraction with C and R (faults simulated by the bench):
+# $(1) template, $(2) cell, $(3) fault
+define views_fault
+build/$(1)/$(2)/faults/$(3)/ext/nemat_$(1)__$(2).pex.spice: build/$(1)/$(2)/faults/$(3)/nemat_$(1)__$(2).mag scripts/extract_pex.tcl
+	@mkdir -p $$(@D)
+	@$$(call views_magic,extract_pex.tcl,PEX_MAG=$(ROOT)/$$< PEX_OUT=$(ROOT)/$$(@:.spice=.tmp.spice),$(ROOT)/$$(@D)/pex.log)
+	@mv $$(@:.spice=.tmp.spice) $$@
+endef
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call views_fault,$t,$c,swap-A_N-B))))
+
 # a kit cell's extraction, the same way: build/kit/<kitcell>/ext/<kitcell>.pex.spice
 build/kit/%.pex.spice: scripts/extract_pex.tcl
 	@kc=$(notdir $*); mag=$(KIT_MAG_DIR)/$$kc.mag; \

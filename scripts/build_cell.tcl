@@ -1,6 +1,7 @@
 # Magic batch: build one cell from its Tcl description into its run folder.
 # env: NEMAT_ROOT, CELL, TEMPLATE, OUT (run folder, absolute);
-#      optional DESC and CDL (default cells/$CELL.tcl and cells/$CELL.cdl).
+#      optional DESC and CDL (default cells/$CELL.tcl and cells/$CELL.cdl),
+#      RETARGET_FAULT (a fault the retargeter emits: strap_gap, strap_at).
 # Writes OUT/nemat_<template>__<cell>.mag and .gds. Everything is drawn and
 # written under a temporary name first and moved into place only at the end,
 # so bad input (one-line error naming the file and the item) leaves earlier
@@ -33,7 +34,8 @@ set rc [catch {
     cd $tmp
     if {[file exists $tmp/$name.mag]} { error "$tmp/$name.mag exists" }
     load $name
-    set g [nemat::template::draw $tmpl $desc [shown $root $desc_file] $cdl [shown $root $cdl]]
+    set opts [expr {[info exists env(RETARGET_FAULT)] ? [list fault $env(RETARGET_FAULT)] : {}}]
+    set g [nemat::template::draw $tmpl $desc [shown $root $desc_file] $cdl [shown $root $cdl] $opts]
     save $name
     gds write $tmp/$name.gds
     foreach ext {mag gds} {

@@ -20,9 +20,16 @@ proc nemat::retarget::placement {template frame} {
 
 # draw a description (pins in the CDL's order) in a target template into
 # the edit cell; options: fault strap_gap (the straps one grid step under
-# met1.2 apart where cells stack). Returns the geometry.
+# met1.2 apart where cells stack) or strap_at (exactly met1.2 apart), which
+# only a template with straps takes. Returns the geometry.
 proc nemat::retarget::draw {template desc order {opts {}}} {
     set frame [nemat::template::frame_of $template]
+    if {[dict exists $opts fault] && [dict get $opts fault] ni {"" strap_gap strap_at}} {
+        nemat::paint::fail retarget "unknown fault '[dict get $opts fault]' (strap_gap, strap_at)"
+    }
+    if {[dict exists $opts fault] && [dict get $opts fault] ne "" && $template ne "slice"} {
+        nemat::paint::fail retarget "fault [dict get $opts fault]: the $template template has no straps"
+    }
     nemat::paint::placement [placement $template $frame]
     set round [expr {[dict get $frame site] eq "" ? "grid" : "sites"}]
     set g [nemat::template::core::draw $frame $desc $order [dict merge [dict create round $round] $opts]]

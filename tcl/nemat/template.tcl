@@ -253,7 +253,7 @@ proc nemat::template::draw {template desc descfile cdl {cdlshown ""} {opts {}}} 
 namespace eval nemat::template::core {
     namespace upvar ::nemat::template g g anchors anchors
     variable frame      ;# the frame drawn into
-    variable opts       ;# round sites|grid, tracks 0|1, fault ""|strap_gap
+    variable opts       ;# round sites|grid, fault ""|strap_gap|strap_at
     variable uanch      ;# anchors for the compactor: name -> field -> {node off} (u) | number (v)
     variable shapes     ;# shapes for the compactor: dicts tag net v1 v2 l r item, l/r lists of {node off}
     variable plans      ;# gap plans: "k s" -> dict kind, pieces, common, tall, side
@@ -1167,18 +1167,20 @@ proc nemat::template::core::rail_contacts {W} {
     return [lmap i [lsearch -all [lrepeat $n x] x] {expr {$first + $i * ($m + $s)}}]
 }
 
-# rails (met1, li1 under it, mcons), wells; the strap_gap fault ends the
-# met1 rails one grid step under met1.2 short of the far end
+# rails (met1, li1 under it, mcons), wells. Faults of the retargeter (its
+# straps stop short of the cell's far end, so stacked cells' straps are that
+# far apart): strap_gap, one grid step under met1.2; strap_at, exactly met1.2
 proc nemat::template::core::draw_frame {} {
     variable g; variable opts
     set W [dict get $g W]; set H [dict get $g H]
     set rh [expr {[F rail] / 2.0}]; set lh [expr {[R li.1] / 2.0}]
     set ext [F ext]
-    set short [expr {[dict get $opts fault] eq "strap_gap" ? [R met1.2] - [nemat::rules::grid] : 0}]
+    set short [dict get {"" 0 strap_gap 1 strap_at 0} [dict get $opts fault]]
+    set short [expr {[dict get $opts fault] eq "" ? 0 : [R met1.2] - $short * [nemat::rules::grid]}]
     foreach {y net} [list 0 VGND $H VPWR] {
         nemat::paint::rect metal1 0 [expr {$y - $rh}] [expr {$W - $short}] [expr {$y + $rh}] "rail $net"
         nemat::paint::rect locali 0 [expr {$y - $lh}] $W [expr {$y + $lh}] "rail $net"
-        foreach u [rail_contacts $W] {
+        foreach u [rail_contacts [expr {$W - $short}]] {
             nemat::paint::draw_contact viali $u $y -above none -item "rail $net"
         }
     }
@@ -1270,7 +1272,7 @@ proc nemat::template::core::rails {desc} {
 
 # draw a description into the edit cell in a frame (logical coordinates;
 # nemat::paint's placement puts them in the cell); options: round
-# sites|grid, fault ""|strap_gap. Returns the geometry.
+# sites|grid, fault ""|strap_gap|strap_at (see draw_frame). Returns the geometry.
 proc nemat::template::core::draw {fr desc order o} {
     variable frame $fr; variable opts [dict merge {round sites fault ""} $o]
     variable anchors [dict create]; variable g

@@ -12,19 +12,7 @@
 #   li3_at     li1 spacing exactly li.3              -> must count 0 (the gate's other side)
 # Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set magic [list magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc]
-
-# run Magic DRC on a .mag; return {count whylines} or raise
-proc drc {mag} {
-    global magic
-    set rc [catch {exec env MAG=$mag {*}$magic [file join $::root scripts drc_magic.tcl] </dev/null 2>@1} log]
-    if {![regexp -line {^drc_magic: \S+ count (\d+)$} $log -> n]} {
-        set e [regexp -inline -line {^drc_magic: error:.*$} $log]
-        error "no count from Magic [expr {$e ne "" ? $e : [lindex [split [string trim $log] \n] end]}]"
-    }
-    return [list $n [regexp -all -inline -line {^drc_magic: why .*$} $log]]
-}
+source [file join [file dirname [info script]] .. lib drc.tcl]
 
 # both arrangements of one pair must count 0
 proc check_arrangements {t c} {

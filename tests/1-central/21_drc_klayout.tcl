@@ -8,15 +8,7 @@
 # Reports go to build/tests/1-central/klayout/<T>/<cell>/. Cases are named
 # "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
-
-# run the kit deck on a GDS; return {items rulelines} or raise
-proc kdrc {gds top report} {
-    set rc [catch {exec tclsh [file join $::root scripts drc_klayout.tcl] $gds $top $report 2>@1} log]
-    if {![regexp -line {^drc_klayout: \S+ items (\d+)$} $log -> n]} {
-        error "no item count from KLayout: [lindex [split [string trim $log] \n] end]"
-    }
-    return [list $n [regexp -all -inline -line {^drc_klayout: rule .*$} $log]]
-}
+source [file join [file dirname [info script]] .. lib drc.tcl]
 
 # both arrangements of one pair must give 0 items
 proc check_arrangements {t c out} {

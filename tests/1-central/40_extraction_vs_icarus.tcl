@@ -9,7 +9,9 @@
 # The cell's signal inputs are the CDL's pins its function reads, in CDL
 # order; its outputs, the function's. Fault copies that must be caught, per
 # pair: the bench's copy of the extraction with A_N and B swapped (simulated in
-# the same ngspice session), and the Verilog model with its outputs inverted.
+# the same ngspice session), the extraction (C and R) of the layout with the
+# A_N and B labels exchanged (the swap-A_N-B copy, in that session too), and
+# the Verilog model with its outputs inverted.
 # Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench bench.tcl]
@@ -131,6 +133,11 @@ proc check_corners {t c name inputs vectors icarus} {
         set fbad [mismatches $inputs $vectors $fv $icarus]
         check "$t/$c fault caught: extraction with A_N and B swapped mismatches Icarus at $corner" [expr {$fbad ne ""}] \
             "the swapped copy matched Icarus on every vector" build/$t/$c/bench/$corner/${name}__swapAB.spice
+        set lv [spice_values $fig ${name}__labels [llength $vectors]]
+        set lbad [mismatches $inputs $vectors $lv $icarus]
+        check "$t/$c fault caught: the layout with the A_N and B labels exchanged, extracted, mismatches Icarus at $corner" \
+            [expr {$lbad ne "" && "missing" ni $lv}] "it matched Icarus on every vector ([join $lv {}])" \
+            build/$t/$c/faults/swap-A_N-B/ext/$name.pex.spice
     }
     return $tt
 }
