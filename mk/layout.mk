@@ -28,12 +28,13 @@ build/$(1)/$(2)/lvs/nemat_$(1)__$(2).sch.spice: cells/$(2).cdl scripts/cdl_to_sp
 	@tclsh scripts/cdl_to_spice.tcl $$< $(2) nemat_$(1)__$(2) $$@
 
 # DRC arrangements beside tap cells (scripts/drc_arrange.tcl): a row cell
-# between the kit's taps and in an abutment array, a slice cell between the
-# slice's taps and in two mirrored bits of three stacked cells
+# between the kit's taps and in an abutment array with its kit cell at both
+# ends, a slice cell between the slice's taps and in two mirrored bits of
+# three stacked cells
 build/$(1)/$(2)/drc/nemat_$(1)__$(2)_taps.mag build/$(1)/$(2)/drc/nemat_$(1)__$(2)_taps.gds build/$(1)/$(2)/drc/nemat_$(1)__$(2)_array.mag build/$(1)/$(2)/drc/nemat_$(1)__$(2)_array.gds &: build/$(1)/$(2)/nemat_$(1)__$(2).mag scripts/drc_arrange.tcl $(LAYOUT_TAP_$(1))
 	@mkdir -p build/$(1)/$(2)/drc
 	@cd build/$(1)/$(2)/drc && MAG=$(ROOT)/build/$(1)/$(2)/nemat_$(1)__$(2).mag OUT=$(ROOT)/build/$(1)/$(2)/drc \
-	  TEMPLATE=$(1) TAP=$(addprefix $(ROOT)/,$(LAYOUT_TAP_$(1))) \
+	  TEMPLATE=$(1) TAP=$(addprefix $(ROOT)/,$(LAYOUT_TAP_$(1))) KIT=$(CELL_KIT_$(2)) \
 	  $(MAGIC) $(ROOT)/scripts/drc_arrange.tcl </dev/null >arrange.out 2>&1; \
 	  grep -h '^arrange' arrange.out; ! grep -q '^arrange: error' arrange.out
 endef

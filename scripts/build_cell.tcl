@@ -1,7 +1,9 @@
 # Magic batch: build one cell from its Tcl description into its run folder.
 # env: NEMAT_ROOT, CELL, TEMPLATE, OUT (run folder, absolute);
 #      optional DESC and CDL (default cells/$CELL.tcl and cells/$CELL.cdl),
-#      RETARGET_FAULT (a fault the retargeter emits: strap_gap, strap_at).
+#      RETARGET_FAULT (a fault the retargeter emits: strap_gap, strap_at),
+#      COMPACT_SHORTEN ("from to": the compactor's edge between two nodes one
+#      grid step shorter, the length not rounded; for the compactor's checks).
 # Writes OUT/nemat_<template>__<cell>.mag and .gds. Everything is drawn and
 # written under a temporary name first and moved into place only at the end,
 # so bad input (one-line error naming the file and the item) leaves earlier
@@ -34,7 +36,11 @@ set rc [catch {
     cd $tmp
     if {[file exists $tmp/$name.mag]} { error "$tmp/$name.mag exists" }
     load $name
-    set opts [expr {[info exists env(RETARGET_FAULT)] ? [list fault $env(RETARGET_FAULT)] : {}}]
+    set opts {}
+    if {[info exists env(RETARGET_FAULT)]} { dict set opts fault $env(RETARGET_FAULT) }
+    # a copy for the compactor's checks: one binding edge shortened, the
+    # length not rounded to sites
+    if {[info exists env(COMPACT_SHORTEN)]} { dict set opts shorten $env(COMPACT_SHORTEN); dict set opts round grid }
     set g [nemat::template::draw $tmpl $desc [shown $root $desc_file] $cdl [shown $root $cdl] $opts]
     save $name
     gds write $tmp/$name.gds

@@ -1,7 +1,8 @@
 # Magic batch: place a cell beside tap cells for DRC, in two arrangements.
 # Row (cells side by side, between the kit's tap cells):
 #   <name>_taps:  sky130_fd_sc_hd__tapvpwrvgnd_1 | cell | tap
-#   <name>_array: tap | cell | cell mirrored (sideways) | cell | tap
+#   <name>_array: tap | kit | cell | cell mirrored (sideways) | cell |
+#                 kit mirrored | tap, kit the cell's kit cell (KIT) when given
 # Slice (cells stacked along the strip, between the slice's own tap cells):
 #   <name>_taps:  tap / cell / tap
 #   <name>_array: two bits side by side, the second mirrored about their
@@ -9,7 +10,9 @@
 #                 cell / tap: three cells stacked in each, ties included
 # env: MAG (the cell's .mag, absolute), OUT (folder for the arrangements),
 #      optional TEMPLATE (row, the default, or slice), TAP (the tap cell's
-#      .mag; row: the kit's), ONLY=taps|array to write one of them.
+#      .mag; row: the kit's), KIT (a kit cell to abut in the row array),
+#      ONLY=taps|array to write one of them, or
+#      ONLY=bare for the slice's three stacked cells without tap cells.
 # Writes OUT/<name>_taps.{mag,gds} and OUT/<name>_array.{mag,gds}. The kit
 # taps' GDS comes from the kit (their .mag carry GDS_FILE); ours is written
 # from our .mag. Exits 2 on any error.
@@ -84,11 +87,14 @@ set rc [catch {
         set tap sky130_fd_sc_hd__tapvpwrvgnd_1
     } else { error "template $tmpl needs its tap cell (TAP)" }
     set sizes [dict create $tap [bbox_size $tap] $name [bbox_size $mag]]
+    set kit [expr {[info exists env(KIT)] && $tmpl eq "row" ? $env(KIT) : ""}]
+    if {$kit ne ""} { dict set sizes $kit [bbox_size $kit] }
     set only [expr {[info exists env(ONLY)] ? $env(ONLY) : ""}]
     switch -- $tmpl {
         row {
             set taps [row [list $tap "" $name "" $tap ""] $sizes]
-            set array [row [list $tap "" $name "" $name h $name "" $tap ""] $sizes]
+            set k1 [expr {$kit eq "" ? {} : [list $kit ""]}]; set k2 [expr {$kit eq "" ? {} : [list $kit h]}]
+            set array [row [concat [list $tap ""] $k1 [list $name "" $name h $name ""] $k2 [list $tap ""]] $sizes]
         }
         slice {
             set P [lindex [dict get $sizes $name] 0]
@@ -100,6 +106,8 @@ set rc [catch {
     }
     if {$only in {"" taps}} { arrange ${name}_taps $taps $out $sizes }
     if {$only in {"" array}} { arrange ${name}_array $array $out $sizes }
+    # on request only: the slice's bit without its tap cells (its wells untied)
+    if {$only eq "bare" && $tmpl eq "slice"} { arrange ${name}_bare [stack [list $name "" $name v $name ""] $sizes 0 0] $out $sizes }
 } err]
 if {$rc} {
     puts "arrange: error: $err"

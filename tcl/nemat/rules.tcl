@@ -23,7 +23,7 @@ namespace eval nemat::rules {
         nsubdiff psubdiff nsubdiffcont psubdiffcont locali viali metal1 nwell
         via1 metal2 via2 metal3 via3 metal4 via4 metal5}
     variable kinds {width spacing surround overhang extend area widespacing
-        edge4way cifspacing cifwidth}
+        edge4way cifspacing cifwidth cifmaxwidth}
 }
 
 # path of the kit's tech file from $PDK_ROOT
@@ -166,7 +166,7 @@ proc nemat::rules::parse_statement {stmt lineno variant} {
     set a [regexp -all -inline {\S+} $args]
     set l2 ""; set extra ""
     switch -- $kind {
-        width - cifwidth { lassign $a l1 v }
+        width - cifwidth - cifmaxwidth { lassign $a l1 v }
         area { lassign $a l1 v extra }
         widespacing { lassign $a l1 extra l2 v }
         edge4way { lassign $a l1 l2 v }
@@ -240,6 +240,19 @@ proc nemat::rules::get {name {layers {}}} {
         error "rules: '$name' has several LV standard-cell values ($where): name the layers"
     }
     return [lindex $vals 0]
+}
+
+# a distance (um) a rule states in its message rather than its value, e.g.
+# the latch-up rules' "distance to P-tap must be < 15.0um (LU.2)"; the
+# largest stated by the rule's LV lines
+proc nemat::rules::stated {name} {
+    set out {}
+    foreach e [entries $name] {
+        if {![dict get $e full]} continue
+        if {[regexp {([0-9]+(?:\.[0-9]+)?)\s*um} [dict get $e text] -> v]} { lappend out $v }
+    }
+    if {![llength $out]} { error "rules: '$name' states no distance in its message" }
+    return [tcl::mathfunc::min {*}$out]
 }
 
 # the tech file line of the entry `get` chose (for tests and reports)

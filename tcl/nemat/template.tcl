@@ -936,7 +936,7 @@ proc nemat::template::core::build {desc order rails ext at} {
     # the shapes is the description's, not squeezed
     set loose $graph
     dict set loose edges [lmap e [dict get $graph edges] {lreplace $e 2 2 [expr {2 * [lindex $e 2]}]}]
-    set bounds [initial_contacts $desc [nemat::compact::solve $loose start]]
+    set bounds [initial_contacts $desc [solve $loose]]
     set C [R licon.1]
     dict for {node h} [dict merge [pc_shapes $desc] [point_shapes $desc]] {
         lassign $h hn ho
@@ -953,7 +953,7 @@ proc nemat::template::core::build {desc order rails ext at} {
         set n [llength [dict get $loose edges]]
         dict set graph edges [concat [dict get $loose edges] [lrange [dict get $graph edges] $n end]]
         foreach b $bounds { E {*}$b hint "where the description starts it" }
-        set at [nemat::compact::solve $graph start]
+        set at [solve]
         set graph $rules
     }
     spacing_edges $at
@@ -1002,7 +1002,7 @@ proc nemat::template::core::track_choices {pos} {
 proc nemat::template::core::place {desc order rails} {
     variable graph; variable pos; variable g; variable opts
     build $desc $order $rails {} ""
-    set pos [nemat::compact::solve $graph start]
+    set pos [solve]
     if {[llength [F tracks]]} {
         set first $pos; set best ""; set why ""
         foreach ext [track_choices $first] {
@@ -1011,8 +1011,9 @@ proc nemat::template::core::place {desc order rails} {
         }
         if {$best eq ""} { nemat::paint::fail pins "no choice of li1 tracks for the signal pins fits: $why" }
         build $desc $order $rails [lindex $best 0] $first
-        set pos [nemat::compact::solve $graph start]
+        set pos [solve]
     }
+    if {[dict get $opts shorten] ne ""} { shorten {*}[dict get $opts shorten] }
     set len [dict get $pos end]
     if {[dict get $opts round] eq "sites"} {
         set sites [expr {int(ceil($len / [F site] - 1e-9))}]
@@ -1029,7 +1030,40 @@ proc nemat::template::core::place {desc order rails} {
     dict set g W $W; dict set g sites $sites; dict set g len $len; dict set g cx $cxp
     dict set g critical [nemat::compact::chain $path]
     dict set g critical_edges $path
+    dict set g edges [dict get $graph edges]; dict set g pos $pos
     return $g
+}
+
+# solve the constraint graph (or another); an infeasible set is the
+# description's error
+proc nemat::template::core::solve {{gr ""}} {
+    variable graph
+    if {$gr eq ""} { set gr $graph }
+    if {[catch {nemat::compact::solve $gr start} pos]} { nemat::paint::fail compaction $pos }
+    return $pos
+}
+
+# a copy for the compactor's checks: the binding edge from `from` to `to`
+# one grid step shorter: `to` and every position held to it by binding
+# edges (its side of the cell, ties and equalities included) move one grid
+# step back; `from` must not be among them
+proc nemat::template::core::shorten {from to} {
+    variable graph; variable pos
+    set q [nemat::rules::grid]
+    set tight {}
+    foreach e [dict get $graph edges] {
+        lassign $e a b w
+        if {[nemat::compact::steps_of [expr {[dict get $pos $b] - [dict get $pos $a]}]] == $w} { dict lappend tight $a $b }
+    }
+    if {![dict exists $tight $from] || $to ni [dict get $tight $from]} { nemat::paint::fail compaction "no binding edge from $from to $to" }
+    set moved [dict create $to 1]; set todo [list $to]
+    while {[llength $todo]} {
+        set todo [lassign $todo v]
+        if {![dict exists $tight $v]} continue
+        foreach b [dict get $tight $v] { if {![dict exists $moved $b]} { dict set moved $b 1; lappend todo $b } }
+    }
+    if {[dict exists $moved $from]} { nemat::paint::fail compaction "$from moves with $to: the edge cannot be shortened alone" }
+    dict for {v -} $moved { dict set pos $v [snap [expr {[dict get $pos $v] - $q}]] }
 }
 
 # a position: node + offset (microns)
@@ -1156,11 +1190,11 @@ proc nemat::template::core::draw_routes {desc} {
 }
 
 # the u centres of the contacts under a rail of length W: one per site
-# centre (the kit's hd form), or with no site as many as mcon.1/mcon.2 allow,
-# centred
+# centre (the kit's hd form), or with no sites (a slice, a copy not rounded)
+# as many as mcon.1/mcon.2 allow, centred
 proc nemat::template::core::rail_contacts {W} {
     variable g
-    if {[F site] ne ""} { return [lmap i [lsearch -all [lrepeat [dict get $g sites] x] x] {expr {($i + 0.5) * [F site]}}] }
+    if {[F site] ne "" && [dict get $g sites]} { return [lmap i [lsearch -all [lrepeat [dict get $g sites] x] x] {expr {($i + 0.5) * [F site]}}] }
     set m [R mcon.1]; set s [R mcon.2]
     set n [expr {int(floor($W / ($m + $s) + 1e-9))}]
     set first [snap [expr {($W - ($n * $m + ($n - 1) * $s)) / 2.0 + $m / 2.0}] floor]
@@ -1272,9 +1306,10 @@ proc nemat::template::core::rails {desc} {
 
 # draw a description into the edit cell in a frame (logical coordinates;
 # nemat::paint's placement puts them in the cell); options: round
-# sites|grid, fault ""|strap_gap|strap_at (see draw_frame). Returns the geometry.
+# sites|grid, fault ""|strap_gap|strap_at (see draw_frame), shorten {from
+# to} (a copy for the compactor's checks). Returns the geometry.
 proc nemat::template::core::draw {fr desc order o} {
-    variable frame $fr; variable opts [dict merge {round sites fault ""} $o]
+    variable frame $fr; variable opts [dict merge {round sites fault "" shorten ""} $o]
     variable anchors [dict create]; variable g
     vlines $desc
     set rails [rails $desc]

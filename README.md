@@ -1,11 +1,45 @@
 # nemat
 
 Standard cells for SKY130 (sky130A), painted by script in Magic 8.3 by the Tcl
-package `nemat`, in two templates: `row` (abuts sky130_fd_sc_hd) and `slice`
-(pitch-matched datapath slices; not yet built). Every cell is signed off in
-Magic and KLayout DRC, netgen LVS against a hand-written CDL, ngspice on the
-Magic extraction, and in a routed OpenROAD block, and compared with the kit's
-nearest cell.
+package `nemat`, in two templates from one description per cell: `row` (abuts
+sky130_fd_sc_hd) and `slice` (pitch-matched datapath bit slices). Every cell is
+signed off in both templates in Magic and KLayout DRC, netgen LVS against a
+hand-written CDL, ngspice on the Magic extraction, and (row) in a routed
+OpenROAD block, and compared with the kit's nearest cell (row) or its row
+version (slice).
+
+## The two templates
+
+- `row`: 2.72 um high, a whole number of 0.46 um sites (the compacted length
+  rounded up), met1 rails 0.48 um, pins on li1 each over a crossing of the
+  platform's li1 tracks (x 0.23 + 0.46k, y 0.17 + 0.34k) with room for an mcon,
+  pfet_01v8_hvt / nfet_01v8, areaid.standardc, kit tap cells beside it.
+- `slice`: a bit slice P = 2.72 um wide, 8 met1 pitches of 0.34 um. P is the
+  row's own cross-section: a slice cell is the row cell turned by 90 degrees
+  (its columns follow one another along the strip), so every cell whose CDL
+  widths fit a row (the central cells all must) fits the slice, and 2.72 um is
+  the smallest pitch that does: a datapath's height is P times its bits. The
+  row's rails become vertical met1 straps 0.48 um wide centred on the strip's
+  long edges (VPWR at x = 0, VGND at x = P), shared with the neighbouring bit,
+  which is mirrored about the shared edge so that nwell meets nwell. No site:
+  each cell is exactly P wide and as long as the compactor makes it, and
+  cells stack along the strip with straps and wells running on. Well ties
+  come from the slice's own tap cell (`nemat_slice__tap`, 0.46 um long,
+  n-tap under VPWR and p-tap under VGND): a slice tap cell at least every 15.0 um
+  of strip, the latch-up distance of LU.2 and LU.3 in the tech file. Each
+  slice cell ships as a macro LEF (CLASS BLOCK, power pins on the straps,
+  signal pins on li1, OBS).
+
+One description draws into either template: `nemat::retarget` places the
+drawing (as it is for a row, turned for a slice; rails to straps, wells
+against their straps) and the template core compacts it with
+`nemat::compact`, a 1-D constraint graph along the columns: positions of
+column parts, contact columns, poly contacts, route segments across the
+axis, pin pads and cell ends, joined by minimum distances from the rule table
+(spacing, enclosure, extension, gate to contact; corner to corner where
+shapes stand apart across the axis) between shapes whose extents across the
+axis overlap, solved by longest path. The build prints the critical path as
+the chain of rules that bind; an infeasible set is one line naming its items.
 
 ## The two commands
 
@@ -43,10 +77,10 @@ for what it needs):
 
 | command | writes |
 |---|---|
-| `make cell CELL=and2b_1 TEMPLATE=row` | `build/row/and2b_1/nemat_row__and2b_1.{mag,gds}` |
-| `make pex`, `make lef` | extraction with C and R (`build/row/<cell>/ext/*.pex.spice`), cell and library LEF |
+| `make cell CELL=and2b_1 TEMPLATE=slice` | `build/slice/and2b_1/nemat_slice__and2b_1.{mag,gds}` (and its critical path) |
+| `make pex`, `make lef` | extraction with C and R (`build/<T>/<cell>/ext/*.pex.spice`), cell and library LEF |
 | `make build/kit/<kitcell>/ext/<kitcell>.pex.spice` | a kit cell extracted the same way, to compare on one bench |
-| `make char`, `make liberty` | ngspice characterisation of every row cell at both corners; Liberty and Verilog in `build/row/lib/` |
+| `make char`, `make liberty` | ngspice characterisation of every cell of both templates at both corners; Liberty and Verilog in `build/<T>/lib/` |
 | `make bench` | the independent bench (`tests/bench/`) on ours and the kit's cell, and over each datasheet's slew x load grid |
 | `make datasheet` | each cell's datasheet and layout picture in `build/<T>/<cell>/datasheet/<cell>.{md,png}` |
 | `make block` | the routed block `block/pp8` and its sign-off in `build/block/pp8/` |
@@ -64,9 +98,10 @@ CDL line (a missing terminal, a bad number, a device model our templates do
 not draw) stop the build with one line naming the file, the item or line,
 and what is wrong, before anything is drawn.
 
-| cell | template | size | function | kit cell compared |
+| cell | template | size | function | compared with |
 |---|---|---|---|---|
-| and2b_1 | row | 7 sites, 3.22 x 2.72 um | X = !A_N & B (inverter, NAND2, inverter) | sky130_fd_sc_hd__and2b_1 (6 sites) |
+| and2b_1 | row | 6 sites, 2.76 x 2.72 um | X = !A_N & B (inverter, NAND2, inverter) | sky130_fd_sc_hd__and2b_1 (6 sites) |
+| and2b_1 | slice | 2.72 x 2.75 um | the same | its row version |
 
 Each cell has a one-page datasheet, `datasheets/<template>/<cell>.md`, with a
 picture of its layout beside it (`<cell>.png`, KLayout with the kit's layer
@@ -79,9 +114,18 @@ met are rows of `UNMET.md`, each naming its datasheet.
 ## Sign-off, per cell
 
 - Magic DRC (full style) and the kit's KLayout deck (`sky130A_mr.drc`, feol,
-  beol, offgrid) report 0 on the cell between two
-  `sky130_fd_sc_hd__tapvpwrvgnd_1` and on an abutment array (tap, cell,
-  mirrored cell, cell, tap).
+  beol, offgrid) report 0 on the cell between tap cells and in an abutment
+  array: a row cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and in tap,
+  kit cell, cell, mirrored cell, cell, mirrored kit cell, tap (its nearest kit
+  cell on both sides); a slice cell between slice tap cells and in
+  two bits mirrored about their shared VPWR strap, three cells stacked in
+  each, tap cells included. The slice's frame, straps, wells and tap cell are
+  checked from its layout; three stacked cells without tap cells fail the
+  latch-up rules.
+- The compactor's output holds every constraint as the rule table gives it;
+  its length is the longest path; each binding edge of the critical path one
+  grid step shorter fails Magic's DRC on that rule, and the KLayout deck
+  where the deck has it (it has no licon.5a or licon.11 check).
 - netgen LVS of Magic's extraction against the hand-written CDL matches
   uniquely with no property errors, and the pin order equals the CDL's; each
   LVS fault is caught as its own finding (a cut node as a mismatch, swapped
@@ -90,11 +134,15 @@ met are rows of `UNMET.md`, each naming its datasheet.
   (Icarus) for every input state and single-input transition at
   tt_025C_1v80 and ss_100C_1v60.
 - The GDS frame (nwell, nsdm, psdm, hvtp, areaid.standardc) sits on the cell box as in its kit cell's GDS.
-- A KLayout XOR of diff, poly, li1 and met1 finds the cell equal to no kit
-  cell of its width.
+- A KLayout XOR of diff, poly, li1 and met1, in all eight orientations,
+  finds the cell equal to no kit cell of its footprint (a slice cell: of the
+  kit cells within one site of it).
 - The committed LEF equals the regenerated one, each committed Liberty figure
   lies within 1% (or 0.5 ps) of it, the Verilog delays are the Liberty's, and
   every LEF pin lies on a layout label of its name.
+- Every signal pin of a row cell in its LEF covers a crossing of the
+  platform's li1 tracks (read from the flow's make_tracks.tcl) with room for
+  an mcon.
 - Liberty area = LEF SIZE, limits within the characterised grid; pg_pins,
   supply pins and Verilog port order as the kit cell's.
 - The independent bench (`tests/bench/`, its own decks and Liberty reader)
@@ -107,8 +155,9 @@ met are rows of `UNMET.md`, each naming its datasheet.
   KLayout and Magic DRC, Magic+netgen LVS and sign-off STA with OpenRCX
   parasitics at both corners.
 - Fault checks damage copies in `build/` (a spacing under its rule, a removed
-  contact, swapped labels, a moved LEF pin, a halved Liberty delay, ...) and
-  each must be caught.
+  contact, swapped labels, a moved LEF pin, a halved Liberty delay, the
+  slice's straps one grid step under met1.2 apart from the retargeter, A_N
+  labelled B on the slice cell, ...) and each must be caught.
 
 ## Tools
 
@@ -122,8 +171,8 @@ on this machine; none is replaced.
 
 | path | what |
 |---|---|
-| `tcl/nemat/` | the package: one file a part, each a namespace `nemat::<part>` (rules, paint, template, lef, spice, liberty, verilog, datasheet) |
-| `cells/<cell>.tcl`, `cells/<cell>.cdl` | a cell's Tcl description (function, nearest kit cell, columns in Euler order, widths, breaks, routes, pins; coordinates may use `rule(<name>)` and the template's anchors, so it holds no rule value) and its hand-written schematic |
+| `tcl/nemat/` | the package: one file a part, each a namespace `nemat::<part>` (rules, paint, compact, template, retarget, lef, spice, liberty, verilog, datasheet) |
+| `cells/<cell>.tcl`, `cells/<cell>.cdl` | a cell's Tcl description (function, nearest kit cell, columns in Euler order with their jogs, widths, breaks, routes, pins; positions along the columns are only hints of order, the compactor places them; coordinates across use `rule(<name>)` and the template's anchors, so it holds no rule value and nothing template-specific) and its hand-written schematic |
 | `lib/<template>/` | committed views: LEF, Liberty per corner, Verilog |
 | `datasheets/<template>/` | committed datasheets, one page and one layout picture per cell |
 | `mk/*.mk` | Makefile fragments, one per part of the flow |
