@@ -30,22 +30,6 @@ proc spit {path text} {
     set fh [open $path w]; puts -nonewline $fh $text; close $fh
 }
 
-# the pins of the .SUBCKT line of cells/<cell>.cdl (continuations joined)
-proc cdl_pins {cell} {
-    set text [regsub -all {\n\+} [slurp [file join $::root cells $cell.cdl]] " "]
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
-        error "cells/$cell.cdl has no .SUBCKT $cell"
-    }
-    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
-}
-
-# the cell's signal inputs: the CDL pins its function reads, in CDL order
-proc signal_inputs {cell fn} {
-    set names {}
-    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
-    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
-}
-
 # run LVS of one cell; return the lvs_netgen lines or raise
 proc lvs {lay sch name report} {
     set rc [catch {exec tclsh [file join $::root scripts lvs_netgen.tcl] $lay $sch $name $report 2>@1} log]

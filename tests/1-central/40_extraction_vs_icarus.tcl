@@ -25,22 +25,6 @@ proc slurp {path} {
     return $t
 }
 
-# the pins of the .SUBCKT line of cells/<cell>.cdl (continuations joined)
-proc cdl_pins {cell} {
-    set text [regsub -all {\n\+} [slurp [file join $::root cells $cell.cdl]] " "]
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
-        error "cells/$cell.cdl has no .SUBCKT $cell"
-    }
-    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
-}
-
-# the cell's signal inputs: the CDL pins its function reads, in CDL order
-proc signal_inputs {cell fn} {
-    set names {}
-    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
-    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
-}
-
 # a vectors file: {inputs its header names, vectors (lists of bits)}; raise if malformed
 proc read_vectors {path} {
     set names {}; set vs {}; set n 0

@@ -229,22 +229,6 @@ proc move_site {x1 y1 x2 y2} { list [expr {$x1 + 0.46}] $y1 [expr {$x2 + 0.46}] 
 # rect grown one grid step (0.005 um) on the right
 proc grow_step {x1 y1 x2 y2} { list $x1 $y1 [expr {$x2 + 0.005}] $y2 }
 
-# the pins of the .SUBCKT line of cells/<cell>.cdl (continuations joined)
-proc cdl_pins {cell} {
-    set text [regsub -all {\n\+} [slurp [file join $::root cells $cell.cdl]] " "]
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
-        error "cells/$cell.cdl has no .SUBCKT $cell"
-    }
-    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
-}
-
-# the cell's signal inputs: the CDL pins its function reads, in CDL order
-proc signal_inputs {cell fn} {
-    set names {}
-    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
-    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
-}
-
 # the committed library LEF of a template, read: dict macro -> pins; "" if missing
 proc library {t} {
     set lef [file join $::root lib $t nemat_$t.lef]

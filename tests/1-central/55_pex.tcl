@@ -136,18 +136,6 @@ proc damage {src dst {map {}} {drop ""} {rewrite {}}} {
     return $dst
 }
 
-# the pins of the .SUBCKT line of cells/<cell>.cdl
-proc cdl_pins {cell} {
-    lindex [subckt [file join $::root cells $cell.cdl] $cell] 0
-}
-
-# the cell's signal inputs: the CDL pins its function reads, in CDL order
-proc signal_inputs {cell fn} {
-    set names {}
-    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
-    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
-}
-
 # the value (0/1) of a Liberty function expression for input values (dict pin -> 0/1)
 proc eval_function {e values} {
     set t [string map {* & + |} $e]

@@ -63,5 +63,21 @@ proc pairs {} {
     return $out
 }
 
+# the pins of the .SUBCKT line of cells/<cell>.cdl (continuations joined)
+proc cdl_pins {cell} {
+    set fh [open [file join $::root cells $cell.cdl]]; set text [regsub -all {\n\+} [read $fh] " "]; close $fh
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} {
+        error "cells/$cell.cdl has no .SUBCKT $cell"
+    }
+    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
+}
+
+# a cell's signal inputs: the CDL pins its function reads, in CDL order
+proc signal_inputs {cell fn} {
+    set names {}
+    foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+    return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
+}
+
 # end a test: exit 1 if any case failed
 proc done {} { exit [expr {$::nfail ? 1 : 0}] }
