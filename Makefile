@@ -1,5 +1,5 @@
 # nemat: the entry point. `make lib` builds every cell and view and refreshes
-# lib/ and reports/; `make test` rebuilds from source into build/ and runs
+# lib/, datasheets/ and UNMET.md; `make test` rebuilds from source into build/ and runs
 # every check (tests/run.tcl), ending with "N passed, N failed".
 SHELL := bash
 .DELETE_ON_ERROR:
@@ -28,7 +28,7 @@ $(foreach t,$(TEMPLATES),$(eval CELLS_$t := $(CELLS)))
 CORNERS := tt_025C_1v80 ss_100C_1v60
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# committed views (lib/) and reports: each part's fragment in mk/ adds to these
+# committed views (lib/) and datasheets: each part's fragment in mk/ adds to these
 LIB_FILES :=
 REPORT_FILES :=
 

@@ -9,7 +9,7 @@
 
 # a cell's function (<output>=<Liberty expression>) and its nearest kit cell
 # are CELL_FUNC_<cell> and CELL_KIT_<cell>, from its description (build/cells.mk)
-# the corner of the reports, and the Verilog's specify point (ns, pF)
+# the corner of the datasheets' comparisons, and the Verilog's specify point (ns, pF)
 CHAR_REPORT_CORNER := tt_025C_1v80
 CHAR_V_SLEW := 0.1
 CHAR_V_LOAD := 0.01

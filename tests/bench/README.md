@@ -1,10 +1,12 @@
 # Independent bench
 
-Re-simulates Magic extractions (C and R) of and2b_1 in ngspice, written apart
-from the characteriser: its own decks (`deck/*.sp`, with their `.meas` lines),
-its own Liberty reader (`libread.tcl`), no code shared with `tcl/nemat/` or
+Re-simulates Magic extractions (C and R) of and2b_1, in both templates
+(`nemat_row__and2b_1`, `nemat_slice__and2b_1`), in ngspice, written apart from
+the characteriser: its own decks (`deck/*.sp`, with their `.meas` lines), its
+own Liberty reader (`libread.tcl`), no code shared with `tcl/nemat/` or
 `scripts/`. It reads only the characteriser's outputs (Liberty, Verilog,
-`reports/and2b_1.md`, `UNMET.md`).
+`datasheets/<template>/and2b_1.md`, `UNMET.md`). Its probes know and2b_1's
+pins (A_N, B, X); a cell with other pins needs its own.
 
 One ngspice session per netlist and corner (`run_bench.tcl`, make targets in
 `mk/bench.mk`): `.lib` of `libs.tech/combined/sky130.lib.spice` with the
@@ -19,7 +21,10 @@ so one `op` (leakage) and one `tran` (5 ps step limit) measure them all:
 | cap | pin through 10 kohm from a 100 ps ramp, other pin non-controlling, 10 fF on X (the definition the Liberty header states) | linear C with the same 50% lag (closed-form RC ramp response) |
 | capref | 1, 2, 4 fF through the same resistor | calibration, within 0.5% |
 | leak | the four input states, operating point, gmin 1e-15 | power from VPWR and VPB |
-| func | the cell and a copy with A_N and B swapped, through `tests/cases/and2b_1_vectors.txt` | X after each vector |
+| func | the cell, a copy of its netlist with A_N and B swapped, and the extraction of its layout with the A_N and B labels exchanged (the swap-A_N-B fault copy), through `tests/cases/<cell>_vectors.txt` (`gen_vectors.tcl`) | X after each vector |
+
+`run_grid.tcl` runs the arc probe over the whole slew x load grid of the
+main arc (A_N->X), for the datasheets' tables.
 
 Energies: supply energy (VPWR and VPB) over the edge; an output edge's
 internal energy less half C V^2 of the load and less the related pin's own
@@ -28,6 +33,6 @@ internal energy less half C V^2 of the load and less the related pin's own
 
 Checks: `tests/1-central/40_extraction_vs_icarus.tcl` (ngspice vs Icarus on the
 Verilog model, `vsim.tcl`), `70_bench_liberty.tcl` (every Liberty entry type,
-tolerances and their reasons in `libcheck.tcl`), `71_bench_reports.tcl` (every
-report figure and UNMET.md, `repcheck.tcl`). Each has damaged copies that must
-be caught.
+tolerances and their reasons in `libcheck.tcl`), `71_bench_datasheets.tcl`
+(every datasheet figure and UNMET.md, `repcheck.tcl`). Each has damaged copies
+that must be caught.
