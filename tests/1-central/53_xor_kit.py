@@ -108,6 +108,7 @@ def kit_copy(kit_cell, path, trans=None, nudge_li1=False):
 
 def lef_copy(path, macro, size):
     """a LEF holding one macro's SIZE (nm), for a turned copy of a kit cell"""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as f:
         f.write(f"MACRO {macro}\n  SIZE {size[0] / 1000:.3f} BY {size[1] / 1000:.3f} ;\nEND {macro}\n")
     return path
