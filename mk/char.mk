@@ -44,7 +44,7 @@ $(foreach c,$(CELLS_row),$(eval $(call char_kit_cell,$c)))
 define char_lib
 $(foreach k,$(CORNERS),build/$(1)/lib/nemat_$(1)__$(k).lib): build/$(1)/lib/nemat_$(1)__%.lib: \
 		$(foreach c,$(CELLS_$(1)),build/$(1)/$c/char/%/nemat_$(1)__$c.char build/$(1)/$c/nemat_$(1)__$c.lef) \
-		scripts/write_liberty.tcl tcl/nemat/liberty.tcl
+		scripts/write_liberty.tcl tcl/nemat/liberty.tcl tcl/nemat/lef.tcl
 	@tclsh scripts/write_liberty.tcl $$@ nemat_$(1)__$$* $$(foreach c,$(CELLS_$(1)),build/$(1)/$$c/char/$$*/nemat_$(1)__$$c.char build/$(1)/$$c/nemat_$(1)__$$c.lef) >/dev/null
 
 build/$(1)/lib/nemat_$(1).v: build/$(1)/lib/nemat_$(1)__tt_025C_1v80.lib scripts/write_verilog.tcl tcl/nemat/verilog.tcl tcl/nemat/liberty.tcl

@@ -12,7 +12,7 @@
 #   build/<T>/<cell>/bench/grid_<corner>/figures.txt   the independent bench
 #       over the whole slew x load grid of the main arc (tests/bench/run_grid.tcl)
 # Cells come from CELLS_<T>, templates from TEMPLATES.
-DATASHEET_PKG := tcl/nemat/nemat.tcl tcl/nemat/datasheet.tcl tcl/nemat/liberty.tcl tcl/nemat/spice.tcl
+DATASHEET_PKG := tcl/nemat/nemat.tcl tcl/nemat/datasheet.tcl tcl/nemat/liberty.tcl tcl/nemat/lef.tcl tcl/nemat/spice.tcl
 DATASHEET_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 DATASHEET_WIDTH := 400
 

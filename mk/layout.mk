@@ -42,7 +42,7 @@ endef
 # the tap cell of a template that has its own (the slice's; a row uses the
 # kit's tap cells): build/<T>/tap/nemat_<T>__tap.{mag,gds}
 LAYOUT_TAP_slice := build/slice/tap/nemat_slice__tap.mag
-build/slice/tap/nemat_slice__tap.mag build/slice/tap/nemat_slice__tap.gds &: scripts/build_tap.tcl $(LAYOUT_PKG) tcl/nemat/retarget.tcl tcl/nemat/compact.tcl
+build/slice/tap/nemat_slice__tap.mag build/slice/tap/nemat_slice__tap.gds &: scripts/build_tap.tcl $(LAYOUT_PKG)
 	@mkdir -p $(@D)
 	@cd $(@D) && TEMPLATE=slice OUT=$(ROOT)/$(@D) $(MAGIC) $(ROOT)/scripts/build_tap.tcl </dev/null >build.out 2>&1; \
 	  grep -h '^build_tap' build.out; grep -q '^build_tap: nemat_' build.out

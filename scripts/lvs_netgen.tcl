@@ -11,18 +11,7 @@
 # netgen exits 0 whatever it finds: this decides from its report. Exits 2 on
 # a tool error (no report).
 
-# pins of the .subckt line of a cell in a SPICE file (+ lines joined)
-proc subckt_pins {file cell} {
-    set fh [open $file r]; set text [read $fh]; close $fh
-    set text [regsub -all {\n\+} $text " "]
-    foreach l [split $text \n] {
-        set w [regexp -all -inline {\S+} $l]
-        if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $cell} {
-            return [lmap p [lrange $w 2 end] {expr {[string match *=* $p] ? [continue] : $p}}]
-        }
-    }
-    error "no .subckt $cell in $file"
-}
+package require nemat
 
 set rc [catch {
     lassign $argv lay sch cell out
@@ -44,7 +33,7 @@ set rc [catch {
     set pinfail [regexp {failed pin matching} $final]
     set result [expr {$pinfail ? "pin-mismatch" : !$matched ? "nomatch" : ($props ? "property-errors" : "match")}]
     puts "lvs_netgen: $cell result $result: [string trim $final]"
-    set lp [subckt_pins $lay $cell]; set sp [subckt_pins $sch $cell]
+    set lp [nemat::spice::ports $lay $cell]; set sp [nemat::spice::ports $sch $cell]
     set same [expr {$lp eq $sp}]
     puts "lvs_netgen: $cell pins layout {$lp} schematic {$sp} [expr {$same ? "same" : "differ"}]"
     if {$result eq "match" && $same} {

@@ -13,8 +13,8 @@ if {[llength $argv] != 8} {
 lassign $argv cell tmpl ochar olef rchar rlef outmd outrows
 if {[catch {
     set ours [nemat::spice::load $ochar]; set ref [nemat::spice::load $rchar]
-    set oarea [nemat::liberty::lef_area $olef [dict get $ours cell]]
-    set rarea [nemat::liberty::lef_area $rlef [dict get $ref cell]]
+    set oarea [nemat::lef::area $olef [dict get $ours cell]]
+    set rarea [nemat::lef::area $rlef [dict get $ref cell]]
     set c [nemat::datasheet::compare $cell $tmpl $ours $oarea $ref $rarea]
     file mkdir [file dirname $outmd] [file dirname $outrows]
     set fh [open $outmd.tmp w]; puts $fh [join [dict get $c lines] \n]; close $fh

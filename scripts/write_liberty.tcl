@@ -15,7 +15,7 @@ if {[catch {
         set res [nemat::spice::load $char]
         set cell [dict get $res cell]
         if {![regexp {^(.+)_[0-9]+$} $cell -> footprint]} { error "$char: cell $cell has no drive suffix" }
-        lappend cells [list $res [nemat::liberty::lef_area $lef $cell] $footprint]
+        lappend cells [list $res [nemat::lef::area $lef $cell] $footprint]
     }
     nemat::liberty::write [lindex $argv 0] [lindex $argv 1] $cells
 } err]} {

@@ -14,6 +14,8 @@ namespace eval nemat::datasheet {
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
     # SI prefixes of Liberty unit texts
     variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    # the Liberty reader's procs
+    namespace import ::nemat::liberty::attr ::nemat::liberty::groups ::nemat::liberty::lut ::nemat::liberty::grid_index
 }
 
 # ---- the Liberty cell ------------------------------------------------------
@@ -25,32 +27,6 @@ proc nemat::datasheet::scale {text} {
     set p [string index $u 0]
     if {[string length $u] > 1 && [dict exists $prefixes $p]} { return [expr {$n * [dict get $prefixes $p]}] }
     return [expr {double($n)}]
-}
-
-# value of attribute `name` of a statement body ("" if absent)
-proc nemat::datasheet::attr {body name} {
-    foreach st $body { if {[lindex $st 0] in {attr complex} && [lindex $st 1] eq $name} { return [lindex $st 2] } }
-    return ""
-}
-
-# the groups called `name` in a statement body, by argument pattern
-proc nemat::datasheet::groups {body name {arg *}} {
-    lmap st $body {expr {[lindex $st 0] eq "group" && [lindex $st 1] eq $name && [string match $arg [lindex $st 2 0]] ? $st : [continue]}}
-}
-
-# the numbers of a comma-separated Liberty row
-proc nemat::datasheet::numbers {text} {
-    lmap v [split $text ,] {string trim $v}
-}
-
-# a table group as dict index_1 index_2 values (rows along index_1)
-proc nemat::datasheet::table {st what} {
-    if {$st eq ""} { error "no $what table" }
-    set b [lindex $st 3]
-    set out [dict create]
-    foreach k {index_1 index_2} { dict set out $k [numbers [lindex [attr $b $k] 0]] }
-    dict set out values [lmap r [attr $b values] {numbers $r}]
-    return $out
 }
 
 # the library's units (SI scale of time, cap, leakage, energy), its corner
@@ -78,20 +54,13 @@ proc nemat::datasheet::when_state {when} {
 # a list of numbers in the library's unit `kind`, in SI
 proc nemat::datasheet::si {xs u kind} { lmap x $xs {expr {$x * [dict get $u $kind]}} }
 
-# index of value x in a list of numbers (exact grid point), or an error
-proc nemat::datasheet::grid_index {xs x what} {
-    set i 0
-    foreach v $xs { if {abs($v - $x) <= 1e-9 * max(abs($x), 1e-30)} { return $i }; incr i }
-    error "$what: $x is not a grid point of {$xs}"
-}
-
 # the main arc's tables (SI) at the output pin body for related pin `in`
 proc nemat::datasheet::arc_tables {out in u} {
     set tg [lmap t [groups $out timing] {expr {[attr [lindex $t 3] related_pin] eq $in ? $t : [continue]}}]
     if {[llength $tg] != 1} { error "[llength $tg] timing groups related to $in" }
     set tabs [dict create]
     foreach k $nemat::datasheet::kinds {
-        set t [table [lindex [groups [lindex $tg 0 3] $k] 0] "$in $k"]
+        set t [lut [lindex [groups [lindex $tg 0 3] $k] 0] "$in $k"]
         dict set t values [lmap r [dict get $t values] {si $r $u time}]
         dict set t index_1 [si [dict get $t index_1] $u time]
         dict set t index_2 [si [dict get $t index_2] $u cap]
@@ -108,10 +77,10 @@ proc nemat::datasheet::edge_energy {out inbody in u} {
     if {[llength $ip] != 1} { error "[llength $ip] internal_power groups related to $in" }
     set sum 0.0
     foreach k {rise_power fall_power} {
-        set t [table [lindex [groups [lindex $ip 0 3] $k] 0] "$in->out $k"]
+        set t [lut [lindex [groups [lindex $ip 0 3] $k] 0] "$in->out $k"]
         set i [grid_index [si [dict get $t index_1] $u time] $slew "$in $k slew"]
         set j [grid_index [si [dict get $t index_2] $u cap] $load "$in $k load"]
-        set p [table [lindex [groups [lindex [groups $inbody internal_power] 0 3] $k] 0] "$in $k"]
+        set p [lut [lindex [groups [lindex [groups $inbody internal_power] 0 3] $k] 0] "$in $k"]
         set ip_i [grid_index [si [dict get $p index_1] $u time] $slew "$in $k slew"]
         set sum [expr {$sum + [lindex [dict get $t values] $i $j] + [lindex [dict get $p values] 0 $ip_i]}]
     }
@@ -144,13 +113,6 @@ proc nemat::datasheet::facts {lib name} {
         dict lappend f leakage [when_state [attr $b when]] [expr {[attr $b value] * [dict get $u leak]}]
     }
     return $f
-}
-
-# width and height (um) of a macro from the SIZE line of a LEF file
-proc nemat::datasheet::lef_size {lef macro} {
-    set fh [open $lef r]; set text [read $fh]; close $fh
-    if {![regexp "MACRO $macro\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> w h]} { error "$lef: no SIZE for macro $macro" }
-    return [list $w $h]
 }
 
 # ---- the page --------------------------------------------------------------
@@ -255,7 +217,7 @@ proc nemat::datasheet::md_leakage {f} {
 proc nemat::datasheet::page {cell tmpl lib lef cmp} {
     set name nemat_${tmpl}__$cell
     set f [facts $lib $name]
-    lassign [lef_size $lef $name] w h
+    lassign [nemat::lef::size $lef $name] w h
     set corner [dict get $f corner]
     set fh [open $cmp r]; set c [string trimright [read $fh] \n]; close $fh
     return [join [list {*}[md_head $cell $tmpl $f $corner] {*}[md_function $f] {*}[md_pins $f] {*}[md_size $w $h] \

@@ -50,6 +50,18 @@ proc nemat::lef::slurp {path} {
     return $text
 }
 
+# width and height (um) of a macro from the SIZE line of a LEF file
+proc nemat::lef::size {lef macro} {
+    if {![regexp "MACRO $macro\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" [slurp $lef] -> w h]} { error "$lef: no SIZE for macro $macro" }
+    return [list $w $h]
+}
+
+# area (um^2) of a macro from the SIZE line of a LEF file
+proc nemat::lef::area {lef macro} {
+    lassign [size $lef $macro] w h
+    return [expr {$w * $h}]
+}
+
 # the MACRO ... END <name> block of a one-cell LEF file, without a newline at the end
 proc nemat::lef::macro_block {path} {
     set text [slurp $path]

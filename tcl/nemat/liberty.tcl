@@ -2,21 +2,16 @@
 # form of the kit's sky130_fd_sc_hd Liberty (ns / pF / nW / pJ, 50% delay,
 # 20-80% transition, pg_pins, split switching power), from the figures that
 # nemat::spice::characterise returns; and reads Liberty back for the checks.
-namespace eval nemat::liberty {}
+namespace eval nemat::liberty {
+    # the reader's procs the other parts take
+    namespace export attr groups lut grid_index
+}
 
 # a number in the kit's fixed format
 proc nemat::liberty::num {x} { return [format %.10f $x] }
 
 # a quoted, comma-separated index or row
 proc nemat::liberty::row {xs} { return "\"[join [lmap x $xs {num $x}] {, }]\"" }
-
-# area (um^2) of a macro from the SIZE line of a LEF file
-proc nemat::liberty::lef_area {lef macro} {
-    set fh [open $lef r]; set text [read $fh]; close $fh
-    set re "MACRO $macro\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;"
-    if {![regexp $re $text -> w h]} { error "$lef: no SIZE for macro $macro" }
-    return [expr {$w * $h}]
-}
 
 # Liberty `when` of an input state, e.g. "!A_N&B"
 proc nemat::liberty::when {state} {
@@ -271,6 +266,47 @@ proc nemat::liberty::parse {path} {
     set fh [open $path r]; set text [read $fh]; close $fh
     set i 0
     return [statements [tokens $text] i]
+}
+
+# value of attribute `name` of a statement body ("" if absent)
+proc nemat::liberty::attr {body name} {
+    foreach st $body { if {[lindex $st 0] in {attr complex} && [lindex $st 1] eq $name} { return [lindex $st 2] } }
+    return ""
+}
+
+# the groups called `name` in a statement body, by argument pattern
+proc nemat::liberty::groups {body name {arg *}} {
+    lmap st $body {expr {[lindex $st 0] eq "group" && [lindex $st 1] eq $name && [string match $arg [lindex $st 2 0]] ? $st : [continue]}}
+}
+
+# the numbers of a comma-separated Liberty row
+proc nemat::liberty::numbers {text} {
+    lmap v [split $text ,] {string trim $v}
+}
+
+# a parsed table group as dict index_1 index_2 values (rows along index_1)
+proc nemat::liberty::lut {st what} {
+    if {$st eq ""} { error "no $what table" }
+    set b [lindex $st 3]
+    set out [dict create]
+    foreach k {index_1 index_2} { dict set out $k [numbers [lindex [attr $b $k] 0]] }
+    dict set out values [lmap r [attr $b values] {numbers $r}]
+    return $out
+}
+
+# index of value x in a list of numbers (an exact grid point, to 1e-9 of
+# x), or an error
+proc nemat::liberty::grid_index {xs x what} {
+    set i 0
+    foreach v $xs { if {abs($v - $x) <= 1e-9 * max(abs($x), 1e-30)} { return $i }; incr i }
+    error "$what: $x is not a grid point of {$xs}"
+}
+
+# value of a parsed table group at an exact (index_1, index_2) grid point
+proc nemat::liberty::value_at {st x1 x2 what} {
+    set t [lut $st $what]
+    set r [grid_index [dict get $t index_1] $x1 "$what slew"]; set c [grid_index [dict get $t index_2] $x2 "$what load"]
+    return [lindex [dict get $t values] $r $c]
 }
 
 # flatten a statement tree into {path value} pairs; groups without a name

@@ -2,7 +2,10 @@
 # Liberty library, in the kit's port style (output first, then inputs, then
 # VPWR VGND VPB VNB under `ifdef USE_POWER_PINS), with a specify block whose
 # delays are read from the Liberty file at one grid point.
-namespace eval nemat::verilog {}
+namespace eval nemat::verilog {
+    # the Liberty reader's procs
+    namespace import ::nemat::liberty::attr ::nemat::liberty::groups
+}
 
 # a Liberty function (! & | ^ and parentheses) as a Verilog expression
 proc nemat::verilog::expr_of {function} {
@@ -12,36 +15,25 @@ proc nemat::verilog::expr_of {function} {
     return [string map {! ~ & " & " | " | " ^ " ^ "} $function]
 }
 
-# position of value x in a list of numbers (exact grid point), or an error
-proc nemat::verilog::grid_index {xs x what} {
-    set i 0
-    foreach v $xs {
-        if {abs($v - $x) <= 1e-9 * max(1.0, abs($x))} { return $i }
-        incr i
-    }
-    error "$what: $x is not a grid point of {$xs}"
-}
-
 # cells of a Liberty file: dict cell -> {output function inputs arcs}, where
 # arcs is pin -> {sense cell_rise cell_fall} at (slew, load)
 proc nemat::verilog::cells {lib slew load} {
     set out [dict create]
     set tree [lindex [nemat::liberty::parse $lib] 0 3]
-    foreach st [lsearch -all -inline -index 1 $tree cell] {
+    foreach st [groups $tree cell] {
         set cell [lindex $st 2 0]
         set inputs {}; set arcs [dict create]
-        foreach p [lsearch -all -inline -index 1 [lindex $st 3] pin] {
+        foreach p [groups [lindex $st 3] pin] {
             set pin [lindex $p 2 0]; set body [lindex $p 3]
-            set dir [lindex [lsearch -inline -index 1 $body direction] 2]
-            if {$dir eq "input"} { lappend inputs $pin; continue }
+            if {[attr $body direction] eq "input"} { lappend inputs $pin; continue }
             set output $pin
-            set function [lindex [lsearch -inline -index 1 $body function] 2]
-            foreach t [lsearch -all -inline -index 1 $body timing] {
+            set function [attr $body function]
+            foreach t [groups $body timing] {
                 set tb [lindex $t 3]
-                set rel [lindex [lsearch -inline -index 1 $tb related_pin] 2]
-                set arc [dict create sense [lindex [lsearch -inline -index 1 $tb timing_sense] 2]]
+                set rel [attr $tb related_pin]
+                set arc [dict create sense [attr $tb timing_sense]]
                 foreach k {cell_rise cell_fall} {
-                    dict set arc $k [table_at [lsearch -inline -index 1 $tb $k] $slew $load "$lib: $cell $rel $k"]
+                    dict set arc $k [nemat::liberty::value_at [lindex [groups $tb $k] 0] $slew $load "$lib: $cell $rel $k"]
                 }
                 dict set arcs $rel $arc
             }
@@ -49,17 +41,6 @@ proc nemat::verilog::cells {lib slew load} {
         dict set out $cell [dict create output $output function $function inputs $inputs arcs $arcs]
     }
     return $out
-}
-
-# value of a parsed Liberty table at an exact (index_1, index_2) grid point
-proc nemat::verilog::table_at {st x1 x2 what} {
-    if {$st eq ""} { error "$what: no such table" }
-    set body [lindex $st 3]
-    set i1 [split [lindex [lsearch -inline -index 1 $body index_1] 2 0] ,]
-    set i2 [split [lindex [lsearch -inline -index 1 $body index_2] 2 0] ,]
-    set rows [lindex [lsearch -inline -index 1 $body values] 2]
-    set r [grid_index $i1 $x1 "$what slew"]; set c [grid_index $i2 $x2 "$what load"]
-    return [string trim [lindex [split [lindex $rows $r] ,] $c]]
 }
 
 # one module: ports in the kit's order, function, power-good, specify
