@@ -7,9 +7,7 @@
 # upper bounds and equalities); a positive cycle is an infeasible set, one
 # error line naming its items. Positions are whole grid steps; a weight off
 # the grid is rounded up (never closer than the rule).
-namespace eval nemat::compact {
-    variable lastpred   ;# the longest-path tree of the last solve: node -> edge
-}
+namespace eval nemat::compact {}
 
 # a new, empty graph
 proc nemat::compact::new {} { return [dict create nodes {} edges {}] }
@@ -40,8 +38,9 @@ proc nemat::compact::equal {gVar a b d rule item} {
     edge g $b $a [expr {-$d}] $rule $item
 }
 
-# longest paths from the source: dict node -> position (grid steps); nodes
-# the source does not reach are an error naming them
+# longest paths from the source: {pos pred}, pos a dict node -> position
+# (grid steps), pred the longest-path tree (node -> the edge that sets it);
+# nodes the source does not reach are an error naming them
 proc nemat::compact::longest {g source} {
     set nodes [dict keys [dict get $g nodes]]
     set edges [dict get $g edges]
@@ -64,8 +63,7 @@ proc nemat::compact::longest {g source} {
     foreach v $nodes {
         if {![dict exists $pos $v]} { error "compact: [dict get $g nodes $v] ($v) is not placed from $source by any constraint" }
     }
-    variable lastpred $pred
-    return $pos
+    return [list $pos $pred]
 }
 
 # the positive cycle through the predecessors of a node still relaxing,
@@ -90,19 +88,18 @@ proc nemat::compact::um {n} { return [format %.3f [expr {$n * [nemat::rules::gri
 # solve: positions in microns, dict node -> um
 proc nemat::compact::solve {g source} {
     set out [dict create]
-    dict for {v n} [longest $g $source] { dict set out $v [expr {round($n * [nemat::rules::grid] * 1e6) / 1e6}] }
+    dict for {v n} [lindex [longest $g $source] 0] { dict set out $v [expr {round($n * [nemat::rules::grid] * 1e6) / 1e6}] }
     return $out
 }
 
 # the critical path to a node: the edges that set its position, back to
 # the source (the longest-path tree), in order, each {from to weight(um) rule item}
 proc nemat::compact::critical {g source sink} {
-    variable lastpred
-    longest $g $source
+    set pred [lindex [longest $g $source] 1]
     set path {}; set v $sink
     while {$v ne $source} {
-        if {![dict exists $lastpred $v]} { error "compact: nothing places $v" }
-        lassign [dict get $lastpred $v] a b w rule item
+        if {![dict exists $pred $v]} { error "compact: nothing places $v" }
+        lassign [dict get $pred $v] a b w rule item
         set path [linsert $path 0 [list $a $b [um $w] $rule $item]]
         set v $a
     }
@@ -112,18 +109,6 @@ proc nemat::compact::critical {g source sink} {
 # the rule names along a critical path, as one line
 proc nemat::compact::chain {path} {
     return [join [lmap e $path {lindex $e 3}] " + "]
-}
-
-# every edge that does not hold for given positions (microns): list of
-# "item: rule wants d um, has h um"
-proc nemat::compact::violations {g pos} {
-    set out {}
-    foreach e [dict get $g edges] {
-        lassign $e a b w rule item
-        set have [steps_of [expr {[dict get $pos $b] - [dict get $pos $a]}]]
-        if {$have < $w} { lappend out "$item: $rule wants [um $w] um, has [um $have] um" }
-    }
-    return $out
 }
 
 # microns as whole grid steps, rounded to the nearest

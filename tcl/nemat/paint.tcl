@@ -196,15 +196,6 @@ proc nemat::paint::contact_rows {ya yb {align centre} {most 0}} {
     return $out
 }
 
-# a diffusion rectangle (ndiff/pdiff) and, optionally, a contact column in it
-# at x (left edge of the cuts) over [ya, yb]; returns the cuts
-proc nemat::paint::diffusion {layer x1 y1 x2 y2 {cx ""} {ya ""} {yb ""} {item diffusion}} {
-    rect $layer $x1 $y1 $x2 $y2 $item
-    if {$cx eq ""} { return {} }
-    set cont [dict get {ndiff ndiffc pdiff pdiffc nsubdiff nsubdiffcont psubdiff psubdiffcont} [type $layer $item]]
-    return [diff_contacts $cont $cx $ya $yb $item]
-}
-
 # a gate column: the poly line from y1 to y2 (poly.8 past its channels, or
 # to the jog at `to` on the side away from them), then each channel
 # {fet-type ya yb} painted over it

@@ -244,7 +244,7 @@ proc nemat::rules::get {name {layers {}}} {
 
 # a distance (um) a rule states in its message rather than its value, e.g.
 # the latch-up rules' "distance to P-tap must be < 15.0um (LU.2)"; the
-# largest stated by the rule's LV lines
+# smallest stated by the rule's lines in the full variant
 proc nemat::rules::stated {name} {
     set out {}
     foreach e [entries $name] {

@@ -230,11 +230,17 @@ proc nemat::spice::ctl_tran {s c} {
         "reset" "tran \$&tmx \$&tend 0 \$&tmx"]
 }
 
+# the ngspice expression of the power drawn from the power supplies
+# (VPWR, VPB) of the ports at vdd
+proc nemat::spice::supply_power {ports vdd} {
+    set terms [lmap p $ports {expr {[supply $p 1] eq "1" ? "i(v_$p)" : [continue]}}]
+    return "-([join $terms +]) * $vdd"
+}
+
 # control lines: supply energy (J) into VPWR and VPB over each edge's window,
 # and the output voltage at the end of each window
 proc nemat::spice::ctl_energy {ports output vdd} {
-    set terms [lmap p $ports {expr {[supply $p 1] eq "1" ? "i(v_$p)" : [continue]}}]
-    return [list "let ip = -([join $terms +]) * $vdd" \
+    return [list "let ip = [supply_power $ports $vdd]" \
         "meas tran e1 INTEG ip FROM=\$&ta TO=\$&tb" "meas tran e2 INTEG ip FROM=\$&tb TO=\$&te" \
         "meas tran x1 FIND v([node $output]) AT=\$&tb" "meas tran x2 FIND v([node $output]) AT=\$&te"]
 }
@@ -301,11 +307,10 @@ proc nemat::spice::ctl_pin {pin arc inputs output ports vdd} {
 
 # control block of the leakage of every input state (operating point)
 proc nemat::spice::ctl_leak {inputs output ports vdd} {
-    set terms [lmap p $ports {expr {[supply $p 1] eq "1" ? "i(v_$p)" : [continue]}}]
     set L [list "* leakage per input state"]
     foreach s [states $inputs] {
         lappend L {*}[ctl_levels $inputs $s $vdd] "reset" "op" \
-            "let pl = -([join $terms +]) * $vdd" "let vo = v([node $output])" \
+            "let pl = [supply_power $ports $vdd]" "let vo = v([node $output])" \
             "echo \"@R leak [join [dict values $s] ""] \$&pl \$&vo\"" "destroy all"
     }
     return $L

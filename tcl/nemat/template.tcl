@@ -425,14 +425,22 @@ proc nemat::template::core::uanchor {name node l r y1 y2} {
 # refer to the positions of one node only
 proc nemat::template::core::cexpr {e item {u 0}} {
     variable unode ""
+    set v [calc $e $item [list af $u]]
+    if {!$u} { return $v }
+    return [list [expr {$unode eq "" ? "start" : $unode}] $v]
+}
+
+# the value of a coordinate expression, snapped: rule(name) from the rule
+# table, name.f from the command `field` (field name f item); a bad
+# expression is the item's error
+proc nemat::template::core::calc {e item field} {
     set s [regsub -all {rule\(([^()]+)\)} $e {[rv {\1} $item]}]
-    set s [regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.([xylrbt])\M} $s {[af \1 \2 $item $u]}]
+    set s [regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.([xylrbt])\M} $s "\[$field \\1 \\2 \$item\]"]
     if {[catch {set v [expr [subst $s]]} err]} {
         if {[string match "$::nemat::paint::src:*" $err]} { error $err }
         nemat::paint::fail $item "bad coordinate '$e': $err"
     }
-    if {!$u} { return [snap $v] }
-    return [list [expr {$unode eq "" ? "start" : $unode}] [snap $v]]
+    return [snap $v]
 }
 
 # a rule value for a coordinate expression (bad names are the item's error)
@@ -442,7 +450,7 @@ proc nemat::template::core::rv {name item} {
 }
 
 # the value of an anchor field in a coordinate expression (u: its offset)
-proc nemat::template::core::af {name f item u} {
+proc nemat::template::core::af {u name f item} {
     variable uanch; variable unode
     if {![dict exists $uanch $name]} { nemat::paint::fail $item "unknown anchor '$name'" }
     if {![dict exists $uanch $name $f]} { nemat::paint::fail $item "anchor '$name' has no field .$f" }
@@ -740,6 +748,34 @@ proc nemat::template::core::point_shapes {desc} {
     return $hints
 }
 
+# the description's li1 and met1 routes, each {key net item kind data}:
+# kind rect, data {x1 y1 x2 y2} (item "<key> rect <net>"), or kind wire,
+# data {width points} (item "<key> route <net>")
+proc nemat::template::core::routes {desc} {
+    set out {}
+    foreach key {li1 met1} {
+        if {![dict exists $desc $key]} continue
+        foreach r [dict get $desc $key] {
+            lassign $r net w pts
+            if {$w eq "rect"} {
+                lappend out [list $key $net "$key rect $net" rect [lrange $r 2 end]]
+            } else {
+                lappend out [list $key $net "$key route $net" wire [list $w $pts]]
+            }
+        }
+    }
+    return $out
+}
+
+# the description's mcon vias, each {net item x y dir} (dir v unless given)
+proc nemat::template::core::mcons {desc} {
+    if {![dict exists $desc mcon]} { return {} }
+    lmap m [dict get $desc mcon] {
+        lassign $m net x y dir
+        list $net "mcon $net" $x $y [expr {$dir eq "" ? "v" : $dir}]
+    }
+}
+
 # a route's width: "-" the layer's minimum, else a rule expression
 proc nemat::template::core::route_width {key w item} {
     if {$w eq "-"} { return [R [expr {$key eq "li1" ? "li.1" : "met1.1"}]] }
@@ -750,41 +786,36 @@ proc nemat::template::core::route_width {key w item} {
 # vertical segment ties its ends' positions (an equality), a horizontal one
 # reaches from the lesser to the greater
 proc nemat::template::core::route_shapes {desc} {
-    foreach {key tag} {li1 li met1 met1} {
-        if {![dict exists $desc $key]} continue
-        foreach r [dict get $desc $key] {
-            lassign $r net w pts
-            set item "$key route $net"
-            if {$w eq "rect"} {
-                lassign [lrange $r 2 end] x1 y1 x2 y2
-                shape $tag $net [cexpr $y1 $item] [cexpr $y2 $item] [list [cexpr $x1 $item 1]] [list [cexpr $x2 $item 1]] "$key rect $net"
-                continue
+    foreach r [routes $desc] {
+        lassign $r key net item kind data
+        set tag [dict get {li1 li met1 met1} $key]
+        if {$kind eq "rect"} {
+            lassign $data x1 y1 x2 y2
+            shape $tag $net [cexpr $y1 $item] [cexpr $y2 $item] [list [cexpr $x1 $item 1]] [list [cexpr $x2 $item 1]] $item
+            continue
+        }
+        lassign $data w pts
+        set w [route_width $key $w $item]
+        if {[llength $pts] < 2 || [llength $pts] % 2} { nemat::paint::fail $item "a route needs two or more x y points" }
+        set vs {}
+        foreach {x y} $pts { lappend vs [list [cexpr $x $item 1] [cexpr $y $item]] }
+        set h [expr {$w / 2.0}]
+        if {[llength $vs] == 1} { set vs [list [lindex $vs 0] [lindex $vs 0]] }
+        foreach a [lrange $vs 0 end-1] b [lrange $vs 1 end] {
+            lassign $a ua va; lassign $b ub vb
+            lassign $ua na oa; lassign $ub nb ob
+            if {$va != $vb} {
+                if {$na ne $nb} { nemat::compact::equal ::nemat::template::core::graph $na $nb [expr {$oa - $ob}] "vertical $key" $item }
+                if {$na eq $nb && $oa != $ob} { nemat::paint::fail $item "segment from ($na+$oa, $va) to ($nb+$ob, $vb) is not Manhattan" }
             }
-            set w [route_width $key $w $item]
-            if {[llength $pts] < 2 || [llength $pts] % 2} { nemat::paint::fail $item "a route needs two or more x y points" }
-            set vs {}
-            foreach {x y} $pts { lappend vs [list [cexpr $x $item 1] [cexpr $y $item]] }
-            set h [expr {$w / 2.0}]
-            if {[llength $vs] == 1} { set vs [list [lindex $vs 0] [lindex $vs 0]] }
-            foreach a [lrange $vs 0 end-1] b [lrange $vs 1 end] {
-                lassign $a ua va; lassign $b ub vb
-                lassign $ua na oa; lassign $ub nb ob
-                if {$va != $vb} {
-                    if {$na ne $nb} { nemat::compact::equal ::nemat::template::core::graph $na $nb [expr {$oa - $ob}] "vertical $key" $item }
-                    if {$na eq $nb && $oa != $ob} { nemat::paint::fail $item "segment from ($na+$oa, $va) to ($nb+$ob, $vb) is not Manhattan" }
-                }
-                shape $tag $net [expr {min($va, $vb) - $h}] [expr {max($va, $vb) + $h}] \
-                    [list [list $na [expr {$oa - $h}]] [list $nb [expr {$ob - $h}]]] \
-                    [list [list $na [expr {$oa + $h}]] [list $nb [expr {$ob + $h}]]] $item
-            }
+            shape $tag $net [expr {min($va, $vb) - $h}] [expr {max($va, $vb) + $h}] \
+                [list [list $na [expr {$oa - $h}]] [list $nb [expr {$ob - $h}]]] \
+                [list [list $na [expr {$oa + $h}]] [list $nb [expr {$ob + $h}]]] $item
         }
     }
-    if {![dict exists $desc mcon]} return
     set m [R mcon.1]; set a [R met1.4]; set d [expr {[R met1.5] - $a}]
-    foreach v [dict get $desc mcon] {
-        lassign $v net x y dir
-        if {$dir eq ""} { set dir v }
-        set item "mcon $net"
+    foreach v [mcons $desc] {
+        lassign $v net item x y dir
         lassign [cexpr $x $item 1] n o; set y [cexpr $y $item]
         set h [expr {$m / 2.0}]
         foreach tag {mcon li} { shape $tag $net [expr {$y - $h}] [expr {$y + $h}] [list [list $n [expr {$o - $h}]]] [list [list $n [expr {$o + $h}]]] $item }
@@ -1088,15 +1119,7 @@ proc nemat::template::core::fix_anchors {} {
 }
 
 # evaluate a coordinate expression over the drawn anchors and the rules
-proc nemat::template::core::ev {e item} {
-    set s [regsub -all {rule\(([^()]+)\)} $e {[rv {\1} $item]}]
-    set s [regsub -all {([A-Za-z_][A-Za-z0-9_]*)\.([xylrbt])\M} $s {[dv \1 \2 $item]}]
-    if {[catch {set v [expr [subst $s]]} err]} {
-        if {[string match "$::nemat::paint::src:*" $err]} { error $err }
-        nemat::paint::fail $item "bad coordinate '$e': $err"
-    }
-    return [snap $v]
-}
+proc nemat::template::core::ev {e item} { return [calc $e $item dv] }
 
 # a drawn anchor's field
 proc nemat::template::core::dv {name f item} {
@@ -1168,23 +1191,18 @@ proc nemat::template::core::draw_pcs {desc} {
 
 # draw the li1 and met1 routes and mcon vias of the description
 proc nemat::template::core::draw_routes {desc} {
-    foreach {key layer} {li1 locali met1 metal1} {
-        if {![dict exists $desc $key]} continue
-        foreach r [dict get $desc $key] {
-            lassign $r net w pts
-            set item "$key route $net"
-            if {$w eq "rect"} {
-                nemat::paint::rect $layer {*}[lmap c [lrange $r 2 end] {ev $c "$key rect $net"}] "$key rect $net"
-                continue
-            }
-            nemat::paint::wire $layer [route_width $key $w $item] [lmap p $pts {ev $p $item}] $item
+    foreach r [routes $desc] {
+        lassign $r key net item kind data
+        set layer [dict get {li1 locali met1 metal1} $key]
+        if {$kind eq "rect"} {
+            nemat::paint::rect $layer {*}[lmap c $data {ev $c $item}] $item
+            continue
         }
+        lassign $data w pts
+        nemat::paint::wire $layer [route_width $key $w $item] [lmap p $pts {ev $p $item}] $item
     }
-    if {![dict exists $desc mcon]} return
-    foreach m [dict get $desc mcon] {
-        lassign $m net x y dir
-        if {$dir eq ""} { set dir v }
-        set item "mcon $net"
+    foreach m [mcons $desc] {
+        lassign $m net item x y dir
         nemat::paint::draw_contact viali [ev $x $item] [ev $y $item] -above $dir -item $item
     }
 }
@@ -1209,8 +1227,7 @@ proc nemat::template::core::draw_frame {} {
     set W [dict get $g W]; set H [dict get $g H]
     set rh [expr {[F rail] / 2.0}]; set lh [expr {[R li.1] / 2.0}]
     set ext [F ext]
-    set short [dict get {"" 0 strap_gap 1 strap_at 0} [dict get $opts fault]]
-    set short [expr {[dict get $opts fault] eq "" ? 0 : [R met1.2] - $short * [nemat::rules::grid]}]
+    set short [dict get [dict create "" 0 strap_at [R met1.2] strap_gap [expr {[R met1.2] - [nemat::rules::grid]}]] [dict get $opts fault]]
     foreach {y net} [list 0 VGND $H VPWR] {
         nemat::paint::rect metal1 0 [expr {$y - $rh}] [expr {$W - $short}] [expr {$y + $rh}] "rail $net"
         nemat::paint::rect locali 0 [expr {$y - $lh}] $W [expr {$y + $lh}] "rail $net"
@@ -1259,17 +1276,23 @@ proc nemat::template::core::draw_pins {desc order pins} {
     }
 }
 
-# cell properties: abutment box, LEF form, and mask hints for the implants
-proc nemat::template::core::props {} {
-    variable g
-    set W [dict get $g W]; set H [dict get $g H]; set ext [F ext]
+# the properties of every cell of the frame, W long: abutment box, LEF form,
+# and the mask hint of hvtp
+proc nemat::template::core::frame_props {W H} {
     nemat::paint::rectprop FIXED_BBOX 0 0 $W $H
     nemat::paint::property LEFclass [F lefclass]
     if {[F lefsite] ne ""} { nemat::paint::property LEFsite [F lefsite] }
     nemat::paint::property LEFsymmetry [F lefsymmetry]
+    nemat::paint::rectprop MASKHINTS_HVTP 0 [F hvtp_bot] $W $H
+}
+
+# cell properties: those of the frame, and mask hints for the implants
+proc nemat::template::core::props {} {
+    variable g
+    set W [dict get $g W]; set H [dict get $g H]; set ext [F ext]
+    frame_props $W $H
     nemat::paint::rectprop MASKHINTS_NSDM 0 -$ext $W [F nsdm_top]
     nemat::paint::rectprop MASKHINTS_PSDM 0 [F psdm_bot] $W [expr {$H + $ext}]
-    nemat::paint::rectprop MASKHINTS_HVTP 0 [F hvtp_bot] $W $H
     set npc [npc_ends]
     if {[llength $npc]} { nemat::paint::rectprop MASKHINTS_NPC {*}$npc }
 }
@@ -1374,12 +1397,8 @@ proc nemat::template::core::tap {fr} {
     set order {VGND VNB VPB VPWR}
     set desc [dict create pins {VGND {ground} VNB {pwell} VPB {nwell} VPWR {power}}]
     draw_pins $desc $order {}
-    nemat::paint::rectprop FIXED_BBOX 0 0 $W $H
-    nemat::paint::property LEFclass [F lefclass]
-    if {[F lefsite] ne ""} { nemat::paint::property LEFsite [F lefsite] }
-    nemat::paint::property LEFsymmetry [F lefsymmetry]
+    frame_props $W $H
     lassign [dict get $tp nsdm] a b c d; nemat::paint::rectprop MASKHINTS_NSDM 0 $a $W $b 0 $c $W $d
     lassign [dict get $tp psdm] a b c d; nemat::paint::rectprop MASKHINTS_PSDM 0 $a $W $b 0 $c $W $d
-    nemat::paint::rectprop MASKHINTS_HVTP 0 [F hvtp_bot] $W $H
     return $g
 }
