@@ -30,43 +30,22 @@
 import os, re, subprocess, sys
 import klayout.db as db
 
-root = os.environ.get("NEMAT_ROOT") or os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+from testlib import ROOT as root, check as report, need, make_var, done  # noqa: E402
+
 pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 kit_gds = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 lyp = os.path.join(pdk, "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 fault_dir = os.path.join("build", "tests", "1-central", "13_cell_gds")
-fails = 0
-
-
-def report(case, cond, what, where):
-    """print ok <case> or FAIL <case>: <what> (<where>)"""
-    global fails
-    if cond:
-        print(f"ok {case}", flush=True)
-    else:
-        fails += 1
-        print(f"FAIL {case}: {' '.join(str(what).split())} ({where})", flush=True)
-
-
-def need(target):
-    """build a make target (relative to the root); on failure report and exit"""
-    r = subprocess.run(["make", "-C", root, "-s", "--no-print-directory", target], capture_output=True, text=True)
-    if r.returncode != 0:
-        report(f"build {target}", False, f"make failed: {(r.stdout + r.stderr).strip().splitlines()[-1:]}", target)
-        sys.exit(1)
-    return os.path.join(root, target)
 
 
 # the row cells and their kit cells, from build/cells.mk (CELLS_row is the
 # Makefile's selection of its CELLS)
 mk = open(need("build/cells.mk")).read()
-r = subprocess.run(["make", "-C", root, "-s", "--no-print-directory",
-                    "--eval", "nemat-print-CELLS_row: ; @echo $(CELLS_row)", "nemat-print-CELLS_row"],
-                   capture_output=True, text=True)
-row_cells = r.stdout.split() if r.returncode == 0 else []
+row_cells = make_var("CELLS_row").split()
 cells_mk = (re.search(r"^CELLS := (.*)$", mk, re.M) or [None, ""])[1].split()
 cells = [c for c in cells_mk if c in row_cells]
-report("row cells", bool(cells), f"no row cell: CELLS {cells_mk}, CELLS_row {row_cells} {r.stderr.strip()}", "build/cells.mk")
+report("row cells", bool(cells), f"no row cell: CELLS {cells_mk}, CELLS_row {row_cells}", "build/cells.mk")
 kits = {}
 for c in cells:
     m = re.search(rf"^CELL_KIT_{re.escape(c)} := (\S+)\s*$", mk, re.M)
@@ -323,4 +302,4 @@ if fcells:
                    f"other cases failed: {others}; expected a failure of that case alone naming {words}", rel)
 else:
     report("faults", False, "no row cell to damage", "build/cells.mk")
-sys.exit(1 if fails else 0)
+done()

@@ -19,12 +19,6 @@
 # build/tests/1-central/lvs/<T>/<cell>/.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
-# read a whole file
-proc slurp {path} {
-    set fh [open $path r]; set t [read $fh]; close $fh
-    return $t
-}
-
 # write a whole file
 proc spit {path text} {
     set fh [open $path w]; puts -nonewline $fh $text; close $fh

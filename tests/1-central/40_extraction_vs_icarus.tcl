@@ -19,12 +19,6 @@ source [file join $::root tests bench vsim.tcl]
 
 set corners {tt_025C_1v80 ss_100C_1v60}
 
-# read a whole file
-proc slurp {path} {
-    set fh [open $path r]; set t [read $fh]; close $fh
-    return $t
-}
-
 # a vectors file: {inputs its header names, vectors (lists of bits)}; raise if malformed
 proc read_vectors {path} {
     set names {}; set vs {}; set n 0

@@ -20,12 +20,6 @@ set pdk $::env(PDK_ROOT)
 set tech $pdk/sky130A/libs.tech/magic/sky130A.tech
 set kitref $pdk/sky130A/libs.ref/sky130_fd_sc_hd
 
-# read a whole file
-proc slurp {path} {
-    set fh [open $path r]; set t [read $fh]; close $fh
-    return $t
-}
-
 # the lines of a tech-file section (comments and blank lines dropped)
 proc tech_section {text name} {
     set in 0; set out {}

@@ -16,51 +16,12 @@ import sys
 
 import klayout.db as db
 
-ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "lib"))
+from testlib import ROOT, ok, fail, need, make_var, pairs, done  # noqa: E402
+
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd"
 KIT_LEF = f"{KIT}/lef/sky130_fd_sc_hd.lef"
-failed = 0
-
-
-def ok(case):
-    """report a passing case"""
-    print(f"ok {case}", flush=True)
-
-
-def fail(case, what, where):
-    """report a failing case: what failed and where, on one line"""
-    global failed
-    failed += 1
-    print(f"FAIL {case}: {' '.join(what.split())} ({where})", flush=True)
-
-
-def make(args, case, where):
-    """run make in the root; on failure report the case and exit"""
-    r = subprocess.run(["make", "-C", ROOT, "-s", "--no-print-directory", *args],
-                       capture_output=True, text=True)
-    if r.returncode:
-        last = (r.stdout + r.stderr).strip().splitlines()[-1:] or ["?"]
-        fail(case, f"make {' '.join(args)} failed: {last[0]}", where)
-        sys.exit(1)
-    return r.stdout.strip()
-
-
-def need(target, case=None):
-    """build a make target (relative to the root); on failure report and exit"""
-    make([target], case or f"build {target}", target)
-    return os.path.join(ROOT, target)
-
-
-def make_var(name):
-    """the value of a make variable of the Makefile (as testlib's make_var)"""
-    rule = f"nemat-print-var: ; @echo $({name})"
-    return make(["--eval", rule, "nemat-print-var"], f"make variable {name}", "Makefile")
-
-
-def pairs():
-    """every (template, cell) pair the library builds, templates in the Makefile's order"""
-    return [(t, c) for t in make_var("TEMPLATES").split() for c in make_var(f"CELLS_{t}").split()]
 
 
 def lef_size(path, macro):
@@ -168,8 +129,8 @@ def main():
     for t, c in pairs():
         check_ours(t, c)
         check_kit_faults(t, c, make_var(f"CELL_KIT_{c}"))
-    return 1 if failed else 0
+    done()
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -28,7 +28,6 @@ set corners [make_var CORNERS]
 set slews {0.01 0.1 1.0}
 set loads {0.0005 0.01 0.1}
 set capmin 0.0005
-set kitlib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set faults [file join $::root build tests 1-central 63_liberty_form]
 set ::cells [cells]
 file mkdir $faults
@@ -42,17 +41,9 @@ proc attr {body name} { return [lindex [lsearch -inline -index 1 $body $name] 2]
 # numbers of a complex attribute (index or values) as rows of numbers
 proc rows {body name} { return [lmap r [attr $body $name] {lmap v [split $r ,] {string trim $v}}] }
 
-# the kit Liberty's text at a corner (read once)
-proc kit_text {corner} {
-    if {![info exists ::kittext($corner)]} {
-        set fh [open [file join $::kitlib sky130_fd_sc_hd__$corner.lib]]; set ::kittext($corner) [read $fh]; close $fh
-    }
-    return $::kittext($corner)
-}
-
 # the kit Liberty's header at a corner, parsed
 proc kit_head {corner} {
-    set text [kit_text $corner]
+    set text [kit_lib_text $corner]
     set i [string first "\n    cell (" $text]
     set k 0
     return [lindex [nemat::liberty::statements [nemat::liberty::tokens "[string range $text 0 $i]\}"] k] 0 3]
@@ -64,17 +55,6 @@ proc kit_name {template cn} {
     if {![regexp "^nemat_${template}__(.+)\$" $cn -> d]} { error "$cn: not a $template cell (nemat_${template}__<cell>)" }
     if {![dict exists $::cells $d]} { error "$cn: no description cells/$d.tcl" }
     return [dict get $::cells $d kit]
-}
-
-# the kit's cell group of a name at a corner, parsed; an error if the kit has none
-proc kit_cell {corner kc} {
-    set text [kit_text $corner]
-    set j [string first "cell (\"$kc\")" $text]
-    if {$j < 0} { error "kit Liberty $corner has no cell $kc" }
-    set e [string first "\n    cell (" $text [expr {$j + 1}]]
-    if {$e < 0} { set e [string length $text] }
-    set k 0
-    return [lindex [nemat::liberty::statements [nemat::liberty::tokens [string range $text $j $e]] k] 0 3]
 }
 
 # one table: index rows as the grid (n, m) wants, values full of numbers
@@ -125,7 +105,7 @@ proc problems {lib corner template} {
     foreach a {voltage temperature} { if {[attr $oc $a] != [attr $koc $a]} { lappend p "operating_conditions $a [attr $oc $a], kit [attr $koc $a]" } }
     foreach c $cells {
         set cn [lindex $c 2 0]; set body [lindex $c 3]
-        if {[catch {kit_cell $corner [kit_name $template $cn]} kcell]} { lappend p $kcell; continue }
+        if {[catch {kit_lib_cell $corner [kit_name $template $cn]} kcell]} { lappend p $kcell; continue }
         if {[names $body] ne [names $kcell]} { lappend p "$cn: cell attributes {[names $body]}, kit {[names $kcell]}" }
         set fp [attr $body cell_footprint]
         if {![regexp {^(.+)_[0-9]+$} $cn -> base] || $fp ne $base || [string match sky130* $fp]} { lappend p "$cn: footprint '$fp'" }

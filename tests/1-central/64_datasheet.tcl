@@ -30,9 +30,6 @@ file delete -force $faults; file mkdir $faults
 set facts [cells]
 set unmet [file join $::root UNMET.md]
 
-# a file's text
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-
 # the cells of a markdown table row, or "" for another line
 proc cells_of {l} {
     if {![regexp {^\s*\|(.*)\|\s*$} $l -> inner]} { return "" }

@@ -18,9 +18,6 @@ set cells [cells]
 set faults [file join $::root build tests 1-central 65_char_runner]
 file mkdir $faults
 
-# read a file
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-
 # the inputs of a cell's function (its description's), sorted
 proc fn_inputs {fn} {
     set ins {}

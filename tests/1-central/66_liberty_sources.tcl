@@ -51,9 +51,6 @@ proc lib_cells {lib} {
     return [lmap c [all $L cell] {list [lindex $c 2 0] [lindex $c 3]}]
 }
 
-# a file's text
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-
 # SIZE of every macro of a LEF file in nm: dict macro -> {w h}
 proc lef_sizes {lef} {
     set out [dict create]
@@ -152,19 +149,6 @@ proc limit_problems {lib corner} {
     return $p
 }
 
-# the kit's cell group of a name in the kit Liberty of a corner (body), cached
-proc kit_cell {corner kc} {
-    if {[info exists ::kitcache($corner,$kc)]} { return $::kitcache($corner,$kc) }
-    set text [slurp [file join $::kitlib sky130_fd_sc_hd__$corner.lib]]
-    set j [string first "cell (\"$kc\")" $text]
-    if {$j < 0} { error "kit Liberty $corner has no cell $kc" }
-    set e [string first "\n    cell (" $text [expr {$j + 1}]]
-    if {$e < 0} { set e [string length $text] }
-    set k 0
-    set ::kitcache($corner,$kc) [lindex [nemat::liberty::statements [nemat::liberty::tokens [string range $text $j $e]] k] 0 3]
-    return $::kitcache($corner,$kc)
-}
-
 # pg_pin groups of a cell body: dict name -> sorted {attr value} pairs
 proc pg_set {body} {
     set out [dict create]
@@ -238,7 +222,7 @@ proc pg_problems {lib corner template} {
         if {![regexp "^nemat_${template}__(.+)\$" $cn -> d]} { lappend p "$cn: not a $template cell (nemat_${template}__<cell>)"; continue }
         if {![dict exists $::cells $d]} { lappend p "$cn: no description cells/$d.tcl"; continue }
         set kc [dict get $::cells $d kit]
-        if {[catch {kit_cell $corner $kc} kbody]} { lappend p "$cn: $kbody"; continue }
+        if {[catch {kit_lib_cell $corner $kc} kbody]} { lappend p "$cn: $kbody"; continue }
         lappend p {*}[pg_group_problems $cn $body $kc $kbody] {*}[supply_ref_problems $cn $body $kc $kbody]
     }
     return $p

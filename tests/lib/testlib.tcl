@@ -1,5 +1,5 @@
-# Shared test helpers: case reporting and building what a test needs.
-# Only reporting and make; no check logic lives here.
+# Shared test helpers: case reporting, building what a test needs, reading
+# the files several tests read. No check logic lives here.
 
 set ::root [file normalize [file join [file dirname [info script]] .. ..]]
 set ::nfail 0
@@ -19,6 +19,12 @@ proc check {case cond what where} {
     if {$cond} { ok $case } else { fail $case $what $where }
 }
 
+# a text file's contents
+proc slurp {path} {
+    set fh [open $path r]; set t [read $fh]; close $fh
+    return $t
+}
+
 # build a make target (relative to the root); on failure report and exit
 proc need {target {case ""}} {
     if {$case eq ""} { set case "build $target" }
@@ -33,8 +39,7 @@ proc need {target {case ""}} {
 # the cells and their facts from their descriptions (build/cells.mk, which
 # make writes from cells/*.tcl): dict cell -> {kit <kit cell> function {<out> <expr> ...}}
 proc cells {} {
-    set f [need build/cells.mk]
-    set fh [open $f]; set text [read $fh]; close $fh
+    set text [slurp [need build/cells.mk]]
     set out [dict create]
     foreach c [lindex [regexp -inline -line {^CELLS := (.*)$} $text] 1] {
         regexp -line "^CELL_KIT_$c := (.*)\$" $text -> kit
@@ -77,6 +82,28 @@ proc signal_inputs {cell fn} {
     set names {}
     foreach {out e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
     return [lmap p [cdl_pins $cell] {expr {$p in $names ? $p : [continue]}}]
+}
+
+# the text of the kit's sky130_fd_sc_hd Liberty at a corner (read once)
+proc kit_lib_text {corner} {
+    if {![info exists ::kit_lib_text($corner)]} {
+        set ::kit_lib_text($corner) [slurp [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]]
+    }
+    return $::kit_lib_text($corner)
+}
+
+# the kit cell kc's group body in the kit's Liberty at a corner, parsed by
+# nemat::liberty (the test loads the package); an error if the kit has none
+proc kit_lib_cell {corner kc} {
+    if {[info exists ::kit_lib_cell($corner,$kc)]} { return $::kit_lib_cell($corner,$kc) }
+    set text [kit_lib_text $corner]
+    set j [string first "cell (\"$kc\")" $text]
+    if {$j < 0} { error "kit Liberty $corner has no cell $kc" }
+    set e [string first "\n    cell (" $text [expr {$j + 1}]]
+    if {$e < 0} { set e [string length $text] }
+    set k 0
+    set ::kit_lib_cell($corner,$kc) [lindex [nemat::liberty::statements [nemat::liberty::tokens [string range $text $j $e]] k] 0 3]
+    return $::kit_lib_cell($corner,$kc)
 }
 
 # end a test: exit 1 if any case failed
