@@ -1,11 +1,13 @@
-# block: the pp8 block (block/pp8/) through the OpenROAD flow (ORFS, sky130hd)
-# with our row cells, then its sign-off: KLayout and Magic DRC of the merged
-# GDS, Magic+netgen LVS against the flow's netlist with power pins, OpenRCX per
-# corner and OpenSTA at both corners. Everything lands in build/block/pp8/.
+# block: the mult8 block (block/mult8/, an 8x8 multiplier) through the
+# OpenROAD flow (ORFS, sky130hd) with our row cells, then its sign-off: KLayout
+# and Magic DRC of the merged GDS, Magic+netgen LVS against the flow's netlist
+# with power pins, OpenRCX per corner and OpenSTA at both corners. Its
+# structural Verilog is written by scripts/gen_<block>.tcl from the row cell
+# list into build/block/mult8/mult8.v. Everything lands in build/block/mult8/.
 # Each tool exits 0 whatever it finds: these rules only build the reports, the
 # tests in tests/1-central/8* decide pass or fail from them.
 
-BLOCK := pp8
+BLOCK := mult8
 BLOCK_SRC := block/$(BLOCK)
 BLOCK_RUN := build/block/$(BLOCK)
 # the flow's WORK_HOME: results/, logs/, objects/, reports/ of ORFS
@@ -22,12 +24,19 @@ BLOCK_CELL_GDS := $(foreach c,$(CELLS_row),build/row/$c/nemat_row__$c.gds)
 BLOCK_CELL_LIBS := $(foreach c,$(BLOCK_CORNERS),build/row/lib/nemat_row__$c.lib)
 BLOCK_CELL_SPICE := $(foreach c,$(CELLS_row),build/row/$c/lvs/nemat_row__$c.sch.spice)
 
-BLOCK_FLOW_SRC := $(addprefix $(BLOCK_SRC)/,config.mk $(BLOCK).v constraint.sdc post_synth.tcl)
+# the block's structural Verilog, generated (never written by hand) from the
+# row cell list: ours where the library has the cell, else the kit's
+BLOCK_GEN := scripts/gen_$(BLOCK).tcl
+BLOCK_V := $(BLOCK_RUN)/$(BLOCK).v
+BLOCK_FLOW_SRC := $(addprefix $(BLOCK_SRC)/,config.mk constraint.sdc post_synth.tcl) $(BLOCK_V)
 BLOCK_SPEC := $(BLOCK_SRC)/spec.tcl
 BLOCK_SPEF := $(foreach c,$(BLOCK_CORNERS),$(BLOCK_RUN)/spef/$(BLOCK).$c.spef)
 
-.PHONY: block block-flow block-signoff
-block: block-signoff
+.PHONY: block block-flow block-signoff block-verilog
+# the sign-off ends with its summary: cells (ours, kit), utilisation, slacks
+block: block-signoff $(BLOCK_RUN)/summary.txt
+	@cat $(BLOCK_RUN)/summary.txt
+block-verilog: $(BLOCK_V)
 block-flow: $(BLOCK_RUN)/flow.ok
 block-signoff: $(BLOCK_RUN)/drc/klayout.lyrdb $(BLOCK_RUN)/drc/magic.txt $(BLOCK_RUN)/lvs/lvs.txt \
 	$(BLOCK_RUN)/sta/signoff/inuse.txt $(foreach c,$(BLOCK_CORNERS),$(BLOCK_RUN)/sta/blackbox.$c.txt)
@@ -37,19 +46,25 @@ block-signoff: $(BLOCK_RUN)/drc/klayout.lyrdb $(BLOCK_RUN)/drc/magic.txt $(BLOCK
 block_run = $(2) >$(1) 2>&1 </dev/null; rc=$$?; if [ $$rc -ne 0 ]; then \
 	echo "block: $$(grep -m1 -i 'error' $(1) || echo exit $$rc) ($(1))"; exit 1; fi
 
+$(BLOCK_V): $(BLOCK_GEN) build/cells.mk
+	@mkdir -p $(@D)
+	@tclsh $(BLOCK_GEN) $@ $(CELLS_row) >$(BLOCK_RUN)/gen.log 2>&1 || { echo "block: $$(tail -1 $(BLOCK_RUN)/gen.log) ($(BLOCK_RUN)/gen.log)"; exit 1; }
+
 # the flow, from scratch each time (ORFS does not track our views), in a
 # staging folder that replaces $(BLOCK_FLOW) only when the flow succeeds.
 # GDS_FILES: the kit's own GDS and ours; the platform's older kit GDS has cells
 # that fail Magic's licon.8a, and it sets GDS_FILES with `=`, so only the
 # command line overrides it (ADDITIONAL_GDS is expanded by the flow's make).
+# NEMAT_ROW_CELLS: the row cell list, from which config.mk derives the GDS and
+# the don't-touch masters.
 $(BLOCK_RUN)/flow.ok: $(BLOCK_FLOW_SRC) $(BLOCK_CELL_LEF) $(BLOCK_CELL_GDS) \
-		$(filter %__tt_025C_1v80.lib,$(BLOCK_CELL_LIBS)) mk/block.mk
+		$(filter %__tt_025C_1v80.lib,$(BLOCK_CELL_LIBS)) mk/block.mk build/cells.mk
 	@test -f $(BLOCK_KIT_GDS) || { echo "block: nokit: no kit GDS $(BLOCK_KIT_GDS)"; exit 1; }
 	@rm -rf $(BLOCK_FLOW).tmp && mkdir -p $(BLOCK_FLOW).tmp
 	@cd $(BLOCK_FLOW).tmp && $(call block_run,$(ROOT)/$(BLOCK_RUN)/flow.log,\
 	  $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(ROOT)/$(BLOCK_SRC)/config.mk WORK_HOME=$(ROOT)/$(BLOCK_FLOW).tmp \
-	    NUM_CORES=$(BLOCK_CORES) GDS_FILES='$(BLOCK_KIT_GDS) $$(ADDITIONAL_GDS)' TMPDIR=/tmp finish)
+	    NUM_CORES=$(BLOCK_CORES) NEMAT_ROW_CELLS='$(CELLS_row)' GDS_FILES='$(BLOCK_KIT_GDS) $$(ADDITIONAL_GDS)' TMPDIR=/tmp finish)
 	@for f in 6_final.gds 6_final.odb 6_final.v; do \
 	  if [ ! -s $(BLOCK_FLOW).tmp/results/sky130hd/$(BLOCK)/base/$$f ]; then \
 	    echo "block: flow wrote no $$f ($(BLOCK_RUN)/flow.log)"; exit 1; fi; done
@@ -125,3 +140,9 @@ $(BLOCK_RUN)/sta/blackbox.%.txt: $(BLOCK_RES)/6_final.v $(BLOCK_RUN)/$(BLOCK).in
 	  BLOCK_V=$(ROOT)/$< BLOCK_TOP=$(BLOCK) BLOCK_CORNER=$* BLOCK_INSTS=$(ROOT)/$(BLOCK_RUN)/$(BLOCK).insts \
 	  BLOCK_OUR_LIB=$(BLOCK_OUR_LIB) BLOCK_BB_OUT=$(ROOT)/$@ \
 	  sta -no_init -no_splash -exit scripts/block_blackbox.tcl)
+
+# the closing lines of the sign-off: cells by type, utilisation, slacks per corner
+$(BLOCK_RUN)/summary.txt: $(BLOCK_RUN)/$(BLOCK).insts $(BLOCK_RUN)/flow.ok $(BLOCK_SPEC) \
+		$(BLOCK_RUN)/sta/signoff/inuse.txt scripts/block_summary.tcl
+	@tclsh scripts/block_summary.tcl $(BLOCK_RUN)/$(BLOCK).insts $(BLOCK_FLOW)/logs/sky130hd/$(BLOCK)/base/6_report.log \
+	  $(BLOCK_SPEC) $(BLOCK_RUN)/sta/signoff $@ >/dev/null

@@ -1,4 +1,4 @@
-# POST_SYNTH_TCL of the pp8 flow: connect the power pins first (the names the
+# POST_SYNTH_TCL of the mult8 flow: connect the power pins first (the names the
 # platform's pdn.tcl uses), then mark our cells don't-touch so the resizer can
 # neither swap nor remove them. Run the other way round, the don't-touch cells
 # keep unconnected power pins and block LVS fails.
@@ -9,12 +9,13 @@ add_global_connection -net VSS -inst_pattern {.*} -pin_pattern {^VNB$}
 global_connect
 
 set nemat_masters $::env(NEMAT_DONT_TOUCH)
-set nemat_marked 0
+set nemat_marked {}
 foreach inst [[ord::get_db_block] getInsts] {
-    if {[lsearch -exact $nemat_masters [[$inst getMaster] getName]] >= 0} {
+    set master [[$inst getMaster] getName]
+    if {[lsearch -exact $nemat_masters $master] >= 0} {
         set_dont_touch [get_cells [$inst getName]]
-        incr nemat_marked
+        dict incr nemat_marked $master
     }
 }
-puts "nemat: $nemat_marked instances of {$nemat_masters} marked dont_touch"
-if {$nemat_marked == 0} { error "nemat: no instance of $nemat_masters to mark dont_touch" }
+puts "nemat: marked dont_touch: $nemat_marked (of {$nemat_masters})"
+if {![dict size $nemat_marked]} { error "nemat: no instance of $nemat_masters to mark dont_touch" }

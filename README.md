@@ -83,7 +83,7 @@ for what it needs):
 | `make char`, `make liberty` | ngspice characterisation of every cell of both templates at both corners; Liberty and Verilog in `build/<T>/lib/` |
 | `make bench` | the independent bench (`tests/bench/`) on ours and the kit's cell, and over each datasheet's slew x load grid |
 | `make datasheet` | each cell's datasheet and layout picture in `build/<T>/<cell>/datasheet/<cell>.{md,png}` |
-| `make block` | the routed block `block/pp8` and its sign-off in `build/block/pp8/` |
+| `make block` | the routed block `mult8` (`block/mult8/`): its Verilog, the flow and its sign-off in `build/block/mult8/`, ending with its summary |
 
 ## Cells
 
@@ -150,14 +150,35 @@ met are rows of `UNMET.md`, each naming its datasheet.
 - Each committed datasheet equals the regenerated one within the Liberty
   tolerances, its picture byte for byte (KLayout renders deterministically
   here), and `UNMET.md` has exactly one row per figure not met.
-- The block `block/pp8` (8 `nemat_row__and2b_1` and kit flops, spec in
-  `block/pp8/spec.tcl`) is placed and routed by the OpenROAD flow and passes
+- The block `mult8` (`block/mult8/`), an 8x8 unsigned multiplier p = a*b
+  registered in and out (p follows a and b by two rising clock edges), is
+  placed and routed by the OpenROAD flow with a fixed seed and passes
   KLayout and Magic DRC, Magic+netgen LVS and sign-off STA with OpenRCX
-  parasitics at both corners.
+  parasitics at both corners against its spec (`block/mult8/spec.tcl`), and
+  Icarus runs the flow's final netlist with our Verilog models and the kit's
+  for all 65,536 operand pairs. Its structural Verilog is never written by
+  hand: `scripts/gen_mult8.tcl` writes it from the row cell list into
+  `build/block/mult8/mult8.v` (flat, one explicit instance a line). Inside:
+  64 partial products by `nemat_row__and2b_1` (X = !A_N & B, A_N from the
+  a register's Q_N), a carry-save array (row 1 in half adders, rows 2-7 in
+  full adders) and a final ripple: 48 `nemat_row__fa_1` and 8 half
+  adders. A logic cell is ours when the library has it and the kit's cell
+  of the same name and pins otherwise; the kit cells it uses:
+  `sky130_fd_sc_hd__dfxbp_1` (the a register, its Q_N feeding A_N),
+  `sky130_fd_sc_hd__dfxtp_1` (the b and p registers),
+  `sky130_fd_sc_hd__ha_1` (the half adders, until our ha_1 is drawn); the
+  flow adds its own kit buffers, clock buffers, tap and fill cells. The
+  flow takes every row cell's GDS and marks every row cell don't-touch from
+  the cell list (`NEMAT_ROW_CELLS`, which `mk/block.mk` passes), and the
+  block must use every row cell of the library. `make block` ends with the
+  summary `build/block/mult8/summary.txt`: cells (ours against the kit's, by
+  type), utilisation, setup and hold slack at both corners.
 - Fault checks damage copies in `build/` (a spacing under its rule, a removed
   contact, swapped labels, a moved LEF pin, a halved Liberty delay, the
   slice's straps one grid step under met1.2 apart from the retargeter, A_N
-  labelled B on the slice cell, ...) and each must be caught.
+  labelled B on the slice cell, in the multiplier's final netlist the nets
+  of two adder inputs of different weights exchanged and one fa_1's COUT and
+  SUM exchanged, ...) and each must be caught.
 
 ## Tools
 
@@ -177,7 +198,7 @@ on this machine; none is replaced.
 | `datasheets/<template>/` | committed datasheets, one page and one layout picture per cell |
 | `mk/*.mk` | Makefile fragments, one per part of the flow |
 | `scripts/` | small scripts named for what they do: a Magic, netgen, OpenROAD or KLayout stage each (`build_cell`, `extract_*`, `drc_*`, `lvs_*`, `write_lef`, `characterise`, `block_*`); each decides pass or fail from what its tool printed |
-| `block/<block>/` | a routed OpenROAD block: structural Verilog, its one spec file (`spec.tcl`), SDC, flow config |
+| `block/<block>/` | a routed OpenROAD block: its one spec file (`spec.tcl`), SDC, flow config, post-synthesis script; its structural Verilog is written by `scripts/gen_<block>.tcl` into `build/block/<block>/` |
 | `tests/<stage>/NN_*.{tcl,sh,py}` | checks, run in order by `tests/run.tcl` |
 | `tests/bench/` | the independent bench: its own ngspice decks, `.meas` lines and Liberty reader, sharing no code with the characteriser |
 | `tests/cases/`, `tests/fixtures/` | test inputs we write, and files taken from elsewhere |
