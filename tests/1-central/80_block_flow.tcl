@@ -1,89 +1,112 @@
-# Block pp8 through the OpenROAD flow: it routes with no router violation, all
-# eight of our cells are still there (neither swapped nor removed by the
-# resizer), the kit flops are there, and the placer mirrored some of our cells.
-# Fault cases: damaged copies of the instance table (every cell unmirrored, one
-# of ours swapped for a kit cell) must fail the same checks.
+# Block mult8 through the OpenROAD flow: its Verilog (written by
+# scripts/gen_mult8.tcl) uses every row cell of the library, it routes with
+# no router violation, every instance of each of our cells is still there
+# (neither swapped nor removed by the resizer) and some are mirrored by the
+# placer, and the kit flops are there.
+# Fault cases: damaged copies of the instance table (every cell unmirrored,
+# one of ours swapped for a kit cell) and the Verilog generated from a cell
+# list without one of our cells must fail the same checks.
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 
-set top pp8
-set run build/block/$top
-set cell nemat_row__and2b_1
-set flop sky130_fd_sc_hd__dfxtp_1
-
-# instances written in the block's Verilog, per master
-proc verilog_masters {file} {
-    set counts {}
-    set fh [open $file r]
-    foreach line [split [read $fh] \n] {
-        if {[regexp {^\s*(\w+)\s+\w+\s*\(} $line -> master] && $master ni {module input output wire}} {
-            dict incr counts $master
-        }
-    }
-    close $fh
-    return $counts
-}
+set flops {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfxbp_1}
 
 # the instance table as a list of {name master orient class}
 proc read_insts {file} {
-    set fh [open $file r]
-    set rows [lmap l [split [string trim [read $fh]] \n] {expr {[llength $l] == 4 ? $l : [continue]}}]
-    close $fh
+    set rows [lmap l [split [string trim [slurp $file]] \n] {expr {[llength $l] == 4 ? $l : [continue]}}]
     return $rows
 }
 
-# problems with our cells in an instance table: fewer than in the Verilog, or
-# none mirrored (MX, MY or R180); returns {problems orientation-counts}
-proc cell_problems {rows cell want} {
+# problems with our cells in an instance table against the Verilog's counts
+# (dict master -> count): fewer or more placed than written, or none of a
+# cell mirrored (MX, MY or R180); returns {problems orientation-counts}
+proc cell_problems {rows want} {
     set orients {}
     foreach r $rows {
         lassign $r name master orient
-        if {$master eq $cell} { dict incr orients $orient }
+        if {![dict exists $want $master]} continue
+        set n [expr {[dict exists $orients $master $orient] ? [dict get $orients $master $orient] : 0}]
+        dict set orients $master $orient [incr n]
     }
-    set n [tcl::mathop::+ 0 {*}[dict values $orients]]
-    set mirrored 0
-    foreach o {MX MY R180} { if {[dict exists $orients $o]} { incr mirrored [dict get $orients $o] } }
     set problems {}
-    if {$n < 8 || $n != $want} { lappend problems "$n instances of $cell, the Verilog has $want (at least 8)" }
-    if {$mirrored == 0} { lappend problems "no instance of $cell mirrored (orientations: $orients)" }
+    dict for {cell n} $want {
+        set got [expr {[dict exists $orients $cell] ? [dict get $orients $cell] : {}}]
+        set placed [tcl::mathop::+ 0 {*}[dict values $got]]
+        if {$placed != $n} { lappend problems "$placed instances of $cell placed, the Verilog has $n" }
+        set mirrored 0
+        foreach o {MX MY R180} { if {[dict exists $got $o]} { incr mirrored [dict get $got $o] } }
+        if {$placed && !$mirrored} { lappend problems "no instance of $cell mirrored (orientations: $got)" }
+    }
     return [list $problems $orients]
 }
 
-need $run/flow.ok "flow: pp8 through ORFS"
+# row cells of the library that a Verilog file does not instantiate as ours
+proc unused_cells {vfile cells} {
+    set masters [verilog_masters $vfile]
+    return [lmap c $cells {expr {[dict exists $masters nemat_row__$c] ? [continue] : $c}}]
+}
+
+# every row cell of the library is in the block, as ours
+set cells [make_var CELLS_row]
+set vfile [file join $::root [block_verilog]]
+set unused [unused_cells $vfile $cells]
+check "flow: the generated Verilog uses every row cell of the library ($cells)" [expr {![llength $unused]}] \
+    "not instantiated as ours: $unused" [block_verilog]
+
+# fault: the Verilog generated from a cell list without the last cell
+set fdir [file join $::root $run faults]
+file mkdir $fdir
+set short [lrange $cells 0 end-1]
+set fv $fdir/gen_short.v
+if {[catch {exec tclsh [file join $::root scripts gen_$top.tcl] $fv {*}$short 2>@1} err]} {
+    fail "flow fault: Verilog without [lindex $cells end]" "the generator failed: $err" scripts/gen_$top.tcl
+} else {
+    set u [unused_cells $fv $cells]
+    check "flow fault: the Verilog generated without [lindex $cells end] is caught" \
+        [expr {$u eq [list [lindex $cells end]]}] "unused cells reported: '$u'" $run/faults/gen_short.v
+}
+
+need $run/flow.ok "flow: $top through ORFS"
 need $run/$top.insts
 
 # the router's last violation count
 set log $run/flow/logs/sky130hd/$top/base/5_2_route.log
 set viol ""
-if {[file exists $log]} {
-    set fh [open $log r]
-    foreach line [split [read $fh] \n] {
+if {[file exists $::root/$log]} {
+    foreach line [split [slurp $::root/$log] \n] {
         regexp {Number of violations = (\d+)} $line -> viol
     }
-    close $fh
 }
 check "flow: routed with 0 router violations" [expr {$viol eq "0"}] \
     "router's last violation count is '$viol'" $log
 
-set want [verilog_masters [file join $::root block $top $top.v]]
+set all [verilog_masters $vfile]
+set want [block_our_cells]
 set rows [read_insts [file join $::root $run $top.insts]]
-lassign [cell_problems $rows $cell [dict get $want $cell]] problems orients
-check "flow: [dict get $want $cell] $cell placed, mirrored by the placer ($orients)" [expr {![llength $problems]}] \
+lassign [cell_problems $rows $want] problems orients
+check "flow: our cells placed as written, each mirrored by the placer ($orients)" [expr {![llength $problems]}] \
     [join $problems "; "] $run/$top.insts
 
-set nflop [llength [lmap r $rows {expr {[lindex $r 1] eq $flop ? 1 : [continue]}}]]
-check "flow: $nflop kit flops $flop placed" [expr {$nflop == [dict get $want $flop]}] \
-    "$nflop $flop placed, the Verilog has [dict get $want $flop]" $run/$top.insts
+foreach flop $flops {
+    set n [llength [lmap r $rows {expr {[lindex $r 1] eq $flop ? 1 : [continue]}}]]
+    set w [expr {[dict exists $all $flop] ? [dict get $all $flop] : 0}]
+    check "flow: $n kit flops $flop placed" [expr {$w > 0 && $n == $w}] \
+        "$n $flop placed, the Verilog has $w" $run/$top.insts
+}
 
 # fault: every instance unmirrored must fail the mirroring check
 set flat [lmap r $rows {lreplace $r 2 2 R0}]
-lassign [cell_problems $flat $cell [dict get $want $cell]] problems
+lassign [cell_problems $flat $want] problems
 check "flow fault: a copy with no cell mirrored is caught" [expr {[string match "*mirrored*" $problems]}] \
     "the mirroring check passed a table with every cell R0" $run/$top.insts
 
-# fault: one of ours swapped for the kit's and2b_1 must fail the count check
-set first [lsearch -index 1 $rows $cell]
-set swapped [lreplace $rows $first $first [lreplace [lindex $rows $first] 1 1 sky130_fd_sc_hd__and2b_2]]
-lassign [cell_problems $swapped $cell [dict get $want $cell]] problems
-check "flow fault: a copy with one $cell swapped for sky130_fd_sc_hd__and2b_2 is caught" [expr {[string match "*instances of*" $problems]}] \
-    "the count check passed a table with one $cell swapped" $run/$top.insts
+# fault: one of each of ours swapped for its kit cell must fail the count check
+foreach cell [dict keys $want] {
+    set first [lsearch -index 1 $rows $cell]
+    set kc [string map {nemat_row__ sky130_fd_sc_hd__} $cell]
+    set swapped [lreplace $rows $first $first [lreplace [lindex $rows $first] 1 1 $kc]]
+    lassign [cell_problems $swapped $want] problems
+    check "flow fault: a copy with one $cell swapped for $kc is caught" [expr {[string match "*instances of $cell*" $problems]}] \
+        "the count check passed a table with one $cell swapped" $run/$top.insts
+}
 done

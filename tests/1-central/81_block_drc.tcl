@@ -1,12 +1,10 @@
-# Block pp8 DRC: the merged GDS (pins copied to drawing) gets 0 items in the
+# Block mult8 DRC: the merged GDS (pins copied to drawing) gets 0 items in the
 # kit's KLayout deck with FEOL, BEOL and off-grid on, and 0 in Magic's full DRC.
 # Gate cases on damaged copies: a met1 pair 0.005 um under met1.2 (0.135 um)
 # left of the die must fail both, and at 0.140 um must pass both; the pair at
-# 0.135 um inside our cell (so in every instance of it) must fail both.
+# 0.135 um inside each of our cells (so in every instance of it) must fail both.
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
-
-set top pp8
-set run build/block/$top
+source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
@@ -75,8 +73,9 @@ check "drc: Magic drc(full) on $top: $mcount errors" [expr {$mcount == 0}] \
 
 # gate cases: a met1 pair one grid step under met1.2, and at the rule, left of
 # the die; and under the rule inside our cell
-set cell nemat_row__and2b_1
-foreach {space in expect} [list 0.135 $top fail 0.140 $top pass 0.135 $cell fail] {
+set gates [list 0.135 $top fail 0.140 $top pass]
+foreach cell [dict keys [block_our_cells]] { lappend gates 0.135 $cell fail }
+foreach {space in expect} $gates {
     set name drc_met1_${space}_$in
     set what "met1 pair at $space um in $in"
     set dir [file join $::root $run faults $name]

@@ -1,14 +1,15 @@
-# Block pp8 in OpenSTA with our Liberty, one corner at a time: no black box
+# Block mult8 in OpenSTA with our Liberty, one corner at a time: no black box
 # (every instance has a Liberty cell, every placed instance with logic is in
 # the netlist sta times), no used cell defined twice, and our cells timed from
 # our Liberty of that corner. Fault cases: our Liberty left out (black boxes),
 # our Liberty read twice (cells defined twice), one of our cells dropped from
 # the netlist: each must fail.
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 
-set top pp8
-set run build/block/$top
-set cell nemat_row__and2b_1
+# our cells and their counts in the block's Verilog
+set want [block_our_cells]
+set cell [lindex [dict keys $want] 0]
 set corners {tt_025C_1v80 ss_100C_1v60}
 set our_lib build/row/lib/nemat_row__@CORNER@.lib
 
@@ -21,8 +22,9 @@ proc read_lines {file} {
     return $rows
 }
 
-# problems in a black-box report of one corner; ours: our Liberty file, or ""
-proc bb_problems {report corner cell ours} {
+# problems in a black-box report of one corner; ours: our Liberty file, or "";
+# cells: dict of our cells -> the count each must have timed from ours
+proc bb_problems {report corner cells ours} {
     set rows [read_lines $report]
     if {![llength $rows]} { return [list "no report $report"] }
     set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
@@ -30,14 +32,14 @@ proc bb_problems {report corner cell ours} {
     set libs [lmap r $rows {expr {[lindex $r 0] eq "lib" ? [lindex $r 1] : [continue]}}]
     set want [concat [list $kit] [expr {$ours eq "" ? {} : [list $ours]}]]
     if {$libs ne $want} { lappend p "Liberty read: $libs, not $want" }
-    set nours 0
+    set nours {}
     foreach r $rows {
         switch -- [lindex $r 0] {
             inst {
                 lassign $r - name master file
                 if {$file eq "NONE"} { lappend p "black box $name ($master)" }
-                if {$master eq $cell} {
-                    incr nours
+                if {[dict exists $cells $master]} {
+                    dict incr nours $master
                     if {$file ne $ours} { lappend p "$name timed from $file, not $ours" }
                 }
             }
@@ -51,7 +53,10 @@ proc bb_problems {report corner cell ours} {
             }
         }
     }
-    if {$nours < 8} { lappend p "$nours instances of $cell timed, at least 8 placed" }
+    dict for {cell n} $cells {
+        set got [expr {[dict exists $nours $cell] ? [dict get $nours $cell] : 0}]
+        if {$got != $n} { lappend p "$got instances of $cell timed, the Verilog has $n" }
+    }
     return $p
 }
 
@@ -75,8 +80,8 @@ set ourpat $::root/$our_lib
 
 foreach corner $corners {
     set ours [string map [list @CORNER@ $corner] $ourpat]
-    set p [bb_problems $::root/$run/sta/blackbox.$corner.txt $corner $cell $ours]
-    check "blackbox $corner: every instance has one Liberty cell, $cell from ours" \
+    set p [bb_problems $::root/$run/sta/blackbox.$corner.txt $corner $want $ours]
+    check "blackbox $corner: every instance has one Liberty cell, [join [dict keys $want] {, }] from ours" \
         [expr {![llength $p]}] [join [lrange $p 0 4] "; "] $run/sta/blackbox.$corner.txt
 }
 
@@ -86,7 +91,7 @@ set ours [string map [list @CORNER@ $corner] $ourpat]
 set fdir $::root/$run/faults
 
 set r [run_bb $fdir/bb_no_ours $corner $v ""]
-set p [bb_problems $r $corner $cell $ours]
+set p [bb_problems $r $corner $want $ours]
 check "blackbox fault: without our Liberty, black boxes are caught" \
     [expr {[lsearch -glob $p "black box*"] >= 0}] "no black box reported ([join $p {; }])" $run/faults/bb_no_ours
 
@@ -94,7 +99,7 @@ file mkdir $fdir/bb_twice
 set copy $fdir/bb_twice_copy.lib
 file copy -force $ours $copy
 set r [run_bb $fdir/bb_twice $corner $v $ourpat $copy]
-set p [bb_problems $r $corner $cell $ours]
+set p [bb_problems $r $corner $want $ours]
 check "blackbox fault: our Liberty read twice, cells defined twice are caught" \
     [expr {[lsearch -glob $p "*defined 2 times*"] >= 0}] "no double definition reported ([join $p {; }])" $run/faults/bb_twice
 
@@ -103,7 +108,7 @@ set fh [open $v r]; set text [read $fh]; close $fh
 set dropped [regsub "\n\\s*$cell\\s+\[^\\s(\]+\\s*\\(\[^;\]*\\);" $text "" text]
 set fh [open $fdir/bb_dropped.v w]; puts -nonewline $fh $text; close $fh
 set r [run_bb $fdir/bb_dropped $corner $fdir/bb_dropped.v $ourpat]
-set p [bb_problems $r $corner $cell $ours]
+set p [bb_problems $r $corner $want $ours]
 check "blackbox fault: one $cell dropped from the timed netlist is caught" \
     [expr {$dropped == 1 && [lsearch -glob $p "*missing from the timed netlist"] >= 0}] \
     "dropped $dropped instances; reported: [join $p {; }]" $run/faults/bb_dropped

@@ -1,4 +1,4 @@
-# Block pp8 sign-off STA: OpenRCX parasitics per corner, our Liberty and the
+# Block mult8 sign-off STA: OpenRCX parasitics per corner, our Liberty and the
 # kit's, the spec's derates, propagated clocks. Setup and hold are met at both
 # corners (slack read from report_checks), and no pin breaks the max
 # transition, fanout or capacitance limits. The gate cases just past these
@@ -6,8 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib blocksta.tcl]
 
-set top pp8
-set run build/block/$top
+source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 set spec [source [file join $::root block $top spec.tcl]]
 
 # violator lines of a report_check_types report

@@ -1,6 +1,6 @@
-# Block pp8 sign-off STA, gate cases just past each limit, from the sign-off
+# Block mult8 sign-off STA, gate cases just past each limit, from the sign-off
 # run's own slacks (report_checks) at the worst corner:
-#   setup: a copy of the SDC whose clock is 4.0 - (worst setup slack) - 0.01 ns
+#   setup: a copy of the SDC whose clock is the period - (worst setup slack) - 0.01 ns
 #          must violate setup; without the -0.01 it must not
 #   hold:  a hold uncertainty of (worst hold slack) + 0.01 ns must violate
 #          hold; without the +0.01 it must not
@@ -11,8 +11,7 @@
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib blocksta.tcl]
 
-set top pp8
-set run build/block/$top
+source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 set spec [source [file join $::root block $top spec.tcl]]
 set corners [dict keys [dict get $spec corners]]
 set out $run/sta/signoff
@@ -95,7 +94,7 @@ set wfan [expr {int($wfan)}]
 set dir [run_sta at_limits [sdc_with_period at_limits [expr {$period - $sfloor}]] \
     "set_clock_uncertainty -hold $hfloor \[get_clocks $clk\]; set_max_transition $slewceil \[current_design\]; set_max_fanout $wfan \[current_design\]"]
 set s [worst $dir setup]
-check "sta gate: clock [format %.3f [expr {$period - $sfloor}]] ns (4.0 - worst setup slack $sslack at $scorner) meets setup" \
+check "sta gate: clock [format %.3f [expr {$period - $sfloor}]] ns ($period - worst setup slack $sslack at $scorner) meets setup" \
     [expr {[llength $s] && [lindex $s 0] >= 0}] "worst setup slack [lindex $s 0] at [lindex $s 1]" $run/faults/sta_at_limits
 set h [worst $dir hold]
 check "sta gate: hold uncertainty $hfloor ns (worst hold slack $hslack at $hcorner) meets hold" \

@@ -1,15 +1,14 @@
-# Block pp8: what the sign-off STA applied, read back from the run (write_sdc
+# Block mult8: what the sign-off STA applied, read back from the run (write_sdc
 # of the session, and the Liberty PVT, SPEF and wire capacitance per corner it
-# used), equals block/pp8/spec.tcl: clock, I/O delays, output loads, derates,
+# used), equals block/mult8/spec.tcl: clock, I/O delays, output loads, derates,
 # max transition and fanout, and each corner with its RC rules. Fault cases,
 # each on a copy: the SDC with another load, the SDC with another input delay,
 # a late cell derate of 1.04, and the two corners' SPEF swapped: each must fail.
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib blocksta.tcl]
 
-set top pp8
-set run build/block/$top
-set cell nemat_row__and2b_1
+source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
+set cells [dict keys [block_our_cells]]
 set spec [source [file join $::root block $top spec.tcl]]
 
 # the text of a file, or ""
@@ -200,7 +199,9 @@ proc spec_problems {spec dir} {
         }
     }
     foreach c $corners {
-        if {![dict exists $pvtseen $c $::cell]} { lappend p "$::cell not timed at $c" }
+        foreach cell $::cells {
+            if {![dict exists $pvtseen $c $cell]} { lappend p "$cell not timed at $c" }
+        }
         set caps [dict get $spefcaps $c]
         set bad 0
         dict for {net cap} $caps {
@@ -258,9 +259,15 @@ lassign [dict keys [dict get $spec corners]] c1 c2
 file copy $spefdir/$top.$c1.spef $swapdir/$top.$c2.spef
 file copy $spefdir/$top.$c2.spef $swapdir/$top.$c1.spef
 
+# the spec's load (pF) and I/O delay (ns) as the SDC writes them, and each
+# one step off
+set load [format %.3f [expr {[dict get $spec output_load_ff] / 1000.0}]]
+set io [format %.3f [expr {[dict get $spec io_delay_fraction] * [dict get $spec clock period_ns]}]]
+set load_off [format %.3f [expr {$load + 0.001}]]
+set io_off [format %.3f [expr {$io + 0.01}]]
 foreach {name what sdcfile extra sdir pattern} [list \
-    load "an SDC copy with 11 fF loads" [sdc_copy load {(set_load\s+)0\.010} {\10.011}] "" $spefdir "set_load on*" \
-    input "an SDC copy with 0.81 ns input delays" [sdc_copy input {(set_input_delay\s+)0\.800} {\10.810}] "" $spefdir "set_input_delay on*" \
+    load "an SDC copy with [format %g [expr {$load_off * 1000}]] fF loads" [sdc_copy load "(set_load\\s+)[string map {. \\.} $load]" "\\1$load_off"] "" $spefdir "set_load on*" \
+    input "an SDC copy with $io_off ns input delays" [sdc_copy input "(set_input_delay\\s+)[string map {. \\.} $io]" "\\1$io_off"] "" $spefdir "set_input_delay on*" \
     derate "a late cell derate of 1.04" $sdc "set_timing_derate -late -cell_delay 1.04" $spefdir "derate cell_delay late*" \
     swapped "the corners' SPEF swapped" $sdc "" $swapdir "*SPEF extracted with*"] {
     if {$sdcfile eq ""} { fail "spec fault: $what" "could not make the copy" block/$top/constraint.sdc; continue }
