@@ -4,8 +4,9 @@
 # (neither swapped nor removed by the resizer) and some are mirrored by the
 # placer, and the kit flops are there.
 # Fault cases: damaged copies of the instance table (every cell unmirrored,
-# one of ours swapped for a kit cell) and the Verilog generated from a cell
-# list without one of our cells must fail the same checks.
+# one of ours swapped for a kit cell, a flop missing), of the route log (3
+# violations last), and the Verilog generated from a cell list without one
+# of our cells must fail the same checks.
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 
@@ -69,16 +70,24 @@ if {[catch {exec tclsh [file join $::root scripts gen_$top.tcl] $fv {*}$short 2>
 need $run/flow.ok "flow: $top through ORFS"
 need $run/$top.insts
 
-# the router's last violation count
-set log $run/flow/logs/sky130hd/$top/base/5_2_route.log
-set viol ""
-if {[file exists $::root/$log]} {
-    foreach line [split [slurp $::root/$log] \n] {
+# the router's last violation count in a log text, or ""
+proc router_violations {text} {
+    set viol ""
+    foreach line [split $text \n] {
         regexp {Number of violations = (\d+)} $line -> viol
     }
+    return $viol
 }
+
+set log $run/flow/logs/sky130hd/$top/base/5_2_route.log
+set text [expr {[file exists $::root/$log] ? [slurp $::root/$log] : ""}]
+set viol [router_violations $text]
 check "flow: routed with 0 router violations" [expr {$viol eq "0"}] \
     "router's last violation count is '$viol'" $log
+# fault: a copy of the log whose last count is 3
+set viol [router_violations "$text\n\[INFO DRT-0199\]   Number of violations = 3.\n"]
+check "flow fault: a route log ending with 3 violations is caught" [expr {$viol ne "0"}] \
+    "the violation check read '$viol'" $log
 
 set all [verilog_masters $vfile]
 set want [block_our_cells]
@@ -87,12 +96,23 @@ lassign [cell_problems $rows $want] problems orients
 check "flow: our cells placed as written, each mirrored by the placer ($orients)" [expr {![llength $problems]}] \
     [join $problems "; "] $run/$top.insts
 
-foreach flop $flops {
-    set n [llength [lmap r $rows {expr {[lindex $r 1] eq $flop ? 1 : [continue]}}]]
-    set w [expr {[dict exists $all $flop] ? [dict get $all $flop] : 0}]
-    check "flow: $n kit flops $flop placed" [expr {$w > 0 && $n == $w}] \
-        "$n $flop placed, the Verilog has $w" $run/$top.insts
+# problems with the kit flops in an instance table against the Verilog's counts
+proc flop_problems {rows all} {
+    set p {}
+    foreach flop $::flops {
+        set n [llength [lmap r $rows {expr {[lindex $r 1] eq $flop ? 1 : [continue]}}]]
+        set w [expr {[dict exists $all $flop] ? [dict get $all $flop] : 0}]
+        if {$w == 0 || $n != $w} { lappend p "$n $flop placed, the Verilog has $w" }
+    }
+    return $p
 }
+set p [flop_problems $rows $all]
+check "flow: kit flops [join $flops {, }] placed as written" [expr {![llength $p]}] [join $p "; "] $run/$top.insts
+# fault: one flop left out of a copy of the table
+set first [lsearch -index 1 $rows [lindex $flops 0]]
+set p [flop_problems [lreplace $rows $first $first] $all]
+check "flow fault: a copy with one [lindex $flops 0] missing is caught" [expr {[llength $p] > 0}] \
+    "the flop check passed a table with one flop missing" $run/$top.insts
 
 # fault: every instance unmirrored must fail the mirroring check
 set flat [lmap r $rows {lreplace $r 2 2 R0}]
