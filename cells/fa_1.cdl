@@ -7,13 +7,13 @@
 .SUBCKT fa_1 A B CIN VGND VNB VPB VPWR COUT SUM
 *.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
 * carry stage: CB = !(A&B | CIN&(A|B))
-MNC1 CB A XN VNB nfet_01v8 w=0.42 l=0.15
-MNC2 XN B VGND VNB nfet_01v8 w=0.42 l=0.15
+MNC1 CB B XN VNB nfet_01v8 w=0.42 l=0.15
+MNC2 XN A VGND VNB nfet_01v8 w=0.42 l=0.15
 MNC3 CB CIN YN VNB nfet_01v8 w=0.42 l=0.15
 MNC4 YN A VGND VNB nfet_01v8 w=0.42 l=0.15
 MNC5 YN B VGND VNB nfet_01v8 w=0.42 l=0.15
-MPC1 CB A XP VPB pfet_01v8_hvt w=0.42 l=0.15
-MPC2 XP B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MPC1 CB B XP VPB pfet_01v8_hvt w=0.42 l=0.15
+MPC2 XP A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 MPC3 CB CIN YP VPB pfet_01v8_hvt w=0.42 l=0.15
 MPC4 YP A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 MPC5 YP B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15

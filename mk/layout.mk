@@ -70,10 +70,14 @@ build/$(1)/$(2)/faults/$(3)/ext/nemat_$(1)__$(2).lvs.spice: build/$(1)/$(2)/faul
 	  $(MAGIC) $(ROOT)/scripts/extract_lvs.tcl </dev/null >extract.out 2>&1; \
 	  grep -h '^extract_lvs' extract.out; grep -q '^extract_lvs: wrote' extract.out
 endef
-# faults: the damages of scripts/drc_lvs_fault.tcl, and swap-<L1>-<L2> (two
-# labels' texts exchanged); a test asks for the cell and fault it checks
-LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact swap-A_N-B
-$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
+# faults: the damages of scripts/drc_lvs_fault.tcl (cut-<node> for every
+# node of the cell's CDL that is not a pin), and swap-<L1>-<L2> (two input
+# labels' texts exchanged, every ordered pair of the cell's inputs); a test
+# asks for the cell and fault it checks
+LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact
+LAYOUT_FAULTS_OF = $(LAYOUT_FAULTS) $(addprefix cut-,$(CELL_NODES_$(1))) \
+	$(foreach a,$(CELL_INPUTS_$(1)),$(foreach b,$(filter-out $a,$(CELL_INPUTS_$(1))),swap-$a-$b))
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(call LAYOUT_FAULTS_OF,$c),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
 
 # faults the retargeter emits in the slice (scripts/build_cell.tcl with
 # RETARGET_FAULT): strap_gap, the straps one grid step under met1.2 apart

@@ -3,7 +3,9 @@
 #      optional DESC and CDL (default cells/$CELL.tcl and cells/$CELL.cdl),
 #      RETARGET_FAULT (a fault the retargeter emits: strap_gap, strap_at),
 #      COMPACT_SHORTEN ("from to": the compactor's edge between two nodes one
-#      grid step shorter, the length not rounded; for the compactor's checks).
+#      grid step shorter, the length not rounded; for the compactor's checks),
+#      COMPACT_TRACKS (the pins' li1 track crossings to use, as the cell's
+#      geometry keeps them, instead of searching again).
 # Writes OUT/nemat_<template>__<cell>.mag and .gds. Everything is drawn and
 # written under a temporary name first and moved into place only at the end,
 # so bad input (one-line error naming the file and the item) leaves earlier
@@ -41,6 +43,8 @@ set rc [catch {
     # a copy for the compactor's checks: one binding edge shortened, the
     # length not rounded to sites
     if {[info exists env(COMPACT_SHORTEN)]} { dict set opts shorten $env(COMPACT_SHORTEN); dict set opts round grid }
+    # the pins' li1 track crossings of the cell this is a copy of (its geometry's)
+    if {[info exists env(COMPACT_TRACKS)]} { dict set opts tracks $env(COMPACT_TRACKS) }
     set g [nemat::template::draw $tmpl $desc [shown $root $desc_file] $cdl [shown $root $cdl] $opts]
     save $name
     gds write $tmp/$name.gds

@@ -3,6 +3,10 @@
 #   CELLS := <cell> ...                 every description, sorted
 #   CELL_FUNC_<cell> := <out>=<expr>    each output's Liberty function
 #   CELL_KIT_<cell> := <kit cell>       the nearest sky130_fd_sc_hd cell
+#   CELL_INPUTS_<cell> := <pin> ...     the signal inputs its function reads,
+#                                       in CDL order
+#   CELL_NODES_<cell> := <net> ...      the CDL's nets that are not pins
+#                                       (the nodes a fault check may cut)
 # Adding a cell is adding cells/<cell>.tcl and cells/<cell>.cdl: nothing
 # names a cell in the Makefile or mk/. A bad description gives one line
 # naming its file and item, and the earlier fragment stays as it was.
@@ -22,6 +26,14 @@ if {[catch {
         lappend cells $c
         lappend L "CELL_FUNC_$c := [join [lmap {o e} [dict get $d function] {string cat $o = [string map {{ } {}} $e]}] { }]" \
             "CELL_KIT_$c := [dict get $d kit]"
+        set cdl [dict get [nemat::template::read_cdl [file rootname $f].cdl] $c]
+        set read [concat {*}[lmap {o e} [dict get $d function] {regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e}]]
+        set nodes {}
+        foreach dev [dict get $cdl devices] {
+            foreach n [lrange $dev 1 4] { if {$n ni [dict get $cdl pins] && $n ni $nodes} { lappend nodes $n } }
+        }
+        lappend L "CELL_INPUTS_$c := [lmap p [dict get $cdl pins] {expr {$p in $read ? $p : [continue]}}]" \
+            "CELL_NODES_$c := [lsort $nodes]"
     }
     set L [linsert $L 1 "CELLS := $cells"]
     file mkdir [file dirname $out]

@@ -2,7 +2,9 @@
 # Row (cells side by side, between the kit's tap cells):
 #   <name>_taps:  sky130_fd_sc_hd__tapvpwrvgnd_1 | cell | tap
 #   <name>_array: tap | kit | cell | cell mirrored (sideways) | cell |
-#                 kit mirrored | tap, kit the cell's kit cell (KIT) when given
+#                 kit mirrored | tap, kit the cell's kit cell (KIT) when given,
+#                 with a tap cell between two of them where the run between
+#                 taps would pass twice the latch-up distance (less a tap)
 # Slice (cells stacked along the strip, between the slice's own tap cells):
 #   <name>_taps:  tap / cell / tap
 #   <name>_array: two bits side by side, the second mirrored about their
@@ -57,6 +59,21 @@ proc row {cells sizes} {
     return $out
 }
 
+# a tap cell inserted into a list of cells {cell flip} (tap cells at both
+# ends) wherever the run of cells between two tap cells would pass `limit`
+# microns, so no diffusion lies farther than the latch-up distance from a tap
+proc tapped {cells sizes tap limit} {
+    set out {}; set run 0.0
+    foreach {cell flip} $cells {
+        if {$cell eq $tap} { set run 0.0; lappend out $cell $flip; continue }
+        set w [lindex [dict get $sizes $cell] 0]
+        if {$run > 0 && $run + $w > $limit} { lappend out $tap ""; set run 0.0 }
+        lappend out $cell $flip
+        set run [expr {$run + $w}]
+    }
+    return $out
+}
+
 # a stack of cells {cell flip} upwards from y = 0 at x; a mirrored stack
 # turns each flip into its sideways mirror
 proc stack {cells sizes x mirror} {
@@ -70,6 +87,9 @@ proc stack {cells sizes x mirror} {
 }
 
 set rc [catch {
+    lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+    package require nemat
+    nemat::rules::load
     set mag [file normalize $env(MAG)]
     set out [file normalize $env(OUT)]
     if {![file exists $mag]} { error "no layout at $mag" }
@@ -94,7 +114,11 @@ set rc [catch {
         row {
             set taps [row [list $tap "" $name "" $tap ""] $sizes]
             set k1 [expr {$kit eq "" ? {} : [list $kit ""]}]; set k2 [expr {$kit eq "" ? {} : [list $kit h]}]
-            set array [row [concat [list $tap ""] $k1 [list $name "" $name h $name ""] $k2 [list $tap ""]] $sizes]
+            # a run between taps at most twice the latch-up distance (LU.2,
+            # LU.3) less a tap cell: every diffusion within it of a tap
+            set lu [expr {min([nemat::rules::stated LU.2], [nemat::rules::stated LU.3])}]
+            set limit [expr {2 * $lu - [lindex [dict get $sizes $tap] 0]}]
+            set array [row [tapped [concat [list $tap ""] $k1 [list $name "" $name h $name ""] $k2 [list $tap ""]] $sizes $tap $limit] $sizes]
         }
         slice {
             set P [lindex [dict get $sizes $name] 0]

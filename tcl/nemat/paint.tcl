@@ -7,7 +7,12 @@ namespace eval nemat::paint {
     variable src "?"        ;# description file being drawn (for errors)
     # the placement of the logical drawing (u along the columns, v across the
     # cell, as a row cell has them) in the edit cell: {} as it is (row), or
-    # {turn P}: turned by 90 degrees into a strip P wide, x = P - v, y = u
+    # {turn P W}: turned into a strip P wide and W long, x = P - v, y = W - u
+    # (the row cell reflected about its anti-diagonal: a quarter turn and a
+    # flip along the strip, which keeps each pair of shapes on the diagonal
+    # it has in the row, so that Magic's cifoutput bridges npc as it does in
+    # the row; a plain quarter turn leaves npc.2 gaps that the kit's deck
+    # finds). W is known once the cell is compacted ({turn P} until then)
     variable place {}
     # the field's layer names (and Magic aliases) -> Magic type
     variable names {
@@ -54,15 +59,25 @@ proc nemat::paint::ongrid {v item} {
     return [expr {$n * $g}]
 }
 
-# set the placement of the logical drawing: {} or {turn P}
+# set the placement of the logical drawing: {}, {turn P} or {turn P W}
 proc nemat::paint::placement {p} { variable place; set place $p }
+
+# the placement now in force
+proc nemat::paint::placement_of {} { variable place; return $place }
+
+# a turned placement learns the cell's length W (once it is compacted)
+proc nemat::paint::turn_length {W} {
+    variable place
+    if {[llength $place]} { set place [list turn [lindex $place 1] $W] }
+}
 
 # a logical rectangle {u1 v1 u2 v2} where the placement puts it in the cell
 proc nemat::paint::placed {x1 y1 x2 y2} {
     variable place
     if {![llength $place]} { return [list $x1 $y1 $x2 $y2] }
-    set P [lindex $place 1]
-    return [list [expr {$P - max($y1, $y2)}] [expr {min($x1, $x2)}] [expr {$P - min($y1, $y2)}] [expr {max($x1, $x2)}]]
+    lassign $place - P W
+    if {$W eq ""} { error "placement {$place}: the turned cell's length is not known yet" }
+    return [list [expr {$P - max($y1, $y2)}] [expr {$W - max($x1, $x2)}] [expr {$P - min($y1, $y2)}] [expr {$W - min($x1, $x2)}]]
 }
 
 # Magic's box in microns, over a logical rectangle where the placement puts it

@@ -3,7 +3,8 @@
 # template-specific; the target gives the frame and the placement:
 #   row    as drawn: columns along x, rails at the bottom and top, the
 #          compacted length rounded up to whole sites, pins over li1 tracks
-#   slice  turned by 90 degrees into a strip P wide: the columns follow one
+#   slice  turned into a strip P wide (reflected about the row cell's
+#          anti-diagonal, see nemat::paint): the columns follow one
 #          another along the strip (y), re-pitched by the compactor with no
 #          site grid; the rails become vertical met1 straps centred on the
 #          strip's long edges, the rail nets' contacts reaching them; the
@@ -34,7 +35,7 @@ proc nemat::retarget::draw {template desc order {opts {}}} {
     set round [expr {[dict get $frame site] eq "" ? "grid" : "sites"}]
     set g [nemat::template::core::draw $frame $desc $order [dict merge [dict create round $round] $opts]]
     dict set g template $template
-    dict set g placement [placement $template $frame]
+    dict set g placement [nemat::paint::placement_of]
     return $g
 }
 
@@ -45,6 +46,6 @@ proc nemat::retarget::tap {template} {
     nemat::paint::placement [placement $template $frame]
     set g [nemat::template::core::tap $frame]
     dict set g template $template
-    dict set g placement [placement $template $frame]
+    dict set g placement [nemat::paint::placement_of]
     return $g
 }

@@ -261,6 +261,10 @@ namespace eval nemat::template::core {
     variable pos        ;# solved positions: node -> um
     variable unode      ;# the node a u coordinate expression refers to
     variable pinrects   ;# signal pins: pin -> {l r v1 v2}
+    # the pins' track search: every combination up to this many, else one
+    # pin at a time in at most this many passes
+    variable track_tries 64
+    variable track_passes 3
     # spacing between shapes by their tags (either order)
     variable spacing {
         gate gate poly.2  gate poly poly.2  poly poly poly.2
@@ -959,7 +963,11 @@ proc nemat::template::core::spacing_edges {init} {
 proc nemat::template::core::build {desc order rails ext at} {
     variable graph; variable shapes; variable uanch; variable plans; variable g
     set graph [nemat::compact::new]; set shapes {}; set plans [dict create]
-    set uanch [dict create cell [dict create l {start 0} r {end 0} b 0 t [dict get $g H] y [expr {[dict get $g H] / 2.0}]]]
+    set H [dict get $g H]; set rh [expr {[F rail] / 2.0}]
+    set uanch [dict create cell [dict create l {start 0} r {end 0} b 0 t $H y [expr {$H / 2.0}]]]
+    # the met1 rails (gnd at the ground line, pwr at the power line)
+    dict set uanch gnd [dict create l {start 0} r {end 0} b [expr {-$rh}] t $rh y 0]
+    dict set uanch pwr [dict create l {start 0} r {end 0} b [expr {$H - $rh}] t [expr {$H + $rh}] y $H]
     nemat::compact::node graph start "cell start"; nemat::compact::node graph end "cell end"
     row_shapes $desc $rails
     for {set k 0} {$k <= [dict get $g n]} {incr k} { foreach s {p n} { gap_edges $desc $k $s } }
@@ -969,7 +977,9 @@ proc nemat::template::core::build {desc order rails ext at} {
     dict set loose edges [lmap e [dict get $graph edges] {lreplace $e 2 2 [expr {2 * [lindex $e 2]}]}]
     set bounds [initial_contacts $desc [solve $loose]]
     set C [R licon.1]
-    dict for {node h} [dict merge [pc_shapes $desc] [point_shapes $desc]] {
+    # points first: a poly contact may stand on a point's v
+    set phints [point_shapes $desc]
+    dict for {node h} [dict merge [pc_shapes $desc] $phints] {
         lassign $h hn ho
         set d [expr {$ho - ([string match pc* $node] ? $C / 2.0 : 0)}]
         lappend bounds [list $hn $node $d] [list $node $hn [expr {-$d}]]
@@ -1007,23 +1017,89 @@ proc nemat::template::core::track_ys {v1 v2 m} {
     return [list [track_near $v1 y 0] [track_near $v2 y 1]]
 }
 
-# every choice of li1 track crossing for the signal pins (the x tracks each
-# side of the pin's centre at positions pos, the y tracks track_ys gives):
-# list of dicts pin -> {x y}
-proc nemat::template::core::track_choices {pos} {
+# each signal pin's choices of li1 track crossing (the x tracks each side
+# of the pin's centre at positions pos, the y tracks track_ys gives),
+# nearest first: dict pin -> list of {x y}
+proc nemat::template::core::pin_track_choices {pos} {
     variable pinrects
     set m [R mcon.1]
-    set out [list [dict create]]
+    set out [dict create]
     dict for {p r} $pinrects {
         lassign $r l rr v1 v2
         set c [expr {([dict get $pos [lindex $l 0]] + [lindex $l 1] + [dict get $pos [lindex $rr 0]] + [lindex $rr 1]) / 2.0}]
+        set cy [expr {($v1 + $v2) / 2.0}]
+        set cs {}
+        foreach w {0 1} { foreach y [track_ys $v1 $v2 $m] { lappend cs [list [track_near $c x $w] $y [expr {hypot([track_near $c x $w] - $c, $y - $cy)}]] } }
+        # the nearest crossing first
+        dict set out $p [lmap t [lsort -real -index 2 $cs] {lrange $t 0 1}]
+    }
+    return $out
+}
+
+# every combination of the pins' track choices: list of dicts pin -> {x y}
+proc nemat::template::core::track_choices {pos} {
+    set out [list [dict create]]
+    dict for {p cs} [pin_track_choices $pos] {
         set next {}
-        foreach o $out {
-            foreach w {0 1} { foreach y [track_ys $v1 $v2 $m] { lappend next [dict replace $o $p [list [track_near $c x $w] $y]] } }
-        }
+        foreach o $out { foreach c $cs { lappend next [dict replace $o $p $c] } }
         set out $next
     }
     return $out
+}
+
+# the length of the cell with the signal pins reaching the track crossings
+# ext (positions first give the order), or "" where that does not fit (why
+# in the variable named by whyVar)
+proc nemat::template::core::tracks_length {desc order rails ext first whyVar} {
+    variable graph
+    upvar $whyVar why
+    if {[catch {build $desc $order $rails $ext $first; nemat::compact::solve $graph start} p2]} { set why $p2; return "" }
+    return [dict get $p2 end]
+}
+
+# the choice of li1 track crossings for the signal pins that gives the
+# shortest cell: {ext length}. Every combination while there are at most
+# track_tries of them; beyond that the pins added one at a time at their
+# best crossing, then one pin at a time changed with the others held, in
+# passes until a pass changes nothing (at most track_passes) - a limit by
+# count, never by time
+proc nemat::template::core::best_tracks {desc order rails first} {
+    variable track_tries; variable track_passes
+    set per [pin_track_choices $first]
+    set n 1; dict for {p cs} $per { set n [expr {$n * [llength $cs]}] }
+    set why ""; set best ""
+    if {$n <= $track_tries} {
+        foreach ext [track_choices $first] {
+            set len [tracks_length $desc $order $rails $ext $first why]
+            if {$len ne "" && ($best eq "" || $len < [lindex $best 1] - 1e-9)} { set best [list $ext $len] }
+        }
+    } else {
+        # pins added one at a time, each at its best crossing given those
+        # before it (a pin not yet added reaches no track)
+        set ext [dict create]
+        dict for {p cs} $per {
+            set pick ""
+            foreach c $cs {
+                set len [tracks_length $desc $order $rails [dict replace $ext $p $c] $first why]
+                if {$len ne "" && ($pick eq "" || $len < [lindex $pick 1] - 1e-9)} { set pick [list $c $len] }
+            }
+            if {$pick eq ""} { nemat::paint::fail pins "pin $p: no li1 track crossing fits: $why" }
+            dict set ext $p [lindex $pick 0]; set best [list $ext [lindex $pick 1]]
+        }
+        for {set pass 0} {$pass < $track_passes} {incr pass} {
+            set changed 0
+            dict for {p cs} $per {
+                foreach c $cs {
+                    set try [dict replace [lindex $best 0] $p $c]
+                    set len [tracks_length $desc $order $rails $try $first why]
+                    if {$len ne "" && $len < [lindex $best 1] - 1e-9} { set best [list $try $len]; set changed 1 }
+                }
+            }
+            if {!$changed} break
+        }
+    }
+    if {$best eq ""} { nemat::paint::fail pins "no choice of li1 tracks for the signal pins fits: $why" }
+    return $best
 }
 
 # place a description along u: build and solve; with tracks, each signal
@@ -1034,15 +1110,14 @@ proc nemat::template::core::place {desc order rails} {
     variable graph; variable pos; variable g; variable opts
     build $desc $order $rails {} ""
     set pos [solve]
+    dict set g tracks {}
     if {[llength [F tracks]]} {
-        set first $pos; set best ""; set why ""
-        foreach ext [track_choices $first] {
-            if {[catch {build $desc $order $rails $ext $first; nemat::compact::solve $graph start} p2]} { set why $p2; continue }
-            if {$best eq "" || [dict get $p2 end] < [lindex $best 1] - 1e-9} { set best [list $ext [dict get $p2 end]] }
-        }
-        if {$best eq ""} { nemat::paint::fail pins "no choice of li1 tracks for the signal pins fits: $why" }
-        build $desc $order $rails [lindex $best 0] $first
+        set first $pos
+        # the crossings given (a copy of a cell keeps its cell's), or the best
+        set ext [expr {[dict get $opts tracks] ne "" ? [dict get $opts tracks] : [lindex [best_tracks $desc $order $rails $first] 0]}]
+        build $desc $order $rails $ext $first
         set pos [solve]
+        dict set g tracks $ext
     }
     if {[dict get $opts shorten] ne ""} { shorten {*}[dict get $opts shorten] }
     set len [dict get $pos end]
@@ -1101,6 +1176,16 @@ proc nemat::template::core::shorten {from to} {
 proc nemat::template::core::at {e} {
     variable pos
     return [snap [expr {[dict get $pos [lindex $e 0]] + [lindex $e 1]}]]
+}
+
+# the li1 shapes the compactor placed, at the solved positions: list of
+# {net item v1 v2 l r} (for checks that damage a copy of the cell)
+proc nemat::template::core::li_shapes {} {
+    variable shapes; variable pos
+    lmap sh $shapes {
+        if {[dict get $sh tag] ne "li"} continue
+        list [dict get $sh net] [dict get $sh item] [dict get $sh v1] [dict get $sh v2] {*}[extent $sh $pos]
+    }
 }
 
 # record a drawn anchor: name -> {x y l r b t}
@@ -1330,15 +1415,19 @@ proc nemat::template::core::rails {desc} {
 # draw a description into the edit cell in a frame (logical coordinates;
 # nemat::paint's placement puts them in the cell); options: round
 # sites|grid, fault ""|strap_gap|strap_at (see draw_frame), shorten {from
-# to} (a copy for the compactor's checks). Returns the geometry.
+# to} (a copy for the compactor's checks), tracks (the pins' li1 track
+# crossings, dict pin -> {x y}, as the cell's geometry keeps them, instead
+# of searching). Returns the geometry.
 proc nemat::template::core::draw {fr desc order o} {
-    variable frame $fr; variable opts [dict merge {round sites fault "" shorten ""} $o]
+    variable frame $fr; variable opts [dict merge {round sites fault "" shorten "" tracks ""} $o]
     variable anchors [dict create]; variable g
     vlines $desc
     set rails [rails $desc]
     place $desc $order $rails
+    nemat::paint::turn_length [dict get $g W]
     variable pinrects
     fix_anchors
+    dict set g li_shapes [li_shapes]
     nemat::paint::unlock scnmos scpmoshvt
     for {set k 0} {$k <= [dict get $g n]} {incr k} { foreach s {p n} { draw_gap $desc $k $s $rails } }
     draw_columns $desc
@@ -1385,6 +1474,7 @@ proc nemat::template::core::tap {fr} {
     set u1 [snap [expr {($W - $C) / 2.0}] floor]
     set H [F height]
     set g [dict create W $W H $H sites 0 len $W n 0 cx {} cxn {} jogs {} critical "diff/tap.3/2 + licon.1 + diff/tap.3/2" critical_edges {}]
+    nemat::paint::turn_length $W
     set tp [tap_plan]
     foreach {s lo hi diff cont rail} [list p [dict get $tp pb] [dict get $tp pt] psubdiff psubdiffcont 0 \
                                           n [dict get $tp nb] [dict get $tp nt] nsubdiff nsubdiffcont $H] {
