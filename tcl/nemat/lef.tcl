@@ -31,15 +31,48 @@ proc nemat::lef::load_cell {mag} {
     return [cellname list self]
 }
 
-# write the LEF of a .mag to an absolute path with Magic (-toplayer: pins on
-# the top layer of each port, li1 for signals and met1 for the rails)
-proc nemat::lef::write_cell {mag out} {
+# write the LEF of a .mag to an absolute path with Magic: every layer of
+# each signal port (li1, and met1 where the net runs on met1 in the cell,
+# as a label there says), and the kit's form for the power pins (the rails'
+# met1, the wells; their li1 an obstruction, as Magic's -toplayer gives it);
+# toplayer 1: every pin on its top layer only (the kit's own cells' form)
+proc nemat::lef::write_cell {mag out {toplayer 0}} {
     set cell [load_cell $mag]
     check_props $cell
     file delete $out
-    lef write $out -toplayer
+    if {$toplayer} { lef write $out -toplayer } else { lef write $out }
     if {![file exists $out]} { error "lef: Magic wrote no LEF for $cell ($out)" }
+    set fh [open $out r]; set text [read $fh]; close $fh
+    set fh [open $out w]; puts -nonewline $fh [power_top $text]; close $fh
     return $out
+}
+
+# a LEF text with each power or ground pin's li1 rects moved into the
+# macro's OBS (the rails' met1 and the wells stay the pins')
+proc nemat::lef::power_top {text} {
+    set out {}; set moved {}; set pin ""; set use ""; set layer ""
+    foreach l [split $text \n] {
+        set w [regexp -all -inline {[^\s;]+} $l]
+        switch -- [lindex $w 0] {
+            PIN { set pin [lindex $w 1]; set use "" }
+            USE { if {$pin ne ""} { set use [lindex $w 1] } }
+            LAYER { set layer [lindex $w 1] }
+            END { if {$pin ne "" && [lindex $w 1] eq $pin} { set pin "" } }
+        }
+        if {$pin ne "" && $use in {POWER GROUND} && $layer eq "li1" && [lindex $w 0] in {LAYER RECT}} {
+            if {[lindex $w 0] eq "RECT"} { dict lappend moved $layer $l }
+            continue
+        }
+        if {[lindex $w 0] eq "OBS" && [dict size $moved]} {
+            lappend out $l
+            dict for {lay rects} $moved { lappend out "      LAYER $lay ;" {*}$rects }
+            set moved {}
+            continue
+        }
+        lappend out $l
+    }
+    if {[dict size $moved]} { error "lef: power pin li1 rects but no OBS to move them to" }
+    return [join $out \n]
 }
 
 # read a whole file

@@ -1355,6 +1355,15 @@ proc nemat::template::core::draw_pins {desc order pins} {
                 set layer [lindex [dict get $desc pins $p] 1]
                 nemat::paint::rect $layer $x1 $v1 $x2 $v2 "pin $p"
                 nemat::paint::label $p $layer $x1 $v1 $x2 $v2 -port $i -class $use -use signal -item "pin $p"
+                # a pin whose net runs on met1 in the cell (its mcons) is on
+                # met1 too: a second label of the port on its first mcon
+                set mc [lsearch -inline -index 0 [mcons $desc] $p]
+                if {$mc ne ""} {
+                    lassign $mc - item mx my
+                    set mx [ev $mx $item]; set my [ev $my $item]
+                    nemat::paint::label $p metal1 [expr {$mx - $m / 2.0}] [expr {$my - $m / 2.0}] [expr {$mx + $m / 2.0}] [expr {$my + $m / 2.0}] \
+                        -port $i -class $use -use signal -item "pin $p on met1"
+                }
             }
             default { nemat::paint::fail "pin $p" "unknown pin kind '$use'" }
         }

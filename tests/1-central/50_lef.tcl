@@ -4,7 +4,8 @@
 # date in the file, so nothing is stripped. The regenerated LEF holds one
 # macro nemat_<T>__<cell> per cell of CELLS_<T>, the kit LEF's header, and per
 # macro FOREIGN its name, ORIGIN 0 0, a SIZE, the CDL's pins with their
-# directions, signal pins on li1 only, VPWR and VGND on met1, VPB on nwell,
+# directions, signal pins on li1 (and on met1 too where the cell runs the
+# net on met1, as fa_1 its inputs), VPWR and VGND on met1, VPB on nwell,
 # VNB on pwell, and an OBS; and the form of its template:
 # - row, the kit's form: CLASS CORE, SITE unithd, SYMMETRY X Y R90, a SIZE of
 #   whole sites by the site height (from the kit's tech LEF), VPWR and VGND
@@ -15,9 +16,9 @@
 # A template with no known form fails. Damaged copies in build/ must fail the
 # check they aim at, each with its own message: on the row LEF for the kit's
 # form (a RECT moved one grid step, a byte added, no SITE, CLASS BLOCK, a
-# signal pin on met1, no OBS, no SHAPE ABUTMENT), and on a slice-form
+# signal pin on met1 only, no OBS, no SHAPE ABUTMENT), and on a slice-form
 # specimen (the row LEF turned into the slice form, which must pass) for the
-# slice form (a SITE added, CLASS CORE, a signal pin on met1, no OBS, a width
+# slice form (a SITE added, CLASS CORE, a signal pin on met1 only, no OBS, a width
 # off the met1 pitch, two macros of different widths).
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
@@ -121,6 +122,12 @@ proc pin_want {template pin cpins} {
     return [list [dict get {I INPUT O OUTPUT B INOUT - NOT_IN_CDL} $cd] SIGNAL "" li1]
 }
 
+# a signal pin is on li1, and on met1 too where the cell runs its net on met1
+proc layers_ok {want got} {
+    if {[lindex $want 1] ne "SIGNAL"} { return [string match $want $got] }
+    return [expr {[lrange $want 0 2] eq [lrange $got 0 2] && [lindex $got 3] in {li1 {li1 met1}}}]
+}
+
 # what fails in a macro's pins against its cell's CDL and the template's pin form
 proc pin_errs {m d template cell} {
     set cdl [file join $::root cells $cell.cdl]
@@ -133,7 +140,7 @@ proc pin_errs {m d template cell} {
     dict for {pin pd} $pins {
         set want [pin_want $template $pin $cpins]
         set got [list [dict get $pd dir] [dict get $pd use] [dict get $pd shape] [dict get $pd layers]]
-        if {![string match $want $got]} { lappend errs "$m: pin $pin is {$got}, wants {$want} (direction use shape layers)" }
+        if {![layers_ok $want $got]} { lappend errs "$m: pin $pin is {$got}, wants {$want} (direction use shape layers; a signal pin may add met1)" }
     }
     return $errs
 }
@@ -248,8 +255,9 @@ foreach t [make_var TEMPLATES] {
     check "lef_form $t: $fname" [expr {![llength $errs]}] [join $errs "; "] build/$t/lib/nemat_$t.lef
 }
 
-# control of the writer: Magic (write_lef.tcl) and the assembler, run on the
-# kit's first two cells, give the kit's library LEF up to its second macro
+# control of the writer: Magic (write_lef.tcl, LEF_TOPLAYER: every pin on
+# its top layer, the kit's own form) and the assembler, run on the kit's
+# first two cells, give the kit's library LEF up to its second macro
 set kit_lef [slurp $kitref/lef/sky130_fd_sc_hd.lef]
 set two [lrange [regexp -all -inline {(?n)^MACRO (\S+)$} $kit_lef] 1 end]
 set two [list [lindex $two 0] [lindex $two 2]]
@@ -259,11 +267,13 @@ set lefs {}
 foreach c $two {
     set env(LEF_MAG) $kitref/mag/$c.mag
     set env(LEF_OUT) [file join $kdir $c.lef]
+    set env(LEF_TOPLAYER) 1
     file delete $env(LEF_OUT)
     catch {exec magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc \
         [file join $::root scripts write_lef.tcl] </dev/null >[file join $kdir $c.log] 2>@1}
     lappend lefs $env(LEF_OUT)
 }
+unset env(LEF_TOPLAYER)
 set kitlib [file join $kdir kit_two.lef]
 catch {exec tclsh [file join $::root scripts assemble_lef.tcl] $kitlib {*}$lefs 2>@1} out
 set cut [string first "END [lindex $two 1]\n" $kit_lef]
@@ -304,13 +314,14 @@ check "lef_form nosuch: an unknown template fails" [string match "*no LEF form k
     "the row LEF passed as template nosuch: {$errs}" build/row/lib/nemat_row.lef
 
 # the slice form's specimen: the row LEF turned into the slice form (macros
-# renamed, CLASS BLOCK, no SITE, the width rounded up to the met1 pitch); it
+# renamed, CLASS BLOCK, no SITE, every macro's width the first's rounded up
+# to the met1 pitch); it
 # must pass, and each damaged copy of it must fail with its own message
 set pitch [layer_pitch met1]
 set t [string map {nemat_row__ nemat_slice__ "CLASS CORE ;" "CLASS BLOCK ;" "  SITE unithd ;\n" ""} [slurp $regen]]
-foreach {all w} [regexp -all -inline {SIZE ([0-9.]+) BY} $t] {
-    set t [string map [list $all "SIZE [format %.3f [expr {ceil($w / $pitch - 1e-9) * $pitch}]] BY"] $t]
-}
+# every macro one slice pitch wide: the first's width rounded up to the pitch
+regexp {SIZE ([0-9.]+) BY} $t -> w0
+set t [regsub -all {SIZE [0-9.]+ BY} $t "SIZE [format %.3f [expr {ceil($w0 / $pitch - 1e-9) * $pitch}]] BY"]
 set specimen $fdir/slice_specimen.lef
 set fh [open $specimen wb]; puts -nonewline $fh $t; close $fh
 set errs [check_form $specimen slice $rowcells]

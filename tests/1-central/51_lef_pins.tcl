@@ -3,7 +3,8 @@
 # nemat_<T>__<cell> in the committed lib/<T>/nemat_<T>.lef, at least one PORT
 # RECT contains or touches a label of that name on the same layer of the
 # cell's .mag, and every RECT lies on the labelled shape (the paint of that
-# layer connected to the label); and every pin of cells/<cell>.cdl is a pin of
+# layer connected to a label of the pin, on its layer or, through the
+# cell's mcons, from li1 to met1 and back); and every pin of cells/<cell>.cdl is a pin of
 # the macro. The same for every template (a row cell's power pins are met1
 # rails, a slice cell's vertical met1 straps: each is checked against the
 # labels of its own cell). Layer names are resolved through the kit's Magic
@@ -124,22 +125,6 @@ proc connect {a b} {
     expr {$ox >= 0 && $oy >= 0 && ($ox > 0 || $oy > 0)}
 }
 
-# the paint rects connected to any of the seed rects (flood over touching rects)
-proc shape_of {rects seeds} {
-    set in {}; set todo $seeds
-    set rest $rects
-    while {[llength $todo]} {
-        set r [lindex $todo 0]; set todo [lrange $todo 1 end]
-        lappend in $r
-        set keep {}
-        foreach q $rest {
-            if {[connect $r $q]} { lappend todo $q } else { lappend keep $q }
-        }
-        set rest $keep
-    }
-    return $in
-}
-
 # is rect r covered by the union of rects? (test each cell of the grid they cut)
 proc covered {r rects} {
     lassign $r x1 y1 x2 y2
@@ -167,31 +152,73 @@ proc covered {r rects} {
     return 1
 }
 
+# the paint of the pin's layers connected to its labels: seeded by the
+# paint under each label on the label's layer, flooded over touching paint
+# of one layer and, through the contacts that lie on two of the layers
+# (li1 and met1 share the mcon's type), from layer to layer; dict LEF layer
+# -> rects of that layer in the shape
+proc pin_shape {pin mag layers lefs} {
+    set all {}
+    foreach lay $lefs {
+        foreach t [dict get $layers $lay] {
+            if {[dict exists $mag rects $t]} { foreach q [dict get $mag rects $t] { lappend all [list $t $q] } }
+        }
+    }
+    set all [lsort -unique $all]
+    set todo {}
+    foreach lab [dict get $mag labels] {
+        if {[lindex $lab 1] ne $pin} continue
+        foreach tq $all {
+            if {[lindex $tq 0] eq [lindex $lab 0] && [meet [lindex $tq 1] [lrange $lab 2 5]]} { lappend todo $tq }
+        }
+    }
+    set in {}; set rest $all
+    while {[llength $todo]} {
+        set tq [lindex $todo 0]; set todo [lrange $todo 1 end]
+        if {$tq in $in} continue
+        lappend in $tq
+        set keep {}
+        foreach o $rest {
+            if {$o ni $in && [connect [lindex $tq 1] [lindex $o 1]] && [share [lindex $tq 0] [lindex $o 0] $layers $lefs]} { lappend todo $o } else { lappend keep $o }
+        }
+        set rest $keep
+    }
+    set out [dict create]
+    foreach lay $lefs {
+        dict set out $lay [lmap tq $in {expr {[lindex $tq 0] in [dict get $layers $lay] ? [lindex $tq 1] : [continue]}}]
+    }
+    return $out
+}
+
+# do two Magic types lie on a common LEF layer of the pin
+proc share {t1 t2 layers lefs} {
+    foreach lay $lefs {
+        set ts [dict get $layers $lay]
+        if {$t1 in $ts && $t2 in $ts} { return 1 }
+    }
+    return 0
+}
+
 # check the pins of one macro against its layout; returns "what failed" strings
 proc check_pins {pins mag layers} {
     set errs {}
     foreach pin [lsort -unique [lmap p $pins {lindex $p 0}]] {
         set prs [lsearch -all -inline -index 0 $pins $pin]
+        set lefs [lsort -unique [lmap p $prs {lindex $p 1}]]
+        set bad [lmap l $lefs {expr {[dict exists $layers $l] ? [continue] : $l}}]
+        if {[llength $bad]} { lappend errs "pin $pin on unknown layer [join $bad {, }]"; continue }
+        set shape [pin_shape $pin $mag $layers $lefs]
         set touched 0
         foreach p $prs {
             lassign $p - layer
             set r [lrange $p 2 5]
-            if {![dict exists $layers $layer]} { lappend errs "pin $pin on unknown layer $layer"; continue }
             set types [dict get $layers $layer]
-            set paint {}
-            foreach t $types {
-                if {[dict exists $mag rects $t]} { lappend paint {*}[dict get $mag rects $t] }
-            }
             set lrects {}
             foreach lab [dict get $mag labels] {
                 if {[lindex $lab 1] eq $pin && [lindex $lab 0] in $types} { lappend lrects [lrange $lab 2 5] }
             }
             foreach lr $lrects { if {[meet $r $lr]} { set touched 1 } }
-            set seeds {}
-            foreach q $paint {
-                foreach lr $lrects { if {[meet $q $lr]} { lappend seeds $q; break } }
-            }
-            if {![covered $r [shape_of $paint $seeds]]} {
+            if {![covered $r [dict get $shape $layer]]} {
                 lappend errs "pin $pin rect {[lmap v $r {format %.3f [expr {$v / 1000.0}]}]} on $layer is not on the shape labelled $pin"
             }
         }
