@@ -12,11 +12,17 @@ version (slice).
 
 - `row`: 2.72 um high, a whole number of 0.46 um sites (the compacted length
   rounded up), met1 rails 0.48 um, pins on li1 each over a crossing of the
-  platform's li1 tracks (x 0.23 + 0.46k, y 0.17 + 0.34k) with room for an mcon,
+  platform's li1 tracks (x 0.23 + 0.46k, y 0.17 + 0.34k) with room for an mcon
+  (an input that the cell itself runs on met1, as fa_1's A, B and CIN, is a
+  pin on both li1 and that met1),
   pfet_01v8_hvt / nfet_01v8, areaid.standardc, kit tap cells beside it.
 - `slice`: a bit slice P = 2.72 um wide, 8 met1 pitches of 0.34 um. P is the
-  row's own cross-section: a slice cell is the row cell turned by 90 degrees
-  (its columns follow one another along the strip), so every cell whose CDL
+  row's own cross-section: a slice cell is the row cell turned a quarter
+  (reflected about its anti-diagonal, x = P - v, y = length - u: its columns
+  follow one another along the strip, and every pair of shapes keeps the
+  diagonal it has in the row, so Magic's cifoutput bridges npc between poly
+  contacts as it does in the row; a plain quarter turn left npc.2 gaps in
+  fa_1 that the kit's deck found), so every cell whose CDL
   widths fit a row (the central cells all must) fits the slice, and 2.72 um is
   the smallest pitch that does: a datapath's height is P times its bits. The
   row's rails become vertical met1 straps 0.48 um wide centred on the strip's
@@ -31,15 +37,19 @@ version (slice).
   signal pins on li1, OBS).
 
 One description draws into either template: `nemat::retarget` places the
-drawing (as it is for a row, turned for a slice; rails to straps, wells
+drawing (as it is for a row, turned and reflected for a slice; rails to straps, wells
 against their straps) and the template core compacts it with
 `nemat::compact`, a 1-D constraint graph along the columns: positions of
 column parts, contact columns, poly contacts, route segments across the
 axis, pin pads and cell ends, joined by minimum distances from the rule table
 (spacing, enclosure, extension, gate to contact; corner to corner where
 shapes stand apart across the axis) between shapes whose extents across the
-axis overlap, solved by longest path. The build prints the critical path as
-the chain of rules that bind; an infeasible set is one line naming its items.
+axis overlap, solved by longest path. In a row, each signal pin reaches a
+li1 track crossing near it: the choice of crossings that gives the shortest
+cell, over every combination up to 64 of them, else the pins added one at a
+time at their best crossing and then changed one at a time, at most three
+passes (limits by count). The build prints the critical path as the chain of
+rules that bind; an infeasible set is one line naming its items.
 
 ## The two commands
 
@@ -117,7 +127,9 @@ met are rows of `UNMET.md`, each naming its datasheet.
   beol, offgrid) report 0 on the cell between tap cells and in an abutment
   array: a row cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and in tap,
   kit cell, cell, mirrored cell, cell, mirrored kit cell, tap (its nearest kit
-  cell on both sides); a slice cell between slice tap cells and in
+  cell on both sides), with a tap cell between two of them where the run
+  between taps would pass twice the latch-up distance less a tap (fa_1: after
+  the mirrored cell); a slice cell between slice tap cells and in
   two bits mirrored about their shared VPWR strap, three cells stacked in
   each, tap cells included. The slice's frame, straps, wells and tap cell are
   checked from its layout; three stacked cells without tap cells fail the
