@@ -13,6 +13,9 @@ namespace eval nemat::spice {
     # series resistor (ohm) and known capacitors (pF) of the capacitance bench
     variable cap_r 10000
     variable cap_refs {0.0005 0.001 0.002 0.004 0.008}
+    # reference load (pF) of the outputs an arc does not measure: the
+    # smallest grid load (an arc's energy split takes it as a grid point)
+    variable ref_load 0.0005
     # start of the first input edge (ns)
     variable t0 0.1
 }
@@ -127,25 +130,68 @@ proc nemat::spice::states {pins} {
     }
     return $out
 }
+# the outputs an edge of pin p switches in side state s (the other inputs'
+# values), in the order of the outputs dict {out function ...}
+proc nemat::spice::switching {outputs p s} {
+    set out {}
+    dict for {o fn} $outputs {
+        if {[fn_eval $fn [dict replace $s $p 0]] != [fn_eval $fn [dict replace $s $p 1]]} { lappend out $o }
+    }
+    return $out
+}
 
-# the arcs of a single-output function: per input pin its timing sense, a
-# side-input state that lets the pin switch the output (non-controlling) and
-# one that holds the output (controlling, for input pin power)
-proc nemat::spice::arcs {function inputs} {
-    set arcs {}
+# the input side of each pin, over the side states in a fixed order (the
+# other inputs, first pin slowest, 0 before 1): dict pin -> {side hold},
+# side the first state in which an edge of the pin switches an output (its
+# capacitance is measured there), hold the first in which it switches none
+# ("" if every edge of the pin switches an output: no input internal power)
+proc nemat::spice::pin_sides {outputs inputs} {
+    set out [dict create]
     foreach p $inputs {
-        set others [lsearch -all -inline -not -exact $inputs $p]
-        set sense ""; set side ""; set hold ""
-        foreach s [states $others] {
-            set lo [fn_eval $function [dict replace $s $p 0]]
-            set hi [fn_eval $function [dict replace $s $p 1]]
-            if {$lo == $hi} { if {$hold eq ""} { set hold $s }; continue }
-            set sn [expr {$hi > $lo ? "positive_unate" : "negative_unate"}]
-            if {$sense ne "" && $sense ne $sn} { error "pin $p: non-unate arcs are not characterised yet" }
-            if {$sense eq ""} { set sense $sn; set side $s }
+        set side ""; set hold ""; set any 0
+        foreach s [states [lsearch -all -inline -not -exact $inputs $p]] {
+            set sw [switching $outputs $p $s]
+            if {[llength $sw] && !$any} { set side $s; set any 1 }
+            if {![llength $sw] && $hold eq ""} { set hold $s }
         }
-        if {$sense eq ""} { error "function $function: output does not depend on pin $p" }
-        lappend arcs $p [dict create sense $sense side $side hold $hold]
+        if {!$any} { error "outputs {[dict keys $outputs]}: no output depends on pin $p" }
+        dict set out $p [dict create side $side hold $hold]
+    }
+    return $out
+}
+
+# the timing arcs of a function {out function ...} over its inputs, as an
+# ordered dict "<pin> <out> <sense>" -> {pin output sense side conditional
+# switching}: per output and input (in their orders) a unate pin gets one
+# arc in the first side state that lets it switch the output; a non-unate
+# pin one positive_unate and one negative_unate arc, each in the first side
+# state that gives it, conditional on that state (its Liberty `when`).
+# switching: the outputs the arc's input edge switches (the output first)
+proc nemat::spice::arcs {outputs inputs} {
+    set arcs [dict create]
+    dict for {o fn} $outputs {
+        foreach p $inputs {
+            set first [dict create]
+            foreach s [states [lsearch -all -inline -not -exact $inputs $p]] {
+                set lo [fn_eval $fn [dict replace $s $p 0]]
+                set hi [fn_eval $fn [dict replace $s $p 1]]
+                if {$lo == $hi} { continue }
+                set sn [expr {$hi > $lo ? "positive_unate" : "negative_unate"}]
+                if {![dict exists $first $sn]} { dict set first $sn $s }
+            }
+            set cond [expr {[dict size $first] > 1}]
+            foreach sn {positive_unate negative_unate} {
+                if {![dict exists $first $sn]} { continue }
+                set s [dict get $first $sn]
+                set sw [concat [list $o] [lsearch -all -inline -not -exact [switching $outputs $p $s] $o]]
+                dict set arcs "$p $o $sn" [dict create pin $p output $o sense $sn side $s conditional $cond switching $sw]
+            }
+        }
+    }
+    foreach p $inputs {
+        if {![llength [dict filter $arcs script {k a} {expr {[dict get $a pin] eq $p}}]]} {
+            error "outputs {[dict keys $outputs]}: no output depends on pin $p"
+        }
     }
     return $arcs
 }
@@ -163,27 +209,27 @@ proc nemat::spice::supply {pin vdd} {
 }
 
 # check the netlist's ports against the function's pins; return the ports
-proc nemat::spice::check_ports {netlist subckt inputs output} {
+proc nemat::spice::check_ports {netlist subckt inputs outputs} {
     set ports [ports $netlist $subckt]
-    foreach p [concat $inputs $output VPWR VGND VPB VNB] {
+    set known [concat $inputs $outputs VPWR VGND VPB VNB]
+    foreach p $known {
         if {$p ni $ports} { error "$netlist: subckt $subckt has no pin $p" }
     }
     foreach p $ports {
-        if {$p ni [concat $inputs $output VPWR VGND VPB VNB]} {
-            error "$netlist: pin $p of $subckt is neither an input, the output nor a supply"
-        }
+        if {$p ni $known} { error "$netlist: pin $p of $subckt is neither an input, an output nor a supply" }
     }
     return $ports
 }
 
 # deck head: models, netlist, parameters, supplies, input sources with their
-# series resistor and known-capacitor branches, the cell and its load
-proc nemat::spice::deck_head {models netlist subckt ports inputs output cn} {
+# series resistor and known-capacitor branches, the cell and a load on each
+# output (parameter cl_<output>)
+proc nemat::spice::deck_head {models netlist subckt ports inputs outputs cn} {
     variable cap_r; variable cap_refs; variable t0
     set vdd [dict get $cn vdd]
     set L [list "* nemat characterisation: $subckt at [dict get $cn name]" \
         ".include $models" ".include $netlist" \
-        ".param vdd=$vdd tr=1e-10 ta=[num [expr {$t0 * 1e-9}]] tb=2e-9 cl=1e-14" \
+        ".param vdd=$vdd tr=1e-10 ta=[num [expr {$t0 * 1e-9}]] tb=2e-9 [join [lmap o $outputs {string cat cl_[node $o]=1e-14}]]" \
         ".temp [dict get $cn temp]" ".option gmin=1e-15"]
     foreach p $ports {
         set lvl [supply $p $vdd]
@@ -200,7 +246,8 @@ proc nemat::spice::deck_head {models netlist subckt ports inputs output cn} {
             lappend L "R_${p}_$k s_$n r_${n}_$k $cap_r" "C_${p}_$k r_${n}_$k 0 [num [expr {$c * 1e-12}]]"
         }
     }
-    lappend L "X1 [lmap p $ports {node $p}] $subckt" "C_load [node $output] 0 {cl}"
+    lappend L "X1 [lmap p $ports {node $p}] $subckt"
+    foreach o $outputs { lappend L "C_load_$o [node $o] 0 {cl_[node $o]}" }
     return $L
 }
 
@@ -217,17 +264,22 @@ proc nemat::spice::ctl_levels {inputs state vdd {pin ""} {rs 1e-3}} {
     return $L
 }
 
-# control lines: windows for input slew s (ns) and load c (pF), numbers or
-# control variables: the ramp is slew/0.6 (0-100%), each edge gets the ramp
-# plus 1 ns + 80 ps/fF to settle, step limit (20 ps + 10 ps/fF)/20; then
-# reset and tran
-proc nemat::spice::ctl_tran {s c} {
+# control lines: windows for input slew s (ns) and load c (pF) on output
+# `out` (every other output carries `other` pF), numbers or control
+# variables: the ramp is slew/0.6 (0-100%), each edge gets the ramp plus
+# 1 ns + 80 ps/fF to settle, step limit (20 ps + 10 ps/fF)/20; then reset
+# and tran
+proc nemat::spice::ctl_tran {s c outputs out other} {
     variable t0
-    return [list "let ta = [num [expr {$t0 * 1e-9}]]" "let tr = $s * 1e-9 / 0.6" \
+    set L [list "let ta = [num [expr {$t0 * 1e-9}]]" "let tr = $s * 1e-9 / 0.6" \
         "let st = 1e-9 + 80e-12 * $c * 1000" "let tb = ta + tr + st" "let te = tb + tr + st" \
         "let tmx = (20e-12 + 10e-12 * $c * 1000) / 20" "let tend = te + 2 * tmx" "let cf = $c * 1e-12" \
-        "alterparam tr = \$&tr" "alterparam tb = \$&tb" "alterparam cl = \$&cf" \
-        "reset" "tran \$&tmx \$&tend 0 \$&tmx"]
+        "alterparam tr = \$&tr" "alterparam tb = \$&tb"]
+    foreach o $outputs {
+        lappend L [expr {$o eq $out ? "alterparam cl_[node $o] = \$&cf" : "alterparam cl_[node $o] = [num [expr {$other * 1e-12}]]"}]
+    }
+    lappend L "reset" "tran \$&tmx \$&tend 0 \$&tmx"
+    return $L
 }
 
 # the ngspice expression of the power drawn from the power supplies
@@ -238,11 +290,18 @@ proc nemat::spice::supply_power {ports vdd} {
 }
 
 # control lines: supply energy (J) into VPWR and VPB over each edge's window,
-# and the output voltage at the end of each window
-proc nemat::spice::ctl_energy {ports output vdd} {
-    return [list "let ip = [supply_power $ports $vdd]" \
-        "meas tran e1 INTEG ip FROM=\$&ta TO=\$&tb" "meas tran e2 INTEG ip FROM=\$&tb TO=\$&te" \
-        "meas tran x1 FIND v([node $output]) AT=\$&tb" "meas tran x2 FIND v([node $output]) AT=\$&te"]
+# and every output's voltage at the end of each window (x1_<o>, x2_<o>);
+# returns {lines echo-text}
+proc nemat::spice::ctl_energy {ports outputs vdd} {
+    set L [list "let ip = [supply_power $ports $vdd]" \
+        "meas tran e1 INTEG ip FROM=\$&ta TO=\$&tb" "meas tran e2 INTEG ip FROM=\$&tb TO=\$&te"]
+    set echo "\$&e1 \$&e2"
+    foreach o $outputs {
+        set n [node $o]
+        lappend L "meas tran x1_$n FIND v($n) AT=\$&tb" "meas tran x2_$n FIND v($n) AT=\$&te"
+        append echo " \$&x1_$n \$&x2_$n"
+    }
+    return [list $L $echo]
 }
 
 # meas lines: delay and 20-80% transition of the output edge that follows
@@ -258,30 +317,33 @@ proc nemat::spice::ctl_edge {k pin dir output odir vdd} {
         "meas tran s$k TRIG v($out) VAL=$from $od=1$td TARG v($out) VAL=$to $od=1$td"]
 }
 
-# control block of one arc: the pin rises then falls with the side inputs at
-# their non-controlling values, over the slew x load grid
-proc nemat::spice::ctl_arc {pin arc inputs output ports vdd} {
-    variable slews; variable loads
+# control block of arc number k: the pin rises then falls with the side
+# inputs in the arc's state, over the slew x load grid of its output (the
+# other outputs at the reference load)
+proc nemat::spice::ctl_arc {k arc inputs outputs ports vdd} {
+    variable slews; variable loads; variable ref_load
+    set pin [dict get $arc pin]; set output [dict get $arc output]
     set neg [expr {[dict get $arc sense] eq "negative_unate"}]
-    set L [list "* arc $pin -> $output [dict get $arc sense], side [dict get $arc side]"]
+    lassign [ctl_energy $ports $outputs $vdd] en echo
+    set L [list "* arc $k: $pin -> $output [dict get $arc sense], side [dict get $arc side]"]
     lappend L {*}[ctl_levels $inputs [dict get $arc side] $vdd $pin]
-    lappend L "foreach s $slews" "foreach c $loads" {*}[ctl_tran {$s} {$c}] \
+    lappend L "foreach s $slews" "foreach c $loads" {*}[ctl_tran {$s} {$c} $outputs $output $ref_load] \
         {*}[ctl_edge 1 $pin rise $output [expr {$neg ? "fall" : "rise"}] $vdd] \
         {*}[ctl_edge 2 $pin fall $output [expr {$neg ? "rise" : "fall"}] $vdd] \
-        {*}[ctl_energy $ports $output $vdd] \
-        "echo \"@R arc $pin \$s \$c \$&d1 \$&s1 \$&d2 \$&s2 \$&e1 \$&e2 \$&x1 \$&x2\"" \
+        {*}$en "echo \"@R arc $k \$s \$c \$&d1 \$&s1 \$&d2 \$&s2 $echo\"" \
         "destroy all" "end" "end"
     return $L
 }
 
 # control block of a pin's capacitance: the pin, driven through cap_r, and
 # the known capacitors through the same resistor; 50% lag of each behind
-# the source, rising and falling, with the side inputs non-controlling
-proc nemat::spice::ctl_cap {pin arc inputs output vdd} {
+# the source, rising and falling, with the side inputs in the pin's first
+# switching state and every output at cap_load
+proc nemat::spice::ctl_cap {pin side inputs outputs vdd} {
     variable cap_slew; variable cap_load; variable cap_refs; variable cap_r
     set n [node $pin]; set mid [expr {$vdd / 2.0}]
     set L [list "* capacitance of $pin"]
-    lappend L {*}[ctl_levels $inputs [dict get $arc side] $vdd $pin $cap_r] {*}[ctl_tran $cap_slew $cap_load]
+    lappend L {*}[ctl_levels $inputs $side $vdd $pin $cap_r] {*}[ctl_tran $cap_slew $cap_load $outputs "" $cap_load]
     set echo "@R cap $pin"
     set nodes [list $n]
     for {set k 1} {$k <= [llength $cap_refs]} {incr k} { lappend nodes r_${n}_$k }
@@ -294,39 +356,43 @@ proc nemat::spice::ctl_cap {pin arc inputs output vdd} {
     return $L
 }
 
-# control block of a pin's internal energy with the output held (side
-# inputs controlling), over the slews
-proc nemat::spice::ctl_pin {pin arc inputs output ports vdd} {
+# control block of a pin's internal energy with every output held (side
+# inputs in the pin's hold state, outputs at cap_load), over the slews
+proc nemat::spice::ctl_pin {pin hold inputs outputs ports vdd} {
     variable slews; variable cap_load
-    set L [list "* input energy of $pin, side [dict get $arc hold]"]
-    lappend L {*}[ctl_levels $inputs [dict get $arc hold] $vdd $pin] \
-        "foreach s $slews" {*}[ctl_tran {$s} $cap_load] {*}[ctl_energy $ports $output $vdd] \
-        "echo \"@R pin $pin \$s \$&e1 \$&e2 \$&x1 \$&x2\"" "destroy all" "end"
+    lassign [ctl_energy $ports $outputs $vdd] en echo
+    set L [list "* input energy of $pin, side $hold"]
+    lappend L {*}[ctl_levels $inputs $hold $vdd $pin] \
+        "foreach s $slews" {*}[ctl_tran {$s} $cap_load $outputs "" $cap_load] {*}$en \
+        "echo \"@R pin $pin \$s $echo\"" "destroy all" "end"
     return $L
 }
 
 # control block of the leakage of every input state (operating point)
-proc nemat::spice::ctl_leak {inputs output ports vdd} {
+proc nemat::spice::ctl_leak {inputs outputs ports vdd} {
     set L [list "* leakage per input state"]
     foreach s [states $inputs] {
-        lappend L {*}[ctl_levels $inputs $s $vdd] "reset" "op" \
-            "let pl = [supply_power $ports $vdd]" "let vo = v([node $output])" \
-            "echo \"@R leak [join [dict values $s] ""] \$&pl \$&vo\"" "destroy all"
+        lappend L {*}[ctl_levels $inputs $s $vdd] "reset" "op" "let pl = [supply_power $ports $vdd]"
+        foreach o $outputs { lappend L "let vo_[node $o] = v([node $o])" }
+        lappend L "echo \"@R leak [join [dict values $s] ""] \$&pl [join [lmap o $outputs {string cat {$&vo_} [node $o]}]]\"" "destroy all"
     }
     return $L
 }
 
-# the whole deck of one cell at one corner
-proc nemat::spice::deck {models netlist subckt function inputs output cn} {
-    set ports [check_ports $netlist $subckt $inputs $output]
+# the whole deck of one cell at one corner; outputs {out function ...}
+proc nemat::spice::deck {models netlist subckt outputs inputs cn} {
+    set outs [dict keys $outputs]
+    set ports [check_ports $netlist $subckt $inputs $outs]
     set vdd [dict get $cn vdd]
-    set arcs [arcs $function $inputs]
-    set L [deck_head $models $netlist $subckt $ports $inputs $output $cn]
+    set L [deck_head $models $netlist $subckt $ports $inputs $outs $cn]
     lappend L ".control"
-    dict for {pin arc} $arcs { lappend L {*}[ctl_arc $pin $arc $inputs $output $ports $vdd] }
-    dict for {pin arc} $arcs { lappend L {*}[ctl_cap $pin $arc $inputs $output $vdd] }
-    dict for {pin arc} $arcs { lappend L {*}[ctl_pin $pin $arc $inputs $output $ports $vdd] }
-    lappend L {*}[ctl_leak $inputs $output $ports $vdd] ".endc" ".end"
+    set k 0
+    dict for {id arc} [arcs $outputs $inputs] { lappend L {*}[ctl_arc [incr k] $arc $inputs $outs $ports $vdd] }
+    dict for {pin ps} [pin_sides $outputs $inputs] { lappend L {*}[ctl_cap $pin [dict get $ps side] $inputs $outs $vdd] }
+    dict for {pin ps} [pin_sides $outputs $inputs] {
+        if {[dict get $ps hold] ne ""} { lappend L {*}[ctl_pin $pin [dict get $ps hold] $inputs $outs $ports $vdd] }
+    }
+    lappend L {*}[ctl_leak $inputs $outs $ports $vdd] ".endc" ".end"
     return [join $L \n]
 }
 
@@ -354,10 +420,11 @@ proc nemat::spice::run {deckfile} {
     return $text
 }
 
-# "@R kind key ..." records of a log, checked to be numbers and complete:
-# list of {kind key values}
-proc nemat::spice::records {log file} {
+# "@R kind key ..." records of a log, checked to be numbers and complete
+# for a cell of nout outputs: list of {kind key values}
+proc nemat::spice::records {log file nout} {
     set recs {}
+    set want [dict create arc [expr {8 + 2 * $nout}] cap {} pin [expr {3 + 2 * $nout}] leak [expr {1 + $nout}]]
     foreach line [split $log \n] {
         if {[regexp {^Error|^ERROR} $line]} { error "$file: ngspice: $line" }
         if {![regexp {^@R (\S+) (\S+) ?(.*)$} $line -> kind key rest]} { continue }
@@ -365,8 +432,8 @@ proc nemat::spice::records {log file} {
         foreach v $vals {
             if {![string is double -strict $v]} { error "$file: bad value '$v' in: $line" }
         }
-        set want [dict get {arc 10 cap {} pin 5 leak 2} $kind]
-        if {$want ne "" && [llength $vals] != $want} { error "$file: incomplete record (a measure failed): $line" }
+        set n [dict get $want $kind]
+        if {$n ne "" && [llength $vals] != $n} { error "$file: incomplete record (a measure failed): $line" }
         lappend recs [list $kind $key $vals]
     }
     return $recs
@@ -392,23 +459,14 @@ proc nemat::spice::settled {v r vdd what} {
     }
 }
 
-# figures of one arc record (slew s, load c), in Liberty units and the
-# kit's power convention: the supply energy of an output edge less the
-# related pin's own energy for the same input edge (its input pin
-# internal_power, which STA adds on every toggle of the pin) and less half
-# C V^2 of the load; list of name value
-proc nemat::spice::arc_point {vals pin neg vdd pinfig} {
-    variable slews
-    lassign $vals s c d1 s1 d2 s2 e1 e2 x1 x2
-    set what "arc $pin slew $s load $c"
-    settled $x1 [expr {!$neg}] $vdd "$what, edge 1"; settled $x2 $neg $vdd "$what, edge 2"
-    set half [expr {0.5 * $c * 1e-12 * $vdd * $vdd * 1e12}]
-    set k [lsearch -exact $slews $s]
-    set e1 [expr {$e1 * 1e12 - [lindex [dict get $pinfig rise_power] $k] - $half}]
-    set e2 [expr {$e2 * 1e12 - [lindex [dict get $pinfig fall_power] $k] - $half}]
-    lassign [expr {$neg ? [list $d2 $s2 $e2 $d1 $s1 $e1] : [list $d1 $s1 $e1 $d2 $s2 $e2]}] dr sr er df sf ef
-    return [list cell_rise [expr {$dr * 1e9}] rise_transition [expr {$sr * 1e9}] rise_power $er \
-        cell_fall [expr {$df * 1e9}] fall_transition [expr {$sf * 1e9}] fall_power $ef]
+# every output's level at the end of both edges' windows against the
+# function: xs the x1 x2 pairs per output, the state before edge 1 is
+# `side` with `pin` 0, after it pin 1, after edge 2 pin 0 again
+proc nemat::spice::settled_all {xs outputs side pin vdd what} {
+    foreach {o fn} $outputs {x1 x2} $xs {
+        settled $x1 [fn_eval $fn [dict replace $side $pin 1]] $vdd "$what, $o after edge 1"
+        settled $x2 [fn_eval $fn [dict replace $side $pin 0]] $vdd "$what, $o after edge 2"
+    }
 }
 
 # rows over the slews of a table held as dict slew -> load -> value
@@ -422,18 +480,62 @@ proc nemat::spice::grid {t what} {
     }]
 }
 
-# grid tables of one arc from its records
-proc nemat::spice::arc_tables {recs pin arc vdd pinfig} {
+# Internal power of an output arc (pJ), the convention the Liberty header
+# states: an input edge's supply energy E (VPWR and VPB over its window) is
+# carried once, by the input pin's internal power Pin (0 where every edge of
+# the pin switches an output: no input internal power) and by the arcs of
+# the k outputs the edge switches, each with half C V^2 of its load taken
+# out. An arc is measured with its output at load c and the k-1 others at
+# the reference load r; it takes its output's load-dependent part of E and
+# 1/k of the edge's internal energy with every output at r:
+#   P(c) = E(c) - Pin - C(c)/2 V^2 - (k-1) r/2 V^2 - (k-1)/k (E(r) - Pin - k r/2 V^2)
+# so the arcs of one edge, plus Pin and half C V^2 of each load, sum to its
+# energy (exactly at r, and wherever the outputs' loads act independently).
+# For k = 1 (and2b_1): P(c) = E(c) - Pin - C(c)/2 V^2, the kit's convention.
+proc nemat::spice::arc_energy {e er pin c k vdd} {
+    variable ref_load
+    set h [expr {0.5 * $vdd * $vdd}]
+    set own [expr {$e - $pin - $h * $c - ($k - 1) * $h * $ref_load}]
+    set common [expr {$er - $pin - $k * $h * $ref_load}]
+    return [expr {$own - ($k - 1.0) / $k * $common}]
+}
+
+# grid tables of arc number n from its records (pJ pF ns units); pinfig
+# the related pin's figures (rise_power / fall_power per slew, or none)
+proc nemat::spice::arc_tables {recs n arc outputs vdd pinfig} {
+    variable slews; variable ref_load
+    set pin [dict get $arc pin]
     set neg [expr {[dict get $arc sense] eq "negative_unate"}]
-    set t [dict create]
+    set k [llength [dict get $arc switching]]
+    set t [dict create]; set e [dict create]
     foreach r $recs {
         lassign $r kind key vals
-        if {$kind ne "arc" || $key ne $pin} { continue }
-        foreach {name v} [arc_point $vals $pin $neg $vdd $pinfig] { dict set t $name [lindex $vals 0] [lindex $vals 1] $v }
+        if {$kind ne "arc" || $key ne $n} { continue }
+        lassign $vals s c d1 s1 d2 s2 e1 e2
+        settled_all [lrange $vals 8 end] $outputs [dict get $arc side] $pin $vdd "arc $pin->[dict get $arc output] slew $s load $c"
+        dict set e $s $c [list [expr {$e1 * 1e12}] [expr {$e2 * 1e12}]]
+        lassign [expr {$neg ? [list $d2 $s2 $d1 $s1] : [list $d1 $s1 $d2 $s2]}] dr sr df sf
+        foreach {name v} [list cell_rise $dr rise_transition $sr cell_fall $df fall_transition $sf] {
+            dict set t $name $s $c [expr {$v * 1e9}]
+        }
     }
-    set out [dict create sense [dict get $arc sense] side [dict get $arc side]]
+    set what "arc $pin->[dict get $arc output] [dict get $arc sense]"
+    foreach s $slews {
+        set i [lsearch -exact $slews $s]
+        lassign [expr {[dict exists $pinfig rise_power] ? [list [lindex [dict get $pinfig rise_power] $i] [lindex [dict get $pinfig fall_power] $i]] : {0 0}}] pr pf
+        if {![dict exists $e $s $ref_load]} { error "$what: nothing at slew $s load $ref_load" }
+        lassign [dict get $e $s $ref_load] er1 er2
+        dict for {c ee} [expr {[dict exists $e $s] ? [dict get $e $s] : {}}] {
+            lassign $ee e1 e2
+            set p1 [arc_energy $e1 $er1 $pr $c $k $vdd]; set p2 [arc_energy $e2 $er2 $pf $c $k $vdd]
+            dict set t [expr {$neg ? "fall_power" : "rise_power"}] $s $c $p1
+            dict set t [expr {$neg ? "rise_power" : "fall_power"}] $s $c $p2
+        }
+    }
+    set out [dict remove $arc switching]
+    dict set out switching [dict get $arc switching]
     foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-        dict set out $name [grid [expr {[dict exists $t $name] ? [dict get $t $name] : {}}] "arc $pin $name"]
+        dict set out $name [grid [expr {[dict exists $t $name] ? [dict get $t $name] : {}}] "$what $name"]
     }
     return $out
 }
@@ -449,25 +551,26 @@ proc nemat::spice::pin_caps {vals pin} {
     return $out
 }
 
-# rise and fall capacitance (pF) and held-output energy (pJ, per slew) of
-# an input pin
-proc nemat::spice::pin_figures {recs pin arc function vdd} {
+# figures of an input pin: rise and fall capacitance (pF), its side states,
+# and (where a state holds every output) its held-output energy (pJ, per slew)
+proc nemat::spice::pin_figures {recs pin ps outputs vdd} {
     variable slews
-    set out [dict create]; set e [dict create]
-    set held [fn_eval $function [dict replace [dict get $arc hold] $pin 0]]
+    set out [dict create side [dict get $ps side] hold [dict get $ps hold]]
+    set e [dict create]
     foreach r $recs {
         lassign $r kind key vals
         if {$key ne $pin} { continue }
         if {$kind eq "cap"} { set out [dict merge $out [pin_caps $vals $pin]] }
         if {$kind eq "pin"} {
-            lassign $vals s e1 e2 x1 x2
-            settled $x1 $held $vdd "pin $pin slew $s, edge 1"; settled $x2 $held $vdd "pin $pin slew $s, edge 2"
+            lassign $vals s e1 e2
+            settled_all [lrange $vals 3 end] $outputs [dict get $ps hold] $pin $vdd "pin $pin slew $s"
             dict set e $s [list [expr {$e1 * 1e12}] [expr {$e2 * 1e12}]]
         }
     }
     foreach k {rise_capacitance fall_capacitance} {
         if {![dict exists $out $k]} { error "pin $pin: no $k measured" }
     }
+    if {[dict get $ps hold] eq ""} { return $out }
     foreach s $slews {
         if {![dict exists $e $s]} { error "pin $pin: no input energy at slew $s" }
         dict lappend out rise_power [lindex [dict get $e $s] 0]
@@ -476,42 +579,53 @@ proc nemat::spice::pin_figures {recs pin arc function vdd} {
     return $out
 }
 
-# leakage (nW) per input state, the output checked against the function
-proc nemat::spice::leakage {recs inputs function vdd} {
+# leakage (nW) per input state, every output checked against its function
+proc nemat::spice::leakage {recs inputs outputs vdd} {
     set out {}
     foreach s [states $inputs] {
         set bits [join [dict values $s] ""]
         set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 $recs leak] $bits]
         if {$r eq ""} { error "no leakage measured for state $s" }
-        lassign [lindex $r 2] p vo
-        settled $vo [fn_eval $function $s] $vdd "state $s: output level"
-        lappend out $s [expr {$p * 1e9}]
+        set vals [lindex $r 2]
+        foreach {o fn} $outputs v [lrange $vals 1 end] { settled $v [fn_eval $fn $s] $vdd "state $s: $o level" }
+        lappend out $s [expr {[lindex $vals 0] * 1e9}]
     }
     return $out
 }
 
 # characterise one cell at one corner in dir: prune the models, write and
-# run the deck, return the figures as a dict
-proc nemat::spice::characterise {netlist subckt function inputs output corner dir} {
-    variable slews; variable loads; variable cap_slew; variable cap_load; variable cap_r
+# run the deck, return the figures as a dict; outputs {out function ...}
+proc nemat::spice::characterise {netlist subckt outputs inputs corner dir} {
+    variable slews; variable loads; variable cap_slew; variable cap_load; variable cap_r; variable ref_load
     set cn [dict replace [corner $corner] name $corner]
     set vdd [dict get $cn vdd]
     file mkdir $dir
     set models [prune_models [dict get $cn process] [devices [list $netlist]] $dir]
     set deckfile [file join $dir $subckt.spice]
-    set text [deck $models [file normalize $netlist] $subckt $function $inputs $output $cn]
+    set text [deck $models [file normalize $netlist] $subckt $outputs $inputs $cn]
     set fh [open $deckfile w]; puts $fh $text; close $fh
-    set recs [records [run $deckfile] [file rootname $deckfile].log]
-    set arcs [arcs $function $inputs]
-    set res [dict create cell $subckt corner $corner {*}$cn function $function \
-        inputs $inputs output $output slews $slews loads $loads \
-        cap_slew $cap_slew cap_load $cap_load cap_r $cap_r]
-    dict for {pin arc} $arcs {
-        dict set res pins $pin [pin_figures $recs $pin $arc $function $vdd]
-        dict set res arcs $pin [arc_tables $recs $pin $arc $vdd [dict get $res pins $pin]]
+    set recs [records [run $deckfile] [file rootname $deckfile].log [dict size $outputs]]
+    set res [dict create cell $subckt corner $corner {*}$cn outputs $outputs \
+        inputs $inputs slews $slews loads $loads \
+        cap_slew $cap_slew cap_load $cap_load cap_r $cap_r ref_load $ref_load]
+    dict for {pin ps} [pin_sides $outputs $inputs] {
+        dict set res pins $pin [pin_figures $recs $pin $ps $outputs $vdd]
     }
-    dict set res leakage [leakage $recs $inputs $function $vdd]
+    set n 0
+    dict for {id arc} [arcs $outputs $inputs] {
+        dict set res arcs $id [arc_tables $recs [incr n] $arc $outputs $vdd [dict get $res pins [dict get $arc pin]]]
+    }
+    dict set res leakage [leakage $recs $inputs $outputs $vdd]
     return $res
+}
+
+# the arcs of a result from `pin` to `out`: list of {id arc}, positive first
+proc nemat::spice::arcs_of {res pin out} {
+    set l {}
+    dict for {id a} [dict get $res arcs] {
+        if {[dict get $a pin] eq $pin && [dict get $a output] eq $out} { lappend l $id $a }
+    }
+    return $l
 }
 
 # write a characterisation result (dict) to a file, completely or not at all
@@ -525,7 +639,7 @@ proc nemat::spice::load {path} {
     if {![file readable $path]} { error "$path: no characterisation result" }
     set res [slurp $path]
     if {[catch {dict size $res}] || ![dict exists $res cell] || ![dict exists $res arcs]
-        || ![dict exists $res pins] || ![dict exists $res leakage]} {
+        || ![dict exists $res pins] || ![dict exists $res leakage] || ![dict exists $res outputs]} {
         error "$path: not a characterisation result"
     }
     return $res
