@@ -110,16 +110,27 @@ proc nemat::liberty::pg_pins {} {
     return $L
 }
 
-# an input pin: capacitances, held-output internal power, limits
+# Liberty `sdf_cond` of an input state, e.g. "B == 1'b0 && CIN == 1'b0"
+# (a Verilog expression; the specify block's condition of the same path)
+proc nemat::liberty::sdf_cond {state} {
+    return [join [lmap {p v} $state {string cat "$p == 1'b$v"}] " && "]
+}
+
+# an input pin: capacitances, held-output internal power (a pin with a
+# state that holds every output; none otherwise), limits
 proc nemat::liberty::input_pin {pin fig slews} {
     set rc [dict get $fig rise_capacitance]; set fc [dict get $fig fall_capacitance]
     set L [list "        pin (\"$pin\") \{" "            capacitance : [num [expr {($rc + $fc) / 2}]];" \
         "            clock : \"false\";" "            direction : \"input\";" \
-        "            fall_capacitance : [num $fc];" "            internal_power () \{"]
-    foreach k {fall_power rise_power} {
-        lappend L {*}[table "                " $k power_inputs_1 [list $slews] [list [dict get $fig $k]]]
+        "            fall_capacitance : [num $fc];"]
+    if {[dict exists $fig rise_power]} {
+        lappend L "            internal_power () \{"
+        foreach k {fall_power rise_power} {
+            lappend L {*}[table "                " $k power_inputs_1 [list $slews] [list [dict get $fig $k]]]
+        }
+        lappend L "            \}"
     }
-    lappend L "            \}" "            max_transition : [num [lindex $slews end]];" \
+    lappend L "            max_transition : [num [lindex $slews end]];" \
         "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
         "            rise_capacitance : [num $rc];" "        \}"
     return $L
@@ -132,36 +143,48 @@ proc nemat::liberty::tmax {tables} {
     return $m
 }
 
-# the output pin: function, internal power and timing per related pin;
-# max_capacitance the largest characterised load, max_transition the largest
-# table transition but no more than the largest characterised slew (the
-# input pins' max_transition, what a fanout accepts)
-proc nemat::liberty::output_pin {res} {
+# the `when` lines (and `sdf_cond` for a timing group) of a conditional arc
+proc nemat::liberty::cond_lines {arc ind {sdf 0}} {
+    if {![dict get $arc conditional]} { return {} }
+    set s [dict get $arc side]
+    return [concat [expr {$sdf ? [list "$ind    sdf_cond : \"[sdf_cond $s]\";"] : {}}] \
+        [list "$ind    when : \"[when $s]\";"]]
+}
+
+# an output pin: function, internal power and timing per arc (a non-unate
+# pin's two arcs each with the `when` and `sdf_cond` of its side state);
+# max_capacitance the largest characterised load, max_transition the
+# largest table transition but no more than the largest characterised slew
+# (the input pins' max_transition, what a fanout accepts)
+proc nemat::liberty::output_pin {res out} {
     set slews [dict get $res slews]; set loads [dict get $res loads]
     set idx [list $slews $loads]
     set tmpl "del_1_[llength $slews]_[llength $loads]"
-    set L [list "        pin (\"[dict get $res output]\") \{" "            direction : \"output\";" \
-        "            function : \"[dict get $res function]\";"]
+    set ind "            "
+    set L [list "        pin (\"$out\") \{" "            direction : \"output\";" \
+        "            function : \"[dict get $res outputs $out]\";"]
     set trans {}
-    dict for {pin arc} [dict get $res arcs] {
-        lappend L "            internal_power () \{" \
-            {*}[table "                " fall_power power_outputs_1 $idx [dict get $arc fall_power]] \
-            "                related_pin : \"$pin\";" \
-            {*}[table "                " rise_power power_outputs_1 $idx [dict get $arc rise_power]] \
-            "            \}"
+    set arcs [dict filter [dict get $res arcs] script {id a} {expr {[dict get $a output] eq $out}}]
+    dict for {id arc} $arcs {
+        lappend L "${ind}internal_power () \{" \
+            {*}[table "$ind    " fall_power power_outputs_1 $idx [dict get $arc fall_power]] \
+            "$ind    related_pin : \"[dict get $arc pin]\";" \
+            {*}[table "$ind    " rise_power power_outputs_1 $idx [dict get $arc rise_power]] \
+            {*}[cond_lines $arc $ind] "$ind\}"
         lappend trans [dict get $arc rise_transition] [dict get $arc fall_transition]
     }
     lappend L "            max_capacitance : [num [lindex $loads end]];" \
         "            max_transition : [num [expr {min([tmax $trans], [lindex $slews end])}]];" \
         "            power_down_function : \"(!VPWR + VGND)\";" \
         "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
-    dict for {pin arc} [dict get $res arcs] {
+    dict for {id arc} $arcs {
         lappend L "            timing () \{"
-        foreach k {cell_fall cell_rise fall_transition} { lappend L {*}[table "                " $k $tmpl $idx [dict get $arc $k]] }
-        lappend L "                related_pin : \"$pin\";" \
-            {*}[table "                " rise_transition $tmpl $idx [dict get $arc rise_transition]] \
-            "                timing_sense : \"[dict get $arc sense]\";" \
-            "                timing_type : \"combinational\";" "            \}"
+        foreach k {cell_fall cell_rise fall_transition} { lappend L {*}[table "$ind    " $k $tmpl $idx [dict get $arc $k]] }
+        lappend L "$ind    related_pin : \"[dict get $arc pin]\";" \
+            {*}[table "$ind    " rise_transition $tmpl $idx [dict get $arc rise_transition]]
+        set cl [cond_lines $arc $ind 1]
+        lappend L {*}[lrange $cl 0 end-1] "$ind    timing_sense : \"[dict get $arc sense]\";" \
+            "$ind    timing_type : \"combinational\";" {*}[lrange $cl end end] "$ind\}"
     }
     lappend L "        \}"
     return $L
@@ -180,7 +203,8 @@ proc nemat::liberty::cell {res area footprint} {
         "        cell_leakage_power : [num [expr {$sum / $n}]];" \
         "        driver_waveform_fall : \"ramp\";" "        driver_waveform_rise : \"ramp\";" {*}[pg_pins]
     dict for {pin fig} [dict get $res pins] { lappend L {*}[input_pin $pin $fig [dict get $res slews]] }
-    lappend L {*}[output_pin $res] "    \}"
+    foreach out [dict keys [dict get $res outputs]] { lappend L {*}[output_pin $res $out] }
+    lappend L "    \}"
     return $L
 }
 
@@ -191,13 +215,27 @@ proc nemat::liberty::preamble {libname res} {
         "   ([dict get $res process], [dict get $res temp] C, [dict get $res vdd] V), with the kit's ngspice settings" \
         "   (libs.tech/combined/spinit: ngbehavior=hsa) and one thread." \
         "   Input: linear ramp, 0-100% = slew/0.6. Delay 50%-50%, transition 20%-80%." \
-        "   Internal power (pJ) of an input pin: energy from VPWR and VPB over an" \
-        "   edge of the pin with the output held (side inputs controlling); of an" \
-        "   output edge: energy from VPWR and VPB over the edge, less the related" \
-        "   pin's internal power for the same input edge and slew, less half C V^2" \
-        "   of the load (the kit's convention; switching_power_split_model)." \
+        "   Arcs: per output and input, one timing group measured in the first state of" \
+        "   the other inputs (first pin slowest, 0 before 1) in which the input switches" \
+        "   the output; a non-unate output (a sum) one positive_unate and one" \
+        "   negative_unate group per input, each measured in the first state that gives" \
+        "   it and carrying that state as when and sdf_cond. An output that a timing" \
+        "   group does not measure is loaded with [dict get $res ref_load] pF." \
+        "   Internal power (pJ): the supply energy (VPWR and VPB) of each input edge is" \
+        "   carried once. An input pin's internal_power is the energy of its edge in the" \
+        "   first state in which the edge switches no output; a pin that switches an" \
+        "   output on every edge (every input of a full adder) has none, and all of its" \
+        "   edges' energy is in the output groups. An output group's energy is that of" \
+        "   its edge less the related pin's internal power for the same input edge and" \
+        "   slew, less half C V^2 of each output load (the kit's convention;" \
+        "   switching_power_split_model). Where one edge switches k outputs (SUM and" \
+        "   COUT together), each group takes its own output's load-dependent part and 1/k" \
+        "   of the edge's energy with every output at [dict get $res ref_load] pF: P(C) = E(C) - C/2 V^2" \
+        "   - (k-1) Cr/2 V^2 - (k-1)/k (E(Cr) - k Cr/2 V^2), Cr = [dict get $res ref_load] pF, so the groups" \
+        "   of one edge, the pin's power and half C V^2 of each load sum to its energy." \
         "   Input capacitance: the pin driven through [dict get $res cap_r] ohm at [dict get $res cap_slew] ns slew," \
-        "   side inputs non-controlling, [dict get $res cap_load] pF load; its 50% lag compared with" \
+        "   the other inputs in the first state in which it switches an output, every" \
+        "   output at [dict get $res cap_load] pF; its 50% lag compared with" \
         "   known capacitors through the same resistor. Leakage: operating point," \
         "   gmin 1e-15, power from VPWR and VPB per input state; cell_leakage_power" \
         "   is their mean. */"]
@@ -327,10 +365,12 @@ proc nemat::liberty::flat {tree {prefix ""}} {
         }
         set key [join $args ,]
         if {$key eq ""} {
+            set ks {}
             foreach a {related_pin when} {
                 set s [lsearch -inline -index 1 $body $a]
-                if {$s ne ""} { set key "$a=[lindex $s 2]"; break }
+                if {$s ne ""} { lappend ks "$a=[lindex $s 2]" }
             }
+            set key [join $ks ,]
         }
         set g "${name}($key)"
         dict incr seen $g

@@ -1,7 +1,12 @@
 # nemat::verilog: writes the functional Verilog model of every cell of a
-# Liberty library, in the kit's port style (output first, then inputs, then
+# Liberty library, in the kit's port style (outputs first, then inputs, then
 # VPWR VGND VPB VNB under `ifdef USE_POWER_PINS), with a specify block whose
-# delays are read from the Liberty file at one grid point.
+# delays are read from the Liberty file at one grid point. As in the kit's
+# own models, defining FUNCTIONAL drops the specify block (a model for
+# synthesis and equivalence tools). A unate arc is one path; a non-unate
+# one (a sum) is one conditional path per state of the other inputs that
+# lets the input switch the output, each with the delays of the Liberty
+# group of its sense (the group measured in the first such state).
 namespace eval nemat::verilog {
     # the Liberty reader's procs
     namespace import ::nemat::liberty::attr ::nemat::liberty::groups
@@ -15,54 +20,94 @@ proc nemat::verilog::expr_of {function} {
     return [string map {! ~ & " & " | " | " ^ " ^ "} $function]
 }
 
-# cells of a Liberty file: dict cell -> {output function inputs arcs}, where
-# arcs is pin -> {sense cell_rise cell_fall} at (slew, load)
+# cells of a Liberty file: dict cell -> {outputs {out function ...} inputs
+# arcs}, arcs a list of {pin output sense when cell_rise cell_fall} at
+# (slew, load), in the file's order
 proc nemat::verilog::cells {lib slew load} {
     set out [dict create]
     set tree [lindex [nemat::liberty::parse $lib] 0 3]
     foreach st [groups $tree cell] {
         set cell [lindex $st 2 0]
-        set inputs {}; set arcs [dict create]
+        set inputs {}; set outputs [dict create]; set arcs {}
         foreach p [groups [lindex $st 3] pin] {
             set pin [lindex $p 2 0]; set body [lindex $p 3]
             if {[attr $body direction] eq "input"} { lappend inputs $pin; continue }
-            set output $pin
-            set function [attr $body function]
+            dict set outputs $pin [attr $body function]
             foreach t [groups $body timing] {
                 set tb [lindex $t 3]
                 set rel [attr $tb related_pin]
-                set arc [dict create sense [attr $tb timing_sense]]
+                set arc [dict create pin $rel output $pin sense [attr $tb timing_sense] when [attr $tb when]]
                 foreach k {cell_rise cell_fall} {
-                    dict set arc $k [nemat::liberty::value_at [lindex [groups $tb $k] 0] $slew $load "$lib: $cell $rel $k"]
+                    dict set arc $k [nemat::liberty::value_at [lindex [groups $tb $k] 0] $slew $load "$lib: $cell $rel->$pin $k"]
                 }
-                dict set arcs $rel $arc
+                lappend arcs $arc
             }
         }
-        dict set out $cell [dict create output $output function $function inputs $inputs arcs $arcs]
+        dict set out $cell [dict create outputs $outputs inputs $inputs arcs $arcs]
     }
     return $out
 }
 
-# one module: ports in the kit's order, function, power-good, specify
+# a Verilog condition of an input state: "B == 1'b0 && CIN == 1'b1"
+# (the Liberty sdf_cond of the same state)
+proc nemat::verilog::cond {state} { return [nemat::liberty::sdf_cond $state] }
+
+# specify lines of one cell: a unate (pin, output) one path; a non-unate
+# one conditional path per sensitising state, with its sense's delays
+proc nemat::verilog::paths {fig} {
+    set L {}
+    set ins [dict get $fig inputs]
+    set done {}
+    foreach arc [dict get $fig arcs] {
+        set pin [dict get $arc pin]; set out [dict get $arc output]
+        if {[dict get $arc when] eq ""} {
+            set pol [expr {[dict get $arc sense] eq "negative_unate" ? "-" : "+"}]
+            lappend L [format "        (%s %s=> %s) = (%.3f, %.3f);" $pin $pol $out [dict get $arc cell_rise] [dict get $arc cell_fall]]
+            continue
+        }
+        if {"$pin $out" in $done} { continue }
+        lappend done "$pin $out"
+        set fn [dict get $fig outputs $out]
+        set by [dict create]
+        foreach a [dict get $fig arcs] {
+            if {[dict get $a pin] eq $pin && [dict get $a output] eq $out} { dict set by [dict get $a sense] $a }
+        }
+        foreach s [nemat::spice::states [lsearch -all -inline -not -exact $ins $pin]] {
+            set lo [nemat::spice::fn_eval $fn [dict replace $s $pin 0]]
+            set hi [nemat::spice::fn_eval $fn [dict replace $s $pin 1]]
+            if {$lo == $hi} { continue }
+            set sn [expr {$hi > $lo ? "positive_unate" : "negative_unate"}]
+            if {![dict exists $by $sn]} { error "$pin->$out: no $sn timing group for state $s" }
+            set a [dict get $by $sn]
+            lappend L [format "        if (%s) (%s %s=> %s) = (%.3f, %.3f);" [cond $s] $pin [expr {$hi > $lo ? "+" : "-"}] $out \
+                [dict get $a cell_rise] [dict get $a cell_fall]]
+        }
+    }
+    return $L
+}
+
+# one module: ports in the kit's order, functions, power-good, specify
+# (dropped under FUNCTIONAL)
 proc nemat::verilog::module {cell fig corner slew load} {
-    set out [dict get $fig output]; set ins [dict get $fig inputs]
+    set outs [dict keys [dict get $fig outputs]]; set ins [dict get $fig inputs]
     set sup {VPWR VGND VPB VNB}
     set L [list "`celldefine" "module $cell ("]
-    lappend L "    [join [concat $out $ins] ",\n    "]" "`ifdef USE_POWER_PINS" \
-        "    , [join $sup ", "]" "`endif" ");" "    output $out;"
+    lappend L "    [join [concat $outs $ins] ",\n    "]" "`ifdef USE_POWER_PINS" \
+        "    , [join $sup ", "]" "`endif" ");"
+    foreach o $outs { lappend L "    output $o;" }
     foreach p $ins { lappend L "    input  $p;" }
     lappend L "`ifdef USE_POWER_PINS" {*}[lmap p $sup {string cat "    input  $p;"}] \
         "    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);" \
         "`else" "    supply1 VPWR;" "    supply0 VGND;" "    supply1 VPB;" "    supply0 VNB;" \
-        "    wire   pwrgood = 1'b1;" "`endif" \
-        "    wire   fn_$out = [expr_of [dict get $fig function]];" \
-        "    buf    buf0 ($out, pwrgood ? fn_$out : 1'bx);" "" "    specify" \
-        "        // (cell_rise, cell_fall) in ns from the $corner Liberty at [format %g [expr {$slew * 1000}]] ps / [format %g [expr {$load * 1000}]] fF"
-    dict for {pin arc} [dict get $fig arcs] {
-        set pol [expr {[dict get $arc sense] eq "negative_unate" ? "-" : "+"}]
-        lappend L [format "        (%s %s=> %s) = (%.3f, %.3f);" $pin $pol $out [dict get $arc cell_rise] [dict get $arc cell_fall]]
+        "    wire   pwrgood = 1'b1;" "`endif"
+    set i 0
+    dict for {o fn} [dict get $fig outputs] {
+        lappend L "    wire   fn_$o = [expr_of $fn];" "    buf    buf$i ($o, pwrgood ? fn_$o : 1'bx);"
+        incr i
     }
-    lappend L "    endspecify" "endmodule" "`endcelldefine"
+    lappend L "" "`ifndef FUNCTIONAL" "    specify" \
+        "        // (cell_rise, cell_fall) in ns from the $corner Liberty at [format %g [expr {$slew * 1000}]] ps / [format %g [expr {$load * 1000}]] fF" \
+        {*}[paths $fig] "    endspecify" "`endif" "endmodule" "`endcelldefine"
     return $L
 }
 
@@ -73,6 +118,7 @@ proc nemat::verilog::write {path lib slew load} {
     set corner [lindex $oc 2]
     set L [list "// [file tail $path]: functional models with specify delays, written by" \
         "// nemat::verilog from [file tail $lib] ([lindex $lib0 2 0]); do not edit." \
+        "// Define FUNCTIONAL to drop the specify blocks, as with the kit's models." \
         "`timescale 1ns / 1ps" "`default_nettype none"]
     dict for {cell fig} [cells $lib $slew $load] { lappend L "" {*}[module $cell $fig $corner $slew $load] }
     lappend L "" "`default_nettype wire"
