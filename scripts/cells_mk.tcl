@@ -3,6 +3,8 @@
 #   CELLS := <cell> ...                 every description, sorted
 #   CELL_FUNC_<cell> := <out>=<expr>    each output's Liberty function
 #   CELL_KIT_<cell> := <kit cell>       the nearest sky130_fd_sc_hd cell
+#   CELL_COMPARE_<cell> := <in>:<out> ... the arcs its datasheet compares
+#                                       (the description's `compare`)
 # Adding a cell is adding cells/<cell>.tcl and cells/<cell>.cdl: nothing
 # names a cell in the Makefile or mk/. A bad description gives one line
 # naming its file and item, and the earlier fragment stays as it was.
@@ -21,7 +23,8 @@ if {[catch {
         if {![file readable [file rootname $f].cdl]} { error "$f: no CDL [file rootname $f].cdl beside it" }
         lappend cells $c
         lappend L "CELL_FUNC_$c := [join [lmap {o e} [dict get $d function] {string cat $o = [string map {{ } {}} $e]}] { }]" \
-            "CELL_KIT_$c := [dict get $d kit]"
+            "CELL_KIT_$c := [dict get $d kit]" \
+            "CELL_COMPARE_$c := [join [lmap {i o} [nemat::template::compare_arcs $d] {string cat $i : $o}] { }]"
     }
     set L [linsert $L 1 "CELLS := $cells"]
     file mkdir [file dirname $out]

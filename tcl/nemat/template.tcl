@@ -50,7 +50,7 @@ namespace eval nemat::template {
     # the keys a description may hold, at the top and inside its entries;
     # any other key is a bad-input error naming the file and the item
     variable keys {
-        top {cell function kit pins internal columns gaps points li1 met1 mcon}
+        top {cell function kit compare pins internal columns gaps points li1 met1 mcon}
         column {gate l p n pc jog} device {w dev} pc {x y poly li} gap {p n narrow cuts} point {x y}
     }
     # the keys a description must hold
@@ -95,6 +95,7 @@ proc nemat::template::load_desc {file {shown ""}} {
         dict for {name p} [dict get $d points] { check_keys $p point "point $name" }
     }
     check_function $d
+    check_compare $d
     if {![regexp {^sky130_fd_sc_hd__\w+$} [dict get $d kit]]} {
         nemat::paint::fail kit "'[dict get $d kit]' is not a sky130_fd_sc_hd cell name"
     }
@@ -132,6 +133,28 @@ proc nemat::template::check_function {d} {
         if {![dict exists $fn $o]} { nemat::paint::fail "function" "no expression for output pin $o" }
     }
 }
+
+# the description's `compare`: pairs {input output ...}, the arcs its
+# datasheet compares with the reference cell (default: the first input pin
+# to the first output of `function`); each an input pin and an output that
+# the function makes depend on it. Returns the pairs.
+proc nemat::template::compare_arcs {d} {
+    set ins {}
+    dict for {p spec} [dict get $d pins] { if {[lindex $spec 0] eq "input"} { lappend ins $p } }
+    set fn [dict get $d function]
+    if {![dict exists $d compare]} { return [list [lindex $ins 0] [lindex [dict keys $fn] 0]] }
+    set c [dict get $d compare]
+    if {![llength $c] || [llength $c] % 2} { nemat::paint::fail compare "not a list of input output pairs" }
+    foreach {i o} $c {
+        if {$i ni $ins} { nemat::paint::fail compare "'$i' is not an input pin" }
+        if {![dict exists $fn $o]} { nemat::paint::fail compare "'$o' is not an output of the function" }
+        if {![regexp "\\m$i\\M" [dict get $fn $o]]} { nemat::paint::fail compare "the function of $o does not read $i" }
+    }
+    return $c
+}
+
+# the description's `compare` checked (bad input names the item)
+proc nemat::template::check_compare {d} { compare_arcs $d; return }
 
 # lines of a CDL text as {lineno card ...}: + continuations joined to the
 # card they continue, comment (*) and blank lines dropped

@@ -1,7 +1,7 @@
 # Bad input to the layout build (scripts/build_cell.tcl): an unknown layer, a
 # width under its rule (a route, a device), a pin missing from the CDL, a
 # CDL pin missing from the description, an unknown key in a description (at
-# the top and in a column), and a malformed CDL line (a missing terminal, a
+# the top and in a column), a compared arc to no output, and a malformed CDL line (a missing terminal, a
 # bad number, an unknown device model). Each must stop the build with exactly
 # one line naming the file and the item (the CDL line for a CDL; the CDL too
 # for pins), exit non-zero, and leave the outputs of an earlier good build
@@ -39,6 +39,7 @@ foreach {case want} {
     layout_pin_missing  {{pin X} {cells/and2b_1.cdl}}
     layout_unknown_key  {{description} {unknown key 'lil'}}
     layout_unknown_column_key {{column 2 (A)} {unknown key 'pcc'}}
+    layout_bad_compare  {{compare} {'Q' is not an output of the function}}
     cdl_missing_terminal {{MN1} {3 terminals and a model}}
     cdl_bad_number      {{MP3} {bad number 'w=0.4x2'}}
     cdl_unknown_model   {{MN4} {unknown device model 'nfet_01v9'}}

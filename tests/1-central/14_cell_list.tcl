@@ -8,7 +8,11 @@
 #   fault: a copy of mk/char.mk with a line naming the kit cell is caught;
 # - in a copy of the build files with one more cell (cells/and2b_9.tcl and
 #   .cdl, and2b_1 renamed), `make -n lib-files` draws, characterises at both
-#   corners with its function, and reports it against its kit cell.
+#   corners with its function, and reports it against its kit cell;
+# - and with a cell of two outputs (cells/two_9.tcl: and2b_1 with a second
+#   output Y = A_N^B and `compare {A_N Y B X}`), build/cells.mk gives both
+#   functions in the description's order and the compared arcs, and make
+#   characterises it with both and reports and pages it on those arcs.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 set run [file join $::root build tests 1-central 14_cell_list]
 file delete -force $run; file mkdir $run
@@ -31,6 +35,14 @@ foreach c $want {
     check "$c function and kit from its description" [expr {[dict get $f kit] eq [dict get $d kit]
         && [concat {*}$fn] eq [dict get $f function]}] \
         "build/cells.mk: kit [dict get $f kit], function {[dict get $f function]}; description: [dict get $d kit], {[dict get $d function]}" cells/$c.tcl
+    set want_cmp [expr {[dict exists $d compare] ? [dict get $d compare] : {}}]
+    if {[regexp -line "^CELL_COMPARE_$c := (.*)\$" [slurp [file join $::root build cells.mk]] -> got]} {
+        set got [string map {: " "} $got]
+        set ok [expr {$want_cmp eq "" ? [llength $got] == 2 : $got eq $want_cmp}]
+        check "$c compared arcs from its description" $ok "build/cells.mk: {$got}, description compare {$want_cmp}" cells/$c.tcl
+    } else {
+        fail "$c compared arcs from its description" "no CELL_COMPARE_$c line" build/cells.mk
+    }
 }
 
 # the lines of make files that name a cell or a kit cell
@@ -78,4 +90,42 @@ if {[catch {exec make -C $tree -n --no-print-directory lib-files 2>@1} plan]} {
     }
     check "new cell planned: drawn, characterised, reported" [expr {![llength $miss]}] "make -n lib-files does not show it [join $miss {, }]" $tree
 }
+
+# a cell of two outputs: both functions, the compared arcs, planned
+set fh [open [file join $tree cells two_9.tcl] w]
+puts $fh {set d [source [file join [file dirname [info script]] and2b_1.tcl]]
+dict set d cell two_9
+dict set d pins Y {output locali p4.l p4.b p4.r p4.t}
+dict set d function {X (!A_N&B) Y (A_N^B)}
+dict set d compare {A_N Y B X}
+return $d}
+close $fh
+set fh [open [file join $tree cells and2b_1.cdl]]; set t [read $fh]; close $fh
+regsub {(?n)^\.SUBCKT and2b_1 (.*)$} $t {.SUBCKT two_9 \1 Y} t
+set fh [open [file join $tree cells two_9.cdl] w]; puts -nonewline $fh $t; close $fh
+if {[catch {exec make -C $tree -s --no-print-directory build/cells.mk 2>@1} err]} {
+    fail "two outputs in build/cells.mk" "make build/cells.mk failed: [lindex [split $err \n] end]" $tree/cells/two_9.tcl
+} else {
+    set mk [slurp [file join $tree build cells.mk]]
+    set miss {}
+    foreach line {{CELL_FUNC_two_9 := X=(!A_N&B) Y=(A_N^B)} {CELL_COMPARE_two_9 := A_N:Y B:X}} {
+        if {[lsearch -exact [split $mk \n] $line] < 0} { lappend miss $line }
+    }
+    check "two outputs in build/cells.mk: both functions in order, the compared arcs" [expr {![llength $miss]}] "missing: [join $miss {; }]" $tree/build/cells.mk
+}
+if {[catch {exec make -C $tree -n --no-print-directory lib-files 2>@1} plan]} {
+    fail "two outputs planned" "make -n lib-files failed: [lindex [split $plan \n] end]" $tree
+} else {
+    set miss {}
+    foreach {what re} [list \
+        "characterised with both functions" {characterise\.tcl \S*nemat_row__two_9\.pex\.spice nemat_row__two_9 'X=\(!A_N&B\) Y=\(A_N\^B\)' tt_025C_1v80} \
+        "reported on its compared arcs" {report_cell\.tcl two_9 row .* 'A_N:Y B:X'} \
+        "paged on its compared arcs" {write_datasheet\.tcl two_9 row .* 'A_N:Y B:X'}] {
+        if {![regexp -line $re $plan]} { lappend miss $what }
+    }
+    check "two outputs planned: characterised, reported and paged on its arcs" [expr {![llength $miss]}] "make -n lib-files does not show it [join $miss {, }]" $tree
+}
+# fault: the second output's function dropped from the plan is caught
+set bad [string map {" Y=(A_N^B)" ""} $plan]
+check "fault: a plan without the second function is caught" [expr {![regexp -line {'X=\(!A_N&B\) Y=\(A_N\^B\)'} $bad]}] "still found" $tree
 done
