@@ -2,7 +2,8 @@
 # layout picture beside it, datasheets/<T>/<cell>.png (nemat::datasheet):
 #   build/<T>/<cell>/datasheet/compare.md, unmet.rows   against the reference
 #       (scripts/report_cell.tcl): a row cell's kit cell (CELL_KIT_<cell>),
-#       for another template the cell's row version
+#       for another template the cell's row version, on the arcs its
+#       description compares (CELL_COMPARE_<cell>)
 #   build/<T>/<cell>/datasheet/<cell>.png   the layout (scripts/render_cell.py)
 #   build/<T>/<cell>/datasheet/<cell>.md    the page (scripts/write_datasheet.tcl),
 #       from the Liberty at the report corner, the LEF and compare.md
@@ -35,7 +36,7 @@ build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/unmet.rows &: bui
 		scripts/report_cell.tcl $(DATASHEET_PKG)
 	@mkdir -p $$(@D)
 	@tclsh scripts/report_cell.tcl $(2) $(1) $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $(call datasheet_ref_lef,$(1),$(2)) \
-	  build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/unmet.rows >/dev/null
+	  build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/unmet.rows '$(CELL_COMPARE_$(2))' >/dev/null
 
 build/$(1)/$(2)/datasheet/$(2).png: build/$(1)/$(2)/nemat_$(1)__$(2).gds scripts/render_cell.py
 	@mkdir -p $$(@D)
@@ -43,7 +44,7 @@ build/$(1)/$(2)/datasheet/$(2).png: build/$(1)/$(2)/nemat_$(1)__$(2).gds scripts
 
 build/$(1)/$(2)/datasheet/$(2).md: build/$(1)/lib/nemat_$(1)__$(CHAR_REPORT_CORNER).lib build/$(1)/$(2)/nemat_$(1)__$(2).lef \
 		build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/$(2).png scripts/write_datasheet.tcl $(DATASHEET_PKG)
-	@tclsh scripts/write_datasheet.tcl $(2) $(1) $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $$@ >/dev/null
+	@tclsh scripts/write_datasheet.tcl $(2) $(1) $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $$@ '$(CELL_COMPARE_$(2))' >/dev/null
 
 datasheets/$(1)/$(2).md: build/$(1)/$(2)/datasheet/$(2).md
 	@mkdir -p $$(@D) && cp $$< $$@

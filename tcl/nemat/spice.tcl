@@ -12,7 +12,7 @@ namespace eval nemat::spice {
     variable cap_load 0.01
     # series resistor (ohm) and known capacitors (pF) of the capacitance bench
     variable cap_r 10000
-    variable cap_refs {0.0005 0.001 0.002 0.004 0.008}
+    variable cap_refs {0.0005 0.001 0.002 0.004 0.008 0.016}
     # reference load (pF) of the outputs an arc does not measure: the
     # smallest grid load (an arc's energy split takes it as a grid point)
     variable ref_load 0.0005
