@@ -71,9 +71,12 @@ build/$(1)/$(2)/faults/$(3)/ext/nemat_$(1)__$(2).lvs.spice: build/$(1)/$(2)/faul
 	  grep -h '^extract_lvs' extract.out; grep -q '^extract_lvs: wrote' extract.out
 endef
 # faults: the damages of scripts/drc_lvs_fault.tcl, and swap-<L1>-<L2> (two
-# labels' texts exchanged); a test asks for the cell and fault it checks
-LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact swap-A_N-B
-$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
+# labels' texts exchanged): of a cell's first two inputs (CELL_INPUTS_<cell>,
+# LVS), and of the pair whose exchange changes its function (CELL_SWAP_<cell>,
+# the function checks); a test asks for the cell and fault it checks
+LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact
+layout_swaps = $(sort $(if $(word 2,$(CELL_INPUTS_$(1))),swap-$(word 1,$(CELL_INPUTS_$(1)))-$(word 2,$(CELL_INPUTS_$(1)))) $(if $(CELL_SWAP_$(1)),swap-$(CELL_SWAP_$(1))))
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(LAYOUT_FAULTS) $(call layout_swaps,$(c)),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
 
 # faults the retargeter emits in the slice (scripts/build_cell.tcl with
 # RETARGET_FAULT): strap_gap, the straps one grid step under met1.2 apart

@@ -5,11 +5,49 @@
 #   CELL_KIT_<cell> := <kit cell>       the nearest sky130_fd_sc_hd cell
 #   CELL_COMPARE_<cell> := <in>:<out> ... the arcs its datasheet compares
 #                                       (the description's `compare`)
+#   CELL_INPUTS_<cell> := <in> ...      its signal inputs, in the CDL's order
+#   CELL_SWAP_<cell> := <p1>-<p2>       the first two signal pins (inputs,
+#                                       then outputs, CDL order) whose labels
+#                                       exchanged change the function: the
+#                                       layout fault the function checks catch
 # Adding a cell is adding cells/<cell>.tcl and cells/<cell>.cdl: nothing
 # names a cell in the Makefile or mk/. A bad description gives one line
 # naming its file and item, and the earlier fragment stays as it was.
 # usage: tclsh scripts/cells_mk.tcl <out.mk> <cells/x.tcl>...
 package require nemat
+
+# the signal inputs of a description: its CDL's pins that a function reads
+proc inputs_of {d cdl cell} {
+    set names {}
+    foreach {o e} [dict get $d function] { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+    set pins [dict get [nemat::template::read_cdl $cdl] $cell pins]
+    return [lmap p $pins {expr {$p in $names ? $p : [continue]}}]
+}
+
+# every output's value in an input state
+proc values {fn s} { lmap {o e} $fn {nemat::spice::fn_eval $e $s} }
+
+# the first pair of inputs, then of outputs, whose exchange changes the function
+proc swap_pair {fn ins file} {
+    for {set i 0} {$i < [llength $ins]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $ins]} {incr j} {
+            set a [lindex $ins $i]; set b [lindex $ins $j]
+            foreach s [nemat::spice::states $ins] {
+                if {[values $fn $s] ne [values $fn [dict replace $s $a [dict get $s $b] $b [dict get $s $a]]]} { return $a-$b }
+            }
+        }
+    }
+    set os [dict keys $fn]
+    for {set i 0} {$i < [llength $os]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $os]} {incr j} {
+            set a [lindex $os $i]; set b [lindex $os $j]
+            foreach s [nemat::spice::states $ins] {
+                if {[nemat::spice::fn_eval [dict get $fn $a] $s] != [nemat::spice::fn_eval [dict get $fn $b] $s]} { return $a-$b }
+            }
+        }
+    }
+    error "$file: function: no exchange of two pins changes it (the function checks need one)"
+}
 
 if {[llength $argv] < 2} { puts stderr "usage: tclsh scripts/cells_mk.tcl <out.mk> <cells/x.tcl>..."; exit 2 }
 set out [lindex $argv 0]
@@ -25,6 +63,9 @@ if {[catch {
         lappend L "CELL_FUNC_$c := [join [lmap {o e} [dict get $d function] {string cat $o = [string map {{ } {}} $e]}] { }]" \
             "CELL_KIT_$c := [dict get $d kit]" \
             "CELL_COMPARE_$c := [join [lmap {i o} [nemat::template::compare_arcs $d] {string cat $i : $o}] { }]"
+        set ins [inputs_of $d [file rootname $f].cdl $c]
+        set fn [dict create {*}[concat {*}[lmap {o e} [dict get $d function] {list $o [string map {{ } {}} $e]}]]]
+        lappend L "CELL_INPUTS_$c := $ins" "CELL_SWAP_$c := [swap_pair $fn $ins $f]"
     }
     set L [linsert $L 1 "CELLS := $cells"]
     file mkdir [file dirname $out]

@@ -37,16 +37,17 @@ proc need {target {case ""}} {
 }
 
 # the cells and their facts from their descriptions (build/cells.mk, which
-# make writes from cells/*.tcl): dict cell -> {kit <kit cell> function {<out> <expr> ...}}
+# make writes from cells/*.tcl): dict cell -> {kit <kit cell> function {<out>
+# <expr> ...} compare {<in> <out> ...} swap {<pin> <pin>}}, swap the pair of
+# pins whose exchange changes the function (CELL_SWAP_<cell>)
 proc cells {} {
     set text [slurp [need build/cells.mk]]
     set out [dict create]
     foreach c [lindex [regexp -inline -line {^CELLS := (.*)$} $text] 1] {
-        regexp -line "^CELL_KIT_$c := (.*)\$" $text -> kit
-        regexp -line "^CELL_FUNC_$c := (.*)\$" $text -> fn
+        foreach v {KIT FUNC COMPARE SWAP} { set $v "" ; regexp -line "^CELL_${v}_$c := (.*)\$" $text -> $v }
         set fd {}
-        foreach oe $fn { lappend fd {*}[split $oe =] }
-        dict set out $c [dict create kit $kit function $fd]
+        foreach oe $FUNC { lappend fd {*}[split $oe =] }
+        dict set out $c [dict create kit $KIT function $fd compare [split [join $COMPARE " "] ": "] swap [split $SWAP -]]
     }
     return $out
 }
