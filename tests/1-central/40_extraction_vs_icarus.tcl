@@ -2,16 +2,19 @@
 # `pairs`): the Magic extraction with parasitics (C and R) of nemat_<T>__<cell>
 # in ngspice (the independent bench, build/<T>/<cell>/bench/<corner>/) at
 # tt_025C_1v80 and ss_100C_1v60 gives, after every input state and every
-# single-input transition, the output that the Verilog model
-# (build/<T>/lib/nemat_<T>.v) gives in Icarus for the same vectors
+# single-input transition, on every output, the values that the Verilog
+# model (build/<T>/lib/nemat_<T>.v) gives in Icarus for the same vectors
 # (tests/cases/<cell>_vectors.txt, written by tests/bench/gen_vectors.tcl from
 # the cell's description; the committed file must be what it writes now).
-# The cell's signal inputs are the CDL's pins its function reads, in CDL
-# order; its outputs, the function's. Fault copies that must be caught, per
-# pair: the bench's copy of the extraction with A_N and B swapped (simulated in
-# the same ngspice session), the extraction (C and R) of the layout with the
-# A_N and B labels exchanged (the swap-A_N-B copy, in that session too), and
-# the Verilog model with its outputs inverted.
+# The cell's signal inputs are the CDL's pins its functions read, in CDL
+# order; its outputs, its description's (fa_1: COUT and SUM, 8 states and 24
+# transitions). Fault copies that must be caught, per pair: the bench's copy
+# of the extraction with the two pins swapped whose exchange changes the
+# function (CELL_SWAP_<cell>: A_N and B of and2b_1; fa_1's inputs are
+# symmetric, so its COUT and SUM), simulated in the same ngspice session; the
+# extraction (C and R) of the layout with those two labels exchanged (the
+# swap-<p1>-<p2> copy, in that session too); and the Verilog model with its
+# outputs inverted.
 # Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench bench.tcl]
@@ -95,9 +98,9 @@ proc check_vectors {t c inputs} {
     return [expr {$miss eq "" ? $vectors : ""}]
 }
 
-# ngspice at each corner (the cell and the bench's A_N/B-swapped copy in one
+# ngspice at each corner (the cell and the bench's swapped copy in one
 # session) against Icarus; returns the tt values
-proc check_corners {t c name inputs vectors icarus} {
+proc check_corners {t c name inputs vectors icarus swap} {
     set tt {}
     foreach corner $::corners {
         set ff [need build/$t/$c/bench/$corner/figures.txt "$t/$c extraction matches Icarus at $corner"]
@@ -105,17 +108,18 @@ proc check_corners {t c name inputs vectors icarus} {
         set sv [spice_values $fig $name [llength $vectors]]
         if {$corner eq [lindex $::corners 0]} { set tt $sv }
         set bad [mismatches $inputs $vectors $sv $icarus]
-        check "$t/$c extraction matches Icarus at $corner ([join $sv {}])" [expr {$bad eq ""}] $bad \
+        check "$t/$c extraction matches Icarus at $corner, every output ([join $sv { }])" [expr {$bad eq ""}] $bad \
             build/$t/$c/bench/$corner/bench.log
-        set fv [spice_values $fig ${name}__swapAB [llength $vectors]]
+        lassign $swap a b
+        set fv [spice_values $fig ${name}__swap [llength $vectors]]
         set fbad [mismatches $inputs $vectors $fv $icarus]
-        check "$t/$c fault caught: extraction with A_N and B swapped mismatches Icarus at $corner" [expr {$fbad ne ""}] \
-            "the swapped copy matched Icarus on every vector" build/$t/$c/bench/$corner/${name}__swapAB.spice
+        check "$t/$c fault caught: extraction with $a and $b swapped mismatches Icarus at $corner" [expr {$fbad ne "" && "missing" ni $fv}] \
+            "the swapped copy matched Icarus on every vector ([join $fv { }])" build/$t/$c/bench/$corner/${name}__swap.spice
         set lv [spice_values $fig ${name}__labels [llength $vectors]]
         set lbad [mismatches $inputs $vectors $lv $icarus]
-        check "$t/$c fault caught: the layout with the A_N and B labels exchanged, extracted, mismatches Icarus at $corner" \
-            [expr {$lbad ne "" && "missing" ni $lv}] "it matched Icarus on every vector ([join $lv {}])" \
-            build/$t/$c/faults/swap-A_N-B/ext/$name.pex.spice
+        check "$t/$c fault caught: the layout with the $a and $b labels exchanged, extracted, mismatches Icarus at $corner" \
+            [expr {$lbad ne "" && "missing" ni $lv}] "it matched Icarus on every vector ([join $lv { }])" \
+            build/$t/$c/faults/swap-$a-$b/ext/$name.pex.spice
     }
     return $tt
 }
@@ -138,7 +142,7 @@ proc check_inverted {t c name inputs outputs vectors vmodel spice_tt} {
 }
 
 # every check of one pair
-proc check_pair {t c fn} {
+proc check_pair {t c fn swap} {
     set name nemat_${t}__$c
     set inputs [signal_inputs $c $fn]
     set outputs [dict keys $fn]
@@ -150,18 +154,14 @@ proc check_pair {t c fn} {
         fail "$t/$c Icarus runs the Verilog model" $icarus build/$t/lib/nemat_$t.v
         return
     }
-    ok "$t/$c Icarus runs the Verilog model ([join $icarus {}])"
-    if {[llength $outputs] != 1} {
-        fail "$t/$c extraction matches Icarus" "the bench probes one output; the cell has {$outputs}" tests/bench/bench.tcl
-        return
-    }
-    set tt [check_corners $t $c $name $inputs $vectors $icarus]
+    ok "$t/$c Icarus runs the Verilog model ([join $outputs {, }]: [join $icarus { }])"
+    set tt [check_corners $t $c $name $inputs $vectors $icarus $swap]
     check_inverted $t $c $name $inputs $outputs $vectors $vmodel $tt
 }
 
 set facts [cells]
 foreach p [pairs] {
     lassign $p t c
-    check_pair $t $c [dict get $facts $c function]
+    check_pair $t $c [dict get $facts $c function] [dict get $facts $c swap]
 }
 done

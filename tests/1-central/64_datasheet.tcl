@@ -196,8 +196,9 @@ foreach pair [pairs] {
     # faults on copies of the committed page, UNMET.md and the picture
     set out [lindex [lindex [repcheck::section $page Function] 0] end]
     set first [dict get [lindex [repcheck::table $page [list id ours $refcol met]] 0] id]
+    set crh [lindex [lmap tb [repcheck::tables $page] {expr {[regexp {^\S+ cell_rise \(ps\)$} [lindex $tb 0]] ? [lindex $tb 0] : [continue]}}] 0]
     foreach {name cmd} [list \
-        "cell_rise at 100 ps / 10 fF halved" [list repcheck::edit_cell $page @ "A_N->X cell_rise (ps)" 100 "10 fF" {repcheck::times 0.5}] \
+        "$crh at 100 ps / 10 fF halved" [list repcheck::edit_cell $page @ $crh 100 "10 fF" {repcheck::times 0.5}] \
         "comparison $first ours halved" [list repcheck::edit_cell $page @ "Against *" $first ours {repcheck::times 0.5}] \
         "ours and $refcol swapped" [list repcheck::swap $page @ $refcol] \
         "truth-table row flipped" [list repcheck::edit_cell $page @ Function #1 $out repcheck::flip]] {
@@ -257,21 +258,30 @@ set rchar [need build/row/$c/char/$corner/nemat_row__$c.char]
 set rlef [need build/row/$c/nemat_row__$c.lef]
 set sdir [file join $faults slice]; file mkdir $sdir
 set res [slurp $rchar]
-set in [lindex [dict get $res inputs] 0]
-set arcid [string tolower ${in}_[dict get $res output]]
-foreach k {cell_rise cell_fall} { dict set res arcs $in $k [lmap r [dict get $res arcs $in $k] {lmap v $r {expr {$v * 1.1}}}] }
+set cmp [dict get $facts $c compare]
+# the compared arcs' delays 10% up; their ids as the page names them
+set ids {}
+foreach {in o} $cmp {
+    set mine [dict filter [dict get $res arcs] script {id a} {expr {[dict get $a pin] eq $in && [dict get $a output] eq $o}}]
+    dict for {id a} $mine {
+        foreach k {cell_rise cell_fall} { dict set res arcs $id $k [lmap r [dict get $a $k] {lmap v $r {expr {$v * 1.1}}}] }
+        set aid [string tolower ${in}_$o]
+        if {[dict size $mine] > 1} { append aid [expr {[dict get $a sense] eq "positive_unate" ? "_pos" : "_neg"}] }
+        lappend ids ${aid}_cell_rise ${aid}_cell_fall
+    }
+}
 set fh [open [file join $sdir worse.char] w]; puts $fh $res; close $fh
 set lef [slurp $rlef]
 regexp {SIZE\s+([0-9.]+)\s+BY} $lef -> w
 set lef [regsub {SIZE\s+[0-9.]+\s+BY} $lef "SIZE [format %.3f [expr {$w + 0.46}]] BY"]
 set fh [open [file join $sdir worse.lef] w]; puts -nonewline $fh $lef; close $fh
 set script [file join $::root scripts report_cell.tcl]
-foreach {tag char lefp want} [list equal $rchar $rlef {} worse [file join $sdir worse.char] [file join $sdir worse.lef] [list area ${arcid}_cell_rise ${arcid}_cell_fall]] {
+foreach {tag char lefp want} [list equal $rchar $rlef {} worse [file join $sdir worse.char] [file join $sdir worse.lef] [list area {*}$ids]] {
     set md [file join $sdir $tag.md]; set rows [file join $sdir $tag.rows]
-    if {[catch {run tclsh $script $c slice $char $lefp $rchar $rlef $md $rows} err]} { fail "slice comparison ($tag stand-in)" $err $md; continue }
+    if {[catch {run tclsh $script $c slice $char $lefp $rchar $rlef $md $rows [join [lmap {i o} $cmp {string cat $i : $o}]]} err]} { fail "slice comparison ($tag stand-in)" $err $md; continue }
     set got [lmap l [split [string trim [slurp $rows]] \n] {expr {[regexp {^\| \S+ \| slice \| (\w+):.*\| <= [0-9.]+ \(nemat_row__\S+\) \| datasheets/slice/\S+\.md \|$} $l -> id] ? $id : "bad row: $l"}}]
-    set ids [lmap r [repcheck::table $md {id ours row change ours/row met}] {dict get $r id}]
-    check "slice comparison ($tag stand-in): rows {$want}, figures area and the main arc's delays" \
-        [expr {$got eq $want && [llength $ids] == 3}] "UNMET rows {$got}, figures {$ids}" $md
+    set fids [lmap r [repcheck::table $md {id ours row change ours/row met}] {dict get $r id}]
+    check "slice comparison ($tag stand-in): rows {$want}, figures area and the compared arcs' delays" \
+        [expr {$got eq $want && [llength $fids] == 1 + [llength $ids]}] "UNMET rows {$got}, figures {$fids}" $md
 }
 done

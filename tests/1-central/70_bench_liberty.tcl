@@ -4,24 +4,32 @@
 # the Magic extraction with parasitics at every corner of CORNERS
 # (build/<T>/<cell>/bench/<corner>/figures.txt) and checks every Liberty
 # entry type of the cell in build/<T>/lib/ at three grid points
-# (100 ps/10 fF, 10 ps/100 fF, 1000 ps/0.5 fF; both arcs): cell_rise,
+# (100 ps/10 fF, 10 ps/100 fF, 1000 ps/0.5 fF; every arc): cell_rise,
 # cell_fall, rise_transition, fall_transition, rise_power, fall_power,
 # rise_capacitance, fall_capacitance, leakage_power per state, timing_sense
-# (and function, cell_leakage_power). The bench knows and2b_1's pins (A_N, B,
-# X), whatever the template; a cell with others fails at its bench run.
+# (and function, cell_leakage_power); and for a cell whose input edges move
+# several outputs (fa_1: SUM and COUT), energy_sum: the output groups of
+# each such edge plus the input's power add up to the edge's energy, nothing
+# dropped and nothing counted twice. The bench reads the cell's inputs and
+# functions from its description and CDL and finds each arc itself (a
+# non-unate output's groups checked in the state their `when` names).
 # Tolerances and why they catch each fault: tests/bench/libcheck.tcl.
 # The committed lib/<T>/ Liberty passes the same comparison.
 # Damaged copies that must fail (build/<T>/<cell>/bench/faults/<corner>/):
 # one value halved and one doubled (each entry type), rise and fall swapped
 # (delays, transitions, capacitances), timing sense flipped, the leakiest
-# state given the least leaky's leakage, an input capacitance of 0.49 fF, and
-# the gate cases: every checked delay 6% over and 6% under.
+# state given the least leaky's leakage, an input capacitance of 0.49 fF, an
+# input's internal power dropped (and2b_1) or added where every edge moves an
+# output (fa_1); for a non-unate pair its two groups' tables exchanged, their
+# when exchanged, their internal power exchanged; an edge's arcs each given
+# the whole edge's energy; and the gate cases: every checked delay 6% over
+# and 6% under.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench libcheck.tcl]
 
 set corners [make_var CORNERS]
-set entries {cell_rise cell_fall rise_transition fall_transition rise_power fall_power
-    rise_capacitance fall_capacitance leakage_power timing_sense function cell_leakage_power}
+set all_entries {cell_rise cell_fall rise_transition fall_transition rise_power fall_power
+    rise_capacitance fall_capacitance leakage_power timing_sense function cell_leakage_power energy_sum}
 
 # report the items of one Liberty file, one case per entry type; return the failures
 proc report_items {tag items where} {
@@ -59,13 +67,15 @@ proc bench_checks {t c corner} {
         fail "$tag Liberty read" $items $where
         return
     }
+    # energy_sum wherever an input edge moves several outputs (the bench has sums)
+    set ::entries [lmap e $::all_entries {expr {$e ne "energy_sum" || [llength [dict keys $fig {sum *}]] ? $e : [continue]}}]
     report_items $tag $items $where
 
     # the gate points: 5% of every checked delay exceeds 2 ps, so the 6% copies test the 5% gate
     set small {}
     dict for {k v} $fig {
-        if {[lindex $k 0] eq "arc" && [lindex $k 4] in {cell_rise cell_fall} && 0.05 * $v <= 2e-12} {
-            lappend small "[lrange $k 1 4]=[bench::num [expr {$v * 1e12}]]ps"
+        if {[lindex $k 0] eq "arc" && [lindex $k 6] in {cell_rise cell_fall} && 0.05 * $v <= 2e-12} {
+            lappend small "[lrange $k 1 6]=[bench::num [expr {$v * 1e12}]]ps"
         }
     }
     check "$tag gate points: every checked delay over 40 ps" [expr {$small eq ""}] "5% is under 2 ps at $small" $figs
@@ -88,17 +98,18 @@ proc bench_checks {t c corner} {
     # undamaged Liberty passes; a rise/fall capacitance swap is a fault only
     # where the bench's rise and fall differ by more than twice the tolerance
     set capdiff {}
-    foreach {p olev} {A_N 1 B 0} {
-        set r [dict get $fig [list cap $p $olev rise]]; set f [dict get $fig [list cap $p $olev fall]]
+    foreach k [dict keys $fig {cap * * rise}] {
+        lassign $k - p sb
+        set r [dict get $fig $k]; set f [dict get $fig [list cap $p $sb fall]]
         lappend capdiff $p [expr {abs($r - $f) / $f}]
     }
-    set capswap [expr {max([dict get $capdiff A_N], [dict get $capdiff B]) > 2 * $libcheck::tol_cap_rel}]
+    set capswap [expr {[tcl::mathfunc::max {*}[dict values $capdiff]] > 2 * $libcheck::tol_cap_rel}]
     foreach cp $copies {
         lassign $cp name f ents
         set new [libcheck::new_failures $items [libcheck::compare $f $cell $fig $corner] $ents]
         if {[string match "rise_capacitance and fall_capacitance swapped" $name] && !$capswap && ![llength $new]} {
-            ok [format "%s no fault to catch: %s (bench rise and fall differ by %.2f%% on A_N, %.2f%% on B, within twice the %g%% tolerance)" \
-                $tag $name [expr {100 * [dict get $capdiff A_N]}] [expr {100 * [dict get $capdiff B]}] [expr {100 * $libcheck::tol_cap_rel}]]
+            ok [format "%s no fault to catch: %s (bench rise and fall differ by %s, within twice the %g%% tolerance)" \
+                $tag $name [join [lmap {p d} $capdiff {format "%.2f%% on %s" [expr {100 * $d}] $p}] ", "] [expr {100 * $libcheck::tol_cap_rel}]]
             continue
         }
         check "$tag fault caught: $name" [expr {[llength $new] > 0}] \
@@ -116,8 +127,8 @@ proc bench_checks {t c corner} {
             incr n
             # the copy must fail on the very delay that was moved, which passes undamaged
             set hit 0
-            foreach i [libcheck::new_failures $items [libcheck::compare $f $cell $fig $corner] [lindex $k 4]] {
-                if {[dict get $i where] eq [libcheck::where {*}[lrange $k 1 3]]} { set hit 1 }
+            foreach i [libcheck::new_failures $items [libcheck::compare $f $cell $fig $corner] [lindex $k 0]] {
+                if {[dict get $i where] eq [lindex $k 1]} { set hit 1 }
             }
             if {!$hit} { lappend missed "$name ($f)" }
         }

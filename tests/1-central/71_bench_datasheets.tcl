@@ -1,23 +1,25 @@
 # 71: every figure of every datasheet (datasheets/<T>/<cell>.md) is checked
 # by the independent bench (tests/bench/, repcheck.tcl): the truth table
-# against the bench's function probe (and the stated function), pin
-# directions and rise and fall capacitances, the area against the LEF SIZE,
-# the main arc's four tables at all 3 x 3 grid points against the bench's
-# grid run (build/<T>/<cell>/bench/grid_tt_025C_1v80/), the energy per edge,
-# the leakage of every input state, and the comparison against the reference
-# re-simulated on both (a row cell against its kit cell, another template
-# against the row version), with UNMET.md one row for each figure not met
-# and none for a met figure. Tolerances are the Liberty check's.
+# against the bench's function probe on every output (and the stated
+# functions), pin directions and rise and fall capacitances, the area against
+# the LEF SIZE, each compared arc's four tables (the description's `compare`
+# pairs; a non-unate pair's two groups) at all 3 x 3 grid points against the
+# bench's grid run (build/<T>/<cell>/bench/grid_tt_025C_1v80/), the energy
+# per edge of each compared arc, the leakage of every input state, and the
+# comparison against the reference re-simulated on both (a row cell against
+# its kit cell, another template against the row version), with UNMET.md one
+# row for each figure not met and none for a met figure. Tolerances are the
+# Liberty check's.
 # Damaged copies in build/<T>/<cell>/bench/faults/datasheet/, each caught as
-# a problem of the item it damages: a figure halved (each table,
-# energy, a leakage state, a capacitance, the area, every comparison figure,
-# ours and the reference's), ours and the reference swapped, a truth-table
-# row flipped, UNMET.md without a row it needs, UNMET.md with a row for a
-# met figure.
+# a problem of the item it damages: a figure halved (each table of the first
+# compared arc, energy, a leakage state, a capacitance, the area, every
+# comparison figure, ours and the reference's), ours and the reference
+# swapped, a truth-table row flipped, UNMET.md without a row it needs,
+# UNMET.md with a row for a met figure.
 # The slice template's comparison (against the row version) on stand-ins,
 # the row cell's own runs as the slice: its page section passes against the
-# row cell's bench run; with its delays 10% up (not re-simulated) it fails
-# on each of them and on nothing else.
+# row cell's bench run; with its compared arcs' delays 10% up (not
+# re-simulated) it fails on each of them and on nothing else.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench repcheck.tcl]
 
@@ -48,8 +50,9 @@ foreach pair $pairs {
     set page [file join $::root datasheets $t $c.md]
     set rel datasheets/$t/$c.md
     if {![file exists $page]} { fail "$t/$c datasheet" "missing" $rel; continue }
-    set fig [bench::load [need build/$t/$c/bench/$corner/figures.txt]]
     set grid [bench::load [need build/$t/$c/bench/grid_$corner/figures.txt]]
+    set fig [bench::load [need build/$t/$c/bench/$corner/figures.txt]]
+    repcheck::use [dict get $facts $c compare]
     set lef [need build/$t/$c/$name.lef]
     if {$t eq "row"} {
         set kit [dict get $facts $c kit]
@@ -65,12 +68,14 @@ foreach pair $pairs {
 
     # the real page: one case per item of the page, per comparison figure, the whole
     set probs [all_problems $page $unmet]
-    foreach item [list truth pins size {*}[lmap k $repcheck::kinds {string cat $k " table"}] energy "leakage per state"] {
+    set arcs [repcheck::arcs]
+    set tables [concat {*}[lmap a $arcs {lmap k $repcheck::kinds {string cat [lindex $a 0] " " $k " table"}}]]
+    foreach item [list truth pins size {*}$tables energy "leakage per state"] {
         set p [of $probs $item]
         check "$t/$c $item matches the bench" [expr {![llength $p]}] "[llength $p] off: [join [lrange $p 0 2] {; }]" $rel
     }
     if {[catch {repcheck::report $page $refcol} rep]} { fail "$t/$c comparison read" $rep $rel; continue }
-    foreach id [lsort -unique [concat [dict keys $rep] [expr {$t eq "row" ? [dict keys $repcheck::figures] : $repcheck::delay_ids}]]] {
+    foreach id [lsort -unique [concat [dict keys $rep] [dict keys [repcheck::figures [expr {$t eq "row" ? "all" : "delay"}]]]]] {
         set p [of $probs $id]
         if {[dict exists $rep $id]} {
             set r [dict get $rep $id]; set s [dict get $r scale]
@@ -85,16 +90,19 @@ foreach pair $pairs {
     set fdir [file join $::root build $t $c bench faults datasheet]
     file delete -force $fdir; file mkdir $fdir
     set out [lindex [lindex [repcheck::section $page Function] 0] end]
+    lassign $bench::inputs in1 in2
+    if {$in2 eq ""} { set in2 $in1 }
     set edits [list \
         "truth-table row flipped" truth {Function #1} [list $out flip] \
-        "A_N rise capacitance halved" pins {Pins A_N} {{rise capacitance (fF)} {times 0.5}} \
-        "B fall capacitance halved" pins {Pins B} {{fall capacitance (fF)} {times 0.5}} \
+        "$in1 rise capacitance halved" pins [list Pins $in1] {{rise capacitance (fF)} {times 0.5}} \
+        "$in2 fall capacitance halved" pins [list Pins $in2] {{fall capacitance (fF)} {times 0.5}} \
         "area halved" size {Size #0} {{area (um^2)} {times 0.5}} \
         "energy halved" energy {Energy #0} {value {times 0.5}} \
         "leakage of state #1 halved" "leakage per state" {Leakage #1} {{leakage (pW)} {times 0.5}}]
+    set l0 [lindex $arcs 0 0]
     foreach k $repcheck::kinds {
-        lappend edits "$k at 1000 ps / 100 fF halved" "$k table" [list "A_N->X $k (ps)" 1000] {{100 fF} {times 0.5}} \
-            "$k at 10 ps / 0.5 fF halved" "$k table" [list "A_N->X $k (ps)" 10] {{0.5 fF} {times 0.5}}
+        lappend edits "$l0 $k at 1000 ps / 100 fF halved" "$l0 $k table" [list "$l0 $k (ps)" 1000] {{100 fF} {times 0.5}} \
+            "$l0 $k at 10 ps / 0.5 fF halved" "$l0 $k table" [list "$l0 $k (ps)" 10] {{0.5 fF} {times 0.5}}
     }
     foreach id [dict keys $rep] {
         foreach col [list ours $refcol] {
@@ -146,16 +154,24 @@ set c [lindex [make_var CELLS_row] 0]
 set rchar [need build/row/$c/char/$corner/nemat_row__$c.char]
 set rlef [need build/row/$c/nemat_row__$c.lef]
 set fig [bench::load [need build/row/$c/bench/$corner/figures.txt]]
+repcheck::use [dict get $facts $c compare]
 set area [repcheck::lef_area $rlef nemat_row__$c]
 set sdir [file join $::root build tests 1-central 71_bench_datasheets slice]
 file delete -force $sdir; file mkdir $sdir
 set fh [open $rchar]; set res [read $fh]; close $fh
-set in [lindex [dict get $res inputs] 0]
-foreach k {cell_rise cell_fall} { dict set res arcs $in $k [lmap r [dict get $res arcs $in $k] {lmap v $r {expr {$v * 1.1}}}] }
+# the compared arcs' delays 10% up
+set worse {}
+foreach {in o} [dict get $facts $c compare] {
+    dict for {id a} [dict get $res arcs] {
+        if {[dict get $a pin] ne $in || [dict get $a output] ne $o} continue
+        foreach k {cell_rise cell_fall} { dict set res arcs $id $k [lmap r [dict get $a $k] {lmap v $r {expr {$v * 1.1}}}] }
+    }
+}
+foreach a [repcheck::arcs] { lappend worse [lindex $a 1]_cell_fall [lindex $a 1]_cell_rise }
 set fh [open [file join $sdir worse.char] w]; puts $fh $res; close $fh
-foreach {tag char want} [list equal $rchar {} worse [file join $sdir worse.char] {a_n_x_cell_fall a_n_x_cell_rise}] {
+foreach {tag char want} [list equal $rchar {} worse [file join $sdir worse.char] [lsort $worse]] {
     set md [file join $sdir $tag.md]; set rows [file join $sdir $tag.rows]
-    if {[catch {exec tclsh [file join $::root scripts report_cell.tcl] $c slice $char $rlef $rchar $rlef $md $rows 2>@1} err]} {
+    if {[catch {exec tclsh [file join $::root scripts report_cell.tcl] $c slice $char $rlef $rchar $rlef $md $rows [join [lmap {i o} [dict get $facts $c compare] {string cat $i : $o}]] 2>@1} err]} {
         fail "slice comparison ($tag stand-in)" [lindex [split $err \n] end] $md; continue
     }
     # UNMET.md with the stand-in's rows, so that only the bench can object

@@ -4,26 +4,34 @@
 # (own supplies, own sources) so that one `op` and one `tran` in one ngspice
 # session measure them all, and turns the .meas results into figures in SI
 # units: delays, transitions, internal energies, input capacitances, leakage,
-# timing sense and the logic value after each functional vector.
+# timing sense and the logic values after each functional vector.
+#
+# The cell's signal inputs (its CDL's pins that a function reads, CDL order)
+# and outputs with their functions (the description's `function`) come from
+# cells/<cell>.tcl and .cdl; the bench finds its arcs itself: per output and
+# input, for each sense the input can give the output, the first state of
+# the other inputs (first pin slowest, 0 before 1) that gives it.
 namespace eval bench {
     variable dir [file normalize [file dirname [info script]]]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # the checked Liberty grid points {slew load}: 20-80% slew in s, load in F
     variable points {{100e-12 10e-15} {10e-12 100e-15} {1000e-12 0.5e-15}}
-    # arcs: toggled pin, the other pin and its sensitising (non-controlling) level
-    variable arcs {A_N {B 1} B {A_N 0}}
-    # input-pin (hidden) power probes: the other pin at its controlling level
-    # (X holds), at every checked slew, X loaded with hidden_load
-    variable hidden {A_N {B 0} B {A_N 1}}
+    # the load (F) of every output an arc probe does not measure: the
+    # reference load the Liberty header states
+    variable ref_load 0.5e-15
+    # input-pin (hidden) power probes: the pin toggles in the first state in
+    # which no output moves, every output loaded with hidden_load
     variable hidden_load 0.5e-15
     # capacitance probes: the pin driven through a resistor from a ramp, the
-    # other pin non-controlling, X loaded; rise (fall) capacitance is the
-    # linear C whose 50% lag through the same resistor is the same. R, slew
-    # and load are the definition the Liberty header states (10 kohm, 100 ps,
-    # 10 fF): the value depends on them by up to 20%, so they are held equal.
+    # other inputs in the first state in which the pin moves an output,
+    # every output loaded; rise (fall) capacitance is the linear C whose 50%
+    # lag through the same resistor is the same. R, slew and load are the
+    # definition the Liberty header states (10 kohm, 100 ps, 10 fF): the
+    # value depends on them by up to 20%, so they are held equal.
     variable cap_r 10e3
     variable cap_slew 100e-12
     variable cap_load 10e-15
-    variable cap_refs {1e-15 2e-15 4e-15}
+    variable cap_refs {1e-15 2e-15 4e-15 8e-15}
     # functional probe: time per vector, 20-80% edge, load
     variable func_hold 1.5e-9
     variable func_slew 100e-12
@@ -32,9 +40,160 @@ namespace eval bench {
     # energies within 0.1% (transitions under 20 ps within 0.4 ps) of a 1 ps run
     variable t1 0.1e-9
     variable tmax 5e-12
-    # the cell's ports, by name
-    variable pins {A_N B VGND VNB VPB VPWR X}
+    # the supply pins every cell has
+    variable supplies {VGND VNB VPB VPWR}
+    # the cell benched (bench::use): its signal inputs and {output function ...}
+    variable inputs {}
+    variable outputs {}
+    # the (input output) pairs whose arcs the arc probes run; "" for all
+    variable only ""
 }
+
+# ---- the cell ---------------------------------------------------------------
+
+# read a whole file
+proc bench::slurp {path} {
+    set fh [open $path r]; set t [read $fh]; close $fh
+    return $t
+}
+
+# the function of a description, {out expr ...} (the description is sourced in
+# a child interpreter: a Tcl script returning a dict)
+proc bench::desc_function {path} {
+    set i [interp create]
+    set rc [catch {$i eval [list source $path]} d]
+    interp delete $i
+    if {$rc || [catch {dict get $d function} fn]} { error "bench: $path: no function in the description" }
+    return $fn
+}
+
+# the pins of the .SUBCKT line of a CDL (continuations joined)
+proc bench::cdl_pins {path cell} {
+    set text [regsub -all {\n\+} [slurp $path] " "]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> pins]} { error "bench: $path: no .SUBCKT $cell" }
+    return [lmap p [regexp -all -inline {\S+} $pins] {expr {[string match *=* $p] ? [continue] : $p}}]
+}
+
+# take cell `desc`'s inputs and outputs from cells/<desc>.tcl and .cdl
+proc bench::use {desc} {
+    variable root
+    set fn [desc_function [file join $root cells $desc.tcl]]
+    set names {}
+    foreach {o e} $fn { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
+    set bench::inputs [lmap p [cdl_pins [file join $root cells $desc.cdl] $desc] {expr {$p in $names ? $p : [continue]}}]
+    set bench::outputs [dict create {*}[concat {*}[lmap {o e} $fn {list $o [string map {{ } {}} $e]}]]]
+    if {![llength $bench::inputs]} { error "bench: cells/$desc.cdl: no pin that a function of cells/$desc.tcl reads" }
+}
+
+# the description a cell name stands for: nemat_<T>__<cell> -> <cell>
+proc bench::desc_of {cell} {
+    if {![regexp {^nemat_[a-z0-9]+__(.+)$} $cell -> base]} { error "bench: $cell is not one of our cells (nemat_<template>__<cell>): give -desc" }
+    return $base
+}
+
+# value (0/1) of a Liberty boolean function (! ' & * | + ^ and parentheses)
+# for pin values (dict pin -> 0/1)
+proc bench::truth {fn vals} {
+    set out {}
+    foreach w [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $fn] {
+        if {[regexp {^[A-Za-z_]} $w]} {
+            if {![dict exists $vals $w]} { error "bench: function '$fn' names unknown pin $w" }
+            append out [dict get $vals $w]
+        } else {
+            switch -- $w {
+                & - * { append out " && " }
+                | - + { append out " || " }
+                ^ { append out " ^ " }
+                ! { append out " !" }
+                ( - ) { append out $w }
+                default { error "bench: function '$fn': cannot read '$w'" }
+            }
+        }
+    }
+    expr "($out) ? 1 : 0"
+}
+
+# every assignment of a list of pins, as a list of dicts (first pin slowest, 0 first)
+proc bench::states {pins} {
+    set out [list [dict create]]
+    foreach p $pins {
+        set next {}
+        foreach s $out { lappend next [dict replace $s $p 0] [dict replace $s $p 1] }
+        set out $next
+    }
+    return $out
+}
+
+# the other inputs' states of pin p, in the fixed order
+proc bench::sides {p} { states [lsearch -all -inline -not -exact $bench::inputs $p] }
+
+# a state's bits as a word ("" for no pins): {B 0 CIN 1} -> 01
+proc bench::bits {s} { join [dict values $s] "" }
+
+# every output's value in a state
+proc bench::values {s} { lmap {o fn} $bench::outputs {truth $fn $s} }
+
+# the outputs an edge of p moves in side state s
+proc bench::moves {p s} {
+    lmap {o fn} $bench::outputs {expr {[truth $fn [dict replace $s $p 0]] != [truth $fn [dict replace $s $p 1]] ? $o : [continue]}}
+}
+
+# the bench's arcs: list of {pin out sense side}, per output and input the
+# first side state of each sense the input gives the output
+proc bench::arcs {} {
+    set out {}
+    dict for {o fn} $bench::outputs {
+        foreach p $bench::inputs {
+            set seen {}
+            foreach s [sides $p] {
+                set lo [truth $fn [dict replace $s $p 0]]; set hi [truth $fn [dict replace $s $p 1]]
+                if {$lo == $hi} continue
+                set sn [expr {$hi ? "positive_unate" : "negative_unate"}]
+                if {$sn in $seen} continue
+                lappend seen $sn
+                lappend out [list $p $o $sn $s]
+            }
+        }
+    }
+    return $out
+}
+
+# the first side state of p in which no output moves ("" if none)
+proc bench::hold_state {p} {
+    foreach s [sides $p] { if {![llength [moves $p $s]]} { return $s } }
+    return ""
+}
+
+# the first side state of p in which an output moves
+proc bench::move_state {p} {
+    foreach s [sides $p] { if {[llength [moves $p $s]]} { return $s } }
+    error "bench: no output depends on $p"
+}
+
+# the first pair of signal pins (inputs, then outputs, CDL order) whose
+# exchange changes the function: the fault the function probes must catch
+proc bench::swap_pair {} {
+    set ins $bench::inputs
+    for {set i 0} {$i < [llength $ins]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $ins]} {incr j} {
+            set a [lindex $ins $i]; set b [lindex $ins $j]
+            foreach s [states $ins] {
+                set t [dict replace $s $a [dict get $s $b] $b [dict get $s $a]]
+                if {[values $s] ne [values $t]} { return [list $a $b] }
+            }
+        }
+    }
+    set os [dict keys $bench::outputs]
+    for {set i 0} {$i < [llength $os]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $os]} {incr j} {
+            set a [lindex $os $i]; set b [lindex $os $j]
+            foreach s [states $ins] { if {[truth [dict get $bench::outputs $a] $s] != [truth [dict get $bench::outputs $b] $s]} { return [list $a $b] } }
+        }
+    }
+    error "bench: no exchange of two pins changes the function"
+}
+
+# ---- netlists ---------------------------------------------------------------
 
 # corner name -> dict process temp vdd (tt_025C_1v80, ss_100C_1v60, ss_n40C_1v60)
 proc bench::corner {name} {
@@ -48,7 +207,7 @@ proc bench::corner {name} {
 # the port names of subckt `cell` in a SPICE file, in .subckt order
 proc bench::subckt_ports {netlist cell} {
     if {![file readable $netlist]} { error "bench: no netlist $netlist" }
-    set fh [open $netlist r]; set txt [read $fh]; close $fh
+    set txt [slurp $netlist]
     # join continuation lines first
     regsub -all {\n\+} $txt " " txt
     foreach line [split $txt \n] {
@@ -63,7 +222,7 @@ proc bench::subckt_ports {netlist cell} {
 
 # the number of transistors (X or M cards of a *fet* model) in subckt `cell`
 proc bench::transistors {netlist cell} {
-    set fh [open $netlist r]; set txt [read $fh]; close $fh
+    set txt [slurp $netlist]
     regsub -all {\n\+} $txt " " txt
     set in 0; set n 0
     foreach line [split $txt \n] {
@@ -74,33 +233,33 @@ proc bench::transistors {netlist cell} {
     return $n
 }
 
-# port list of a probe instance: each cell pin mapped to a probe node
-proc bench::ports {ports map k} {
-    set out {}
-    foreach p $ports {
-        set key [string toupper $p]
-        if {![dict exists $map $key]} { error "bench: port '$p' of the cell is not one of $bench::pins" }
-        lappend out [dict get $map $key]$k
-    }
-    foreach need $bench::pins {
-        if {[lsearch -exact [lmap p $ports {string toupper $p}] $need] < 0} {
-            error "bench: the cell has no pin $need (ports: $ports)"
-        }
-    }
-    return [join $out " "]
+# the probe node of a cell pin in probe k: supplies pwr/pb/gnd/nb, inputs
+# i_<pin>, outputs o_<pin>
+proc bench::node {pin k} {
+    set P [string toupper $pin]
+    switch -- $P { VPWR { return pwr$k } VPB { return pb$k } VGND { return gnd$k } VNB { return nb$k } }
+    if {$P in [lmap p $bench::inputs {string toupper $p}]} { return i_[string tolower $pin]$k }
+    if {$P in [lmap p [dict keys $bench::outputs] {string toupper $p}]} { return o_[string tolower $pin]$k }
+    error "bench: port '$pin' of the cell is neither a supply ($bench::supplies), an input ($bench::inputs) nor an output ([dict keys $bench::outputs])"
 }
 
-# node map of a probe: toggled pin -> in, other pin -> oth
-proc bench::nodemap {pin other} {
-    dict create $pin in $other oth VPWR pwr VPB pb VGND gnd VNB nb X x
+# port list of a probe instance: each cell pin mapped to its probe node
+proc bench::ports {ports k} {
+    set up [lmap p $ports {string toupper $p}]
+    foreach need [concat $bench::supplies $bench::inputs [dict keys $bench::outputs]] {
+        if {[string toupper $need] ni $up} { error "bench: the cell has no pin $need (ports: $ports)" }
+    }
+    join [lmap p $ports {node $p $k}] " "
 }
+
+# ---- the deck -----------------------------------------------------------------
 
 # a deck fragment with its @KEYS@ filled
 proc bench::fill {frag map} {
-    set fh [open [file join $bench::dir deck $frag.sp] r]; set t [read $fh]; close $fh
+    set t [slurp [file join $bench::dir deck $frag.sp]]
     set m {}
     dict for {k v} $map { lappend m @$k@ $v }
-    set t [string map $m $t]
+    set t [string trimright [string map $m $t] \n]
     if {[regexp {@[A-Z0-9_]+@} $t miss]} { error "bench: deck/$frag.sp: $miss not filled" }
     return $t
 }
@@ -108,26 +267,26 @@ proc bench::fill {frag map} {
 # engineering format for deck numbers
 proc bench::num {x} { format %.6g $x }
 
-# hold time of an arc probe: ramp plus settling for its load
+# hold time of an edge: ramp plus settling for its load
 proc bench::hold {ramp load} {
     expr {$ramp + 1e-9 + 80e-12 * ($load / 1e-15)}
 }
 
-# the vectors file of one of our cells, nemat_<T>__<cell> of any template:
-# tests/cases/<cell>_vectors.txt
-proc bench::vectors_file {cell} {
-    if {![regexp {^nemat_[a-z0-9]+__(.+)$} $cell -> base]} { error "bench: $cell is not one of our cells (nemat_<template>__<cell>)" }
-    return [file normalize [file join $bench::dir .. cases ${base}_vectors.txt]]
+# the vectors file of one of our cells: tests/cases/<desc>_vectors.txt
+proc bench::vectors_file {desc} {
+    return [file normalize [file join $bench::dir .. cases ${desc}_vectors.txt]]
 }
 
-# the vectors of a vectors file: list of {A_N B}
+# the vectors of a vectors file: list of bit lists, one bit per input
 proc bench::vectors {path} {
+    set n [llength $bench::inputs]
     set fh [open $path r]; set vs {}
     while {[gets $fh line] >= 0} {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![regexp {^([01])\s+([01])$} $line -> a b]} { close $fh; error "bench: $path: bad vector '$line'" }
-        lappend vs [list $a $b]
+        set v [regexp -all -inline {\S+} $line]
+        if {[llength $v] != $n || ![regexp {^[01 ]+$} $line]} { close $fh; error "bench: $path: bad vector '$line' (one bit for each of $bench::inputs)" }
+        lappend vs $v
     }
     close $fh
     return $vs
@@ -161,43 +320,107 @@ proc bench::next {dname} {
     return p[dict get $d n]
 }
 
-# arc probes at every checked point, and hidden-power probes (X held)
-proc bench::deck_arcs {dname} {
+# the source lines of probe k: each pin of a state (dict pin -> level text)
+proc bench::side_lines {k state} {
+    set n 0
+    join [lmap {p v} $state {fill side [dict create K $k N [incr n] NODE [node $p $k] LEVEL $v]}] \n
+}
+
+# the load lines of probe k: each output with its load (dict out -> F)
+proc bench::load_lines {k loads} {
+    set n 0
+    join [lmap {o c} $loads {fill load [dict create K $k N [incr n] NODE [node $o $k] LOAD [num $c]]}] \n
+}
+
+# the common @KEYS@ of probe k
+proc bench::base {dname k} {
     upvar 1 $dname d
-    variable points; variable arcs; variable hidden; variable hidden_load
-    set list {}
-    foreach pt $points { foreach {pin o} $arcs { lappend list [list arc $pin {*}$o {*}$pt] } }
-    foreach slew [lsort -real -unique [lmap pt $points {lindex $pt 0}]] {
-        foreach {pin o} $hidden { lappend list [list hidden $pin {*}$o $slew $hidden_load] }
-    }
+    dict merge [dict get $d base] [dict create K $k SUPPLIES [fill supplies [dict create K $k VDD [dict get $d vdd]]] \
+        PORTS [ports [dict get $d ports] $k]]
+}
+
+# an event probe: pin p rises then falls in side state s at slew, the
+# outputs loaded as `loads` (dict out -> F); crossings of the outputs that
+# move; kind arc or hidden; returns its name
+proc bench::event {dname kind p s slew loads} {
+    upvar 1 $dname d
     set vdd [dict get $d vdd]
-    foreach a $list {
-        lassign $a kind pin other olev slew load
-        set k [next d]
-        set ramp [expr {$slew / 0.6}]
-        set h [hold $ramp $load]
-        set t1 $bench::t1; set t2 [expr {$t1 + $h}]; set tend [expr {$t2 + $h}]
-        probe d arc [dict merge [dict get $d base] [dict create K $k PIN $pin OTHER $other \
-            OVAL [num [expr {$olev * $vdd}]] SLEW [num $slew] RAMP [num $ramp] LOAD [num $load] \
-            T1 [num $t1] T1E [num [expr {$t1 + $ramp}]] T2 [num $t2] T2E [num [expr {$t2 + $ramp}]] \
-            TEND [num $tend] PORTS [ports [dict get $d ports] [nodemap $pin $other] $k]]] \
-            [dict create k $k kind $kind pin $pin other $other olev $olev slew $slew load $load] $tend
+    set k [next d]
+    set ramp [expr {$slew / 0.6}]
+    set h [hold $ramp [tcl::mathfunc::max {*}[dict values $loads]]]
+    set t1 $bench::t1; set t2 [expr {$t1 + $h}]; set tend [expr {$t2 + $h}]
+    set m [dict merge [base d $k] [dict create PIN $p IN [node $p $k] SLEW [num $slew] RAMP [num $ramp] \
+        T1 [num $t1] T1E [num [expr {$t1 + $ramp}]] T2 [num $t2] T2E [num [expr {$t2 + $ramp}]] TEND [num $tend] \
+        SIDE [expr {[dict size $s] ? [join [lmap {q v} $s {string cat $q = $v}] " "] : "-"}] \
+        LOADTEXT [join [lmap {o c} $loads {string cat $o " " [num $c] " F"}] ", "] \
+        SIDES [side_lines $k [dict map {q v} $s {num [expr {$v * $vdd}]}]] LOADS [load_lines $k $loads]]]
+    set outs {}; set n 0
+    set mv [moves $p $s]
+    foreach o [dict keys $bench::outputs] {
+        set om [dict merge $m [dict create N [incr n] OUT $o NODE [node $o $k]]]
+        lappend outs [fill level $om]
+        if {$o in $mv && $kind eq "ev"} { lappend outs [fill cross $om] }
+    }
+    dict set m OUTS [join $outs \n]
+    probe d event $m [dict create k $k kind $kind pin $p side $s slew $slew loads $loads moves $mv] $tend
+    return $k
+}
+
+# the event probes: every arc at every checked point (its output at the
+# point's load, the others at ref_load); each event that moves several
+# outputs also with all at ref_load (the energy split's reference); hidden
+# probes
+proc bench::deck_events {dname} {
+    upvar 1 $dname d
+    variable points; variable ref_load; variable hidden_load
+    set done {}
+    # one probe per distinct {pin side slew loads}
+    set want {}
+    foreach a [arcs] {
+        lassign $a p o sn s
+        if {$bench::only ne "" && "$p $o" ni $bench::only} continue
+        foreach pt $points {
+            lassign $pt slew load
+            set loads [dict map {q fn} $bench::outputs {expr {double($q eq $o ? $load : $ref_load)}}]
+            lappend want [list $p $s $slew $loads]
+            if {[llength [moves $p $s]] > 1} {
+                lappend want [list $p $s $slew [dict map {q fn} $bench::outputs {expr {double($ref_load)}}]]
+            }
+        }
+    }
+    foreach w $want {
+        if {$w in $done} continue
+        lappend done $w
+        event d ev {*}$w
+    }
+    foreach slew [lsort -real -unique [lmap pt $points {lindex $pt 0}]] {
+        foreach p $bench::inputs {
+            set s [hold_state $p]
+            if {$s eq ""} continue
+            if {$bench::only ne "" && $p ni [lmap x $bench::only {lindex $x 0}]} continue
+            event d hidden $p $s $slew [dict map {q fn} $bench::outputs {set hidden_load}]
+        }
     }
 }
 
-# capacitance probes (each pin, the other non-controlling) and references
+# capacitance probes (each input, the others in its first moving state,
+# every output at cap_load) and references
 proc bench::deck_caps {dname} {
     upvar 1 $dname d
     set vdd [dict get $d vdd]
     set ramp [expr {$bench::cap_slew / 0.6}]
     set t1 $bench::t1; set t2 [expr {$t1 + $ramp + 1.5e-9}]; set tend [expr {$t2 + $ramp + 1.5e-9}]
+    set loads [dict map {q fn} $bench::outputs {set bench::cap_load}]
     set m [dict merge [dict get $d base] [dict create R [num $bench::cap_r] RAMP [num $ramp] T1 [num $t1] \
-        T1E [num [expr {$t1 + $ramp}]] T2 [num $t2] T2E [num [expr {$t2 + $ramp}]] LOAD [num $bench::cap_load]]]
-    foreach {pin other olev} {A_N B 1 B A_N 0} {
+        T1E [num [expr {$t1 + $ramp}]] T2 [num $t2] T2E [num [expr {$t2 + $ramp}]]]]
+    foreach p $bench::inputs {
         set k [next d]
-        probe d cap [dict merge $m [dict create K $k PIN $pin OTHER $other OVAL [num [expr {$olev * $vdd}]] \
-            PORTS [ports [dict get $d ports] [nodemap $pin $other] $k]]] \
-            [dict create k $k kind cap pin $pin other $other olev $olev r $bench::cap_r ramp $ramp] $tend
+        set s [move_state $p]
+        probe d cap [dict merge $m [base d $k] [dict create PIN $p IN [node $p $k] \
+            SIDE [expr {[dict size $s] ? [join [lmap {q v} $s {string cat $q = $v}] " "] : "-"}] \
+            LOADTEXT "every output [num $bench::cap_load] F" \
+            SIDES [side_lines $k [dict map {q v} $s {num [expr {$v * $vdd}]}]] LOADS [load_lines $k $loads]]] \
+            [dict create k $k kind cap pin $p side $s r $bench::cap_r ramp $ramp] $tend
     }
     foreach cref $bench::cap_refs {
         set k [next d]
@@ -206,16 +429,17 @@ proc bench::deck_caps {dname} {
     }
 }
 
-# leakage probes: the four input states, read at the operating point
+# leakage probes: every input state, read at the operating point (supply
+# currents and output levels)
 proc bench::deck_leaks {dname} {
     upvar 1 $dname d
     set vdd [dict get $d vdd]
-    foreach {a b} {0 0 0 1 1 0 1 1} {
+    foreach s [states $bench::inputs] {
         set k [next d]
-        probe d leak [dict create VDD $vdd K $k VA [num [expr {$a * $vdd}]] VB [num [expr {$b * $vdd}]] \
-            SUBCKT [dict get $d cell] PORTS [ports [dict get $d ports] [nodemap A_N B] $k]] \
-            [dict create k $k kind leak state [list $a $b]] 0
-        dict lappend d leakvec i(v${k}pwr) i(v${k}pb)
+        probe d leak [dict merge [base d $k] [dict create STATE [join [lmap {q v} $s {string cat $q = $v}] " "] \
+            SIDES [side_lines $k [dict map {q v} $s {num [expr {$v * $vdd}]}]]]] \
+            [dict create k $k kind leak state $s] 0
+        dict lappend d leakvec i(v${k}pwr) i(v${k}pb) {*}[lmap o [dict keys $bench::outputs] {string cat v( [node $o $k] )}]
     }
 }
 
@@ -226,18 +450,26 @@ proc bench::deck_funcs {dname funcs vecfile} {
     set vs [vectors $vecfile]
     set hold $bench::func_hold
     set ramp [expr {$bench::func_slew / 0.6}]
-    set pa [pwl [lmap v $vs {lindex $v 0}] $vdd $hold $ramp]
-    set pb [pwl [lmap v $vs {lindex $v 1}] $vdd $hold $ramp]
+    set pwls [dict create]
+    set i 0
+    foreach p $bench::inputs {
+        dict set pwls $p "PWL([pwl [lmap v $vs {lindex $v $i}] $vdd $hold $ramp])"
+        incr i
+    }
+    set loads [dict map {q fn} $bench::outputs {set bench::func_load}]
     foreach f $funcs {
         lassign $f fnet fcell
         set k [next d]
-        probe d func [dict create K $k SUBCKT $fcell VECTORS $vecfile HOLD [num $hold] RAMP [num $ramp] \
-            LOAD [num $bench::func_load] PWL_A $pa PWL_B $pb VDD $vdd \
-            PORTS [ports [subckt_ports $fnet $fcell] [nodemap A_N B] $k]] \
+        probe d func [dict merge [dict get $d base] [dict create K $k SUBCKT $fcell VECTORS $vecfile HOLD [num $hold] RAMP [num $ramp] \
+            LOAD [num $bench::func_load] SUPPLIES [fill supplies [dict create K $k VDD $vdd]] \
+            PORTS [ports [subckt_ports $fnet $fcell] $k] SIDES [side_lines $k $pwls] LOADS [load_lines $k $loads]]] \
             [dict create k $k kind func netlist $fnet cell $fcell vectors $vs] [expr {[llength $vs] * $hold}]
-        # sample X at the end of each vector's hold, before the next edge
+        # sample every output at the end of each vector's hold, before the next edge
         for {set i 0} {$i < [llength $vs]} {incr i} {
-            dict append d text [fill funcmeas [dict create K $k I $i AT [num [expr {($i + 1) * $hold - 0.05e-9}]]]]
+            set n 0
+            foreach o [dict keys $bench::outputs] {
+                dict append d text \n [fill funcmeas [dict create K $k N [incr n] NODE [node $o $k] I $i AT [num [expr {($i + 1) * $hold - 0.05e-9}]]]]
+            }
         }
     }
 }
@@ -252,20 +484,22 @@ proc bench::deck {path netlist cell corner args} {
     set more [lmap f [dict get $opts funcs] {expr {[lindex $f 0] eq $netlist ? [continue] : ".include \"[lindex $f 0]\""}}]
     set d [dict create vdd $vdd cell $cell ports [subckt_ports $netlist $cell] n 0 tstop 0 leakvec {} \
         base [dict create VDD $vdd SUBCKT $cell V20 [num [expr {0.2 * $vdd}]] V50 [num [expr {0.5 * $vdd}]] V80 [num [expr {0.8 * $vdd}]]] \
-        plan [dict create corner $corner vdd $vdd cell $cell netlist $netlist probes {}] \
+        plan [dict create corner $corner vdd $vdd cell $cell netlist $netlist inputs $bench::inputs outputs $bench::outputs probes {}] \
         text [fill head [dict create CELL $cell NETLIST $netlist CORNER $corner MODELS $models \
             PROCESS [dict get $c process] TEMP [dict get $c temp] MORE_INCLUDES [join $more \n]]]]
-    deck_arcs d
+    deck_events d
     deck_caps d
     deck_leaks d
     if {[llength [dict get $opts funcs]]} { deck_funcs d [dict get $opts funcs] [dict get $opts vectors] }
     # a margin past the last measurement time
     set tstop [expr {[dict get $d tstop] + 0.1e-9}]
     dict append d text \n [fill control [dict create LEAK_VECTORS [join [dict get $d leakvec] " "] \
-        TSTEP [num $bench::tmax] TSTOP [num $tstop] TMAX [num $bench::tmax]]]
+        TSTEP [num $bench::tmax] TSTOP [num $tstop] TMAX [num $bench::tmax]]] \n
     set fh [open $path w]; puts -nonewline $fh [dict get $d text]; close $fh
     return [dict get $d plan]
 }
+
+# ---- running and reading ------------------------------------------------------
 
 # the kit's ngspice settings: the `set` lines of libs.tech/combined/spinit,
 # which the kit asks to be used as .spiceinit (ngbehavior=hsa: BSIM nf/W
@@ -273,9 +507,8 @@ proc bench::deck {path netlist cell corner args} {
 proc bench::kit_spinit {} {
     set f [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]
     if {![file readable $f]} { error "bench: nokit: no $f" }
-    set fh [open $f r]; set out {}
-    foreach line [split [read $fh] \n] { if {[regexp {^\s*set\s} $line]} { lappend out [string trim $line] } }
-    close $fh
+    set out {}
+    foreach line [split [slurp $f] \n] { if {[regexp {^\s*set\s} $line]} { lappend out [string trim $line] } }
     return $out
 }
 
@@ -289,8 +522,7 @@ proc bench::ngspice {deck} {
     set here [pwd]; cd $d
     set rc [catch {exec ngspice [file tail $deck] < /dev/null >& $log} err]
     cd $here
-    set fh [open $log r]; set txt [read $fh]; close $fh
-    return $txt
+    return [slurp $log]
 }
 
 # name = value lines of an ngspice log, as a dict (names lower case)
@@ -346,65 +578,126 @@ proc bench::level {v vdd} {
     return x
 }
 
+# the supply energies (J) of an event probe's two edges (input rising, falling)
+proc bench::supply {meas k log vdd} {
+    list [expr {-$vdd * ([m $meas ${k}_qpwra $log] + [m $meas ${k}_qpba $log])}] \
+        [expr {-$vdd * ([m $meas ${k}_qpwrb $log] + [m $meas ${k}_qpbb $log])}]
+}
+
+# the level words (x0 x1 x2) of every output of an event probe: dict out -> word
+proc bench::levels {meas k log vdd} {
+    set out [dict create]; set n 0
+    foreach o [dict keys $bench::outputs] {
+        incr n
+        dict set out $o [join [lmap e {x0 x1 x2} {level [m $meas ${k}_${n}$e $log] $vdd}] ""]
+    }
+    return $out
+}
+
 # figures of one simulation: dict of key -> value (SI units), keys as lists
-#   {arc PIN SLEW LOAD cell_rise|cell_fall|rise_transition|fall_transition|rise_energy|fall_energy|sense}
-#   {hidden PIN SLEW rise_energy|fall_energy}  {cap PIN OTHERLEVEL rise|fall}  {capref CREF rise|fall}
-#   {leak A B}  {leakpwr A B}  {func CELL I}  {vdd}
-# An input edge's own energy (hidden: X held) is the input pin's internal
-# power; an output edge's internal energy is the supply energy over the edge,
-# less half C V^2 of the load, less the related pin's own energy for the same
+#   {arc PIN OUT SIDE SLEW LOAD cell_rise|cell_fall|rise_transition|fall_transition|rise_energy|fall_energy|rise_supply|fall_supply|sense}
+#   {sum PIN SIDE SLEW OUT LOAD rise|fall}  {hidden PIN SLEW rise_energy|fall_energy}
+#   {cap PIN SIDE rise|fall}  {capref CREF rise|fall}  {leak BIT...}  {leakout BIT...}
+#   {func CELL I}  {vdd}
+# SIDE: the other inputs' bits in input order (B=1 -> 1). An input edge's
+# own energy (hidden: every output held) is the input pin's internal power;
+# an output edge's internal energy is the supply energy over the edge, less
+# half C V^2 of its load, less the related pin's own energy for the same
 # input edge and slew (the kit's split: STA adds both, so neither holds the
 # other; the kit's and2b_1 Liberty agrees with this split, not without the
-# last term, at 0.12 ns / 9.2 fF).
+# last term, at 0.12 ns / 9.2 fF). An edge that moves k outputs: as the
+# Liberty header states, each arc takes its own load's part and 1/k of the
+# edge's internal energy with every output at ref_load; `sum` is the
+# internal energy of such an edge with OUT at LOAD and the other outputs at
+# ref_load (its supply energy less the pin's own energy and half C V^2 of
+# each moving load), which the arcs of the outputs it moves and the pin's
+# power must add up to: nothing dropped, nothing counted twice.
 proc bench::figures {plan meas log} {
     set vdd [dict get $plan vdd]
+    set bench::inputs [dict get $plan inputs]; set bench::outputs [dict get $plan outputs]
     set f [dict create vdd $vdd]
+    set h [expr {0.5 * $vdd * $vdd}]
     # the hidden (input-pin) energies first: the arcs subtract them
     foreach p [dict get $plan probes] {
         if {[dict get $p kind] ne "hidden"} continue
         set k [dict get $p k]; set pin [dict get $p pin]
-        set xs [lmap e {x0 x1 x2} {level [m $meas ${k}_$e $log] $vdd}]
-        if {[llength [lsort -unique $xs]] != 1 || "x" in $xs} {
-            error "bench: $k: X moved ([join $xs]) with $pin toggling and [dict get $p other] at [dict get $p olev] ($log)"
+        dict for {o w} [levels $meas $k $log $vdd] {
+            if {[llength [lsort -unique [split $w ""]]] != 1 || [string match *x* $w]} {
+                error "bench: $k: $o moved ($w) with $pin toggling, the others at [dict get $p side] ($log)"
+            }
         }
-        dict set f [list hidden $pin [dict get $p slew] rise_energy] [expr {-$vdd * ([m $meas ${k}_qpwra $log] + [m $meas ${k}_qpba $log])}]
-        dict set f [list hidden $pin [dict get $p slew] fall_energy] [expr {-$vdd * ([m $meas ${k}_qpwrb $log] + [m $meas ${k}_qpbb $log])}]
+        lassign [supply $meas $k $log $vdd] ea eb
+        dict set f [list hidden $pin [dict get $p slew] rise_energy] $ea
+        dict set f [list hidden $pin [dict get $p slew] fall_energy] $eb
+    }
+    # the event probes: raw figures by {pin side slew loads}
+    set ev [dict create]
+    foreach p [dict get $plan probes] {
+        if {[dict get $p kind] ne "ev"} continue
+        set k [dict get $p k]
+        dict set ev [list [dict get $p pin] [bits [dict get $p side]] [dict get $p slew] [dict get $p loads]] \
+            [dict create k $k levels [levels $meas $k $log $vdd] supply [supply $meas $k $log $vdd] moves [dict get $p moves]]
+    }
+    dict for {key e} $ev {
+        lassign $key pin sb slew loads
+        set k [dict get $e k]
+        set mv [dict get $e moves]; set nk [llength $mv]
+        lassign [dict get $e supply] sa sbb
+        set own [list [own $f $pin $slew rise_energy] [own $f $pin $slew fall_energy]]
+        # the reference event (every output at ref_load)
+        set rkey [list $pin $sb $slew [dict map {q fn} $bench::outputs {expr {double($bench::ref_load)}}]]
+        set n 0
+        foreach o [dict keys $bench::outputs] {
+            incr n
+            set w [dict get $e levels $o]
+            if {$o ni $mv} {
+                if {[llength [lsort -unique [split $w ""]]] != 1} { error "bench: $k: $o moved ($w), its function holds it ($log)" }
+                continue
+            }
+            set c [dict get $loads $o]
+            # an arc probe: this output at c, every other at ref_load
+            set others [dict remove $loads $o]
+            if {[llength [lsort -unique [concat [expr {double($bench::ref_load)}] [dict values $others]]]] != 1} continue
+            set akey [list arc $pin $o $sb $slew $c]
+            if {$w eq "010"} { set sense positive_unate } elseif {$w eq "101"} { set sense negative_unate } else {
+                dict set f [list {*}$akey sense] "none ($w)"; continue
+            }
+            dict set f [list {*}$akey sense] $sense
+            if {$nk > 1 && ![dict exists $ev $rkey]} { error "bench: no reference event for $pin at $sb, slew $slew ($log)" }
+            foreach edge {a b} din {i50a i50b} i {0 1} {
+                set rising [expr {($edge eq "a") == ($sense eq "positive_unate")}]
+                set dir [expr {$rising ? "rise" : "fall"}]
+                set d [expr {[m $meas ${k}_${n}o50$edge $log] - [m $meas ${k}_$din $log]}]
+                set tr [expr {abs([m $meas ${k}_${n}o80$edge $log] - [m $meas ${k}_${n}o20$edge $log])}]
+                set sup [lindex [dict get $e supply] $i]
+                set pin_e [lindex $own $i]
+                set energy [expr {$sup - $pin_e - $h * $c - ($nk - 1) * $h * $bench::ref_load}]
+                if {$nk > 1} {
+                    set er [lindex [dict get $ev $rkey supply] $i]
+                    set energy [expr {$energy - ($nk - 1.0) / $nk * ($er - $pin_e - $nk * $h * $bench::ref_load)}]
+                }
+                dict set f [list {*}$akey cell_$dir] $d
+                dict set f [list {*}$akey ${dir}_transition] $tr
+                dict set f [list {*}$akey ${dir}_energy] $energy
+                dict set f [list {*}$akey ${dir}_supply] $sup
+            }
+            # an edge moving several outputs: its whole internal energy, which
+            # the arcs of the outputs it moves (this one at c, the others at
+            # ref_load) and the pin's power must add up to
+            if {$nk > 1} {
+                foreach i {0 1} idir {rise fall} {
+                    dict set f [list sum $pin $sb $slew $o $c $idir] \
+                        [expr {[lindex [dict get $e supply] $i] - [lindex $own $i] - $h * $c - ($nk - 1) * $h * $bench::ref_load}]
+                }
+            }
+        }
     }
     foreach p [dict get $plan probes] {
         set k [dict get $p k]
         switch [dict get $p kind] {
-            arc {
-                set pin [dict get $p pin]; set load [dict get $p load]; set slew [dict get $p slew]
-                set x0 [level [m $meas ${k}_x0 $log] $vdd]
-                set x1 [level [m $meas ${k}_x1 $log] $vdd]
-                set x2 [level [m $meas ${k}_x2 $log] $vdd]
-                set key [list arc $pin $slew $load]
-                if {"$x0$x1$x2" eq "101"} {
-                    dict set f [list {*}$key sense] negative_unate
-                } elseif {"$x0$x1$x2" eq "010"} {
-                    dict set f [list {*}$key sense] positive_unate
-                } else {
-                    dict set f [list {*}$key sense] "none ($x0$x1$x2)"
-                    continue
-                }
-                set half [expr {0.5 * $load * $vdd * $vdd}]
-                # edge a: the pin rises; edge b: it falls
-                foreach e {a b} din {i50a i50b} idir {rise fall} {
-                    set rising [expr {($e eq "a") == ([dict get $f [list {*}$key sense]] eq "positive_unate")}]
-                    set d [expr {[m $meas ${k}_o50$e $log] - [m $meas ${k}_$din $log]}]
-                    set tr [expr {abs([m $meas ${k}_o80$e $log] - [m $meas ${k}_o20$e $log])}]
-                    set sup [expr {-$vdd * ([m $meas ${k}_qpwr$e $log] + [m $meas ${k}_qpb$e $log])}]
-                    set own [dict get $f [list hidden $pin $slew ${idir}_energy]]
-                    set dir [expr {$rising ? "rise" : "fall"}]
-                    dict set f [list {*}$key cell_$dir] $d
-                    dict set f [list {*}$key ${dir}_transition] $tr
-                    dict set f [list {*}$key ${dir}_energy] [expr {$sup - $half - $own}]
-                    dict set f [list {*}$key ${dir}_supply] $sup
-                }
-            }
             cap {
                 foreach e {r f} dir {rise fall} {
-                    dict set f [list cap [dict get $p pin] [dict get $p olev] $dir] \
+                    dict set f [list cap [dict get $p pin] [bits [dict get $p side]] $dir] \
                         [lag_to_cap [m $meas ${k}_lag$e $log] [dict get $p r] [dict get $p ramp]]
                 }
             }
@@ -416,19 +709,30 @@ proc bench::figures {plan meas log} {
             }
             leak {
                 set ip [m $meas i(v${k}pwr) $log]; set ib [m $meas i(v${k}pb) $log]
-                dict set f [list leak {*}[dict get $p state]] [expr {-$vdd * ($ip + $ib)}]
-                dict set f [list leakpwr {*}[dict get $p state]] [expr {-$vdd * $ip}]
+                set st [dict values [dict get $p state]]
+                dict set f [list leak {*}$st] [expr {-$vdd * ($ip + $ib)}]
+                dict set f [list leakout {*}$st] [join [lmap o [dict keys $bench::outputs] {level [m $meas v([node $o $k]) $log] $vdd}] ""]
             }
             func {
                 set i 0
                 foreach v [dict get $p vectors] {
-                    dict set f [list func [dict get $p cell] $i] [level [m $meas ${k}_s$i $log] $vdd]
+                    set n 0
+                    dict set f [list func [dict get $p cell] $i] [join [lmap o [dict keys $bench::outputs] {level [m $meas ${k}_[incr n]s$i $log] $vdd}] ""]
                     incr i
                 }
             }
         }
     }
     return $f
+}
+
+# an input pin's own (hidden) energy of an edge at a slew, 0 where no state
+# holds every output (the pin has no internal power)
+proc bench::own {f pin slew which} {
+    set key [list hidden $pin $slew $which]
+    if {[dict exists $f $key]} { return [dict get $f $key] }
+    if {[hold_state $pin] ne ""} { error "bench: no hidden probe of $pin at slew $slew" }
+    return 0.0
 }
 
 # simulate: write deck in dir, run ngspice once, write and return the figures
@@ -441,6 +745,7 @@ proc bench::simulate {dir netlist cell corner args} {
     set f [figures $plan [parse_log $txt] $log]
     set fh [open [file join $dir figures.txt] w]
     puts $fh "# bench figures (SI units): $cell from $netlist at $corner"
+    puts $fh [list cell [list inputs $bench::inputs outputs $bench::outputs points $bench::points]]
     dict for {k v} $f { puts $fh [list $k $v] }
     close $fh
     return $f
@@ -449,7 +754,7 @@ proc bench::simulate {dir netlist cell corner args} {
 # copy a netlist with two nodes swapped everywhere (names and their
 # extraction suffixes, e.g. A_N.n1), the subckt renamed: a damaged copy
 proc bench::swap_nodes {src dst cell newcell a b} {
-    set fh [open $src r]; set txt [read $fh]; close $fh
+    set txt [slurp $src]
     set out {}
     foreach line [split $txt \n] {
         if {[regexp {^\s*\*} $line]} { lappend out $line; continue }
@@ -470,12 +775,17 @@ proc bench::swap_nodes {src dst cell newcell a b} {
     set fh [open $dst w]; puts -nonewline $fh [join $out \n]; close $fh
 }
 
-# read a figures file back
+# read a figures file back (and take its cell's inputs, outputs and points)
 proc bench::load {path} {
     if {![file readable $path]} { error "bench: no figures file $path" }
     set fh [open $path r]; set f [dict create]
     while {[gets $fh line] >= 0} {
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+        if {[lindex $line 0] eq "cell"} {
+            set bench::inputs [dict get [lindex $line 1] inputs]; set bench::outputs [dict get [lindex $line 1] outputs]
+            set bench::points [dict get [lindex $line 1] points]
+            continue
+        }
         dict set f [lindex $line 0] [lindex $line 1]
     }
     close $fh

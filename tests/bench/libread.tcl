@@ -220,13 +220,17 @@ proc libread::units {lib} {
 proc libread::text {} { return $libread::text }
 
 # a copy of file src with edits applied: list of {start end newtext}, offsets
-# as the reader gave them for src
+# as the reader gave them for src (end = start - 1: newtext inserted at start)
 proc libread::edit {src dst edits} {
     set fh [open $src r]; set t [::read $fh]; close $fh
     # apply from the end so earlier offsets stay valid
     foreach e [lsort -integer -decreasing -index 0 $edits] {
         lassign $e s e2 new
-        set t [string replace $t $s $e2 $new]
+        if {$e2 < $s} {
+            set t [string range $t 0 [expr {$s - 1}]]$new[string range $t $s end]
+        } else {
+            set t [string replace $t $s $e2 $new]
+        }
     }
     set fh [open $dst w]; puts -nonewline $fh $t; close $fh
 }

@@ -1,52 +1,90 @@
 # repcheck: checks every figure of a cell's datasheet (datasheets/<T>/<cell>.md)
 # against the independent bench's runs, and UNMET.md against the datasheet.
-#   truth table     every input state once; each row's output as the bench's
-#                   function probe gives it after every vector of that state,
-#                   and as the stated function gives it
-#   pins            the inputs the bench drives and the output it loads, each
+#   truth table     every input state once; each row's outputs as the bench's
+#                   function probe gives them after every vector of that
+#                   state, and as the stated functions give them
+#   pins            the inputs the bench drives and the outputs it loads, each
 #                   input's rise and fall capacitance against the bench's
 #   size            area = width x height = the LEF SIZE (0.0001 um^2)
-#   tables          the main arc's cell_rise, cell_fall, rise_transition and
-#                   fall_transition at each of the 3 x 3 grid points against
-#                   the bench's grid run (run_grid.tcl)
-#   energy          per output edge at 100 ps / 10 fF: the bench's supply
-#                   energy of one rising and one falling output edge less
-#                   C V^2 of the load, halved
+#   tables          each compared arc's cell_rise, cell_fall, rise_transition
+#                   and fall_transition at each of the 3 x 3 grid points
+#                   against the bench's grid run (run_grid.tcl)
+#   energy          per output edge of each compared arc at 100 ps / 10 fF:
+#                   the bench's internal energy of one rising and one falling
+#                   output edge (its share where the input edge moves several
+#                   outputs, as the Liberty header splits it) plus the input
+#                   pin's own, halved: for an edge that moves one output, the
+#                   supply energy of the two edges less C V^2 of the load, halved
 #   leakage         each input state against the bench's operating point
 #   comparison      against the reference, on the bench's runs of both (the
 #                   kit cell for a row cell: every figure; the row version for
-#                   another template: area and the main arc's delays); met as
-#                   the figures say; UNMET.md one row (source: the datasheet)
-#                   for each figure not met, none for a met figure
+#                   another template: area and the compared arcs' delays); met
+#                   as the figures say; UNMET.md one row (source: the
+#                   datasheet) for each figure not met, none for a met figure
+# The compared arcs are the description's `compare` pairs (testlib `cells`;
+# default the first input to the first output); a non-unate pair is its two
+# groups, in->out+ and in->out- (ids in_out_pos, in_out_neg), each in the
+# first state of the other inputs that gives its sense.
 # Tolerances are the Liberty check's (tests/bench/libcheck.tcl).
 source [file join [file dirname [info script]] libcheck.tcl]
 
 namespace eval repcheck {
     # page unit -> SI scale
     variable units {ps 1e-12 ns 1e-9 fF 1e-15 pF 1e-12 fJ 1e-15 pJ 1e-12 pW 1e-12 nW 1e-9 um^2 1}
-    # comparison figure id -> the Liberty entry type whose tolerance it takes
-    variable figures {
-        area                  area
-        a_n_x_cell_rise       cell_rise
-        a_n_x_cell_fall       cell_fall
-        a_n_x_rise_transition rise_transition
-        a_n_x_fall_transition fall_transition
-        a_n_x_energy          rise_power
-        a_n_capacitance       rise_capacitance
-        b_capacitance         rise_capacitance
-        leakage               leakage_power
-    }
-    # the figures compared with the row version (a template other than row)
-    variable delay_ids {area a_n_x_cell_rise a_n_x_cell_fall}
     variable area_tol 1e-4
-    # the bench's cell: the inputs it drives (vector columns), the output, supplies
-    variable inputs {A_N B}
-    variable output X
     variable supplies {VGND VNB VPB VPWR}
-    # the main arc and the point of single figures (s, F)
-    variable arc {A_N X}
+    # the point of single figures (s, F)
     variable point {100e-12 10e-15}
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    # the compared pairs {in out ...} (repcheck::use)
+    variable pairs {}
+}
+
+# ---- the compared arcs -----------------------------------------------------
+
+# take the compared pairs of the cell the bench figures describe: {in out
+# ...} ("" for the first input to the first output)
+proc repcheck::use {pairs} {
+    if {![llength $pairs]} { set pairs [list [lindex $bench::inputs 0] [lindex [dict keys $bench::outputs] 0]] }
+    set repcheck::pairs $pairs
+}
+
+# the compared arcs: list of {label id pin out side}, label in->out (unate)
+# or in->out+ / in->out- (the groups of a non-unate pair), side the state
+# of the other inputs the arc is measured in (the first that gives it)
+proc repcheck::arcs {} {
+    set out {}
+    set all [bench::arcs]
+    foreach {p o} $repcheck::pairs {
+        set as [lmap a $all {expr {[lindex $a 0] eq $p && [lindex $a 1] eq $o ? $a : [continue]}}]
+        if {![llength $as]} { error "repcheck: $o does not depend on $p" }
+        foreach a $as {
+            lassign $a - - sense side
+            if {[llength $as] == 1} {
+                lappend out [list "$p->$o" [string tolower ${p}_$o] $p $o $side]
+            } else {
+                set pos [expr {$sense eq "positive_unate"}]
+                lappend out [list "$p->$o[expr {$pos ? "+" : "-"}]" [string tolower ${p}_${o}_[expr {$pos ? "pos" : "neg"}]] $p $o $side]
+            }
+        }
+    }
+    return $out
+}
+
+# comparison figure ids -> the Liberty entry type whose tolerance each takes;
+# all (against the kit cell) or delay (area and the arcs' delays)
+proc repcheck::figures {which} {
+    set f [dict create area area]
+    foreach a [arcs] {
+        set id [lindex $a 1]
+        foreach k [expr {$which eq "all" ? $repcheck::kinds : {cell_rise cell_fall}}] { dict set f ${id}_$k $k }
+        if {$which eq "all"} { dict set f ${id}_energy rise_power }
+    }
+    if {$which eq "all"} {
+        foreach p $bench::inputs { dict set f [string tolower $p]_capacitance rise_capacitance }
+        dict set f leakage leakage_power
+    }
+    return $f
 }
 
 # ---- the bench side --------------------------------------------------------
@@ -64,54 +102,57 @@ proc repcheck::lef_area {path macro} {
     expr {$w * $h}
 }
 
-# a bench arc figure at a grid point, matched by number (keys hold 10e-12 etc.)
-proc repcheck::arc_at {fig pin slew load what} {
-    foreach k [dict keys $fig [list arc $pin * * $what]] {
-        if {abs([lindex $k 2] - $slew) <= 1e-3 * $slew && abs([lindex $k 3] - $load) <= 1e-3 * $load} { return [dict get $fig $k] }
-    }
-    error "the bench has no $pin $what at [bench::num $slew] s / [bench::num $load] F"
+# a bench arc figure of arc {label id pin out side} at a grid point, matched by number
+proc repcheck::arc_at {fig arc slew load what} {
+    lassign $arc label id p o side
+    set v [libcheck::fig_at $fig $p $o [bench::bits $side] $slew $load $what]
+    if {$v eq ""} { error "the bench has no $label $what at [bench::num $slew] s / [bench::num $load] F" }
+    return $v
 }
 
-# the bench's energy per output edge at the point: supply energy of one rising
-# and one falling output edge less C V^2 of the load, halved
-proc repcheck::edge_energy {fig} {
-    variable arc; variable point
+# the bench's energy per output edge of an arc at the point: its internal
+# energy of one rising and one falling output edge plus the input pin's
+# own energy of the two input edges, halved
+proc repcheck::edge_energy {fig arc} {
+    variable point
     lassign $point s l
-    set cv2 [expr {$l * [dict get $fig vdd] ** 2}]
-    expr {([arc_at $fig [lindex $arc 0] $s $l rise_supply] + [arc_at $fig [lindex $arc 0] $s $l fall_supply] - $cv2) / 2.0}
+    set p [lindex $arc 2]
+    set own 0.0
+    foreach w {rise_energy fall_energy} { set own [expr {$own + [bench::own $fig $p $s $w]}] }
+    expr {([arc_at $fig $arc $s $l rise_energy] + [arc_at $fig $arc $s $l fall_energy] + $own) / 2.0}
 }
 
 # a bench input capacitance: mean of rise and fall, or one of them
 proc repcheck::cap {fig pin {dir ""}} {
     set ks [lsort [dict keys $fig [list cap $pin * *]]]
     if {![llength $ks]} { error "the bench has no capacitance of $pin" }
-    set olev [lindex $ks 0 2]
-    if {$dir ne ""} { return [dict get $fig [list cap $pin $olev $dir]] }
-    expr {([dict get $fig [list cap $pin $olev rise]] + [dict get $fig [list cap $pin $olev fall]]) / 2.0}
+    set sb [lindex $ks 0 2]
+    if {$dir ne ""} { return [dict get $fig [list cap $pin $sb $dir]] }
+    expr {([dict get $fig [list cap $pin $sb rise]] + [dict get $fig [list cap $pin $sb fall]]) / 2.0}
 }
 
 # bench value (SI, area in um^2) of a comparison figure from a bench figures dict
 proc repcheck::bench_value {id fig area} {
-    variable point; variable arc
+    variable point
     lassign $point s l
-    switch -- $id {
-        area { return $area }
-        a_n_x_cell_rise - a_n_x_cell_fall - a_n_x_rise_transition - a_n_x_fall_transition {
-            return [arc_at $fig [lindex $arc 0] $s $l [string range $id 6 end]]
-        }
-        a_n_x_energy { return [edge_energy $fig] }
-        a_n_capacitance { return [cap $fig A_N] }
-        b_capacitance { return [cap $fig B] }
-        leakage { return [expr {([dict get $fig {leak 0 0}] + [dict get $fig {leak 0 1}] + [dict get $fig {leak 1 0}] + [dict get $fig {leak 1 1}]) / 4.0}] }
+    if {$id eq "area"} { return $area }
+    if {$id eq "leakage"} {
+        set ls [lmap k [dict keys $fig {leak *}] {dict get $fig $k}]
+        return [expr {[tcl::mathop::+ {*}$ls] / [llength $ls]}]
+    }
+    foreach p $bench::inputs { if {$id eq "[string tolower $p]_capacitance"} { return [cap $fig $p] } }
+    foreach a [arcs] {
+        set aid [lindex $a 1]
+        if {$id eq "${aid}_energy"} { return [edge_energy $fig $a] }
+        foreach k $repcheck::kinds { if {$id eq "${aid}_$k"} { return [arc_at $fig $a $s $l $k] } }
     }
     error "repcheck: figure '$id' has no bench counterpart"
 }
 
-# the bench's output after each vector of the function probe, by input state
-# ("0 1" -> list of levels): the vectors file the bench ran
+# the bench's outputs after each vector of the function probe, by input state
+# ("0 1" -> list of output words): the vectors file the bench ran
 proc repcheck::func_states {fig cell} {
-    variable inputs
-    set vecs [bench::vectors [file join $bench::dir .. cases and2b_1_vectors.txt]]
+    set vecs [bench::vectors [bench::vectors_file [bench::desc_of $cell]]]
     set out [dict create]
     set i 0
     foreach v $vecs {
@@ -173,13 +214,16 @@ proc repcheck::si {text scale what} {
     expr {$text * $scale}
 }
 
-# the function line of a datasheet: {output expression}
-proc repcheck::function_line {path} {
+# the function lines of a datasheet: {output expression ...}
+proc repcheck::function_lines {path} {
     set fh [open $path r]; set txt [read $fh]; close $fh
-    if {![regexp -line {^(\w+) = (\S+) \(the Liberty function of (\w+)\)$} $txt -> o e o2] || $o ne $o2} {
-        error "no line '<output> = <function> (the Liberty function of <output>)'"
+    set out {}
+    foreach {- o e o2} [regexp -all -inline -line {^(\w+) = (\S+) \(the Liberty function of (\w+)\)$} $txt] {
+        if {$o ne $o2} { error "function line of $o names $o2" }
+        lappend out $o $e
     }
-    list $o $e
+    if {![llength $out]} { error "no line '<output> = <function> (the Liberty function of <output>)'" }
+    return $out
 }
 
 # the comparison table: dict id -> dict figure unit scale ours ref change ratio met
@@ -224,9 +268,9 @@ proc repcheck::unmet {path cell template} {
 
 # is value a within tolerance of bench value b for comparison figure id
 proc repcheck::near {id a b} {
-    variable figures; variable area_tol
+    variable area_tol
     if {$id eq "area"} { return [expr {abs($a - $b) <= $area_tol}] }
-    expr {abs($a - $b) <= [libcheck::tol [dict get $figures $id] $b]}
+    expr {abs($a - $b) <= [libcheck::tol [dict get [figures all] $id] $b]}
 }
 
 # a problem unless page value v (SI) lies within entry's tolerance of bench b
@@ -235,39 +279,48 @@ proc repcheck::within {entry what v b} {
     list [format "%s: page %.5g, bench %.5g" $what $v $b]
 }
 
-# problems of the truth table: every state once, outputs as bench and function
+# problems of the truth table: every state once, outputs as bench and functions
 proc repcheck::truth_problems {path fig cell} {
-    variable inputs; variable output
+    set inputs $bench::inputs; set outputs [dict keys $bench::outputs]
     set p {}
-    lassign [function_line $path] o fn
+    set fns [function_lines $path]
     lassign [section $path Function] head rows
-    if {$head ne [list {*}$inputs $output] || $o ne $output} { return [list "truth table columns {$head}, function of $o; the bench drives {$inputs} and loads $output"] }
+    if {$head ne [list {*}$inputs {*}$outputs] || [dict keys $fns] ne $outputs} {
+        return [list "truth table columns {$head}, functions of {[dict keys $fns]}; the bench drives {$inputs} and loads {$outputs}"]
+    }
     set bench [func_states $fig $cell]
     set seen {}
+    set n [llength $inputs]
     foreach r $rows {
-        set st [lrange $r 0 end-1]; set v [lindex $r end]
+        set st [lrange $r 0 $n-1]; set vs [lrange $r $n end]
         if {$st in $seen} { lappend p "state $st twice" }
         lappend seen $st
+        set at "[join $inputs ,]=[join $st ,]"
         if {![dict exists $bench $st]} { lappend p "state $st: the bench ran no vector of it"; continue }
         set got [lsort -unique [dict get $bench $st]]
-        if {$got ne [list $v]} { lappend p "[join $inputs ,]=[join $st ,]: page $output=$v, bench $output=[join $got /]" }
-        set vals [dict create]; foreach i $inputs s $st { dict set vals $i $s }
-        if {[catch {libcheck::truth $fn $vals} t] || $t ne $v} { lappend p "[join $inputs ,]=[join $st ,]: page $output=$v, its function '$fn' gives $t" }
+        if {$got ne [list [join $vs ""]]} { lappend p "$at: page [join $outputs ,]=[join $vs ,], bench [join $got /]" }
+        set vals [dict create]; foreach i $inputs b $st { dict set vals $i $b }
+        foreach o $outputs v $vs {
+            if {[catch {libcheck::truth [dict get $fns $o] $vals} t] || $t ne $v} { lappend p "$at: page $o=$v, its function '[dict get $fns $o]' gives $t" }
+        }
     }
-    if {[llength [lsort -unique $seen]] != 2 ** [llength $inputs]} { lappend p "[llength [lsort -unique $seen]] of [expr {2 ** [llength $inputs]}] input states" }
+    if {[llength [lsort -unique $seen]] != 2 ** $n} { lappend p "[llength [lsort -unique $seen]] of [expr {2 ** $n}] input states" }
     return $p
 }
 
 # problems of the pins table: directions, supplies, capacitances
 proc repcheck::pin_problems {path fig} {
-    variable inputs; variable output; variable supplies
+    variable supplies
+    set inputs $bench::inputs; set outputs [dict keys $bench::outputs]
     set p {}
     lassign [section $path Pins] head rows
     set pins [dict create]
     foreach r $rows { dict set pins [lindex $r 0] [lrange $r 1 end] }
-    foreach pin [concat $inputs $output $supplies] { if {![dict exists $pins $pin]} { lappend p "no pin $pin" } }
+    foreach pin [concat $inputs $outputs $supplies] { if {![dict exists $pins $pin]} { lappend p "no pin $pin" } }
     if {[llength $p]} { return $p }
-    if {[lindex [dict get $pins $output] 0] ne "output"} { lappend p "$output: direction [lindex [dict get $pins $output] 0], the bench loads it (output)" }
+    foreach o $outputs {
+        if {[lindex [dict get $pins $o] 0] ne "output"} { lappend p "$o: direction [lindex [dict get $pins $o] 0], the bench loads it (output)" }
+    }
     foreach pin $inputs {
         lassign [dict get $pins $pin] dir r f
         if {$dir ne "input"} { lappend p "$pin: direction $dir, the bench drives it (input)" }
@@ -293,10 +346,9 @@ proc repcheck::size_problems {path area} {
     return $p
 }
 
-# problems of one of the main arc's tables against the bench's grid run
-proc repcheck::table_problems {path grid kind} {
-    variable arc
-    set name "[join $arc ->] $kind"
+# problems of one of an arc's tables against the bench's grid run
+proc repcheck::table_problems {path grid arc kind} {
+    set name "[lindex $arc 0] $kind"
     if {[catch {section $path "$name (ps)"} t]} { return [list "$name: $t"] }
     lassign $t head rows
     set loads [lmap h [lrange $head 1 end] {expr {[regexp {^([0-9.]+) fF$} $h -> x] ? $x * 1e-15 : "?"}}]
@@ -307,25 +359,33 @@ proc repcheck::table_problems {path grid kind} {
         foreach l $loads v [lrange $r 1 end] {
             set at [format "%s %gps/%gfF" $name [expr {$s * 1e12}] [expr {$l * 1e15}]]
             if {[catch {si $v 1e-12 $at} x]} { lappend p $x; continue }
-            if {[catch {arc_at $grid [lindex $arc 0] $s $l $kind} b]} { lappend p "$at: $b"; continue }
+            if {[catch {arc_at $grid $arc $s $l $kind} b]} { lappend p "$at: $b"; continue }
             lappend p {*}[within $kind $at $x $b]
         }
     }
     return $p
 }
 
-# problems of the energy figure
+# problems of the energy figures: one row per compared arc
 proc repcheck::energy_problems {path fig} {
     lassign [section $path Energy] head rows
-    if {$head ne {figure unit value} || [llength $rows] != 1 || [lindex $rows 0 1] ne "fJ"} { return [list "energy table {$head}, [llength $rows] rows"] }
-    if {![string match "*at 100 ps, 10 fF" [lindex $rows 0 0]]} { return [list "energy not at 100 ps, 10 fF: [lindex $rows 0 0]"] }
-    if {[catch {si [lindex $rows 0 2] 1e-15 energy} e]} { return [list $e] }
-    within rise_power "energy per output edge" $e [edge_energy $fig]
+    set as [arcs]
+    if {$head ne {figure unit value} || [llength $rows] != [llength $as]} { return [list "energy table {$head}, [llength $rows] rows for [llength $as] arcs"] }
+    set p {}
+    foreach r $rows a $as {
+        set label [lindex $a 0]
+        if {[lindex $r 1] ne "fJ" || ![string match "$label internal energy per output edge at 100 ps, 10 fF" [lindex $r 0]]} {
+            lappend p "energy row '[lindex $r 0]' ([lindex $r 1]), wanted $label at 100 ps, 10 fF in fJ"; continue
+        }
+        if {[catch {si [lindex $r 2] 1e-15 "$label energy"} e]} { lappend p $e; continue }
+        lappend p {*}[within rise_power "$label energy per output edge" $e [edge_energy $fig $a]]
+    }
+    return $p
 }
 
 # problems of the leakage table: every state once, each against the bench
 proc repcheck::leakage_problems {path fig} {
-    variable inputs
+    set inputs $bench::inputs
     lassign [section $path Leakage] head rows
     if {$head ne [list {*}$inputs "leakage (pW)"]} { return [list "leakage table columns {$head}"] }
     set p {}; set seen {}
@@ -340,12 +400,13 @@ proc repcheck::leakage_problems {path fig} {
     return $p
 }
 
-# problems of the page's own figures: list of {item text}
+# problems of the page's own figures: list of {item text}; items truth,
+# pins, size, "<label> <kind> table" per compared arc, energy, leakage
 proc repcheck::sheet_problems {path fig grid area cell} {
     variable kinds
     set items [list truth [list truth_problems $path $fig $cell] pins [list pin_problems $path $fig] \
         size [list size_problems $path $area]]
-    foreach k $kinds { lappend items "$k table" [list table_problems $path $grid $k] }
+    foreach a [arcs] { foreach k $kinds { lappend items "[lindex $a 0] $k table" [list table_problems $path $grid $a $k] } }
     lappend items energy [list energy_problems $path $fig] "leakage per state" [list leakage_problems $path $fig]
     set out {}
     foreach {item cmd} $items {
@@ -359,9 +420,9 @@ proc repcheck::sheet_problems {path fig grid area cell} {
 # and the reference: list of {id text}; id "" for the whole
 #   refcol kit (row: every figure) or row (another template: area and delays)
 proc repcheck::problems {path upath cell template figours figref area_ours area_ref} {
-    variable figures; variable delay_ids
     set refcol [expr {$template eq "row" ? "kit" : "row"}]
-    set ids [expr {$template eq "row" ? [dict keys $figures] : $delay_ids}]
+    set figures [figures all]
+    set ids [dict keys [figures [expr {$template eq "row" ? "all" : "delay"}]]]
     set source datasheets/$template/$cell.md
     set probs {}
     if {[catch {report $path $refcol} rep]} { return [list [list "" $rep]] }

@@ -1,1 +1,1 @@
-.meas tran @K@_s@I@ FIND v(x@K@) AT=@AT@
+.meas tran @K@_@N@s@I@ FIND v(@NODE@) AT=@AT@

@@ -1,0 +1,1 @@
+C@K@l@N@ @NODE@ 0 @LOAD@

@@ -1,0 +1,1 @@
+V@K@s@N@ @NODE@ 0 @LEVEL@

@@ -1,12 +1,16 @@
 # Independent bench
 
-Re-simulates Magic extractions (C and R) of and2b_1, in both templates
-(`nemat_row__and2b_1`, `nemat_slice__and2b_1`), in ngspice, written apart from
+Re-simulates Magic extractions (C and R) of our cells, in every template
+(`nemat_<T>__<cell>`), and of their kit cells, in ngspice, written apart from
 the characteriser: its own decks (`deck/*.sp`, with their `.meas` lines), its
 own Liberty reader (`libread.tcl`), no code shared with `tcl/nemat/` or
 `scripts/`. It reads only the characteriser's outputs (Liberty, Verilog,
-`datasheets/<template>/and2b_1.md`, `UNMET.md`). Its probes know and2b_1's
-pins (A_N, B, X); a cell with other pins needs its own.
+`datasheets/<template>/<cell>.md`, `UNMET.md`) and the cell's description
+and CDL: its signal inputs (the CDL's pins that a function reads, CDL order)
+and its outputs with their functions (`function` of `cells/<cell>.tcl`). It
+finds the arcs itself: per output and input, for each sense the input can
+give the output, the first state of the other inputs (first pin slowest, 0
+before 1) that gives it (fa_1: one arc for each input to COUT, two to SUM).
 
 One ngspice session per netlist and corner (`run_bench.tcl`, make targets in
 `mk/bench.mk`): `.lib` of `libs.tech/combined/sky130.lib.spice` with the
@@ -16,20 +20,26 @@ so one `op` (leakage) and one `tran` (5 ps step limit) measure them all:
 
 | probe | what | figures |
 |---|---|---|
-| arc | A_N (B=1) or B (A_N=0) rises then falls; ramp 0-100% = slew/0.6; at 100 ps/10 fF, 10 ps/100 fF, 1000 ps/0.5 fF | delay 50-50, transition 20-80, sense, energy |
-| hidden | the same pin with the other at its controlling level (X holds), each slew | input-pin energy |
-| cap | pin through 10 kohm from a 100 ps ramp, other pin non-controlling, 10 fF on X (the definition the Liberty header states) | linear C with the same 50% lag (closed-form RC ramp response) |
-| capref | 1, 2, 4 fF through the same resistor | calibration, within 0.5% |
-| leak | the four input states, operating point, gmin 1e-15 | power from VPWR and VPB |
-| func | the cell, a copy of its netlist with A_N and B swapped, and the extraction of its layout with the A_N and B labels exchanged (the swap-A_N-B fault copy), through `tests/cases/<cell>_vectors.txt` (`gen_vectors.tcl`) | X after each vector |
+| event (arc) | an input rises then falls in an arc's side state; ramp 0-100% = slew/0.6; its output at 100 ps/10 fF, 10 ps/100 fF, 1000 ps/0.5 fF, the other outputs at 0.5 fF (the Liberty header's reference load); where the edge moves several outputs, also every output at 0.5 fF | delay 50-50, transition 20-80, sense and level of every output, supply energy |
+| hidden | an input toggling in the first state that holds every output (every output at 0.5 fF), each slew; none where no state does (fa_1's inputs) | input-pin energy |
+| cap | input through 10 kohm from a 100 ps ramp, the other inputs in its first state that moves an output, every output 10 fF (the definition the Liberty header states) | linear C with the same 50% lag (closed-form RC ramp response) |
+| capref | 1, 2, 4, 8 fF through the same resistor | calibration, within 0.5% |
+| leak | every input state, operating point, gmin 1e-15 | power from VPWR and VPB, every output's level |
+| func | the cell, a copy of its netlist with the first pair of pins swapped whose exchange changes the function (inputs first, then outputs: and2b_1 A_N and B; fa_1's inputs are symmetric, so COUT and SUM), and the extraction of its layout with those labels exchanged (the `swap-<p1>-<p2>` fault copy), through `tests/cases/<cell>_vectors.txt` (`gen_vectors.tcl`) | every output after each vector |
 
-`run_grid.tcl` runs the arc probe over the whole slew x load grid of the
-main arc (A_N->X), for the datasheets' tables.
+`run_grid.tcl` runs the event probe over the whole slew x load grid of the
+arcs a datasheet shows (the description's `compare`), for its tables.
 
 Energies: supply energy (VPWR and VPB) over the edge; an output edge's
-internal energy less half C V^2 of the load and less the related pin's own
+internal energy less half C V^2 of its load and less the related pin's own
 (hidden) energy for the same input edge and slew, which is the kit's split
-(its and2b_1 Liberty agrees with it, not without the last term).
+(its and2b_1 Liberty agrees with it, not without the last term). Where one
+input edge moves k outputs (fa_1's SUM and COUT), each arc takes its own
+load's part and 1/k of the edge's internal energy with every output at the
+reference load, as the Liberty header states; and the bench checks the
+whole (`sum`): the arcs of the outputs an edge moves (one at the point's
+load, the others at the reference) plus the pin's power add up to the
+edge's internal energy, nothing dropped and nothing counted twice.
 
 Checks: `tests/1-central/40_extraction_vs_icarus.tcl` (ngspice vs Icarus on the
 Verilog model, `vsim.tcl`), `70_bench_liberty.tcl` (every Liberty entry type,
