@@ -2,8 +2,10 @@
 # Liberty library, in the kit's port style (outputs first, then inputs, then
 # VPWR VGND VPB VNB under `ifdef USE_POWER_PINS), with a specify block whose
 # delays are read from the Liberty file at one grid point. As in the kit's
-# own models, defining FUNCTIONAL drops the specify block (a model for
-# synthesis and equivalence tools). A unate arc is one path; a non-unate
+# own models, defining FUNCTIONAL drops the specify block and, without
+# USE_POWER_PINS, the supply nets (a model for synthesis and equivalence
+# tools; Yosys's read_slang aborts on an unused supply1 net). A unate arc is
+# one path; a non-unate
 # one (a sum) is one conditional path per state of the other inputs that
 # lets the input switch the output, each with the delays of the Liberty
 # group of its sense (the group measured in the first such state).
@@ -98,7 +100,7 @@ proc nemat::verilog::module {cell fig corner slew load} {
     foreach p $ins { lappend L "    input  $p;" }
     lappend L "`ifdef USE_POWER_PINS" {*}[lmap p $sup {string cat "    input  $p;"}] \
         "    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);" \
-        "`else" "    supply1 VPWR;" "    supply0 VGND;" "    supply1 VPB;" "    supply0 VNB;" \
+        "`else" "`ifndef FUNCTIONAL" "    supply1 VPWR;" "    supply0 VGND;" "    supply1 VPB;" "    supply0 VNB;" "`endif" \
         "    wire   pwrgood = 1'b1;" "`endif"
     set i 0
     dict for {o fn} [dict get $fig outputs] {

@@ -2,19 +2,28 @@
 # (lib/<T>/nemat_<T>.v, and the regenerated build/<T>/lib/nemat_<T>.v) carry
 # specify delays equal to the tt Liberty's cell_rise and cell_fall at the
 # grid point their comment states, rounded as the writer rounds (format
-# %.3f, the 1 ps of their timescale), with the Liberty's timing sense; and
-# in Icarus each model gives its Liberty function
-# for every input state and the specify delays (in integer ps) on every arc,
-# without and with USE_POWER_PINS (power off gives x).
+# %.3f, the 1 ps of their timescale), with the Liberty's timing sense: a
+# unate arc one path; a non-unate output (fa_1's SUM) one conditional path
+# per state of the other inputs that lets the input switch it, each with the
+# function's sense there and the delays of the Liberty group of that sense
+# (every such state exactly once, and the state each group's `when` names
+# among them). In Icarus each model gives its Liberty functions for every
+# input state and every output, and the specify delays (in integer ps) on
+# every arc in every state that sensitises it, without and with
+# USE_POWER_PINS (power off gives x); with FUNCTIONAL defined (as the kit's
+# models) no delay at all.
 # Under USE_POWER_PINS each module's ports are in the kit's order, as the
 # kit model (sky130_fd_sc_hd.v) of the cell its description names: the whole
 # port list where the kit cell has the same pins, else our signal ports then
 # the kit's power tail (VPWR, VGND, VPB, VNB); and an Icarus testbench that
 # connects every module by position in that order (VPWR=1 VGND=0 VPB=1
-# VNB=0) sees the function for every input state.
+# VNB=0) sees the functions for every input state.
 # Faults on copies of the regenerated row model (they test the checks
 # themselves): a copy with one delay changed by 1 ps must fail; a copy with
-# VGND before VPWR must fail the order check and the positional testbench.
+# VGND before VPWR must fail the order check and the positional testbench; a
+# copy whose specify block is not guarded by FUNCTIONAL must show its delays
+# under FUNCTIONAL; for a non-unate pair, a copy with one conditional path
+# dropped, and one with a path's condition in another state, must fail.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
@@ -22,8 +31,19 @@ package require nemat
 set faults [file join $::root build tests 1-central 62_verilog_specify]
 file mkdir $faults
 
+# the input state a Verilog condition "B == 1'b0 && CIN == 1'b1" names:
+# dict pin -> bit, or an error
+proc cond_state {cond} {
+    set s [dict create]
+    foreach t [regexp -all -inline {[^&]+} [string map {&& &} $cond]] {
+        if {![regexp {^\s*\(?\s*(\w+)\s*==\s*1'b([01])\s*\)?\s*$} $t -> p b]} { error "condition '$cond' is not a conjunction of pin == 1'bN" }
+        dict set s $p $b
+    }
+    return $s
+}
+
 # modules of a Verilog file: dict module -> {slew load corner arcs}, arcs a
-# list of {pin sign out rise fall}; slew, load in ns, pF from the comment
+# list of {pin sign out rise fall cond}; slew, load in ns, pF from the comment
 proc modules {vfile} {
     set fh [open $vfile]; set text [read $fh]; close $fh
     set out [dict create]
@@ -32,8 +52,10 @@ proc modules {vfile} {
         if {[regexp {from the (\S+) Liberty at ([0-9.]+) ps / ([0-9.]+) fF} $body -> c s l]} {
             dict set m corner $c; dict set m slew [expr {$s / 1000.0}]; dict set m load [expr {$l / 1000.0}]
         }
-        foreach {x pin sign o r f} [regexp -all -inline {\((\w+)\s*([+-])=>\s*(\w+)\)\s*=\s*\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)} $body] {
-            dict lappend m arcs [list $pin $sign $o $r $f]
+        foreach line [split $body \n] {
+            if {[regexp {^\s*(?:if\s*\((.*)\)\s*)?\((\w+)\s*([+-])=>\s*(\w+)\)\s*=\s*\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)\s*;} $line -> cond pin sign o r f]} {
+                dict lappend m arcs [list $pin $sign $o $r $f $cond]
+            }
         }
         dict set out $name $m
     }
@@ -43,106 +65,190 @@ proc modules {vfile} {
 # Liberty entries of one file as a dict path -> value
 proc libflat {lib} { return [dict create {*}[nemat::liberty::flat [nemat::liberty::parse $lib]]] }
 
-# value of a cell's timing table at an exact grid point
-proc lib_at {flat cell out pin table slew load} {
-    set re "/cell\\($cell\\)/pin\\($out\\)/timing\\(related_pin=$pin\\)/$table\\(\[^/\]*\\)/values\\\[0\\\]\\\[0\\\]\$"
-    set pre [lsearch -inline -regexp [dict keys $flat] $re]
-    if {$pre eq ""} { return "" }
-    set pre [string range $pre 0 [string last /values $pre]]
-    set i -1; set j -1
-    for {set k 0} {[dict exists $flat "${pre}index_1\[0\]\[$k\]"]} {incr k} {
-        if {abs([dict get $flat "${pre}index_1\[0\]\[$k\]"] - $slew) < 1e-9} { set i $k }
+# the cells of a Liberty file: dict cell -> {inputs outputs {out function
+# ...} groups}, groups a list of {pin out sense when rise fall} at (slew, load)
+proc libcells {lib slew load} {
+    set out [dict create]
+    foreach c [nemat::liberty::groups [lindex [nemat::liberty::parse $lib] 0 3] cell] {
+        set ins {}; set outs {}; set gs {}
+        foreach p [nemat::liberty::groups [lindex $c 3] pin] {
+            set pn [lindex $p 2 0]; set b [lindex $p 3]
+            if {[nemat::liberty::attr $b direction] eq "input"} { lappend ins $pn; continue }
+            lappend outs $pn [nemat::liberty::attr $b function]
+            foreach t [nemat::liberty::groups $b timing] {
+                set tb [lindex $t 3]
+                set rf {}
+                foreach k {cell_rise cell_fall} {
+                    if {[catch {nemat::liberty::value_at [lindex [nemat::liberty::groups $tb $k] 0] $slew $load $k} v]} { set v "" }
+                    lappend rf $v
+                }
+                lappend gs [list [nemat::liberty::attr $tb related_pin] $pn [nemat::liberty::attr $tb timing_sense] [nemat::liberty::attr $tb when] {*}$rf]
+            }
+        }
+        dict set out [lindex $c 2 0] [dict create inputs $ins outputs $outs groups $gs]
     }
-    for {set k 0} {[dict exists $flat "${pre}index_2\[0\]\[$k\]"]} {incr k} {
-        if {abs([dict get $flat "${pre}index_2\[0\]\[$k\]"] - $load) < 1e-9} { set j $k }
-    }
-    if {$i < 0 || $j < 0} { return "" }
-    return [dict get $flat "${pre}values\[$i\]\[$j\]"]
+    return $out
 }
 
-# differences of a Verilog file's specify delays from a Liberty file
-proc compare {vfile lib} {
-    set flat [libflat $lib]
+# the sensitising states of (pin, out) and the sense in each: list of {state sense}
+proc sensitising {fn ins pin} {
+    set l {}
+    foreach s [nemat::spice::states [lsearch -all -inline -not -exact $ins $pin]] {
+        set lo [nemat::spice::fn_eval $fn [dict replace $s $pin 0]]; set hi [nemat::spice::fn_eval $fn [dict replace $s $pin 1]]
+        if {$lo != $hi} { lappend l [list $s [expr {$hi ? "positive_unate" : "negative_unate"}]] }
+    }
+    return $l
+}
+
+# differences of one module's specify paths from its Liberty cell
+proc compare_cell {name m lc} {
     set msgs {}
-    set cells [lsort -unique [lmap k [dict keys $flat] {expr {[regexp {/cell\(([^)]+)\)/} $k -> c] ? $c : [continue]}}]]
-    set mods [modules $vfile]
-    foreach c $cells { if {![dict exists $mods $c]} { lappend msgs "no module $c" } }
-    dict for {name m} $mods {
-        if {![dict exists $m slew]} { lappend msgs "$name: no stated grid point"; continue }
-        if {[dict get $m corner] ne [dict get $flat [lsearch -inline -glob [dict keys $flat] */default_operating_conditions]]} {
-            lappend msgs "$name: delays said to come from [dict get $m corner]"
-        }
-        set pins [lsort -unique [lmap k [dict keys $flat] {expr {[regexp "/cell\\($name\\)/pin\\((\\w+)\\)/timing\\(related_pin=(\\w+)\\)" $k -> o p] ? "$p $o" : [continue]}}]]
-        if {[llength $pins] != [llength [dict get $m arcs]]} { lappend msgs "$name: [llength [dict get $m arcs]] specify paths, Liberty has [llength $pins] arcs" }
-        foreach a [dict get $m arcs] {
-            lassign $a pin sign out r f
-            set sense [dict get $flat [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($out)/timing(related_pin=$pin)/timing_sense"]]
-            if {($sense eq "negative_unate") != ($sign eq "-")} { lappend msgs "$name $pin: specify $sign=> but Liberty $sense" }
-            foreach {t v} [list cell_rise $r cell_fall $f] {
-                set lv [lib_at $flat $name $out $pin $t [dict get $m slew] [dict get $m load]]
-                if {$lv eq ""} { lappend msgs "$name $pin $t: no Liberty value at the stated point"; continue }
-                if {[format %.3f $lv] ne $v} { lappend msgs "$name $pin $t: specify $v, Liberty $lv ([format %.3f $lv] to the writer's 1 ps)" }
+    set ins [dict get $lc inputs]
+    foreach {o fn} [dict get $lc outputs] {
+        foreach pin $ins {
+            set gs [lmap g [dict get $lc groups] {expr {[lindex $g 0] eq $pin && [lindex $g 1] eq $o ? $g : [continue]}}]
+            set ps [lmap a [dict get $m arcs] {expr {[lindex $a 0] eq $pin && [lindex $a 2] eq $o ? $a : [continue]}}]
+            if {![llength $gs]} { if {[llength $ps]} { lappend msgs "$name $pin->$o: specify paths, no Liberty group" }; continue }
+            set cond [expr {[llength $gs] > 1 || [lindex $gs 0 3] ne ""}]
+            if {!$cond} {
+                lassign [lindex $gs 0] - - sense - r f
+                if {[llength $ps] != 1 || [lindex $ps 0 5] ne ""} { lappend msgs "$name $pin->$o: [llength $ps] paths, a unate arc wants one unconditional path"; continue }
+                lassign [lindex $ps 0] - sign - vr vf
+                if {($sense eq "negative_unate") != ($sign eq "-")} { lappend msgs "$name $pin->$o: specify $sign=> but Liberty $sense" }
+                foreach t {cell_rise cell_fall} lv [list $r $f] v [list $vr $vf] {
+                    if {$lv eq ""} { lappend msgs "$name $pin->$o $t: no Liberty value at the stated point"; continue }
+                    if {[format %.3f $lv] ne $v} { lappend msgs "$name $pin->$o $t: specify $v, Liberty $lv ([format %.3f $lv] to the writer's 1 ps)" }
+                }
+                continue
+            }
+            # a non-unate pair: one conditional path per sensitising state
+            set want [sensitising $fn $ins $pin]
+            set seen {}
+            foreach a $ps {
+                lassign $a - sign - vr vf c
+                if {$c eq ""} { lappend msgs "$name $pin->$o: an unconditional path of a non-unate arc"; continue }
+                if {[catch {cond_state $c} st]} { lappend msgs "$name $pin->$o: $st"; continue }
+                set w [lsearch -inline -index 0 $want $st]
+                if {$w eq ""} { lappend msgs "$name $pin->$o: path in state {$st}, which does not sensitise it"; continue }
+                if {$st in $seen} { lappend msgs "$name $pin->$o: two paths in state {$st}" }
+                lappend seen $st
+                set sense [lindex $w 1]
+                if {($sense eq "negative_unate") != ($sign eq "-")} { lappend msgs "$name $pin->$o in {$st}: specify $sign=> but the function is $sense there" }
+                set g [lsearch -inline -index 2 $gs $sense]
+                if {$g eq ""} { lappend msgs "$name $pin->$o: no $sense Liberty group"; continue }
+                foreach t {cell_rise cell_fall} lv [lrange $g 4 5] v [list $vr $vf] {
+                    if {$lv eq ""} { lappend msgs "$name $pin->$o $t: no Liberty value at the stated point"; continue }
+                    if {[format %.3f $lv] ne $v} { lappend msgs "$name $pin->$o in {$st} $t: specify $v, Liberty $sense group $lv" }
+                }
+            }
+            foreach w $want { if {[lindex $w 0] ni $seen} { lappend msgs "$name $pin->$o: no path in state {[lindex $w 0]}" } }
+            foreach g $gs {
+                if {[lindex $g 3] eq ""} { lappend msgs "$name $pin->$o: a [lindex $g 2] group without when beside another"; continue }
+                set ws [lmap w $want {expr {[nemat::liberty::when [lindex $w 0]] eq [lindex $g 3] ? $w : [continue]}}]
+                if {![llength $ws] || [lindex $ws 0 1] ne [lindex $g 2]} { lappend msgs "$name $pin->$o: group when '[lindex $g 3]' is no state of its sense [lindex $g 2]" }
             }
         }
     }
     return $msgs
 }
 
-# an Icarus testbench of every module: truth table and arc delays; its files
-# named by tag; returns the lines it prints (or an error)
-proc icarus {vfile lib power tag} {
-    set flat [libflat $lib]
+# differences of a Verilog file's specify delays from a Liberty file
+proc compare {vfile lib} {
+    set mods [modules $vfile]
+    set msgs {}
+    set corner [dict get [libflat $lib] [lsearch -inline -glob [dict keys [libflat $lib]] */default_operating_conditions]]
+    dict for {name m} $mods {
+        if {![dict exists $m slew]} { lappend msgs "$name: no stated grid point"; continue }
+        if {[dict get $m corner] ne $corner} { lappend msgs "$name: delays said to come from [dict get $m corner]" }
+    }
+    set m0 [lindex [dict values $mods] 0]
+    if {![dict exists $m0 slew]} { return $msgs }
+    set lcs [libcells $lib [dict get $m0 slew] [dict get $m0 load]]
+    dict for {c lc} $lcs {
+        if {![dict exists $mods $c]} { lappend msgs "no module $c"; continue }
+        lappend msgs {*}[compare_cell $c [dict get $mods $c] $lc]
+    }
+    return $msgs
+}
+
+# the specify delay a module gives pin -> out in state s (from its paths):
+# {rise fall}, or "" if none applies
+proc path_delay {m pin out s} {
+    foreach a [dict get $m arcs] {
+        lassign $a p - o r f c
+        if {$p ne $pin || $o ne $out} continue
+        if {$c eq "" || [cond_state $c] eq [dict remove $s $pin]} { return [list $r $f] }
+    }
+    return ""
+}
+
+# an Icarus testbench of every module: truth table of every output, and
+# every arc in every state that sensitises it; its files named by tag;
+# defines: a list of -D options; returns the lines it prints (or an error)
+proc icarus {vfile lib power tag {defines {}}} {
+    set lcs [libcells $lib 0.1 0.01]
     set tb [list "`timescale 1ns / 1ps" "module tb;" "realtime t0;"]
     set body {}
     dict for {name m} [modules $vfile] {
-        set out [lindex [dict get $m arcs] 0 2]
-        set fn [dict get $flat [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($out)/function"]]
-        set ins [lsort -unique [lmap k [dict keys $flat] {expr {[regexp "/cell\\($name\\)/pin\\((\\w+)\\)/direction" $k -> p] && [dict get $flat $k] eq "input" ? $p : [continue]}}]]
-        set conn [lmap p $ins {string cat ".$p\(${name}_$p)"}]
-        lappend tb "reg [join [lmap p $ins {string cat ${name}_$p}] ,]; wire ${name}_$out; reg ${name}_pwr;"
+        set lc [dict get $lcs $name]
+        set ins [dict get $lc inputs]; set outs [dict keys [dict get $lc outputs]]
+        set conn [concat [lmap p $ins {string cat ".$p\(${name}_$p)"}] [lmap o $outs {string cat ".$o\(${name}_$o)"}]]
+        lappend tb "reg [join [lmap p $ins {string cat ${name}_$p}] ,]; wire [join [lmap o $outs {string cat ${name}_$o}] ,]; reg ${name}_pwr;"
         if {$power} { lappend conn ".VPWR(${name}_pwr)" ".VGND(1'b0)" ".VPB(${name}_pwr)" ".VNB(1'b0)" }
-        lappend tb "$name u_$name (.$out\(${name}_$out), [join $conn ,]);"
+        lappend tb "$name u_$name ([join $conn ,]);"
         lappend body "${name}_pwr = 1;"
+        set ov "{[join [lmap o $outs {string cat ${name}_$o}] ,]}"
         foreach s [nemat::spice::states $ins] {
             dict for {p v} $s { lappend body "${name}_$p = $v;" }
-            lappend body "#5 \$display(\"@tt $name [join [dict values $s] {}] %b [nemat::spice::fn_eval $fn $s]\", ${name}_$out);"
+            lappend body "#5 \$display(\"@tt $name [join [dict values $s] {}] %b [join [lmap {o fn} [dict get $lc outputs] {nemat::spice::fn_eval $fn $s}] {}]\", $ov);"
         }
-        dict for {pin arc} [nemat::spice::arcs $fn $ins] {
-            dict for {p v} [dict get $arc side] { lappend body "${name}_$p = $v;" }
-            foreach v {0 1 0} {
-                lappend body "${name}_$pin = $v; #5;" "t0 = \$realtime; ${name}_$pin = [expr {!$v}];" \
-                    "@(${name}_$out) \$display(\"@arc $name $pin %b %0.4f\", ${name}_$out, \$realtime - t0); #5;"
+        foreach {o fn} [dict get $lc outputs] {
+            foreach pin $ins {
+                foreach w [sensitising $fn $ins $pin] {
+                    set s [lindex $w 0]
+                    dict for {p v} $s { lappend body "${name}_$p = $v;" }
+                    foreach v {0 1 0} {
+                        lappend body "${name}_$pin = $v; #5;" "t0 = \$realtime; ${name}_$pin = [expr {!$v}];" \
+                            "@(${name}_$o) \$display(\"@arc $name $pin $o [join [dict values $s] {}] %b %0.4f\", ${name}_$o, \$realtime - t0); #5;"
+                    }
+                }
             }
         }
-        if {$power} { lappend body "${name}_pwr = 0; #5 \$display(\"@off $name %b\", ${name}_$out);" }
+        if {$power} { lappend body "${name}_pwr = 0; #5 \$display(\"@off $name %b\", $ov);" }
     }
     lappend tb "initial begin" {*}$body "\$finish;" "end" "endmodule"
     set tbf [file join $::faults tb_${tag}_[expr {$power ? "pp" : "np"}].v]
     set fh [open $tbf w]; puts $fh [join $tb \n]; close $fh
-    set opts [expr {$power ? {-DUSE_POWER_PINS} : {}}]
+    set opts [concat [expr {$power ? {-DUSE_POWER_PINS} : {}}] $defines]
     set vvp [file rootname $tbf].vvp
     exec iverilog -gspecify {*}$opts -o $vvp $vfile $tbf 2>@1
     return [split [exec vvp -n $vvp 2>@1] \n]
 }
 
-# what an Icarus run shows wrong: truth table, delays, power-off output
-proc icarus_check {vfile lib power tag} {
-    if {[catch {icarus $vfile $lib $power $tag} lines]} { return [list "iverilog: [lindex [split $lines \n] 0]"] }
-    set mods [modules $vfile]; set msgs {}; set narcs 0
+# what an Icarus run shows wrong: truth table, delays (none with
+# FUNCTIONAL), power-off outputs
+proc icarus_check {vfile lib power tag {functional 0}} {
+    set defs [expr {$functional ? {-DFUNCTIONAL} : {}}]
+    if {[catch {icarus $vfile $lib $power $tag $defs} lines]} { return [list "iverilog: [lindex [split $lines \n] 0]"] }
+    set mods [modules $vfile]; set lcs [libcells $lib 0.1 0.01]; set msgs {}; set narcs 0
     foreach l $lines {
         if {[regexp {^@tt (\S+) (\S+) (\S+) (\S+)} $l -> m s got want] && $got ne $want} {
-            lappend msgs "$m state $s: X=$got, function gives $want"
-        } elseif {[regexp {^@arc (\S+) (\S+) (\S) (\S+)} $l -> m pin x t]} {
+            lappend msgs "$m state $s: outputs $got, functions give $want"
+        } elseif {[regexp {^@arc (\S+) (\S+) (\S+) (\S+) (\S) (\S+)} $l -> m pin o bits x t]} {
             incr narcs
-            set a [lsearch -inline -index 0 [dict get $mods $m arcs] $pin]
-            set want [lindex $a [expr {$x eq "1" ? 3 : 4}]]
-            if {$want eq "" || round($t * 1000) != round($want * 1000)} { lappend msgs "$m $pin output $x after $t ns, specify $want" }
-        } elseif {[regexp {^@off (\S+) (\S)} $l -> m x] && $x ne "x"} {
+            set ins [lsearch -all -inline -not -exact [dict get $lcs $m inputs] $pin]
+            set s [dict create {*}[concat {*}[lmap p $ins b [split $bits ""] {list $p $b}]]]
+            set d [path_delay [dict get $mods $m] $pin $o $s]
+            set want [expr {$functional ? 0 : [lindex $d [expr {$x eq "1" ? 0 : 1}]]}]
+            if {$want eq "" || round($t * 1000) != round($want * 1000)} { lappend msgs "$m $pin->$o in $bits: output $x after $t ns, [expr {$functional ? "FUNCTIONAL wants 0" : "specify $want"}]" }
+        } elseif {[regexp {^@off (\S+) (\S+)} $l -> m x] && ![regexp {^x+$} $x]} {
             lappend msgs "$m with VPWR=0 gives $x, not x"
         }
     }
     set want 0
-    dict for {m d} $mods { incr want [expr {3 * [llength [dict get $d arcs]]}] }
+    dict for {c lc} $lcs {
+        foreach {o fn} [dict get $lc outputs] { foreach pin [dict get $lc inputs] { incr want [expr {3 * [llength [sensitising $fn [dict get $lc inputs] $pin]]}] } }
+    }
     if {$narcs != $want} { lappend msgs "$narcs arc edges simulated, $want expected" }
     return $msgs
 }
@@ -216,19 +322,19 @@ proc icarus_positional {vfile lib tag template} {
     set body {}
     set power {VPWR 1'b1 VGND 1'b0 VPB 1'b1 VNB 1'b0}
     dict for {name o} [port_orders $vfile $template] {
-        set ins {}; set conn {}
+        set ins {}; set conn {}; set outs {}
         foreach p [dict get $o want] {
             set dk [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($p)/direction"]
             if {[dict exists $power $p]} { lappend conn [dict get $power $p]; continue }
             if {$dk eq ""} { error "$name: port $p is no pin of the Liberty" }
-            if {[dict get $flat $dk] eq "input"} { lappend ins $p; lappend tb "reg ${name}_$p;" } else { set out $p; lappend tb "wire ${name}_$p;" }
+            if {[dict get $flat $dk] eq "input"} { lappend ins $p; lappend tb "reg ${name}_$p;" } else { lappend outs $p; lappend tb "wire ${name}_$p;" }
             lappend conn ${name}_$p
         }
         lappend tb "$name u_$name ([join $conn {, }]);"
-        set fn [dict get $flat [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($out)/function"]]
+        set fns [lmap out $outs {dict get $flat [lsearch -inline -glob [dict keys $flat] "*/cell($name)/pin($out)/function"]}]
         foreach st [nemat::spice::states $ins] {
             dict for {p v} $st { lappend body "${name}_$p = $v;" }
-            lappend body "#5 \$display(\"@pos $name [join [dict values $st] {}] %b [nemat::spice::fn_eval $fn $st]\", ${name}_$out);"
+            lappend body "#5 \$display(\"@pos $name [join [dict values $st] {}] %b [join [lmap fn $fns {nemat::spice::fn_eval $fn $st}] {}]\", {[join [lmap out $outs {string cat ${name}_$out}] ,]});"
         }
     }
     lappend tb "initial begin" {*}$body "\$finish;" "end" "endmodule"
@@ -271,8 +377,10 @@ foreach t [make_var TEMPLATES] {
     }
     foreach power {0 1} {
         set msgs [icarus_check $v_r $lib_r $power $t]
-        check "$t icarus [expr {$power ? "with" : "without"}] USE_POWER_PINS: function and delays" [expr {![llength $msgs]}] [lindex $msgs 0] $v_r
+        check "$t icarus [expr {$power ? "with" : "without"}] USE_POWER_PINS: functions and delays in every sensitising state" [expr {![llength $msgs]}] [lindex $msgs 0] $v_r
     }
+    set msgs [icarus_check $v_r $lib_r 0 ${t}_functional 1]
+    check "$t icarus with FUNCTIONAL: functions, no specify delay" [expr {![llength $msgs]}] [lindex $msgs 0] $v_r
 }
 
 # the row model and tt Liberty, regenerated: the copies below damage them
@@ -289,12 +397,43 @@ puts -nonewline $fh [regsub {=\s*\(\s*[0-9.]+\s*,} $text "= ([format %.3f [expr 
 close $fh
 check "fault row delay changed by 1 ps fails" [expr {[llength [compare $copy $lib_r]] > 0}] "a changed specify delay passed" $copy
 
+# fault: the specify block not guarded by FUNCTIONAL shows its delays under FUNCTIONAL
+set copy [file join $faults unguarded.v]
+set fh [open $copy w]; puts -nonewline $fh [string map {"`ifndef FUNCTIONAL\n    specify" "`ifndef NOT_FUNCTIONAL\n    specify"} $text0]; close $fh
+set msgs [icarus_check $copy $lib_r 0 unguarded 1]
+check "fault row specify not dropped by FUNCTIONAL shows delays" [expr {[lsearch -glob $msgs "* after * ns, FUNCTIONAL wants 0"] >= 0}] "the unguarded copy gave no delay under FUNCTIONAL: {[lrange $msgs 0 1]}" $copy
+
+# faults of a non-unate pair (the first module with conditional paths): one
+# path dropped, one path's condition moved to another state
+set cm ""
+dict for {name m} [modules $v_r] {
+    set ca [lmap a [dict get $m arcs] {expr {[lindex $a 5] ne "" ? $a : [continue]}}]
+    if {[llength $ca] && $cm eq ""} { set cm $name; set carc [lindex $ca 0] }
+}
+if {$cm eq ""} {
+    ok "row has no non-unate arc: no conditional path to damage"
+} else {
+    set line [lsearch -inline -regexp [split $text0 \n] "^\\s*if \\([string map {( \\( ) \\) . \\.} [lindex $carc 5]]\\) \\([lindex $carc 0] "]
+    set copy [file join $faults path_dropped.v]
+    set fh [open $copy w]; puts -nonewline $fh [string map [list $line\n ""] $text0]; close $fh
+    set msgs [compare $copy $lib_r]
+    check "fault row $cm conditional path dropped fails" [expr {[lsearch -glob $msgs "*: no path in state *"] >= 0}] "the copy passed: {$msgs}" $copy
+    set st [cond_state [lindex $carc 5]]
+    set p1 [lindex [dict keys $st] 0]
+    set moved [string map [list "$p1 == 1'b[dict get $st $p1]" "$p1 == 1'b[expr {![dict get $st $p1]}]"] $line]
+    set copy [file join $faults path_moved.v]
+    set fh [open $copy w]; puts -nonewline $fh [string map [list $line $moved] $text0]; close $fh
+    set msgs [compare $copy $lib_r]
+    check "fault row $cm path condition moved to another state fails" [expr {[llength $msgs] > 0}] "the copy passed" $copy
+}
+
 # gate: a Liberty delay at an exact half picosecond, written by the writer,
 # passes (the writer's rounding, not a 0.5 ps tolerance)
 set m [dict get [modules $v_r] [lindex [dict keys [modules $v_r]] 0]]
 lassign [lindex [dict get $m arcs] 0] pin - out r
 set cell [lindex [dict keys [modules $v_r]] 0]
-set lv [lib_at [libflat $lib_r] $cell $out $pin cell_rise [dict get $m slew] [dict get $m load]]
+set g [lsearch -inline -index 0 [lmap g [dict get [libcells $lib_r [dict get $m slew] [dict get $m load]] $cell groups] {expr {[lindex $g 1] eq $out ? $g : [continue]}}] $pin]
+set lv [lindex $g 4]
 set fh [open $lib_r]; set text [read $fh]; close $fh
 set half [format %.10f [expr {$r + 0.0005}]]
 set libcopy [file join $faults half_ps.lib]
