@@ -9,17 +9,26 @@
 #   passes, 0.49 fF fails), rise and fall differ (a full-swing charge method
 #   would make them equal), and capacitance is their mean;
 # - one leakage_power per input state, cell_leakage_power their mean;
-# - timing_sense of each arc as the function gives (A_N negative, B positive);
+# - per output and input, the timing groups the function gives: a unate pair
+#   one group of its sense (and2b_1: A_N negative, B positive), a non-unate
+#   pair (fa_1's SUM) one positive_unate and one negative_unate group, each
+#   with `when` and `sdf_cond` of the first state of the other inputs that
+#   gives its sense; an internal_power group for each timing group (same
+#   related pin and when);
 # - a cell_footprint of our own (the cell name less its drive, no kit name);
 # - units, thresholds and operating conditions as the kit's Liberty of the
 #   same corner, and the cell, pin and timing groups hold the same attributes
 #   as the kit's cell its description names (cells/<cell>.tcl `kit`, through
-#   `cells`; never a name made from our cell's name).
+#   `cells`; never a name made from our cell's name): an output pin as the
+#   kit's output of its name (else the kit's first), a non-unate group as
+#   the kit's timing group plus when and sdf_cond.
 # Gate cases on damaged copies of the committed row tt file (they test the
 # checks themselves): the cell renamed nemat_row__and2_1 (a kit cell's name,
 # but no description) fails; a capacitance of 0.49 fF fails and one of
 # exactly 0.5 fF passes (rise and fall), an N/A fails, a table row one value
-# short fails, a flipped timing sense fails, the kit's footprint fails.
+# short fails, a flipped timing sense fails, the kit's footprint fails; and
+# where the file has a non-unate pair: a group's when moved to another state
+# fails, a group without its sdf_cond fails.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 lappend auto_path [file join $::root tcl]
 package require nemat
@@ -114,8 +123,7 @@ proc problems {lib corner template} {
             if {[attr [lindex $pin 3] direction] eq "input"} { lappend inputs $pin } else { lappend outs $pin }
         }
         set kin [lindex [lsearch -all -inline -index 1 $kcell pin] 0 3]
-        set kout [lindex [lmap q [all $kcell pin] {expr {[attr [lindex $q 3] direction] eq "output" ? $q : [continue]}}] 0 3]
-        set ktim [lindex [all $kout timing] 0 3]
+        set kouts [lmap q [all $kcell pin] {expr {[attr [lindex $q 3] direction] eq "output" ? $q : [continue]}}]
         foreach pin $inputs {
             set pn [lindex $pin 2 0]; set pb [lindex $pin 3]
             if {[names $pb] ne [names $kin]} { lappend p "$cn $pn: attributes {[names $pb]}, kit {[names $kin]}" }
@@ -135,14 +143,29 @@ proc problems {lib corner template} {
         set innames [lmap q $inputs {lindex $q 2 0}]
         foreach o $outs {
             set on [lindex $o 2 0]; set ob [lindex $o 3]
+            set kq [lsearch -inline -index {2 0} $kouts $on]
+            set kout [lindex [expr {$kq ne "" ? $kq : [lindex $kouts 0]}] 3]
+            set ktim [lindex [all $kout timing] 0 3]
             if {[names $ob] ne [names $kout]} { lappend p "$cn $on: attributes {[names $ob]}, kit {[names $kout]}" }
-            set arcs [nemat::spice::arcs [attr $ob function] $innames]
-            if {[llength [all $ob timing]] != [dict size $arcs]} { lappend p "$cn $on: [llength [all $ob timing]] timing groups for [dict size $arcs] inputs" }
+            set arcs [nemat::spice::arcs [dict create $on [attr $ob function]] $innames]
+            if {[llength [all $ob timing]] != [dict size $arcs]} { lappend p "$cn $on: [llength [all $ob timing]] timing groups for the function's [dict size $arcs] arcs" }
+            set seen {}
             foreach t [all $ob timing] {
-                set tb [lindex $t 3]; set rel [attr $tb related_pin]
-                if {[names $tb] ne [names $ktim]} { lappend p "$cn $on $rel: timing attributes {[names $tb]}, kit {[names $ktim]}" }
-                if {![dict exists $arcs $rel] || [attr $tb timing_sense] ne [dict get $arcs $rel sense]} {
-                    lappend p "$cn $rel: timing_sense [attr $tb timing_sense], the function gives [expr {[dict exists $arcs $rel] ? [dict get $arcs $rel sense] : {no arc}}]"
+                set tb [lindex $t 3]; set rel [attr $tb related_pin]; set sense [attr $tb timing_sense]
+                set id "$rel $on $sense"
+                set cond [expr {[dict exists $arcs $id] && [dict get $arcs $id conditional]}]
+                set want [expr {$cond ? [lsort -unique [concat [names $ktim] sdf_cond when]] : [names $ktim]}]
+                if {[names $tb] ne $want} { lappend p "$cn $on $rel: timing attributes {[names $tb]}, kit {$want}" }
+                if {![dict exists $arcs $id]} {
+                    lappend p "$cn $rel->$on: timing_sense $sense, the function gives [lmap a [dict values $arcs] {expr {[dict get $a pin] eq $rel ? [dict get $a sense] : [continue]}}]"
+                    continue
+                }
+                if {$id in $seen} { lappend p "$cn $rel->$on: two $sense groups" }
+                lappend seen $id
+                set w [expr {$cond ? [nemat::liberty::when [dict get $arcs $id side]] : ""}]
+                set sc [expr {$cond ? [nemat::liberty::sdf_cond [dict get $arcs $id side]] : ""}]
+                if {[attr $tb when] ne $w || [attr $tb sdf_cond] ne $sc} {
+                    lappend p "$cn $rel->$on $sense: when '[attr $tb when]' sdf_cond '[attr $tb sdf_cond]', the function's first state of that sense gives '$w' '$sc'"
                 }
                 foreach k {cell_rise cell_fall rise_transition fall_transition} {
                     set tt [all $tb $k]
@@ -150,6 +173,9 @@ proc problems {lib corner template} {
                     lappend p {*}[table_problems [lindex $tt 0] $::slews $::loads "$cn $rel $k"]
                 }
             }
+            set tkeys [lsort [lmap t [all $ob timing] {list [attr [lindex $t 3] related_pin] [attr [lindex $t 3] when]}]]
+            set pkeys [lsort [lmap t [all $ob internal_power] {list [attr [lindex $t 3] related_pin] [attr [lindex $t 3] when]}]]
+            if {$tkeys ne $pkeys} { lappend p "$cn $on: internal_power groups {$pkeys}, timing groups {$tkeys}" }
             foreach ip [all $ob internal_power] {
                 foreach k {rise_power fall_power} {
                     set tt [all [lindex $ip 3] $k]
@@ -210,18 +236,32 @@ set c tt_025C_1v80
 set lib [file join $::root lib row nemat_row__$c.lib]
 if {[file exists $lib]} {
     set cases {}
-    foreach {pin which} {A_N r B f} {
+    set c0 [lindex [all [lindex [nemat::liberty::parse $lib] 0 3] cell] 0]
+    set cn0 [lindex $c0 2 0]
+    set ins0 [lmap q [all [lindex $c0 3] pin] {expr {[attr [lindex $q 3] direction] eq "input" ? [lindex $q 2 0] : [continue]}}]
+    set kfp [regsub {_[0-9]+$} [kit_name row $cn0] ""]
+    foreach pin [lrange $ins0 0 1] which {r f} {
         set w [dict get {r rise f fall} $which]
         lappend cases ${w}_cap_0.49fF [cap_copy $lib ${w}_cap_0.49fF $pin $which 0.00049] "*$pin: ${w}_capacitance*< 0.0005 pF"
         lappend cases ${w}_cap_0.50fF [cap_copy $lib ${w}_cap_0.50fF $pin $which 0.0005] ""
     }
-    foreach {name re sub want} {
-        n_a {(cell_rise \(.*?values\(")[0-9.]+,} {\1N/A,} "*value 'N/A'"
-        short_row {(cell_fall \(.*?values\("[0-9.]+), [0-9.]+,} {\1,} "*a row of 2 values, 3 wanted"
-        sense_flipped {negative_unate} {positive_unate} "*timing_sense positive_unate, the function gives negative_unate"
-        kit_footprint {cell_footprint : "[^"]*"} {cell_footprint : "sky130_fd_sc_hd__and2b"} "*footprint 'sky130_fd_sc_hd__and2b'"
-        named_as_kit_and2_1 {cell \("nemat_row__and2b_1"\)} {cell ("nemat_row__and2_1")} "nemat_row__and2_1: no description cells/and2_1.tcl"
-    } { lappend cases $name [damaged $lib $name $re $sub] $want }
+    foreach {name re sub want} [list \
+        n_a {(cell_rise \(.*?values\(")[0-9.]+,} {\1N/A,} "*value 'N/A'" \
+        short_row {(cell_fall \(.*?values\("[0-9.]+), [0-9.]+,} {\1,} "*a row of 2 values, 3 wanted" \
+        sense_flipped {(timing_sense : ")negative_unate} {\1positive_unate} "*timing_sense positive_unate, the function gives*" \
+        kit_footprint {cell_footprint : "[^"]*"} "cell_footprint : \"$kfp\"" "*footprint '$kfp'" \
+        named_as_kit_and2_1 "cell \\(\"$cn0\"\\)" {cell ("nemat_row__and2_1")} "nemat_row__and2_1: no description cells/and2_1.tcl"] {
+        lappend cases $name [damaged $lib $name $re $sub] $want
+    }
+    # a non-unate pair's group: its when moved to another state, its sdf_cond dropped
+    set text [slurp $lib]
+    if {[regexp {\n(\s*)when : "([^"]*)";\n\s*\}\n\s*timing \(\)} $text -> - w0] || [regexp {sdf_cond : "[^"]*";\n(?:[^\n]*\n){2}\s*when : "([^"]*)";} $text -> w0]} {
+        set w1 [string map {! ~} $w0]; set w1 [regsub -all {~(\w+)} $w1 {@\1}]; set w1 [regsub -all {(^|&)(\w+)} $w1 {\1!\2}]; set w1 [string map {@ ""} $w1]
+        lappend cases when_moved [damaged $lib when_moved "(sdf_cond : \"\[^\"\]*\";\n(?:\[^\n\]*\n)\{2\}\\s*when : \")[string map {! \\! & \\&} $w0]\"" "\\1$w1\""] "*when '$w1'*, the function's first state of that sense gives *"
+        lappend cases sdf_cond_dropped [damaged $lib sdf_cond_dropped {\n\s*sdf_cond : "[^"]*";} ""] "*timing attributes {*}, kit {*sdf_cond*}"
+    } else {
+        ok "gate row: no non-unate pair in $lib (no when or sdf_cond to damage)"
+    }
     foreach {name copy want} $cases {
         set p [problems $copy $c row]
         if {$want ne ""} {

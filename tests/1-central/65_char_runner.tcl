@@ -4,9 +4,12 @@
 # deck, with one thread (.spiceinit), gmin 1e-15, and the models loaded once
 # from a pruned file built in build/ from the kit's combined library, holding
 # only the device subcircuits the netlist uses; the deck alters parameters in
-# a .control loop; every figure record is there: per input of the cell's
-# function, a 3x3 grid of its arc, one capacitance and 3 input-pin energies,
-# and one leakage per input state.
+# a .control loop; every figure record is there: per arc a 3x3 grid (per
+# output and input, one arc for each sense the input can give the output:
+# two for a non-unate pair such as fa_1's A->SUM), per input one
+# capacitance and, where a state of the other inputs holds every output, 3
+# input-pin energies (none for fa_1's inputs), and one leakage per input
+# state.
 # Bad input (on row and2b_1's extraction: the runner itself) gets one line
 # naming the file and the item, exit status 1, and leaves an earlier output
 # untouched: a netlist without pin B, a function naming a pin the netlist
@@ -25,11 +28,44 @@ proc fn_inputs {fn} {
     return [lsort -unique $ins]
 }
 
-# the figure records a run of a one-output function must give: per input a
-# 3x3 arc grid, a capacitance and 3 input-pin energies; a leakage per state
+# value of a function's output expression e in state s (dict pin -> 0/1)
+proc value {e s} {
+    dict for {p v} $s { regsub -all "\\m$p\\M" $e $v e }
+    expr [string map {! " !" & " & " | " | " ^ " ^ "} $e] ? 1 : 0
+}
+
+# every state of a list of pins (dicts)
+proc all_states {pins} {
+    set out [list {}]
+    foreach p $pins { set out [concat {*}[lmap s $out {list [dict replace $s $p 0] [dict replace $s $p 1]}]] }
+    return $out
+}
+
+# the figure records a run of a function {out expr ...} must give: per arc
+# (output, input, sense) a 3x3 grid; per input a capacitance and, where a
+# state holds every output, 3 input-pin energies; a leakage per state
 proc want_records {fn} {
-    set n [llength [fn_inputs $fn]]
-    return [expr {$n * (3 * 3 + 1 + 3) + (1 << $n)}]
+    set ins [fn_inputs $fn]
+    set n 0
+    foreach p $ins {
+        set others [lsearch -all -inline -not -exact $ins $p]
+        set hold 0
+        foreach s [all_states $others] {
+            set moved 0
+            foreach {o e} $fn { if {[value $e [dict replace $s $p 0]] != [value $e [dict replace $s $p 1]]} { set moved 1 } }
+            if {!$moved} { set hold 1 }
+        }
+        incr n [expr {1 + ($hold ? 3 : 0)}]
+        foreach {o e} $fn {
+            set senses {}
+            foreach s [all_states $others] {
+                set lo [value $e [dict replace $s $p 0]]; set hi [value $e [dict replace $s $p 1]]
+                if {$lo != $hi} { lappend senses $hi }
+            }
+            incr n [expr {9 * [llength [lsort -unique $senses]]}]
+        }
+    }
+    return [expr {$n + (1 << [llength $ins])}]
 }
 
 # what breaks the runner's contract in one run of cell c of template t at corner k
@@ -58,7 +94,6 @@ proc runner_problems {t c k} {
         if {$subs ne $used} { lappend p "model subcircuits {$subs}, netlist uses {$used}" }
     }
     set fn [dict get $::cells $c function]
-    if {[llength $fn] != 2} { lappend p "function {$fn}: the record count is known for one output only" }
     set nrec [llength [regexp -all -inline -line {^@R } $log]]
     if {$nrec != [want_records $fn]} { lappend p "$nrec figure records, [want_records $fn] expected" }
     return $p
