@@ -1,5 +1,6 @@
 // nemat_row.v: functional models with specify delays, written by
 // nemat::verilog from nemat_row__tt_025C_1v80.lib (nemat_row__tt_025C_1v80); do not edit.
+// Define FUNCTIONAL to drop the specify blocks, as with the kit's models.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -22,20 +23,24 @@ module nemat_row__and2b_1 (
     input  VNB;
     wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);
 `else
+`ifndef FUNCTIONAL
     supply1 VPWR;
     supply0 VGND;
     supply1 VPB;
     supply0 VNB;
+`endif
     wire   pwrgood = 1'b1;
 `endif
     wire   fn_X = (~A_N & B);
     buf    buf0 (X, pwrgood ? fn_X : 1'bx);
 
+`ifndef FUNCTIONAL
     specify
         // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
         (A_N -=> X) = (0.281, 0.216);
         (B +=> X) = (0.197, 0.217);
     endspecify
+`endif
 endmodule
 `endcelldefine
 

@@ -3,13 +3,27 @@
    (ss, 100 C, 1.6 V), with the kit's ngspice settings
    (libs.tech/combined/spinit: ngbehavior=hsa) and one thread.
    Input: linear ramp, 0-100% = slew/0.6. Delay 50%-50%, transition 20%-80%.
-   Internal power (pJ) of an input pin: energy from VPWR and VPB over an
-   edge of the pin with the output held (side inputs controlling); of an
-   output edge: energy from VPWR and VPB over the edge, less the related
-   pin's internal power for the same input edge and slew, less half C V^2
-   of the load (the kit's convention; switching_power_split_model).
+   Arcs: per output and input, one timing group measured in the first state of
+   the other inputs (first pin slowest, 0 before 1) in which the input switches
+   the output; a non-unate output (a sum) one positive_unate and one
+   negative_unate group per input, each measured in the first state that gives
+   it and carrying that state as when and sdf_cond. An output that a timing
+   group does not measure is loaded with 0.0005 pF.
+   Internal power (pJ): the supply energy (VPWR and VPB) of each input edge is
+   carried once. An input pin's internal_power is the energy of its edge in the
+   first state in which the edge switches no output; a pin that switches an
+   output on every edge (every input of a full adder) has none, and all of its
+   edges' energy is in the output groups. An output group's energy is that of
+   its edge less the related pin's internal power for the same input edge and
+   slew, less half C V^2 of each output load (the kit's convention;
+   switching_power_split_model). Where one edge switches k outputs (SUM and
+   COUT together), each group takes its own output's load-dependent part and 1/k
+   of the edge's energy with every output at 0.0005 pF: P(C) = E(C) - C/2 V^2
+   - (k-1) Cr/2 V^2 - (k-1)/k (E(Cr) - k Cr/2 V^2), Cr = 0.0005 pF, so the groups
+   of one edge, the pin's power and half C V^2 of each load sum to its energy.
    Input capacitance: the pin driven through 10000 ohm at 0.1 ns slew,
-   side inputs non-controlling, 0.01 pF load; its 50% lag compared with
+   the other inputs in the first state in which it switches an output, every
+   output at 0.01 pF; its 50% lag compared with
    known capacitors through the same resistor. Leakage: operating point,
    gmin 1e-15, power from VPWR and VPB per input state; cell_leakage_power
    is their mean. */
@@ -94,16 +108,16 @@ library ("nemat_slice__ss_100C_1v60") {
             when : "!A_N&B";
         }
         leakage_power () {
-            value : 0.0081623200;
+            value : 0.0081623600;
             when : "A_N&!B";
         }
         leakage_power () {
-            value : 0.0081907600;
+            value : 0.0081907900;
             when : "A_N&B";
         }
         area : 7.4800000000;
         cell_footprint : "nemat_slice__and2b";
-        cell_leakage_power : 0.0090533950;
+        cell_leakage_power : 0.0090534125;
         driver_waveform_fall : "ramp";
         driver_waveform_rise : "ramp";
         pg_pin ("VGND") {

@@ -95,13 +95,13 @@ fall_power plus A_N's pin rise_power plus fall_power, halved.
 | 0 | 0 | 2.8212 |
 | 0 | 1 | 8.3804 |
 | 1 | 0 | 6.7736 |
-| 1 | 1 | 6.8247 |
+| 1 | 1 | 6.8248 |
 
 Power from VPWR and VPB at the operating point of each input state.
 
 ## Against the row version: nemat_row__and2b_1
 
-The change in area (LEF SIZE) and in the main arc's delay at input
+The change in area (LEF SIZE) and in the compared arcs' delays at input
 slew 100 ps (20-80%) and load 10 fF; both versions extracted by Magic with
 parasitic C and R and characterised on the same ngspice bench
 (nemat::spice, scripts/characterise.tcl) at tt_025C_1v80 (tt, 25 C, 1.8 V).
