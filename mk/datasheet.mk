@@ -11,7 +11,7 @@
 #      rewritten from its unmet.rows by one recipe (unmet-rows), never by two
 #      jobs at once
 #   build/<T>/<cell>/bench/grid_<corner>/figures.txt   the independent bench
-#       over the whole slew x load grid of the main arc (tests/bench/run_grid.tcl)
+#       over the whole slew x load grid of the compared arcs (tests/bench/run_grid.tcl)
 # Cells come from CELLS_<T>, templates from TEMPLATES.
 DATASHEET_PKG := tcl/nemat/nemat.tcl tcl/nemat/datasheet.tcl tcl/nemat/liberty.tcl tcl/nemat/lef.tcl tcl/nemat/spice.tcl
 DATASHEET_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -52,8 +52,8 @@ datasheets/$(1)/$(2).md: build/$(1)/$(2)/datasheet/$(2).md
 datasheets/$(1)/$(2).png: build/$(1)/$(2)/datasheet/$(2).png
 	@mkdir -p $$(@D) && cp $$< $$@
 
-build/$(1)/$(2)/bench/grid_$(CHAR_REPORT_CORNER)/figures.txt: build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC)
-	tclsh tests/bench/run_grid.tcl $$< nemat_$(1)__$(2) $(CHAR_REPORT_CORNER) $$(@D)
+build/$(1)/$(2)/bench/grid_$(CHAR_REPORT_CORNER)/figures.txt: build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC) cells/$(2).tcl cells/$(2).cdl
+	tclsh tests/bench/run_grid.tcl $$< nemat_$(1)__$(2) $(CHAR_REPORT_CORNER) $$(@D) -arcs '$(CELL_COMPARE_$(2))'
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call datasheet_cell,$t,$c))))
 
