@@ -90,9 +90,12 @@ for what it needs):
 Adding a cell is adding two files, `cells/<cell>.tcl` (the description) and
 `cells/<cell>.cdl` (its hand-written schematic): nothing in the Makefile or
 `mk/` names a cell. The cell list, each output's Liberty function (the
-description's `function`, e.g. `function {X (!A_N&B)}`) and the nearest kit
-cell its datasheet compares with (`kit sky130_fd_sc_hd__and2b_1`) are read from
-the descriptions into `build/cells.mk` by `scripts/cells_mk.tcl`. A
+description's `function`, e.g. `function {X (!A_N&B)}`, or for two outputs
+`function {COUT ((A&B)|(A&CIN)|(B&CIN)) SUM (A^B^CIN)}`), the nearest kit
+cell its datasheet compares with (`kit sky130_fd_sc_hd__and2b_1`) and the
+arcs it compares, input then output (`compare {A SUM CIN COUT}`; by default
+the first input to the first output) are read from the descriptions into
+`build/cells.mk` by `scripts/cells_mk.tcl`. A
 description key the template does not know (`lil` for `li1`) and a malformed
 CDL line (a missing terminal, a bad number, a device model our templates do
 not draw) stop the build with one line naming the file, the item or line,
@@ -105,11 +108,27 @@ and what is wrong, before anything is drawn.
 
 Each cell has a one-page datasheet, `datasheets/<template>/<cell>.md`, with a
 picture of its layout beside it (`<cell>.png`, KLayout with the kit's layer
-properties): function and truth table, pins, size, the main arc's tables at
-tt, energy per output edge, leakage per input state, and its figures against
-the kit cell (a row cell; both Magic-extracted and run on one bench) or
-against its row version (a slice: area and main-arc delay). Figures not yet
-met are rows of `UNMET.md`, each naming its datasheet.
+properties): functions and truth table (every output), pins, size, the
+compared arcs' tables at tt (a non-unate pair, such as a sum's, as its
+positive and negative Liberty groups, `A->SUM+` and `A->SUM-`), energy per
+output edge, leakage per input state, and its figures against the kit cell
+(a row cell; both Magic-extracted and run on one bench) or against its row
+version (a slice: area and the compared arcs' delays). Figures not yet met
+are rows of `UNMET.md`, each naming its datasheet.
+
+Liberty: per output and input one timing group, or for a non-unate output
+(a sum) one positive_unate and one negative_unate group, each measured in
+the first state of the other inputs that gives it and carrying that state
+as `when` and `sdf_cond`; internal power per group. The energy of an input
+edge is carried once: by the input pin's internal power where a state of
+the other inputs holds every output (and2b_1), otherwise (every input of a
+full adder) all of it by the output groups, an edge that moves k outputs
+split into each output's own load-dependent part plus 1/k of the rest at
+the reference load (0.5 fF); the Liberty header states it, and the bench
+checks that the groups of each such edge add up to its energy. The Verilog
+models carry a conditional path per sensitising state for a non-unate arc
+and drop their specify blocks (and unused supply nets) under `FUNCTIONAL`,
+as the kit's models do.
 
 ## Sign-off, per cell
 
@@ -145,6 +164,9 @@ met are rows of `UNMET.md`, each naming its datasheet.
   an mcon.
 - Liberty area = LEF SIZE, limits within the characterised grid; pg_pins,
   supply pins and Verilog port order as the kit cell's.
+- OpenSTA reads each Liberty; Yosys reads the Verilog with `read_slang
+  -DFUNCTIONAL` (every output its function in every state) and the Liberty
+  with `read_liberty -lib` beside the kit's (`hierarchy -check` clean).
 - The independent bench (`tests/bench/`, its own decks and Liberty reader)
   checks every Liberty entry type and every datasheet figure.
 - Each committed datasheet equals the regenerated one within the Liberty
