@@ -66,7 +66,8 @@ proc spice_values {fig cellname n} {
     set out {}
     for {set i 0} {$i < $n} {incr i} {
         set k [list func $cellname $i]
-        lappend out [expr {[dict exists $fig $k] ? [dict get $fig $k] : "missing"}]
+        # (not through expr, which would read a word such as 01 as a number)
+        if {[dict exists $fig $k]} { lappend out [dict get $fig $k] } else { lappend out missing }
     }
     return $out
 }

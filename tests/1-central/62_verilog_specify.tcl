@@ -47,7 +47,10 @@ proc cond_state {cond} {
 proc modules {vfile} {
     set fh [open $vfile]; set text [read $fh]; close $fh
     set out [dict create]
-    foreach {all name body} [regexp -all -inline {module\s+(\w+)\s*\((.*?)endmodule} $text] {
+    foreach {at nm} [regexp -all -inline -indices {\mmodule\s+(\w+)} $text] {
+        set name [string range $text {*}$nm]
+        set e [string first endmodule $text [lindex $at 1]]
+        set body [string range $text [lindex $at 1]+1 [expr {$e < 0 ? "end" : $e - 1}]]
         set m [dict create arcs {}]
         if {[regexp {from the (\S+) Liberty at ([0-9.]+) ps / ([0-9.]+) fF} $body -> c s l]} {
             dict set m corner $c; dict set m slew [expr {$s / 1000.0}]; dict set m load [expr {$l / 1000.0}]

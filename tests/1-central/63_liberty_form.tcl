@@ -255,9 +255,12 @@ if {[file exists $lib]} {
     }
     # a non-unate pair's group: its when moved to another state, its sdf_cond dropped
     set text [slurp $lib]
-    if {[regexp {\n(\s*)when : "([^"]*)";\n\s*\}\n\s*timing \(\)} $text -> - w0] || [regexp {sdf_cond : "[^"]*";\n(?:[^\n]*\n){2}\s*when : "([^"]*)";} $text -> w0]} {
-        set w1 [string map {! ~} $w0]; set w1 [regsub -all {~(\w+)} $w1 {@\1}]; set w1 [regsub -all {(^|&)(\w+)} $w1 {\1!\2}]; set w1 [string map {@ ""} $w1]
-        lappend cases when_moved [damaged $lib when_moved "(sdf_cond : \"\[^\"\]*\";\n(?:\[^\n\]*\n)\{2\}\\s*when : \")[string map {! \\! & \\&} $w0]\"" "\\1$w1\""] "*when '$w1'*, the function's first state of that sense gives *"
+    if {[regexp {timing_type : "combinational";\n\s*when : "([^"]*)";} $text -> w0]} {
+        set lits [split $w0 &]
+        set l0 [lindex $lits 0]
+        set w1 [join [lreplace $lits 0 0 [expr {[string index $l0 0] eq "!" ? [string range $l0 1 end] : "!$l0"}]] &]
+        lappend cases when_moved [damaged $lib when_moved {(timing_type : "combinational";\n\s*when : ")[^"]*"} "\\1[string map {& \\&} $w1]\""] \
+            "*when '$w1' sdf_cond *, the function's first state of that sense gives *"
         lappend cases sdf_cond_dropped [damaged $lib sdf_cond_dropped {\n\s*sdf_cond : "[^"]*";} ""] "*timing attributes {*}, kit {*sdf_cond*}"
     } else {
         ok "gate row: no non-unate pair in $lib (no when or sdf_cond to damage)"

@@ -54,8 +54,12 @@ proc lib_cells {lib} {
 # SIZE of every macro of a LEF file in nm: dict macro -> {w h}
 proc lef_sizes {lef} {
     set out [dict create]
-    foreach {- m w h} [regexp -all -inline {MACRO\s+(\S+)\s.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [slurp $lef]] {
-        dict set out $m [list [expr {round($w * 1000)}] [expr {round($h * 1000)}]]
+    # one macro at a time (a regexp over the whole file would take the
+    # last SIZE for the first MACRO)
+    foreach part [lrange [split [regsub -all {\nMACRO\s} \n[slurp $lef] \x01] \x01] 1 end] {
+        if {[regexp {^(\S+)\s.*\mSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $part -> m w h]} {
+            dict set out $m [list [expr {round($w * 1000)}] [expr {round($h * 1000)}]]
+        }
     }
     return $out
 }
