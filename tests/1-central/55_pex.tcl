@@ -10,7 +10,9 @@
 # Fault cases per pair damage copies in build/<T>/<cell>/ext/faults/ and must
 # be caught by the same checks: the first two ports swapped, no caps, no
 # resistors, the first device dropped, the first device twice as wide; in
-# ngspice, ours with its first two signal inputs swapped on the subckt line.
+# ngspice, ours with the two pins swapped on the subckt line whose exchange
+# changes the function (CELL_SWAP_<cell>: and2b_1's A_N and B; fa_1's
+# inputs are symmetric, so its COUT and SUM).
 # Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
@@ -300,12 +302,13 @@ proc check_faults {t c name ours dir} {
     }
 }
 
-# ngspice: ours, the kit's, and ours with its first two signal inputs swapped on the subckt line
-proc check_sim {t c name ours kit_cell kit dir fn} {
+# ngspice: ours, the kit's, and ours with the pins of `swap` (a pair whose
+# exchange changes the function) swapped on the subckt line
+proc check_sim {t c name ours kit_cell kit dir fn swap} {
     set inputs [signal_inputs $c $fn]
     set where build/$t/$c/ext/faults/pex_sim.log
-    if {[llength $inputs] < 2} { fail "$t/$c fault_sim_ports_swapped" "fewer than two signal inputs ({$inputs})" cells/$c.cdl; return }
-    lassign $inputs i1 i2
+    if {[llength $swap] != 2} { fail "$t/$c fault_sim_ports_swapped" "no pair of pins whose exchange changes the function ({$swap})" build/cells.mk; return }
+    lassign $swap i1 i2
     set sw [lmap q [cdl_pins $c] {expr {$q eq $i1 ? $i2 : $q eq $i2 ? $i1 : $q}}]
     set swapped [damage $ours $dir/sim_swapped.spice {} {} \
         [list "^\\.subckt $name .*\$" ".subckt ${name}_swapped [join $sw]"]]
@@ -337,6 +340,6 @@ foreach p [pairs] {
     file delete -force $dir; file mkdir $dir
     check_netlists $t $c $name $ours $kit_cell $kit
     check_faults $t $c $name $ours $dir
-    check_sim $t $c $name $ours $kit_cell $kit $dir $fn
+    check_sim $t $c $name $ours $kit_cell $kit $dir $fn [dict get $facts $c swap]
 }
 done
