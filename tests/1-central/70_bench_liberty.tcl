@@ -23,7 +23,9 @@
 # output (fa_1); for a non-unate pair its two groups' tables exchanged, their
 # when exchanged, their internal power exchanged; an edge's arcs each given
 # the whole edge's energy; and the gate cases: every checked delay 6% over
-# and 6% under.
+# and 6% under, and one value of every other numeric entry type just past
+# its gate on each side (transitions, energies, energy sums 6% for 5%;
+# capacitances 4% for 3%; leakage 6% for 5%).
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench libcheck.tcl]
 
@@ -134,6 +136,25 @@ proc bench_checks {t c corner} {
         }
         check "$tag gate: each of $n checked delays 6% $word fails the 5% gate" [expr {$n > 0 && $missed eq ""}] \
             "not caught: [join $missed {; }]" $fdir/gate
+    }
+
+    # every other gate, one value just past it on each side (tolerances in
+    # libcheck.tcl): transitions and energies 6% for 5%, capacitances 4% for
+    # 3%, leakage 6% for 5%, an edge's energy sum 6% for 5%
+    if {[catch {libcheck::gate_more $lib $cell $fig $items [file join $fdir gate_more]} more]} {
+        fail "$tag gate copies (other entries)" "could not damage a copy: $more" $where
+        set more {}
+    }
+    foreach g $more {
+        lassign $g name f key
+        lassign $key e w
+        if {$e ni $::entries} continue
+        if {$f eq ""} { fail "$tag gate $e" $name $where; continue }
+        set hit 0
+        foreach i [libcheck::new_failures $items [libcheck::compare $f $cell $fig $corner] $e] {
+            if {[dict get $i where] eq $w} { set hit 1 }
+        }
+        check "$tag gate: $name fails" $hit "the copy passed the gate" $f
     }
 
     # the committed copy passes the same comparison

@@ -622,3 +622,94 @@ proc libcheck::gate_copies {path cellname fig dir {pct 6}} {
     }
     return $out
 }
+
+# gate copies of every other numeric entry type: one value each, just past
+# its gate on each side (delays and transitions 6% for 5%, energies 6% for
+# 5%, capacitances 4% for 3%, leakage 6% for 5%, an edge's energy sum 6%
+# for 5%), at an item whose bench value puts the relative gate above the
+# absolute floor; list of {name file {entry where}}
+proc libcheck::gate_more {path cellname fig items dir} {
+    file mkdir $dir
+    set lib [libread::read $path]
+    set u [libread::units $lib]
+    set cell [libread::child $lib cell $cellname]
+    set out {}; set n 0
+    set pcts {rise_transition 6 fall_transition 6 rise_power 6 fall_power 6 rise_capacitance 4 fall_capacitance 4 leakage_power 6 energy_sum 6}
+    dict for {e pct} $pcts {
+        # passing items where the relative gate binds (pct-1 points of the
+        # bench value reach the tolerance, the absolute floor lies below it)
+        set cands [lmap i $items {expr {[dict get $i entry] eq $e && [dict get $i pass] && [string is double -strict [dict get $i bench]]
+            && ($pct - 1) / 100.0 * abs([dict get $i bench]) >= [tol $e [dict get $i bench]] ? $i : [continue]}}]
+        if {![llength $cands]} { lappend out [list "$e: no item whose gate is relative" "" [list $e ""]]; continue }
+        set i [lindex $cands 0]
+        set where [dict get $i where]
+        foreach sign {+1 -1} word {over under} {
+            set f [file join $dir more[incr n].lib]
+            set factor [expr {1 + $sign * $pct / 100.0}]
+            if {[catch {gate_edit $lib $u $cell $e $where $factor $fig} ed]} { lappend out [list "$e $where: $ed" "" [list $e $where]]; continue }
+            libread::edit $path $f $ed
+            lappend out [list "$e $where $pct% $word" $f [list $e $where]]
+        }
+    }
+    return $out
+}
+
+# the edit scaling the Liberty value behind item (entry, where) by factor
+proc libcheck::gate_edit {lib u cell e where factor fig} {
+    switch -glob -- $e {
+        *_transition - rise_power - fall_power {
+            foreach o [dict keys $bench::outputs] {
+                foreach kind {timing internal_power} {
+                    foreach g [groups [libread::child $cell pin $o] $kind] {
+                        lassign $g p when node
+                        foreach pt [points $fig] {
+                            lassign $pt slew load
+                            if {[where $p $o $when $slew $load] ne $where} continue
+                            set ts [libread::children $node $e]
+                            if {[llength $ts] != 1} continue
+                            lassign [at $lib $u [lindex $ts 0] $slew $load] v i j
+                            return [list [scale_cell [lindex $ts 0] $i $j $factor]]
+                        }
+                    }
+                }
+            }
+            # an input pin's (1-D) power: "<pin> (input) <slew>ps"
+            if {[regexp {^(\S+) \(input\) ([0-9.eE+-]+)ps$} $where -> p s]} {
+                set ip [lindex [libread::children [libread::child $cell pin $p] internal_power] 0]
+                set t [libread::child $ip $e]
+                set tb [libread::table $t]
+                set k [find_index [dict get $tb index_1] [dict get $u time] [expr {$s * 1e-12}]]
+                return [list [scale_cell $t 0 $k $factor]]
+            }
+        }
+        *_capacitance { return [list [scale_attr [libread::child $cell pin $where] $e $factor]] }
+        leakage_power {
+            foreach g [libread::children $cell leakage_power] {
+                set s [group_state_all [libread::attr $g when]]
+                if {[join [lmap {q v} $s {string cat $q = $v}] " "] eq $where} { return [list [scale_attr $g value $factor]] }
+            }
+        }
+        energy_sum {
+            # one group of the edge moved by (factor-1) of the edge's whole energy
+            foreach k [dict keys $fig {sum *}] {
+                lassign $k - p sb slew o0 load dir
+                set s [dict create {*}[concat {*}[lmap q [lsearch -all -inline -not -exact $bench::inputs $p] b [split $sb ""] {list $q $b}]]]
+                set w "$p [expr {$dir eq "rise" ? "rising" : "falling"}] at [bench::bits $s] [bench::num [expr {$slew * 1e12}]]ps, $o0 [bench::num [expr {$load * 1e15}]]fF"
+                if {$w ne $where} continue
+                set pos [expr {[truth [dict get $bench::outputs $o0] [dict replace $s $p 1]] == 1}]
+                set odir [expr {($dir eq "rise") == $pos ? "rise" : "fall"}]
+                set t [libread::child [group_for [groups [libread::child $cell pin $o0] internal_power] $p $o0 $s] ${odir}_power]
+                lassign [at $lib $u $t $slew $load] v i j
+                set delta [expr {($factor - 1) * [dict get $fig $k] / [dict get $u energy]}]
+                return [list [set_cell $t $i $j [expr {$v + $delta}]]]
+            }
+        }
+    }
+    error "no Liberty value behind $e $where"
+}
+
+# the input state (dict over every input) a leakage `when` selects
+proc libcheck::group_state_all {when} {
+    foreach s [bench::states $bench::inputs] { if {![catch {truth $when $s} t] && $t} { return $s } }
+    return ""
+}
