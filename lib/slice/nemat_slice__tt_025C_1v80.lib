@@ -17,10 +17,13 @@
    its edge less the related pin's internal power for the same input edge and
    slew, less half C V^2 of each output load (the kit's convention;
    switching_power_split_model). Where one edge switches k outputs (SUM and
-   COUT together), each group takes its own output's load-dependent part and 1/k
-   of the edge's energy with every output at 0.0005 pF: P(C) = E(C) - C/2 V^2
-   - (k-1) Cr/2 V^2 - (k-1)/k (E(Cr) - k Cr/2 V^2), Cr = 0.0005 pF, so the groups
-   of one edge, the pin's power and half C V^2 of each load sum to its energy.
+   COUT together), each group is measured with its output at the table's load C
+   and the others at Cr = 0.0005 pF, and takes its output's load-dependent part
+   and 1/k of the edge's internal energy with every output at Cr: P(C) = E(C) - Pin
+   - C/2 V^2 - (k-1) Cr/2 V^2 - (k-1)/k (E(Cr) - Pin - k Cr/2 V^2), E the edge's
+   supply energy, Pin the pin's internal power (0 where it has none); so the
+   groups of one edge, the pin's power and half C V^2 of each load sum to its
+   energy, exactly with the other outputs at Cr (the independent bench checks it).
    Input capacitance: the pin driven through 10000 ohm at 0.1 ns slew,
    the other inputs in the first state in which it switches an output, every
    output at 0.01 pF; its 50% lag compared with

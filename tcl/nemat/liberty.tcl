@@ -229,10 +229,13 @@ proc nemat::liberty::preamble {libname res} {
         "   its edge less the related pin's internal power for the same input edge and" \
         "   slew, less half C V^2 of each output load (the kit's convention;" \
         "   switching_power_split_model). Where one edge switches k outputs (SUM and" \
-        "   COUT together), each group takes its own output's load-dependent part and 1/k" \
-        "   of the edge's energy with every output at [dict get $res ref_load] pF: P(C) = E(C) - C/2 V^2" \
-        "   - (k-1) Cr/2 V^2 - (k-1)/k (E(Cr) - k Cr/2 V^2), Cr = [dict get $res ref_load] pF, so the groups" \
-        "   of one edge, the pin's power and half C V^2 of each load sum to its energy." \
+        "   COUT together), each group is measured with its output at the table's load C" \
+        "   and the others at Cr = [dict get $res ref_load] pF, and takes its output's load-dependent part" \
+        "   and 1/k of the edge's internal energy with every output at Cr: P(C) = E(C) - Pin" \
+        "   - C/2 V^2 - (k-1) Cr/2 V^2 - (k-1)/k (E(Cr) - Pin - k Cr/2 V^2), E the edge's" \
+        "   supply energy, Pin the pin's internal power (0 where it has none); so the" \
+        "   groups of one edge, the pin's power and half C V^2 of each load sum to its" \
+        "   energy, exactly with the other outputs at Cr (the independent bench checks it)." \
         "   Input capacitance: the pin driven through [dict get $res cap_r] ohm at [dict get $res cap_slew] ns slew," \
         "   the other inputs in the first state in which it switches an output, every" \
         "   output at [dict get $res cap_load] pF; its 50% lag compared with" \
