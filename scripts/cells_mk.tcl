@@ -5,7 +5,10 @@
 #   CELL_KIT_<cell> := <kit cell>       the nearest sky130_fd_sc_hd cell
 #   CELL_COMPARE_<cell> := <in>:<out> ... the arcs its datasheet compares
 #                                       (the description's `compare`)
-#   CELL_INPUTS_<cell> := <in> ...      its signal inputs, in the CDL's order
+#   CELL_INPUTS_<cell> := <pin> ...     the signal inputs its function reads,
+#                                       in CDL order
+#   CELL_NODES_<cell> := <net> ...      the CDL's nets that are not pins
+#                                       (the nodes a fault check may cut)
 #   CELL_SWAP_<cell> := <p1>-<p2>       the first two signal pins (inputs,
 #                                       then outputs, CDL order) whose labels
 #                                       exchanged change the function: the
@@ -15,14 +18,6 @@
 # naming its file and item, and the earlier fragment stays as it was.
 # usage: tclsh scripts/cells_mk.tcl <out.mk> <cells/x.tcl>...
 package require nemat
-
-# the signal inputs of a description: its CDL's pins that a function reads
-proc inputs_of {d cdl cell} {
-    set names {}
-    foreach {o e} [dict get $d function] { lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] }
-    set pins [dict get [nemat::template::read_cdl $cdl] $cell pins]
-    return [lmap p $pins {expr {$p in $names ? $p : [continue]}}]
-}
 
 # every output's value in an input state
 proc values {fn s} { lmap {o e} $fn {nemat::spice::fn_eval $e $s} }
@@ -63,9 +58,15 @@ if {[catch {
         lappend L "CELL_FUNC_$c := [join [lmap {o e} [dict get $d function] {string cat $o = [string map {{ } {}} $e]}] { }]" \
             "CELL_KIT_$c := [dict get $d kit]" \
             "CELL_COMPARE_$c := [join [lmap {i o} [nemat::template::compare_arcs $d] {string cat $i : $o}] { }]"
-        set ins [inputs_of $d [file rootname $f].cdl $c]
+        set cdl [dict get [nemat::template::read_cdl [file rootname $f].cdl] $c]
+        set read [concat {*}[lmap {o e} [dict get $d function] {regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e}]]
+        set nodes {}
+        foreach dev [dict get $cdl devices] {
+            foreach n [lrange $dev 1 4] { if {$n ni [dict get $cdl pins] && $n ni $nodes} { lappend nodes $n } }
+        }
+        set ins [lmap p [dict get $cdl pins] {expr {$p in $read ? $p : [continue]}}]
         set fn [dict create {*}[concat {*}[lmap {o e} [dict get $d function] {list $o [string map {{ } {}} $e]}]]]
-        lappend L "CELL_INPUTS_$c := $ins" "CELL_SWAP_$c := [swap_pair $fn $ins $f]"
+        lappend L "CELL_INPUTS_$c := $ins" "CELL_NODES_$c := [lsort $nodes]" "CELL_SWAP_$c := [swap_pair $fn $ins $f]"
     }
     set L [linsert $L 1 "CELLS := $cells"]
     file mkdir [file dirname $out]
