@@ -33,11 +33,13 @@
 # The compactor (nemat::compact) places everything along the columns from
 # the rule table; x entries are only hints of order. v coordinates are rule
 # expressions over the template's anchors (see cells/and2b_1.tcl); gnd and
-# pwr are the met1 rails.
+# pwr are the met1 rails. compare: the arcs the datasheet compares with the
+# kit cell, input then output (A->SUM, both of its groups, and CIN->COUT).
 return [dict create \
     cell fa_1 \
     function {COUT ((A&B)|(A&CIN)|(B&CIN)) SUM (A^B^CIN)} \
     kit sky130_fd_sc_hd__fa_1 \
+    compare {A SUM CIN COUT} \
     pins {
         A {input locali pc13.l pc13.b pc13.r pc13.t}
         B {input locali pc12.l pc12.b pc12.r pc12.t}
