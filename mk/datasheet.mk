@@ -2,7 +2,8 @@
 # layout picture beside it, datasheets/<T>/<cell>.png (nemat::datasheet):
 #   build/<T>/<cell>/datasheet/compare.md, unmet.rows   against the reference
 #       (scripts/report_cell.tcl): a row cell's kit cell (CELL_KIT_<cell>),
-#       for another template the cell's row version
+#       for another template the cell's row version, on the arcs its
+#       description compares (CELL_COMPARE_<cell>)
 #   build/<T>/<cell>/datasheet/<cell>.png   the layout (scripts/render_cell.py)
 #   build/<T>/<cell>/datasheet/<cell>.md    the page (scripts/write_datasheet.tcl),
 #       from the Liberty at the report corner, the LEF and compare.md
@@ -10,7 +11,7 @@
 #      rewritten from its unmet.rows by one recipe (unmet-rows), never by two
 #      jobs at once
 #   build/<T>/<cell>/bench/grid_<corner>/figures.txt   the independent bench
-#       over the whole slew x load grid of the main arc (tests/bench/run_grid.tcl)
+#       over the whole slew x load grid of the compared arcs (tests/bench/run_grid.tcl)
 # Cells come from CELLS_<T>, templates from TEMPLATES.
 DATASHEET_PKG := tcl/nemat/nemat.tcl tcl/nemat/datasheet.tcl tcl/nemat/liberty.tcl tcl/nemat/lef.tcl tcl/nemat/spice.tcl
 DATASHEET_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -35,7 +36,7 @@ build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/unmet.rows &: bui
 		scripts/report_cell.tcl $(DATASHEET_PKG)
 	@mkdir -p $$(@D)
 	@tclsh scripts/report_cell.tcl $(2) $(1) $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $(call datasheet_ref_lef,$(1),$(2)) \
-	  build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/unmet.rows >/dev/null
+	  build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/unmet.rows '$(CELL_COMPARE_$(2))' >/dev/null
 
 build/$(1)/$(2)/datasheet/$(2).png: build/$(1)/$(2)/nemat_$(1)__$(2).gds scripts/render_cell.py
 	@mkdir -p $$(@D)
@@ -43,7 +44,7 @@ build/$(1)/$(2)/datasheet/$(2).png: build/$(1)/$(2)/nemat_$(1)__$(2).gds scripts
 
 build/$(1)/$(2)/datasheet/$(2).md: build/$(1)/lib/nemat_$(1)__$(CHAR_REPORT_CORNER).lib build/$(1)/$(2)/nemat_$(1)__$(2).lef \
 		build/$(1)/$(2)/datasheet/compare.md build/$(1)/$(2)/datasheet/$(2).png scripts/write_datasheet.tcl $(DATASHEET_PKG)
-	@tclsh scripts/write_datasheet.tcl $(2) $(1) $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $$@ >/dev/null
+	@tclsh scripts/write_datasheet.tcl $(2) $(1) $$(word 1,$$^) $$(word 2,$$^) $$(word 3,$$^) $$@ '$(CELL_COMPARE_$(2))' >/dev/null
 
 datasheets/$(1)/$(2).md: build/$(1)/$(2)/datasheet/$(2).md
 	@mkdir -p $$(@D) && cp $$< $$@
@@ -51,8 +52,8 @@ datasheets/$(1)/$(2).md: build/$(1)/$(2)/datasheet/$(2).md
 datasheets/$(1)/$(2).png: build/$(1)/$(2)/datasheet/$(2).png
 	@mkdir -p $$(@D) && cp $$< $$@
 
-build/$(1)/$(2)/bench/grid_$(CHAR_REPORT_CORNER)/figures.txt: build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC)
-	tclsh tests/bench/run_grid.tcl $$< nemat_$(1)__$(2) $(CHAR_REPORT_CORNER) $$(@D)
+build/$(1)/$(2)/bench/grid_$(CHAR_REPORT_CORNER)/figures.txt: build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC) cells/$(2).tcl cells/$(2).cdl
+	tclsh tests/bench/run_grid.tcl $$< nemat_$(1)__$(2) $(CHAR_REPORT_CORNER) $$(@D) -arcs '$(CELL_COMPARE_$(2))'
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call datasheet_cell,$t,$c))))
 

@@ -71,12 +71,14 @@ build/$(1)/$(2)/faults/$(3)/ext/nemat_$(1)__$(2).lvs.spice: build/$(1)/$(2)/faul
 	  grep -h '^extract_lvs' extract.out; grep -q '^extract_lvs: wrote' extract.out
 endef
 # faults: the damages of scripts/drc_lvs_fault.tcl (cut-<node> for every
-# node of the cell's CDL that is not a pin), and swap-<L1>-<L2> (two input
-# labels' texts exchanged, every ordered pair of the cell's inputs); a test
-# asks for the cell and fault it checks
+# node of the cell's CDL that is not a pin), and swap-<L1>-<L2> (two labels'
+# texts exchanged: every ordered pair of the cell's inputs, and the pair
+# whose exchange changes its function, CELL_SWAP_<cell>, which the function
+# checks take); a test asks for the cell and fault it checks
 LAYOUT_FAULTS := li3_cut li3_under li3_at nocontact
-LAYOUT_FAULTS_OF = $(LAYOUT_FAULTS) $(addprefix cut-,$(CELL_NODES_$(1))) \
-	$(foreach a,$(CELL_INPUTS_$(1)),$(foreach b,$(filter-out $a,$(CELL_INPUTS_$(1))),swap-$a-$b))
+LAYOUT_FAULTS_OF = $(sort $(LAYOUT_FAULTS) $(addprefix cut-,$(CELL_NODES_$(1))) \
+	$(foreach a,$(CELL_INPUTS_$(1)),$(foreach b,$(filter-out $a,$(CELL_INPUTS_$(1))),swap-$a-$b)) \
+	$(if $(CELL_SWAP_$(1)),swap-$(CELL_SWAP_$(1))))
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,$(call LAYOUT_FAULTS_OF,$c),$(eval $(call LAYOUT_fault_rules,$t,$(c),$(f))))))
 
 # faults the retargeter emits in the slice (scripts/build_cell.tcl with
