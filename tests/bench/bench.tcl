@@ -1,10 +1,13 @@
 # bench: the independent bench's own ngspice driver (shares no code with
-# tcl/nemat/spice.tcl). It writes one deck per netlist and corner from the
-# fragments in tests/bench/deck/, with every probe a separate copy of the cell
-# (own supplies, own sources) so that one `op` and one `tran` in one ngspice
-# session measure them all, and turns the .meas results into figures in SI
-# units: delays, transitions, internal energies, input capacitances, leakage,
-# timing sense and the logic values after each functional vector.
+# tcl/nemat/spice.tcl). It writes, per netlist and corner, a measurement deck
+# from the fragments in tests/bench/deck/: one copy of the cell with a
+# parameterised source on every input and a load on every output, whose
+# .control block runs each probe in turn (alterparam, reset, tran or op,
+# meas) in one ngspice session; and for our cells a function deck (the cell
+# and its damaged copies stepping through the vectors, one transient). It
+# turns the meas results into figures in SI units: delays, transitions,
+# internal energies, input capacitances, leakage, timing sense and the logic
+# values after each functional vector.
 #
 # The cell's signal inputs (its CDL's pins that a function reads, CDL order)
 # and outputs with their functions (the description's `function`) come from
@@ -233,18 +236,19 @@ proc bench::transistors {netlist cell} {
     return $n
 }
 
-# the probe node of a cell pin in probe k: supplies pwr/pb/gnd/nb, inputs
-# i_<pin>, outputs o_<pin>
-proc bench::node {pin k} {
+# the probe node of a cell pin (of function probe k; "" for the one probe
+# cell of the measurement deck): supplies pwr/pb/gn/nb (gnd is ngspice's ground), inputs i_<pin>,
+# outputs o_<pin>
+proc bench::node {pin {k ""}} {
     set P [string toupper $pin]
-    switch -- $P { VPWR { return pwr$k } VPB { return pb$k } VGND { return gnd$k } VNB { return nb$k } }
+    switch -- $P { VPWR { return pwr$k } VPB { return pb$k } VGND { return gn$k } VNB { return nb$k } }
     if {$P in [lmap p $bench::inputs {string toupper $p}]} { return i_[string tolower $pin]$k }
     if {$P in [lmap p [dict keys $bench::outputs] {string toupper $p}]} { return o_[string tolower $pin]$k }
     error "bench: port '$pin' of the cell is neither a supply ($bench::supplies), an input ($bench::inputs) nor an output ([dict keys $bench::outputs])"
 }
 
 # port list of a probe instance: each cell pin mapped to its probe node
-proc bench::ports {ports k} {
+proc bench::ports {ports {k ""}} {
     set up [lmap p $ports {string toupper $p}]
     foreach need [concat $bench::supplies $bench::inputs [dict keys $bench::outputs]] {
         if {[string toupper $need] ni $up} { error "bench: the cell has no pin $need (ports: $ports)" }
@@ -252,7 +256,14 @@ proc bench::ports {ports k} {
     join [lmap p $ports {node $p $k}] " "
 }
 
-# ---- the deck -----------------------------------------------------------------
+# ---- the decks ----------------------------------------------------------------
+# The measurement deck holds one copy of the cell with a parameterised
+# source and resistor on every input and a load on every output; its
+# .control block runs every probe in turn in one ngspice session (alterparam,
+# reset, tran or op, meas): arc (event) and hidden-power probes, capacitance
+# probes with the known capacitors, leakage per state. Each transient is as
+# long as its own probe. The function probes (the cell and its damaged
+# copies stepping through the vectors) are a second deck, one transient.
 
 # a deck fragment with its @KEYS@ filled
 proc bench::fill {frag map} {
@@ -267,9 +278,12 @@ proc bench::fill {frag map} {
 # engineering format for deck numbers
 proc bench::num {x} { format %.6g $x }
 
-# hold time of an edge: ramp plus settling for its load
+# hold time of an edge: ramp plus settling for its load (2 ns + 80 ps/fF:
+# fa_1's SUM, three stages from an input, takes more than 1 ns to settle at
+# ss_100C_1v60, and an edge's unsettled tail would count in the next edge's
+# energy)
 proc bench::hold {ramp load} {
-    expr {$ramp + 1e-9 + 80e-12 * ($load / 1e-15)}
+    expr {$ramp + 2e-9 + 80e-12 * ($load / 1e-15)}
 }
 
 # the vectors file of one of our cells: tests/cases/<desc>_vectors.txt
@@ -305,14 +319,6 @@ proc bench::pwl {levels vdd hold ramp} {
     return [join $pts " "]
 }
 
-# add one probe to deck state d: its text, its plan entry, its end time
-proc bench::probe {dname frag map entry tend} {
-    upvar 1 $dname d
-    dict append d text \n [fill $frag $map]
-    dict set d plan probes [list {*}[dict get $d plan probes] $entry]
-    dict set d tstop [expr {max([dict get $d tstop], $tend)}]
-}
-
 # a new probe name in deck state d
 proc bench::next {dname} {
     upvar 1 $dname d
@@ -320,28 +326,34 @@ proc bench::next {dname} {
     return p[dict get $d n]
 }
 
-# the source lines of probe k: each pin of a state (dict pin -> level text)
-proc bench::side_lines {k state} {
-    set n 0
-    join [lmap {p v} $state {fill side [dict create K $k N [incr n] NODE [node $p $k] LEVEL $v]}] \n
-}
-
-# the load lines of probe k: each output with its load (dict out -> F)
-proc bench::load_lines {k loads} {
-    set n 0
-    join [lmap {o c} $loads {fill load [dict create K $k N [incr n] NODE [node $o $k] LOAD [num $c]]}] \n
-}
-
-# the common @KEYS@ of probe k
-proc bench::base {dname k} {
+# add a probe's control lines and plan entry to deck state d
+proc bench::run {dname text entry} {
     upvar 1 $dname d
-    dict merge [dict get $d base] [dict create K $k SUPPLIES [fill supplies [dict create K $k VDD [dict get $d vdd]]] \
-        PORTS [ports [dict get $d ports] $k]]
+    dict append d runs \n $text
+    dict set d plan probes [list {*}[dict get $d plan probes] $entry]
 }
+
+# alterparam lines: the inputs' levels (pin p toggling 0-1-0, or none), the
+# series resistor of p (rp, others a short), the outputs' loads (dict out ->
+# F), and the edge times {t1 t1e t2 t2e}
+proc bench::alter {state p rp loads times vdd} {
+    set L {}
+    foreach q $bench::inputs {
+        set n [string tolower $q]
+        if {$q eq $p} { set v0 0; set v1 $vdd } else { set v0 [expr {[dict get $state $q] * $vdd}]; set v1 $v0 }
+        lappend L "alterparam v0_$n = [num $v0]" "alterparam v1_$n = [num $v1]" "alterparam r_$n = [num [expr {$q eq $p ? $rp : 1e-3}]]"
+    }
+    dict for {o c} $loads { lappend L "alterparam cl_[string tolower $o] = [num $c]" }
+    foreach n {t1 t1e t2 t2e} t $times { lappend L "alterparam $n = [num $t]" }
+    join $L \n
+}
+
+# a state as text: "B=0 CIN=1" ("-" for none)
+proc bench::state_text {s} { expr {[dict size $s] ? [join [lmap {q v} $s {string cat $q = $v}] " "] : "-"} }
 
 # an event probe: pin p rises then falls in side state s at slew, the
 # outputs loaded as `loads` (dict out -> F); crossings of the outputs that
-# move; kind arc or hidden; returns its name
+# move; kind ev (an arc) or hidden (input power, nothing moves)
 proc bench::event {dname kind p s slew loads} {
     upvar 1 $dname d
     set vdd [dict get $d vdd]
@@ -349,20 +361,19 @@ proc bench::event {dname kind p s slew loads} {
     set ramp [expr {$slew / 0.6}]
     set h [hold $ramp [tcl::mathfunc::max {*}[dict values $loads]]]
     set t1 $bench::t1; set t2 [expr {$t1 + $h}]; set tend [expr {$t2 + $h}]
-    set m [dict merge [base d $k] [dict create PIN $p IN [node $p $k] SLEW [num $slew] RAMP [num $ramp] \
-        T1 [num $t1] T1E [num [expr {$t1 + $ramp}]] T2 [num $t2] T2E [num [expr {$t2 + $ramp}]] TEND [num $tend] \
-        SIDE [expr {[dict size $s] ? [join [lmap {q v} $s {string cat $q = $v}] " "] : "-"}] \
-        LOADTEXT [join [lmap {o c} $loads {string cat $o " " [num $c] " F"}] ", "] \
-        SIDES [side_lines $k [dict map {q v} $s {num [expr {$v * $vdd}]}]] LOADS [load_lines $k $loads]]]
-    set outs {}; set n 0
-    set mv [moves $p $s]
+    set times [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}]]
+    set m [dict merge [dict get $d base] [dict create K $k IN [node $p] T1 [num $t1] T2 [num $t2] TEND [num $tend]]]
+    set what "$kind: $p rises at [num $t1] s and falls at [num $t2] s (20-80% slew [num $slew] s), [state_text $s], loads [join [lmap {o c} $loads {string cat $o " " [num $c] " F"}] {, }]"
+    set L [list [fill run [dict merge $m [dict create WHAT $what ALTER [alter $s $p 1e-3 $loads $times $vdd] \
+        TSTEP [num $bench::tmax] TSTOP [num [expr {$tend + 0.1e-9}]] TMAX [num $bench::tmax]]]] [fill event $m]]
+    set mv [moves $p $s]; set n 0
     foreach o [dict keys $bench::outputs] {
-        set om [dict merge $m [dict create N [incr n] OUT $o NODE [node $o $k]]]
-        lappend outs [fill level $om]
-        if {$o in $mv && $kind eq "ev"} { lappend outs [fill cross $om] }
+        set om [dict merge $m [dict create N [incr n] OUT $o NODE [node $o]]]
+        lappend L [fill level $om]
+        if {$o in $mv && $kind eq "ev"} { lappend L [fill cross $om] }
     }
-    dict set m OUTS [join $outs \n]
-    probe d event $m [dict create k $k kind $kind pin $p side $s slew $slew loads $loads moves $mv] $tend
+    lappend L "destroy all"
+    run d [join $L \n] [dict create k $k kind $kind pin $p side $s slew $slew loads $loads moves $mv]
     return $k
 }
 
@@ -403,29 +414,35 @@ proc bench::deck_events {dname} {
     }
 }
 
-# capacitance probes (each input, the others in its first moving state,
-# every output at cap_load) and references
+# capacitance probes (each input through cap_r, the others in its first
+# moving state, every output at cap_load), the known capacitors measured in
+# the first
 proc bench::deck_caps {dname} {
     upvar 1 $dname d
     set vdd [dict get $d vdd]
     set ramp [expr {$bench::cap_slew / 0.6}]
     set t1 $bench::t1; set t2 [expr {$t1 + $ramp + 1.5e-9}]; set tend [expr {$t2 + $ramp + 1.5e-9}]
+    set times [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}]]
     set loads [dict map {q fn} $bench::outputs {set bench::cap_load}]
-    set m [dict merge [dict get $d base] [dict create R [num $bench::cap_r] RAMP [num $ramp] T1 [num $t1] \
-        T1E [num [expr {$t1 + $ramp}]] T2 [num $t2] T2E [num [expr {$t2 + $ramp}]]]]
+    set first 1
     foreach p $bench::inputs {
         set k [next d]
         set s [move_state $p]
-        probe d cap [dict merge $m [base d $k] [dict create PIN $p IN [node $p $k] \
-            SIDE [expr {[dict size $s] ? [join [lmap {q v} $s {string cat $q = $v}] " "] : "-"}] \
-            LOADTEXT "every output [num $bench::cap_load] F" \
-            SIDES [side_lines $k [dict map {q v} $s {num [expr {$v * $vdd}]}]] LOADS [load_lines $k $loads]]] \
-            [dict create k $k kind cap pin $p side $s r $bench::cap_r ramp $ramp] $tend
-    }
-    foreach cref $bench::cap_refs {
-        set k [next d]
-        probe d capref [dict merge $m [dict create K $k CREF [num $cref]]] \
-            [dict create k $k kind capref cref $cref r $bench::cap_r ramp $ramp] $tend
+        set m [dict merge [dict get $d base] [dict create K $k]]
+        set L [list [fill run [dict merge $m [dict create WHAT "capacitance: $p through [num $bench::cap_r] ohm, [state_text $s], every output [num $bench::cap_load] F" \
+            ALTER [alter $s $p $bench::cap_r $loads $times $vdd] TSTEP [num $bench::tmax] TSTOP [num [expr {$tend + 0.1e-9}]] TMAX [num $bench::tmax]]]] \
+            [fill lag [dict merge $m [dict create SRC s_[string tolower $p] IN [node $p]]]]]
+        set entries [list [dict create k $k kind cap pin $p side $s r $bench::cap_r ramp $ramp]]
+        if {$first} {
+            foreach kr [dict get $d refs] cref $bench::cap_refs {
+                lappend L [fill lag [dict merge $m [dict create K $kr SRC src$kr IN in$kr]]]
+                lappend entries [dict create k $kr kind capref cref $cref r $bench::cap_r ramp $ramp]
+            }
+            set first 0
+        }
+        lappend L "destroy all"
+        dict append d runs \n [join $L \n]
+        dict set d plan probes [list {*}[dict get $d plan probes] {*}$entries]
     }
 }
 
@@ -434,69 +451,92 @@ proc bench::deck_caps {dname} {
 proc bench::deck_leaks {dname} {
     upvar 1 $dname d
     set vdd [dict get $d vdd]
+    set loads [dict map {q fn} $bench::outputs {set bench::hidden_load}]
     foreach s [states $bench::inputs] {
         set k [next d]
-        probe d leak [dict merge [base d $k] [dict create STATE [join [lmap {q v} $s {string cat $q = $v}] " "] \
-            SIDES [side_lines $k [dict map {q v} $s {num [expr {$v * $vdd}]}]]]] \
-            [dict create k $k kind leak state $s] 0
-        dict lappend d leakvec i(v${k}pwr) i(v${k}pb) {*}[lmap o [dict keys $bench::outputs] {string cat v( [node $o $k] )}]
-    }
-}
-
-# function probes: each {netlist cell} stepping through the vectors file
-proc bench::deck_funcs {dname funcs vecfile} {
-    upvar 1 $dname d
-    set vdd [dict get $d vdd]
-    set vs [vectors $vecfile]
-    set hold $bench::func_hold
-    set ramp [expr {$bench::func_slew / 0.6}]
-    set pwls [dict create]
-    set i 0
-    foreach p $bench::inputs {
-        dict set pwls $p "PWL([pwl [lmap v $vs {lindex $v $i}] $vdd $hold $ramp])"
-        incr i
-    }
-    set loads [dict map {q fn} $bench::outputs {set bench::func_load}]
-    foreach f $funcs {
-        lassign $f fnet fcell
-        set k [next d]
-        probe d func [dict merge [dict get $d base] [dict create K $k SUBCKT $fcell VECTORS $vecfile HOLD [num $hold] RAMP [num $ramp] \
-            LOAD [num $bench::func_load] SUPPLIES [fill supplies [dict create K $k VDD $vdd]] \
-            PORTS [ports [subckt_ports $fnet $fcell] $k] SIDES [side_lines $k $pwls] LOADS [load_lines $k $loads]]] \
-            [dict create k $k kind func netlist $fnet cell $fcell vectors $vs] [expr {[llength $vs] * $hold}]
-        # sample every output at the end of each vector's hold, before the next edge
-        for {set i 0} {$i < [llength $vs]} {incr i} {
-            set n 0
-            foreach o [dict keys $bench::outputs] {
-                dict append d text \n [fill funcmeas [dict create K $k N [incr n] NODE [node $o $k] I $i AT [num [expr {($i + 1) * $hold - 0.05e-9}]]]]
-            }
+        set n 0; set lets {}; set names {}
+        foreach o [dict keys $bench::outputs] {
+            incr n
+            lappend lets "let ${k}_v$n = v([node $o])"; lappend names ${k}_v$n
         }
+        run d [fill leak [dict create K $k STATE [state_text $s] ALTER [alter $s "" 1e-3 $loads [list 1e-10 2e-10 3e-10 4e-10] $vdd] \
+            OUTLETS [join $lets \n] OUTNAMES [join $names " "]]] [dict create k $k kind leak state $s]
     }
 }
 
-# write the deck for one netlist and corner; return the plan (what it holds)
-#   args: funcs {{netlist cell} ...} for function probes, vectors FILE
-proc bench::deck {path netlist cell corner args} {
-    set opts [dict merge [dict create funcs {} vectors ""] $args]
+# the measurement deck: head, the probe cell, the known capacitors, the runs
+proc bench::deck {path netlist cell corner} {
     set c [corner $corner]
     set vdd [dict get $c vdd]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set more [lmap f [dict get $opts funcs] {expr {[lindex $f 0] eq $netlist ? [continue] : ".include \"[lindex $f 0]\""}}]
-    set d [dict create vdd $vdd cell $cell ports [subckt_ports $netlist $cell] n 0 tstop 0 leakvec {} \
-        base [dict create VDD $vdd SUBCKT $cell V20 [num [expr {0.2 * $vdd}]] V50 [num [expr {0.5 * $vdd}]] V80 [num [expr {0.8 * $vdd}]]] \
-        plan [dict create corner $corner vdd $vdd cell $cell netlist $netlist inputs $bench::inputs outputs $bench::outputs probes {}] \
-        text [fill head [dict create CELL $cell NETLIST $netlist CORNER $corner MODELS $models \
-            PROCESS [dict get $c process] TEMP [dict get $c temp] MORE_INCLUDES [join $more \n]]]]
+    set d [dict create vdd $vdd n 0 runs "" refs {} \
+        base [dict create VDD $vdd V20 [num [expr {0.2 * $vdd}]] V50 [num [expr {0.5 * $vdd}]] V80 [num [expr {0.8 * $vdd}]]] \
+        plan [dict create corner $corner vdd $vdd cell $cell netlist $netlist inputs $bench::inputs outputs $bench::outputs probes {}]]
+    # the probe cell
+    set params {}; set src {}; set ld {}
+    foreach q $bench::inputs {
+        set n [string tolower $q]
+        lappend params v0_$n=0 v1_$n=0 r_$n=1e-3
+        lappend src [fill source [dict create N $n]]
+    }
+    foreach o [dict keys $bench::outputs] {
+        set n [string tolower $o]
+        lappend params cl_$n=1e-15
+        lappend ld [fill load [dict create N $n NODE [node $o] PARAM cl_$n]]
+    }
+    set text [list [fill head [dict create CELL $cell NETLIST $netlist CORNER $corner MODELS $models \
+            PROCESS [dict get $c process] TEMP [dict get $c temp] MORE_INCLUDES ""]] \
+        [fill cell [dict create T1 [num $bench::t1] PARAMS [join $params " "] VDD $vdd SOURCES [join $src \n] \
+            PORTS [ports [subckt_ports $netlist $cell]] SUBCKT $cell LOADS [join $ld \n]]]]
+    foreach cref $bench::cap_refs {
+        set kr [next d]
+        dict lappend d refs $kr
+        lappend text [fill capref [dict create K $kr CREF [num $cref] R [num $bench::cap_r] VDD $vdd]]
+    }
     deck_events d
     deck_caps d
     deck_leaks d
-    if {[llength [dict get $opts funcs]]} { deck_funcs d [dict get $opts funcs] [dict get $opts vectors] }
-    # a margin past the last measurement time
-    set tstop [expr {[dict get $d tstop] + 0.1e-9}]
-    dict append d text \n [fill control [dict create LEAK_VECTORS [join [dict get $d leakvec] " "] \
-        TSTEP [num $bench::tmax] TSTOP [num $tstop] TMAX [num $bench::tmax]]] \n
-    set fh [open $path w]; puts -nonewline $fh [dict get $d text]; close $fh
+    lappend text [fill control [dict create RUNS [string trimleft [dict get $d runs] \n]]]
+    set fh [open $path w]; puts $fh [join $text \n]; close $fh
     return [dict get $d plan]
+}
+
+# the function deck: each {netlist cell} stepping through the vectors file in
+# one transient; returns the plan's probes
+proc bench::func_deck {path netlist cell corner funcs vecfile} {
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set vs [vectors $vecfile]
+    set hold $bench::func_hold
+    set ramp [expr {$bench::func_slew / 0.6}]
+    set more [lmap f $funcs {expr {[lindex $f 0] eq $netlist ? [continue] : ".include \"[lindex $f 0]\""}}]
+    set text [list [fill head [dict create CELL $cell NETLIST $netlist CORNER $corner MODELS $models \
+        PROCESS [dict get $c process] TEMP [dict get $c temp] MORE_INCLUDES [join $more \n]]]]
+    set probes {}; set n 0
+    foreach f $funcs {
+        lassign $f fnet fcell
+        set k f[incr n]
+        set i 0; set sides {}
+        foreach p $bench::inputs {
+            lappend sides [fill funcside [dict create K $k N [incr i] NODE [node $p $k] LEVEL "PWL([pwl [lmap v $vs {lindex $v [expr {$i - 1}]}] $vdd $hold $ramp])"]]
+        }
+        set loads [join [lmap o [dict keys $bench::outputs] {fill load [dict create N $k[string tolower $o] NODE [node $o $k] PARAM [num $bench::func_load]]}] \n]
+        lappend text [fill func [dict create K $k SUBCKT $fcell VECTORS $vecfile HOLD [num $hold] RAMP [num $ramp] \
+            LOAD [num $bench::func_load] VDD $vdd PORTS [ports [subckt_ports $fnet $fcell] $k] SIDES [join $sides \n] LOADS $loads]]
+        # sample every output at the end of each vector's hold, before the next edge
+        for {set j 0} {$j < [llength $vs]} {incr j} {
+            set m 0
+            foreach o [dict keys $bench::outputs] {
+                lappend text [fill funcmeas [dict create K $k N [incr m] NODE [node $o $k] I $j AT [num [expr {($j + 1) * $hold - 0.05e-9}]]]]
+            }
+        }
+        lappend probes [dict create k $k kind func netlist $fnet cell $fcell vectors $vs]
+    }
+    set tstop [expr {[llength $vs] * $hold + 0.1e-9}]
+    lappend text [fill control [dict create RUNS "tran [num $bench::tmax] [num $tstop] 0 [num $bench::tmax]"]]
+    set fh [open $path w]; puts $fh [join $text \n]; close $fh
+    return $probes
 }
 
 # ---- running and reading ------------------------------------------------------
@@ -584,11 +624,17 @@ proc bench::supply {meas k log vdd} {
         [expr {-$vdd * ([m $meas ${k}_qpwrb $log] + [m $meas ${k}_qpbb $log])}]
 }
 
-# the level words (x0 x1 x2) of every output of an event probe: dict out -> word
+# the level words (x0 x1 x2) of every output of an event probe: dict out ->
+# word; each level settled within 0.2% of vdd of its rail (else the energy
+# of an edge would spill into the next window)
 proc bench::levels {meas k log vdd} {
     set out [dict create]; set n 0
     foreach o [dict keys $bench::outputs] {
         incr n
+        foreach e {x0 x1 x2} {
+            set v [m $meas ${k}_${n}$e $log]
+            if {min(abs($v), abs($v - $vdd)) > 0.002 * $vdd} { error "bench: $k: $o at [format %.4f $v] V at the end of a window, not settled ($log)" }
+        }
         dict set out $o [join [lmap e {x0 x1 x2} {level [m $meas ${k}_${n}$e $log] $vdd}] ""]
     }
     return $out
@@ -708,10 +754,11 @@ proc bench::figures {plan meas log} {
                 }
             }
             leak {
-                set ip [m $meas i(v${k}pwr) $log]; set ib [m $meas i(v${k}pb) $log]
+                set ip [m $meas ${k}_ipwr $log]; set ib [m $meas ${k}_ipb $log]
                 set st [dict values [dict get $p state]]
                 dict set f [list leak {*}$st] [expr {-$vdd * ($ip + $ib)}]
-                dict set f [list leakout {*}$st] [join [lmap o [dict keys $bench::outputs] {level [m $meas v([node $o $k]) $log] $vdd}] ""]
+                set n 0
+                dict set f [list leakout {*}$st] [join [lmap o [dict keys $bench::outputs] {level [m $meas ${k}_v[incr n] $log] $vdd}] ""]
             }
             func {
                 set i 0
@@ -735,14 +782,23 @@ proc bench::own {f pin slew which} {
     return 0.0
 }
 
-# simulate: write deck in dir, run ngspice once, write and return the figures
+# simulate: write the measurement deck (and the function deck, given
+# funcs {{netlist cell} ...} and vectors FILE) in dir, run ngspice on each
+# once, write and return the figures
 proc bench::simulate {dir netlist cell corner args} {
+    set opts [dict merge [dict create funcs {} vectors ""] $args]
     file mkdir $dir
     set deck [file join $dir bench.sp]
-    set plan [deck $deck $netlist $cell $corner {*}$args]
-    set txt [ngspice $deck]
+    set plan [deck $deck $netlist $cell $corner]
+    set meas [parse_log [ngspice $deck]]
     set log [file join $dir bench.log]
-    set f [figures $plan [parse_log $txt] $log]
+    if {[llength [dict get $opts funcs]]} {
+        set fdeck [file join $dir func.sp]
+        dict lappend plan probes {*}[func_deck $fdeck $netlist $cell $corner [dict get $opts funcs] [dict get $opts vectors]]
+        set meas [dict merge $meas [parse_log [ngspice $fdeck]]]
+        append log " and [file join $dir func.log]"
+    }
+    set f [figures $plan $meas $log]
     set fh [open [file join $dir figures.txt] w]
     puts $fh "# bench figures (SI units): $cell from $netlist at $corner"
     puts $fh [list cell [list inputs $bench::inputs outputs $bench::outputs points $bench::points]]

@@ -1,8 +1,5 @@
 .control
-* leakage at the operating point: supply currents of each static probe
-op
-print @LEAK_VECTORS@
-tran @TSTEP@ @TSTOP@ 0 @TMAX@
+@RUNS@
 quit
 .endc
 .end

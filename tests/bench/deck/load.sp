@@ -1,1 +1,1 @@
-C@K@l@N@ @NODE@ 0 @LOAD@
+C@N@ @NODE@ 0 {@PARAM@}

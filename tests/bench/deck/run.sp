@@ -1,0 +1,4 @@
+* @K@: @WHAT@
+@ALTER@
+reset
+tran @TSTEP@ @TSTOP@ 0 @TMAX@

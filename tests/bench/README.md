@@ -12,11 +12,19 @@ finds the arcs itself: per output and input, for each sense the input can
 give the output, the first state of the other inputs (first pin slowest, 0
 before 1) that gives it (fa_1: one arc for each input to COUT, two to SUM).
 
-One ngspice session per netlist and corner (`run_bench.tcl`, make targets in
-`mk/bench.mk`): `.lib` of `libs.tech/combined/sky130.lib.spice` with the
-corner's section, the kit's `combined/spinit` settings and one thread in
-`.spiceinit`. Every probe is its own copy of the cell with its own supplies,
-so one `op` (leakage) and one `tran` (5 ps step limit) measure them all:
+One ngspice session per netlist and corner for the measurements
+(`run_bench.tcl`, make targets in `mk/bench.mk`), and for our cells a second
+for the function probes: `.lib` of `libs.tech/combined/sky130.lib.spice` with
+the corner's section, the kit's `combined/spinit` settings and one thread in
+`.spiceinit`. The measurement deck holds one copy of the cell, each input
+driven from its own source through a resistor (a short but for the
+capacitance probe) and each output loaded; its `.control` block runs every
+probe in turn (`alterparam`, `reset`, then `tran` with a 5 ps step limit, as
+long as that probe needs, or `op`; `meas` lines from `deck/`). The function
+deck holds the cell and its damaged copies stepping through the vectors in
+one transient. (One transient over a copy of the cell per probe, as before,
+took 14 minutes for fa_1's extraction; the figures agree within 1%, the
+largest differences on the smallest values, inside every tolerance.)
 
 | probe | what | figures |
 |---|---|---|
