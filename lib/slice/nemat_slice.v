@@ -44,4 +44,63 @@ module nemat_slice__and2b_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module nemat_slice__fa_1 (
+    COUT,
+    SUM,
+    A,
+    B,
+    CIN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+    input  CIN;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);
+`else
+`ifndef FUNCTIONAL
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire   pwrgood = 1'b1;
+`endif
+    wire   fn_COUT = ((A & B) | (A & CIN) | (B & CIN));
+    buf    buf0 (COUT, pwrgood ? fn_COUT : 1'bx);
+    wire   fn_SUM = (A ^ B ^ CIN);
+    buf    buf1 (SUM, pwrgood ? fn_SUM : 1'bx);
+
+`ifndef FUNCTIONAL
+    specify
+        // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
+        (A +=> COUT) = (0.252, 0.483);
+        (B +=> COUT) = (0.247, 0.484);
+        (CIN +=> COUT) = (0.239, 0.448);
+        if (B == 1'b0 && CIN == 1'b0) (A +=> SUM) = (0.235, 0.548);
+        if (B == 1'b0 && CIN == 1'b1) (A -=> SUM) = (0.644, 0.461);
+        if (B == 1'b1 && CIN == 1'b0) (A -=> SUM) = (0.644, 0.461);
+        if (B == 1'b1 && CIN == 1'b1) (A +=> SUM) = (0.235, 0.548);
+        if (A == 1'b0 && CIN == 1'b0) (B +=> SUM) = (0.232, 0.557);
+        if (A == 1'b0 && CIN == 1'b1) (B -=> SUM) = (0.650, 0.440);
+        if (A == 1'b1 && CIN == 1'b0) (B -=> SUM) = (0.650, 0.440);
+        if (A == 1'b1 && CIN == 1'b1) (B +=> SUM) = (0.232, 0.557);
+        if (A == 1'b0 && B == 1'b0) (CIN +=> SUM) = (0.247, 0.572);
+        if (A == 1'b0 && B == 1'b1) (CIN -=> SUM) = (0.600, 0.432);
+        if (A == 1'b1 && B == 1'b0) (CIN -=> SUM) = (0.600, 0.432);
+        if (A == 1'b1 && B == 1'b1) (CIN +=> SUM) = (0.247, 0.572);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
 `default_nettype wire

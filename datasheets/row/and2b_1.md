@@ -82,7 +82,7 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | figure | unit | value |
 |---|---|---|
-| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.3192 |
+| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.3182 |
 
 The supply energy (VPWR and VPB) of one rising and one falling output edge
 driven by A_N, less C V^2 of the load, halved: the A_N arc's rise_power plus
@@ -113,7 +113,7 @@ delay 50%-50%, transition 20%-80%. Area from each cell's LEF SIZE.
 | a_n_x_cell_fall | A_N->X cell_fall | ps | 215.6710 | 217.4140 | 0.9920 | yes |
 | a_n_x_rise_transition | A_N->X rise_transition | ps | 136.3390 | 137.5020 | 0.9915 | yes |
 | a_n_x_fall_transition | A_N->X fall_transition | ps | 70.0644 | 69.9453 | 1.0017 | no |
-| a_n_x_energy | A_N->X internal energy per output edge | fJ | 13.3191 | 13.3914 | 0.9946 | yes |
+| a_n_x_energy | A_N->X internal energy per output edge | fJ | 13.3182 | 13.3903 | 0.9946 | yes |
 | a_n_capacitance | A_N input capacitance | fF | 1.6097 | 1.6699 | 0.9640 | yes |
 | b_capacitance | B input capacitance | fF | 1.6938 | 1.8945 | 0.8941 | yes |
 | leakage | mean leakage over input states | pW | 6.1967 | 6.1991 | 0.9996 | yes |

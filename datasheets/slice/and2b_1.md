@@ -25,8 +25,8 @@ X = (!A_N&B) (the Liberty function of X)
 
 | pin | direction | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A_N | input | 1.6233 | 1.5368 |
-| B | input | 1.7456 | 1.6116 |
+| A_N | input | 1.6227 | 1.5368 |
+| B | input | 1.7445 | 1.6116 |
 | X | output | - | - |
 | VGND | primary_ground | - | - |
 | VNB | pwell | - | - |
@@ -50,39 +50,39 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 159.21 | 240.97 | 964.14 |
-| 100 | 198.61 | 280.93 | 1002.36 |
-| 1000 | 479.80 | 562.69 | 1284.80 |
+| 10 | 159.28 | 241.00 | 964.14 |
+| 100 | 198.66 | 280.94 | 1002.34 |
+| 1000 | 479.80 | 562.67 | 1284.73 |
 
 ### A_N->X cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 136.64 | 187.93 | 515.17 |
-| 100 | 164.06 | 215.50 | 546.19 |
-| 1000 | 215.86 | 267.33 | 595.87 |
+| 10 | 136.64 | 187.92 | 515.12 |
+| 100 | 164.07 | 215.50 | 546.15 |
+| 1000 | 215.80 | 267.27 | 595.78 |
 
 ### A_N->X rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 32.06 | 136.28 | 1164.69 |
-| 100 | 32.06 | 136.31 | 1164.91 |
-| 1000 | 33.27 | 136.88 | 1164.90 |
+| 10 | 32.04 | 136.25 | 1164.60 |
+| 100 | 32.05 | 136.27 | 1164.82 |
+| 1000 | 33.25 | 136.84 | 1164.81 |
 
 ### A_N->X fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 25.67 | 70.26 | 488.77 |
-| 100 | 25.67 | 70.28 | 488.47 |
-| 1000 | 25.93 | 70.42 | 487.94 |
+| 10 | 25.62 | 70.22 | 488.68 |
+| 100 | 25.63 | 70.23 | 488.38 |
+| 1000 | 25.90 | 70.38 | 487.84 |
 
 ## Energy
 
 | figure | unit | value |
 |---|---|---|
-| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.2719 |
+| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.2707 |
 
 The supply energy (VPWR and VPB) of one rising and one falling output edge
 driven by A_N, less C V^2 of the load, halved: the A_N arc's rise_power plus
@@ -92,10 +92,10 @@ fall_power plus A_N's pin rise_power plus fall_power, halved.
 
 | A_N | B | leakage (pW) |
 |---|---|---|
-| 0 | 0 | 2.8212 |
-| 0 | 1 | 8.3804 |
-| 1 | 0 | 6.7736 |
-| 1 | 1 | 6.8248 |
+| 0 | 0 | 2.8180 |
+| 0 | 1 | 8.3772 |
+| 1 | 0 | 6.7735 |
+| 1 | 1 | 6.8247 |
 
 Power from VPWR and VPB at the operating point of each input state.
 
@@ -109,7 +109,7 @@ parasitic C and R and characterised on the same ngspice bench
 | id | figure | unit | ours | row | change | ours/row | met |
 |---|---|---|---|---|---|---|---|
 | area | cell area (LEF SIZE) | um^2 | 7.4800 | 7.5072 | -0.0272 | 0.9964 | yes |
-| a_n_x_cell_rise | A_N->X cell_rise | ps | 280.9330 | 281.4970 | -0.5640 | 0.9980 | yes |
+| a_n_x_cell_rise | A_N->X cell_rise | ps | 280.9430 | 281.4970 | -0.5540 | 0.9980 | yes |
 | a_n_x_cell_fall | A_N->X cell_fall | ps | 215.4970 | 215.6710 | -0.1740 | 0.9992 | yes |
 
 Lower is better for every figure; met is yes when ours <= row.
