@@ -86,7 +86,7 @@ set regen [need build/row/lib/nemat_row__tt_025C_1v80.lib]
 file mkdir $faults
 set kinds {
     time {/cell_rise\([^/]*\)/values\[}
-    capacitance {/pin\(A_N\)/rise_capacitance$}
+    capacitance {/pin\([^)]*\)/rise_capacitance$}
     energy {/rise_power\(power_outputs_1\)/values\[}
     leakage {/leakage_power\([^/]*\)/value$}
 }
@@ -104,7 +104,7 @@ foreach {k re} $kinds {
         }
     }
 }
-set pv [pick $regen {timing\(related_pin=A_N\)/cell_fall\([^/]*\)/values\[}]
+set pv [pick $regen {timing\([^)]*\)/cell_fall\([^/]*\)/values\[}]
 lassign $pv p v
 set copy [damage $regen [file join $faults delay_halved.lib] $v 0.5]
 check "fault row delay halved fails" [expr {[llength [compare $copy $regen]] > 0}] "a halved delay passed ($p)" $copy

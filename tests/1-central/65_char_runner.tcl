@@ -10,10 +10,11 @@
 # capacitance and, where a state of the other inputs holds every output, 3
 # input-pin energies (none for fa_1's inputs), and one leakage per input
 # state.
-# Bad input (on row and2b_1's extraction: the runner itself) gets one line
-# naming the file and the item, exit status 1, and leaves an earlier output
-# untouched: a netlist without pin B, a function naming a pin the netlist
-# lacks, a missing netlist, and no kit (nokit).
+# Bad input (on the first row cell's extraction, with its description's
+# functions: the runner itself) gets one line naming the file and the item,
+# exit status 1, and leaves an earlier output untouched: a netlist without
+# its last input pin, a function naming a pin the netlist lacks, a missing
+# netlist, and no kit (nokit).
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 
 set corners [make_var CORNERS]
@@ -129,15 +130,18 @@ proc bad_input {name netlist subckt spec want {env {}}} {
         "status $code, kept $kept, message '$line' (wanted '$want')" $out
 }
 
-set cell and2b_1
+set cell [lindex [make_var CELLS_row] 0]
+set fn [dict get $cells $cell function]
+set spec [join [lmap {o e} $fn {string cat $o = $e}] " "]
+set last [lindex [signal_inputs $cell $fn] end]
 set pex [need build/row/$cell/ext/nemat_row__$cell.pex.spice]
 set text [slurp $pex]
-set nob [file join $faults no_pin_B.spice]
+set nob [file join $faults no_pin_$last.spice]
 set fh [open $nob w]
-puts -nonewline $fh [regsub -line {^(\.subckt nemat_row__and2b_1 .*) B (.*)$} $text {\1 \2}]
+puts -nonewline $fh [regsub -line "^(\\.subckt nemat_row__$cell .*) $last (.*)\$" $text {\1 \2}]
 close $fh
-bad_input no_pin_B $nob nemat_row__$cell {X=(!A_N&B)} "$nob: subckt nemat_row__$cell has no pin B"
-bad_input unknown_pin $pex nemat_row__$cell {X=(!A_N&C)} "$pex: subckt nemat_row__$cell has no pin C"
-bad_input no_netlist [file join $faults none.spice] nemat_row__$cell {X=(!A_N&B)} "none.spice: no such netlist"
-bad_input nokit $pex nemat_row__$cell {X=(!A_N&B)} "nokit: no sky130A combined model library at /nonexistent/nokit/" {PDK_ROOT=/nonexistent/nokit}
+bad_input no_pin_$last $nob nemat_row__$cell $spec "$nob: subckt nemat_row__$cell has no pin $last"
+bad_input unknown_pin $pex nemat_row__$cell [regsub "\\m$last\\M" $spec Q9] "$pex: subckt nemat_row__$cell has no pin Q9"
+bad_input no_netlist [file join $faults none.spice] nemat_row__$cell $spec "none.spice: no such netlist"
+bad_input nokit $pex nemat_row__$cell $spec "nokit: no sky130A combined model library at /nonexistent/nokit/" {PDK_ROOT=/nonexistent/nokit}
 done
