@@ -6,7 +6,7 @@
 # from here by scripts/block_rcx.tcl and scripts/block_sta.tcl.
 dict create \
     design mult8 \
-    clock {name clk port clk period_ns 10.0} \
+    clock {name clk port clk period_ns 15.0} \
     io_delay_fraction 0.2 \
     output_load_ff 10 \
     derate {early 0.95 late 1.05 on {cell_delay net_delay}} \
