@@ -5,40 +5,47 @@
 # pull-down, so one Euler order serves both rows.
 #
 # Columns (gates) in Euler order, left to right:
-#   SB | CIN B A | CB A B CIN | B A CIN A B || CB
-#   SUM inverter, the sum stage's series stack (GND - CIN - B - A - SB), its
-#   CB gate and parallel group (z - A - GND - B - z - CIN - GND), the carry
-#   stage (GND - B - x - A - CB - CIN - y - A - GND - B - y) and, after the
-#   one diffusion break, the COUT inverter.
+#   SB | CIN B A | CB B A CIN | A B CIN B A || CB
+#   the SUM inverter; the sum stage's series stack (GND - CIN - B - A -
+#   SB), its CB gate and parallel group (z - B - GND - A - z - CIN - GND);
+#   the carry stage (GND - A - x - B - CB - CIN - y - B - GND - A - y); and,
+#   after the one diffusion break, the COUT inverter.
 # Gap k lies right of column k (gap 0 at the left end). Diffusion nodes,
 # pull-down row (the pull-up row is its mirror, VPWR for VGND):
 #   SUM | VGND | W2N | W1N | SB | ZN | VGND | ZN | VGND | XN | CB | YN |
 #   VGND | YN || VGND | COUT
 # W1, W2 and X are internal (no contact). Z and Y each appear twice in a row
-# and are joined in met1 (ZN, YN on the lowest met1 line, ZP, YP on the
-# highest); SB, CB, SUM and COUT join their two rows with an li1 strip at
-# their gap. Gates: A, B, CIN and CB run on met1 lines across the middle of
-# the cell, each poly contact an mcon to its line (the kit's fa does the
-# same for A and B); SB reaches the SUM inverter in li1.
+# and are joined in met1 (ZN, YN on the lowest met1 line ln, ZP, YP on the
+# highest, lp); SB, CB, SUM and COUT join their two rows with an li1 strip
+# at their gap. A, CIN and B run on met1 lines across the middle of the
+# cell (la, lc, lb from the bottom), each poly contact an mcon to its line
+# (the kit's fa does the same for A and B); CB runs in li1 on l1, from the
+# carry stage's strip to the sum stage's CB gate and the COUT inverter; SB
+# in li1 on sb, from its strip to the SUM inverter.
 #
-# Lines across the cell (v), from the ground rail up: ln (ZN, YN; an mcon's
-# met1 met1.2 clear of the rail), l1 (CB; and the SB route in li1), l2
-# (CIN), l3 (A), l4 (B), lp (ZP, YP; met1.2 under the power rail), l1..l4
-# evenly between ln and lp. The CIN contact beside the wide SUM inverter
-# stands licon.14 over its pull-down; the B contacts stand under the
-# pull-ups by licon.9 + psdm.5a, their mcons on l4 above them; the CB
-# contact of the sum stage stands licon.14 over its pull-down, its mcon on
-# l1 below it.
+# Poly contacts alternate low and high along the columns, so that no two
+# neighbours' poly pads face each other: A and the carry stage's CIN low
+# (li.3 over the CB route, their li1 rising to their line where it is
+# higher), B and the parallel group's CIN high (licon.9 + psdm.5a under the
+# pull-ups, their li1 to their line). The CIN contact beside the wide SUM
+# inverter stands licon.14 over its pull-down (as the inverter's own); the
+# sum stage's CB contact licon.14 over its pull-down, its li1 down to l1.
+# Met1 lines: ln an mcon's pad met1.2 over the ground rail, lp met1.2 under
+# the power rail, la li.3 over l1's route, lc an mcon li.3 over the A
+# contacts' li1, lb one met1 pitch (half a pad, met1.2, half a line) over lc.
 #
 # The compactor (nemat::compact) places everything along the columns from
 # the rule table; x entries are only hints of order. v coordinates are rule
 # expressions over the template's anchors (see cells/and2b_1.tcl); gnd and
 # pwr are the met1 rails. compare: the arcs the datasheet compares with the
 # kit cell, input then output (A->SUM, both of its groups, and CIN->COUT).
+# cuts: the inner carry-bar node, whose cut (scripts/drc_lvs_fault.tcl)
+# LVS and the extracted function check must catch.
 return [dict create \
     cell fa_1 \
     function {COUT ((A&B)|(A&CIN)|(B&CIN)) SUM (A^B^CIN)} \
     kit sky130_fd_sc_hd__fa_1 \
+    cuts {CB} \
     compare {A SUM CIN COUT} \
     pins {
         A {input locali pc13.l pc13.b pc13.r pc13.t}

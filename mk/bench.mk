@@ -18,8 +18,10 @@ bench: $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),b
 define bench_cell
 $(foreach k,$(CORNERS),build/$(1)/$(2)/bench/$(k)/figures.txt): build/$(1)/$(2)/bench/%/figures.txt: \
 		build/$(1)/$(2)/ext/nemat_$(1)__$(2).pex.spice $(BENCH_SRC) tests/cases/$(2)_vectors.txt cells/$(2).tcl cells/$(2).cdl \
-		build/$(1)/$(2)/faults/swap-$(CELL_SWAP_$(2))/ext/nemat_$(1)__$(2).pex.spice
-	tclsh tests/bench/run_bench.tcl $$< nemat_$(1)__$(2) $$* $$(@D) -func build/$(1)/$(2)/faults/swap-$(CELL_SWAP_$(2))/ext/nemat_$(1)__$(2).pex.spice
+		build/$(1)/$(2)/faults/swap-$(CELL_SWAP_$(2))/ext/nemat_$(1)__$(2).pex.spice \
+		$(foreach n,$(CELL_CUTS_$(2)),build/$(1)/$(2)/faults/cut-$n/ext/nemat_$(1)__$(2).pex.spice)
+	tclsh tests/bench/run_bench.tcl $$< nemat_$(1)__$(2) $$* $$(@D) -func build/$(1)/$(2)/faults/swap-$(CELL_SWAP_$(2))/ext/nemat_$(1)__$(2).pex.spice \
+	  $(foreach n,$(CELL_CUTS_$(2)),-cut $n build/$(1)/$(2)/faults/cut-$n/ext/nemat_$(1)__$(2).pex.spice)
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call bench_cell,$t,$c))))
 

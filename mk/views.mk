@@ -37,7 +37,7 @@ build/$(1)/$(2)/faults/$(3)/ext/nemat_$(1)__$(2).pex.spice: build/$(1)/$(2)/faul
 	@$$(call views_magic,extract_pex.tcl,PEX_MAG=$(ROOT)/$$< PEX_OUT=$(ROOT)/$$(@:.spice=.tmp.spice),$(ROOT)/$$(@D)/pex.log)
 	@mv $$(@:.spice=.tmp.spice) $$@
 endef
-$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call views_fault,$t,$c,swap-$(CELL_SWAP_$c)))))
+$(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach f,swap-$(CELL_SWAP_$c) $(addprefix cut-,$(CELL_CUTS_$c)),$(eval $(call views_fault,$t,$c,$f)))))
 
 # a kit cell's extraction, the same way: build/kit/<kitcell>/ext/<kitcell>.pex.spice
 build/kit/%.pex.spice: scripts/extract_pex.tcl

@@ -13,6 +13,9 @@
 #                                       then outputs, CDL order) whose labels
 #                                       exchanged change the function: the
 #                                       layout fault the function checks catch
+#   CELL_CUTS_<cell> := <node> ...      the nodes whose cut LVS and the
+#                                       extracted function check must catch
+#                                       (the description's `cuts`)
 # Adding a cell is adding cells/<cell>.tcl and cells/<cell>.cdl: nothing
 # names a cell in the Makefile or mk/. A bad description gives one line
 # naming its file and item, and the earlier fragment stays as it was.
@@ -66,7 +69,10 @@ if {[catch {
         }
         set ins [lmap p [dict get $cdl pins] {expr {$p in $read ? $p : [continue]}}]
         set fn [dict create {*}[concat {*}[lmap {o e} [dict get $d function] {list $o [string map {{ } {}} $e]}]]]
-        lappend L "CELL_INPUTS_$c := $ins" "CELL_NODES_$c := [lsort $nodes]" "CELL_SWAP_$c := [swap_pair $fn $ins $f]"
+        set cuts [expr {[dict exists $d cuts] ? [dict get $d cuts] : {}}]
+        foreach n $cuts { if {$n ni $nodes} { error "$f: cuts: '$n' is no node of [file rootname $f].cdl (its nets that are not pins)" } }
+        lappend L "CELL_INPUTS_$c := $ins" "CELL_NODES_$c := [lsort $nodes]" "CELL_SWAP_$c := [swap_pair $fn $ins $f]" \
+            "CELL_CUTS_$c := $cuts"
     }
     set L [linsert $L 1 "CELLS := $cells"]
     file mkdir [file dirname $out]

@@ -50,7 +50,7 @@ namespace eval nemat::template {
     # the keys a description may hold, at the top and inside its entries;
     # any other key is a bad-input error naming the file and the item
     variable keys {
-        top {cell function kit compare pins internal columns gaps points li1 met1 mcon}
+        top {cell function kit compare cuts pins internal columns gaps points li1 met1 mcon}
         column {gate l p n pc jog} device {w dev} pc {x y poly li} gap {p n narrow cuts} point {x y}
     }
     # the keys a description must hold

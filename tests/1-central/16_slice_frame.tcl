@@ -87,8 +87,16 @@ foreach mag [concat $mags [list $tapmag]] {
     set c [regsub {^nemat_slice__} $name ""]
     set fh [open [file join $::root cells $c.cdl]]; set cdl [read $fh]; close $fh
     regexp -nocase -line "^\\.subckt $c (.*)\$" $cdl -> order
-    set got [lmap p [lsort -integer -index 0 $ports] {lindex $p 1}]
-    check "$name port order" [expr {$got eq $order}] "ports {$got}, CDL {$order}" $mag
+    # one name per port index (a port may have labels on two layers, as
+    # fa_1's inputs on li1 and met1): ports in index order
+    set byidx [dict create]; set clash {}
+    foreach p $ports {
+        lassign $p i n
+        if {[dict exists $byidx $i] && [dict get $byidx $i] ne $n} { lappend clash "$i: [dict get $byidx $i] and $n" }
+        dict set byidx $i $n
+    }
+    set got [lmap i [lsort -integer [dict keys $byidx]] {dict get $byidx $i}]
+    check "$name port order" [expr {$got eq $order && ![llength $clash]}] "ports {$got}, CDL {$order}[expr {[llength $clash] ? ", one port with two names: [join $clash {; }]" : ""}]" $mag
 }
 
 # the tap interval the README states is the tech file's latch-up distance

@@ -15,9 +15,9 @@
 #   a copy of the schematic with the output pull-down (the first nfet on an
 #               output) 0.05 um narrower (0.60 um instead of 0.65 for
 #               and2b_1): property errors
-#   cut-<node>  a node the requirements name cut in two (fa_1: CB, the inner
-#               carry-bar node between the carry stage and the sum stage;
-#               scripts/drc_lvs_fault.tcl): the netlists do not match
+#   cut-<node>  each node of the description's `cuts` cut in two (fa_1: CB,
+#               the inner carry-bar node between the carry stage and the sum
+#               stage; scripts/drc_lvs_fault.tcl): the netlists do not match
 # Cases are named "<template>/<cell> <what>"; outputs in
 # build/tests/1-central/lvs/<T>/<cell>/.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
@@ -105,9 +105,6 @@ proc check_property_fault {t c name lay sch out outputs} {
         "a narrower output pull-down ($dev) passed: [regexp -inline -line {result .*$} $log]" $out/fault_prop.out
 }
 
-# the nodes the requirements name for a cut-node fault, per cell
-set node_cuts {fa_1 {CB}}
-
 set facts [cells]
 foreach p [pairs] {
     lassign $p t c
@@ -125,7 +122,7 @@ foreach p [pairs] {
     } else {
         lappend faults swap-[join [lrange $inputs 0 1] -] pin-mismatch
     }
-    if {[dict exists $node_cuts $c]} { foreach n [dict get $node_cuts $c] { lappend faults cut-$n nomatch } }
+    foreach n [dict get $facts $c cuts] { lappend faults cut-$n nomatch }
     check_layout_faults $t $c $name $sch $out $faults
     check_pin_order_fault $t $c $name $lay $sch $out
     check_property_fault $t $c $name $lay $sch $out [dict keys $fn]

@@ -13,8 +13,10 @@
 # function (CELL_SWAP_<cell>: A_N and B of and2b_1; fa_1's inputs are
 # symmetric, so its COUT and SUM), simulated in the same ngspice session; the
 # extraction (C and R) of the layout with those two labels exchanged (the
-# swap-<p1>-<p2> copy, in that session too); and the Verilog model with its
-# outputs inverted.
+# swap-<p1>-<p2> copy, in that session too); the extraction of the layout
+# with each node of the description's `cuts` cut in two (fa_1: CB, the inner
+# carry-bar node; the cut-<node> copy, in that session too); and the Verilog
+# model with its outputs inverted.
 # Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join $::root tests bench bench.tcl]
@@ -101,7 +103,7 @@ proc check_vectors {t c inputs} {
 
 # ngspice at each corner (the cell and the bench's swapped copy in one
 # session) against Icarus; returns the tt values
-proc check_corners {t c name inputs vectors icarus swap} {
+proc check_corners {t c name inputs vectors icarus swap cuts} {
     set tt {}
     foreach corner $::corners {
         set ff [need build/$t/$c/bench/$corner/figures.txt "$t/$c extraction matches Icarus at $corner"]
@@ -121,6 +123,13 @@ proc check_corners {t c name inputs vectors icarus swap} {
         check "$t/$c fault caught: the layout with the $a and $b labels exchanged, extracted, mismatches Icarus at $corner" \
             [expr {$lbad ne "" && "missing" ni $lv}] "it matched Icarus on every vector ([join $lv { }])" \
             build/$t/$c/faults/swap-$a-$b/ext/$name.pex.spice
+        foreach n $cuts {
+            set cv [spice_values $fig ${name}__cut_$n [llength $vectors]]
+            set cbad [mismatches $inputs $vectors $cv $icarus]
+            check "$t/$c fault caught: the layout with node $n cut, extracted, mismatches Icarus at $corner" \
+                [expr {$cbad ne "" && "missing" ni $cv}] "it matched Icarus on every vector ([join $cv { }])" \
+                build/$t/$c/faults/cut-$n/ext/$name.pex.spice
+        }
     }
     return $tt
 }
@@ -143,7 +152,7 @@ proc check_inverted {t c name inputs outputs vectors vmodel spice_tt} {
 }
 
 # every check of one pair
-proc check_pair {t c fn swap} {
+proc check_pair {t c fn swap cuts} {
     set name nemat_${t}__$c
     set inputs [signal_inputs $c $fn]
     set outputs [dict keys $fn]
@@ -156,13 +165,13 @@ proc check_pair {t c fn swap} {
         return
     }
     ok "$t/$c Icarus runs the Verilog model ([join $outputs {, }]: [join $icarus { }])"
-    set tt [check_corners $t $c $name $inputs $vectors $icarus $swap]
+    set tt [check_corners $t $c $name $inputs $vectors $icarus $swap $cuts]
     check_inverted $t $c $name $inputs $outputs $vectors $vmodel $tt
 }
 
 set facts [cells]
 foreach p [pairs] {
     lassign $p t c
-    check_pair $t $c [dict get $facts $c function] [dict get $facts $c swap]
+    check_pair $t $c [dict get $facts $c function] [dict get $facts $c swap] [dict get $facts $c cuts]
 }
 done

@@ -9,17 +9,20 @@
 # tests/cases/<desc>_vectors.txt. With -func LABELS, LABELS is the
 # extraction of a copy of the layout with those two labels exchanged (a
 # fault that must be caught too), stepped through the same vectors as
-# <cell>__labels.
-# usage: tclsh tests/bench/run_bench.tcl NETLIST CELL CORNER OUTDIR ?-desc DESC? ?-func ?LABELS??
+# <cell>__labels. Each -cut NODE COPY (after -func) is the extraction of a
+# copy of the layout with that node cut in two (a fault that must be caught
+# too), stepped as <cell>__cut_<NODE>.
+# usage: tclsh tests/bench/run_bench.tcl NETLIST CELL CORNER OUTDIR ?-desc DESC? ?-func ?LABELS?? ?-cut NODE COPY ...?
 source [file join [file dirname [info script]] bench.tcl]
-if {[llength $argv] < 4} { puts stderr "usage: run_bench.tcl NETLIST CELL CORNER OUTDIR ?-desc DESC? ?-func ?LABELS??"; exit 2 }
+if {[llength $argv] < 4} { puts stderr "usage: run_bench.tcl NETLIST CELL CORNER OUTDIR ?-desc DESC? ?-func ?LABELS?? ?-cut NODE COPY ...?"; exit 2 }
 lassign $argv netlist cell corner outdir
 set rest [lrange $argv 4 end]
-set desc ""; set func 0; set labels ""
+set desc ""; set func 0; set labels ""; set cuts {}
 while {[llength $rest]} {
     set rest [lassign $rest opt]
     switch -- $opt {
         -desc { set rest [lassign $rest desc] }
+        -cut { set rest [lassign $rest node copy]; lappend cuts $node $copy }
         -func { set func 1; if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} { set rest [lassign $rest labels] } }
         default { puts stderr "run_bench: unknown option $opt"; exit 2 }
     }
@@ -44,6 +47,12 @@ if {[catch {
             set lab [file join $outdir ${cell}__labels.spice]
             bench::swap_nodes [file normalize $labels] $lab $cell ${cell}__labels $a $a
             lappend funcs [list $lab ${cell}__labels]
+        }
+        foreach {node copy} $cuts {
+            # a cut-node fault as its own subckt (renamed; no node exchanged)
+            set cut [file join $outdir ${cell}__cut_$node.spice]
+            bench::swap_nodes [file normalize $copy] $cut $cell ${cell}__cut_$node $a $a
+            lappend funcs [list $cut ${cell}__cut_$node]
         }
         set opts [list funcs $funcs vectors $vectors]
     }

@@ -44,10 +44,10 @@ proc cells {} {
     set text [slurp [need build/cells.mk]]
     set out [dict create]
     foreach c [lindex [regexp -inline -line {^CELLS := (.*)$} $text] 1] {
-        foreach v {KIT FUNC COMPARE SWAP} { set $v "" ; regexp -line "^CELL_${v}_$c := (.*)\$" $text -> $v }
+        foreach v {KIT FUNC COMPARE SWAP CUTS} { set $v "" ; regexp -line "^CELL_${v}_$c := (.*)\$" $text -> $v }
         set fd {}
         foreach oe $FUNC { lappend fd {*}[split $oe =] }
-        dict set out $c [dict create kit $KIT function $fd compare [split [join $COMPARE " "] ": "] swap [split $SWAP -]]
+        dict set out $c [dict create kit $KIT function $fd compare [split [join $COMPARE " "] ": "] swap [split $SWAP -] cuts $CUTS]
     }
     return $out
 }
