@@ -32,7 +32,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LIB_FILES :=
 REPORT_FILES :=
 
-.PHONY: all setup lib lib-files test cell clean
+.PHONY: all setup lib lib-files test test-prebuild cell clean
 all: lib
 
 # tools and kit, checked on every run (so a changed PDK_ROOT is seen);
@@ -49,6 +49,12 @@ lib-files: $(LIB_FILES) $(REPORT_FILES)
 
 test: setup
 	@tclsh tests/run.tcl
+
+# what the tests read, built in build/ only (the committed copies stay the
+# tests' to compare): tests/run.tcl builds it with -j$(NPROC) -k before a
+# full run, so the long single-threaded runs (characterisation, benches, the
+# block's flow) share the cores; a failure here is left to the test that needs the file
+test-prebuild: liberty lef pex bench datasheet block
 
 clean:
 	rm -rf build

@@ -5,6 +5,8 @@
 # A test prints one line per case: "ok <case>" or "FAIL <case>: <what> (<where>)".
 # A test that exits non-zero without a FAIL line, or prints no case at all,
 # counts as one failure. Full output of each test: build/tests/<stage>/<test>.out
+# A full run (no glob) first builds, with every core, what the tests read
+# (make test-prebuild); each test still asks make for what it needs.
 #
 # usage: tclsh tests/run.tcl ?glob?   (glob limits the tests run, e.g. *lvs*)
 # From a fresh shell, the settings the Makefile exports with `?=` (PDK_ROOT,
@@ -89,6 +91,22 @@ proc run_test {stage f} {
     puts [format "  -- %s: %d ok, %d failed, %ds" $name $pass $fail [expr {[clock seconds] - $t0}]]
     return [list $pass $fail]
 }
+
+# a full run first builds what the tests read (make test-prebuild, in
+# build/ only) with every core, keep-going: the tests then find it built;
+# what failed to build is each test's to report when it needs the file
+proc prebuild {} {
+    set log [file join $::root build tests prebuild.log]
+    file mkdir [file dirname $log]
+    set n [exec nproc]
+    set t0 [clock seconds]
+    set rc [catch {exec make -C $::root -j$n -k -s --no-print-directory test-prebuild >$log 2>@1}]
+    puts [format "== prebuild: make -j%d test-prebuild, %ds%s (build/tests/prebuild.log)" $n [expr {[clock seconds] - $t0}] \
+        [expr {$rc ? ", some targets failed: the tests that need them say which" : ""}]]
+    flush stdout
+}
+
+if {$only eq "*"} { prebuild }
 
 set passed 0; set failed 0; set stopped 0
 foreach stage $stages {
