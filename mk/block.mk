@@ -56,13 +56,16 @@ $(BLOCK_V): $(BLOCK_GEN) build/cells.mk
 # that fail Magic's licon.8a, and it sets GDS_FILES with `=`, so only the
 # command line overrides it (ADDITIONAL_GDS is expanded by the flow's make).
 # NEMAT_ROW_CELLS: the row cell list, from which config.mk derives the GDS and
-# the don't-touch masters.
+# the don't-touch masters. The flow's make runs with none of our make's flags
+# (MAKEFLAGS emptied): under -j2 ORFS asks for a stage's SDC before the stage
+# that writes it ("No rule to make target 2_1_floorplan.sdc"), and -k would
+# carry on past a failed stage.
 $(BLOCK_RUN)/flow.ok: $(BLOCK_FLOW_SRC) $(BLOCK_CELL_LEF) $(BLOCK_CELL_GDS) \
 		$(filter %__tt_025C_1v80.lib,$(BLOCK_CELL_LIBS)) mk/block.mk build/cells.mk
 	@test -f $(BLOCK_KIT_GDS) || { echo "block: nokit: no kit GDS $(BLOCK_KIT_GDS)"; exit 1; }
 	@rm -rf $(BLOCK_FLOW).tmp && mkdir -p $(BLOCK_FLOW).tmp
 	@cd $(BLOCK_FLOW).tmp && $(call block_run,$(ROOT)/$(BLOCK_RUN)/flow.log,\
-	  $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  env MAKEFLAGS= MFLAGS= $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(ROOT)/$(BLOCK_SRC)/config.mk WORK_HOME=$(ROOT)/$(BLOCK_FLOW).tmp \
 	    NUM_CORES=$(BLOCK_CORES) NEMAT_ROW_CELLS='$(CELLS_row)' GDS_FILES='$(BLOCK_KIT_GDS) $$(ADDITIONAL_GDS)' TMPDIR=/tmp finish)
 	@for f in 6_final.gds 6_final.odb 6_final.v; do \
