@@ -201,7 +201,10 @@ as the kit's models do.
   `sky130_fd_sc_hd__dfxbp_1` (the a register, its Q_N feeding A_N),
   `sky130_fd_sc_hd__dfxtp_1` (the b and p registers),
   `sky130_fd_sc_hd__ha_1` (the half adders, until our ha_1 is drawn); the
-  flow adds its own kit buffers, clock buffers, tap and fill cells. The
+  flow adds kit cells of its own: `sky130_fd_sc_hd__clkdlybuf4s50_1` (the
+  port buffers), `sky130_fd_sc_hd__clkbuf_8` and `_1` (the clock tree),
+  `sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1/2/4/8`. The
+  clock is 15.0 ns (the spec's), which both corners close with margin. The
   flow takes every row cell's GDS and marks every row cell don't-touch from
   the cell list (`NEMAT_ROW_CELLS`, which `mk/block.mk` passes), and the
   block must use every row cell of the library. `make block` ends with the
