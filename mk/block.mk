@@ -46,7 +46,14 @@ block-signoff: $(BLOCK_RUN)/drc/klayout.lyrdb $(BLOCK_RUN)/drc/magic.txt $(BLOCK
 block_run = $(2) >$(1) 2>&1 </dev/null; rc=$$?; if [ $$rc -ne 0 ]; then \
 	echo "block: $$(grep -m1 -i 'error' $(1) || echo exit $$rc) ($(1))"; exit 1; fi
 
-$(BLOCK_V): $(BLOCK_GEN) build/cells.mk
+# the row cell list the block is built from, rewritten only when it changes:
+# build/cells.mk is rewritten whole by any make that remakes it (a test's
+# `make -n -B` does), which must not rerun the flow
+$(BLOCK_RUN)/cells.txt: build/cells.mk
+	@mkdir -p $(@D) && echo '$(CELLS_row)' >$@.tmp
+	@if cmp -s $@.tmp $@; then rm -f $@.tmp; else mv $@.tmp $@; fi
+
+$(BLOCK_V): $(BLOCK_GEN) $(BLOCK_RUN)/cells.txt
 	@mkdir -p $(@D)
 	@tclsh $(BLOCK_GEN) $@ $(CELLS_row) >$(BLOCK_RUN)/gen.log 2>&1 || { echo "block: $$(tail -1 $(BLOCK_RUN)/gen.log) ($(BLOCK_RUN)/gen.log)"; exit 1; }
 
@@ -59,13 +66,14 @@ $(BLOCK_V): $(BLOCK_GEN) build/cells.mk
 # the don't-touch masters. The flow's make runs with none of our make's flags
 # (MAKEFLAGS emptied): under -j2 ORFS asks for a stage's SDC before the stage
 # that writes it ("No rule to make target 2_1_floorplan.sdc"), and -k would
-# carry on past a failed stage.
+# carry on past a failed stage. It is called as `make`, not $(MAKE), so that a
+# dry run (make -n) prints the flow instead of running it.
 $(BLOCK_RUN)/flow.ok: $(BLOCK_FLOW_SRC) $(BLOCK_CELL_LEF) $(BLOCK_CELL_GDS) \
-		$(filter %__tt_025C_1v80.lib,$(BLOCK_CELL_LIBS)) mk/block.mk build/cells.mk
+		$(filter %__tt_025C_1v80.lib,$(BLOCK_CELL_LIBS)) mk/block.mk $(BLOCK_RUN)/cells.txt
 	@test -f $(BLOCK_KIT_GDS) || { echo "block: nokit: no kit GDS $(BLOCK_KIT_GDS)"; exit 1; }
 	@rm -rf $(BLOCK_FLOW).tmp && mkdir -p $(BLOCK_FLOW).tmp
 	@cd $(BLOCK_FLOW).tmp && $(call block_run,$(ROOT)/$(BLOCK_RUN)/flow.log,\
-	  env MAKEFLAGS= MFLAGS= $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  env MAKEFLAGS= MFLAGS= make --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(ROOT)/$(BLOCK_SRC)/config.mk WORK_HOME=$(ROOT)/$(BLOCK_FLOW).tmp \
 	    NUM_CORES=$(BLOCK_CORES) NEMAT_ROW_CELLS='$(CELLS_row)' GDS_FILES='$(BLOCK_KIT_GDS) $$(ADDITIONAL_GDS)' TMPDIR=/tmp finish)
 	@for f in 6_final.gds 6_final.odb 6_final.v; do \
