@@ -1059,10 +1059,11 @@ proc nemat::template::core::pin_track_choices {pos} {
     return $out
 }
 
-# every combination of the pins' track choices: list of dicts pin -> {x y}
-proc nemat::template::core::track_choices {pos} {
+# every combination of the pins' track choices (pin_track_choices): list
+# of dicts pin -> {x y}
+proc nemat::template::core::track_choices {per} {
     set out [list [dict create]]
-    dict for {p cs} [pin_track_choices $pos] {
+    dict for {p cs} $per {
         set next {}
         foreach o $out { foreach c $cs { lappend next [dict replace $o $p $c] } }
         set out $next
@@ -1092,7 +1093,7 @@ proc nemat::template::core::best_tracks {desc order rails first} {
     set n 1; dict for {p cs} $per { set n [expr {$n * [llength $cs]}] }
     set why ""; set best ""
     if {$n <= $track_tries} {
-        foreach ext [track_choices $first] {
+        foreach ext [track_choices $per] {
             set len [tracks_length $desc $order $rails $ext $first why]
             if {$len ne "" && ($best eq "" || $len < [lindex $best 1] - 1e-9)} { set best [list $ext $len] }
         }
@@ -1113,6 +1114,7 @@ proc nemat::template::core::best_tracks {desc order rails first} {
             set changed 0
             dict for {p cs} $per {
                 foreach c $cs {
+                    if {$c eq [dict get [lindex $best 0] $p]} continue
                     set try [dict replace [lindex $best 0] $p $c]
                     set len [tracks_length $desc $order $rails $try $first why]
                     if {$len ne "" && $len < [lindex $best 1] - 1e-9} { set best [list $try $len]; set changed 1 }
