@@ -5,8 +5,9 @@
 # tests/cases/<cell>_vectors.txt, a copy with the pins of CELL_SWAP_<cell>
 # swapped (the first pair whose exchange changes the function) and the
 # extraction of the layout with those labels exchanged),
-# and for a row cell build/row/<cell>/bench/kit_<corner>/ (its nearest kit
-# cell, CELL_KIT_<cell> from its description, on the same bench, with our
+# and for a row cell build/row/<cell>/bench/kit_<corner>/ (its reference,
+# CELL_REF_<cell> from its description: its nearest kit cell, or the kit
+# cells its `reference` wires together, on the same bench, with our
 # description's function).
 BENCH_SRC := $(wildcard tests/bench/*.tcl tests/bench/deck/*.sp)
 
@@ -28,7 +29,7 @@ $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(eval $(call bench_cell,$t,$c)
 # a row cell's kit cell on the same bench: $(1) cell
 define bench_kit
 $(foreach k,$(CORNERS),build/row/$(1)/bench/kit_$(k)/figures.txt): build/row/$(1)/bench/kit_%/figures.txt: \
-		build/kit/$(CELL_KIT_$(1))/ext/$(CELL_KIT_$(1)).pex.spice $(BENCH_SRC) cells/$(1).tcl cells/$(1).cdl
-	tclsh tests/bench/run_bench.tcl $$< $(CELL_KIT_$(1)) $$* $$(@D) -desc $(1)
+		build/kit/$(CELL_REF_$(1))/ext/$(CELL_REF_$(1)).pex.spice $(BENCH_SRC) cells/$(1).tcl cells/$(1).cdl
+	tclsh tests/bench/run_bench.tcl $$< $(CELL_REF_$(1)) $$* $$(@D) -desc $(1)
 endef
 $(foreach c,$(CELLS_row),$(eval $(call bench_kit,$c)))

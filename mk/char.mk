@@ -3,7 +3,8 @@
 # corner, the Verilog models and their committed copies (the datasheets,
 # against the kit cell or the row version, are in mk/datasheet.mk).
 #   build/<T>/<cell>/char/<corner>/nemat_<T>__<cell>.char   (figures; run/ holds deck and log)
-#   build/kit/<kitcell>/char/<corner>/<kitcell>.char        (the kit cell, same bench)
+#   build/kit/<ref>/char/<corner>/<ref>.char                (the reference, CELL_REF_<cell>: the kit cell
+#                                                            or nemat_ref__<cell>, same bench)
 #   build/<T>/lib/nemat_<T>__<corner>.lib, build/<T>/lib/nemat_<T>.v
 # Each corner is its own target, so make -j2 runs the two side by side.
 
@@ -31,11 +32,12 @@ build/$(1)/$(2)/char/$(3)/nemat_$(1)__$(2).char: build/$(1)/$(2)/ext/nemat_$(1)_
 endef
 $(foreach t,$(TEMPLATES),$(foreach c,$(CELLS_$t),$(foreach k,$(CORNERS),$(eval $(call char_cell,$t,$c,$k)))))
 
-# a row cell's kit counterpart at the report corner
+# a row cell's reference at the report corner: its kit cell, or the kit
+# cells its description wires together (CELL_REF_<cell>, mk/views.mk)
 define char_kit_cell
-build/kit/$(CELL_KIT_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(1)).char: build/kit/$(CELL_KIT_$(1))/ext/$(CELL_KIT_$(1)).pex.spice scripts/characterise.tcl $(CHAR_PKG)
+build/kit/$(CELL_REF_$(1))/char/$(CHAR_REPORT_CORNER)/$(CELL_REF_$(1)).char: build/kit/$(CELL_REF_$(1))/ext/$(CELL_REF_$(1)).pex.spice scripts/characterise.tcl $(CHAR_PKG)
 	@mkdir -p $$(@D)
-	@tclsh scripts/characterise.tcl $$< $(CELL_KIT_$(1)) '$(CELL_FUNC_$(1))' $(CHAR_REPORT_CORNER) $$@ >$$(@D)/characterise.out
+	@tclsh scripts/characterise.tcl $$< $(CELL_REF_$(1)) '$(CELL_FUNC_$(1))' $(CHAR_REPORT_CORNER) $$@ >$$(@D)/characterise.out
 endef
 $(foreach c,$(CELLS_row),$(eval $(call char_kit_cell,$c)))
 

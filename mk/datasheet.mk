@@ -1,7 +1,8 @@
 # datasheet: one page per cell and template, datasheets/<T>/<cell>.md, and its
 # layout picture beside it, datasheets/<T>/<cell>.png (nemat::datasheet):
 #   build/<T>/<cell>/datasheet/compare.md, unmet.rows   against the reference
-#       (scripts/report_cell.tcl): a row cell's kit cell (CELL_KIT_<cell>),
+#       (scripts/report_cell.tcl): a row cell's reference (CELL_REF_<cell>:
+#       its kit cell, or the kit cells its description wires together),
 #       for another template the cell's row version, on the arcs its
 #       description compares (CELL_COMPARE_<cell>)
 #   build/<T>/<cell>/datasheet/<cell>.png   the layout (scripts/render_cell.py)
@@ -26,8 +27,8 @@ bench: $(foreach p,$(DATASHEET_PAIRS),build/$p/bench/grid_$(CHAR_REPORT_CORNER)/
 
 # a cell's reference at the report corner, characterisation and LEF: the kit
 # cell for a row cell, the row version otherwise. $(1) template, $(2) cell
-datasheet_ref_char = $(if $(filter row,$(1)),build/kit/$(CELL_KIT_$(2))/char/$(CHAR_REPORT_CORNER)/$(CELL_KIT_$(2)).char,build/row/$(2)/char/$(CHAR_REPORT_CORNER)/nemat_row__$(2).char)
-datasheet_ref_lef = $(if $(filter row,$(1)),$(CHAR_KIT_LEF),build/row/$(2)/nemat_row__$(2).lef)
+datasheet_ref_char = $(if $(filter row,$(1)),build/kit/$(CELL_REF_$(2))/char/$(CHAR_REPORT_CORNER)/$(CELL_REF_$(2)).char,build/row/$(2)/char/$(CHAR_REPORT_CORNER)/nemat_row__$(2).char)
+datasheet_ref_lef = $(if $(filter row,$(1)),$(if $(filter nemat_ref__%,$(CELL_REF_$(2))),build/kit/$(CELL_REF_$(2))/$(CELL_REF_$(2)).lef,$(CHAR_KIT_LEF)),build/row/$(2)/nemat_row__$(2).lef)
 
 # one cell of a template: $(1) template, $(2) cell
 define datasheet_cell

@@ -50,6 +50,18 @@ build/kit/%.pex.spice: scripts/extract_pex.tcl
 	  $(call views_magic,extract_pex.tcl,PEX_MAG=$$mag PEX_OUT=$(ROOT)/$(@:.spice=.tmp.spice),$(ROOT)/$(@D)/pex.log)
 	@mv $(@:.spice=.tmp.spice) $@
 
+# a cell's reference where its description wires kit cells together
+# (`reference`, CELL_REF_<cell> = nemat_ref__<cell>): one netlist of the kit
+# cells' extractions and the subckt that wires them with our pins, and a LEF
+# of their area (scripts/ref_netlist.tcl): $(1) cell
+define views_ref
+build/kit/$(CELL_REF_$(1))/ext/$(CELL_REF_$(1)).pex.spice build/kit/$(CELL_REF_$(1))/$(CELL_REF_$(1)).lef &: cells/$(1).tcl cells/$(1).cdl \
+		scripts/ref_netlist.tcl $(foreach k,$(sort $(CELL_REFKITS_$(1))),build/kit/$k/ext/$k.pex.spice)
+	@tclsh scripts/ref_netlist.tcl cells/$(1).tcl cells/$(1).cdl $(CHAR_KIT_LEF) build/kit/$(CELL_REF_$(1))/ext/$(CELL_REF_$(1)).pex.spice \
+	  build/kit/$(CELL_REF_$(1))/$(CELL_REF_$(1)).lef $(foreach k,$(sort $(CELL_REFKITS_$(1))),build/kit/$k/ext/$k.pex.spice) >/dev/null
+endef
+$(foreach c,$(CELLS),$(if $(filter nemat_ref__%,$(CELL_REF_$c)),$(eval $(call views_ref,$c))))
+
 # the library LEF of a template: the kit's header and one MACRO per cell
 define views_lib
 build/$(1)/lib/nemat_$(1).lef: $(foreach c,$(CELLS_$(1)),build/$(1)/$c/nemat_$(1)__$c.lef) scripts/assemble_lef.tcl tcl/nemat/lef.tcl

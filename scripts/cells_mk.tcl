@@ -3,6 +3,12 @@
 #   CELLS := <cell> ...                 every description, sorted
 #   CELL_FUNC_<cell> := <out>=<expr>    each output's Liberty function
 #   CELL_KIT_<cell> := <kit cell>       the nearest sky130_fd_sc_hd cell
+#   CELL_REF_<cell> := <name>           what its datasheet compares it with:
+#                                       the kit cell, or nemat_ref__<cell>
+#                                       (its description's `reference`: kit
+#                                       cells wired together)
+#   CELL_REFKITS_<cell> := <kit cell> ... the kit cells of that reference,
+#                                       one per instance
 #   CELL_COMPARE_<cell> := <in>:<out> ... the arcs its datasheet compares
 #                                       (the description's `compare`)
 #   CELL_INPUTS_<cell> := <pin> ...     the signal inputs its function reads,
@@ -60,6 +66,8 @@ if {[catch {
         lappend cells $c
         lappend L "CELL_FUNC_$c := [join [lmap {o e} [dict get $d function] {string cat $o = [string map {{ } {}} $e]}] { }]" \
             "CELL_KIT_$c := [dict get $d kit]" \
+            "CELL_REF_$c := [nemat::template::reference_name $d]" \
+            "CELL_REFKITS_$c := [expr {[dict exists $d reference] ? [lmap {i s} [dict get $d reference cells] {lindex $s 0}] : [dict get $d kit]}]" \
             "CELL_COMPARE_$c := [join [lmap {i o} [nemat::template::compare_arcs $d] {string cat $i : $o}] { }]"
         set cdl [dict get [nemat::template::read_cdl [file rootname $f].cdl] $c]
         set read [concat {*}[lmap {o e} [dict get $d function] {regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e}]]

@@ -17,7 +17,14 @@ if {[catch {
     set ours [nemat::spice::load $ochar]; set ref [nemat::spice::load $rchar]
     set oarea [nemat::lef::area $olef [dict get $ours cell]]
     set rarea [nemat::lef::area $rlef [dict get $ref cell]]
-    set c [nemat::datasheet::compare $cell $tmpl $ours $oarea $ref $rarea $compare]
+    # a row cell compared with kit cells wired together: say which
+    set note {}
+    set df [file join [file dirname [info script]] .. cells $cell.tcl]
+    if {$tmpl eq "row" && [file readable $df]} {
+        set d [nemat::template::load_desc $df]
+        if {[dict exists $d reference]} { set note [nemat::datasheet::ref_note [dict get $ref cell] [dict get $d reference]] }
+    }
+    set c [nemat::datasheet::compare $cell $tmpl $ours $oarea $ref $rarea $compare $note]
     file mkdir [file dirname $outmd] [file dirname $outrows]
     set fh [open $outmd.tmp w]; puts $fh [join [dict get $c lines] \n]; close $fh
     set fh [open $outrows.tmp w]; puts -nonewline $fh [join [lmap r [dict get $c rows] {string cat $r \n}] ""]; close $fh

@@ -333,12 +333,14 @@ proc nemat::datasheet::figures {res area which {compare ""}} {
     return $F
 }
 
-# the section's text before its table: against the kit cell, or the row version
-proc nemat::datasheet::cmp_intro {tmpl ours ref} {
+# the section's text before its table: against the kit cell, or the row
+# version; note: lines that say what the reference is where it is kit cells
+# wired together (ref_note)
+proc nemat::datasheet::cmp_intro {tmpl ours ref {note {}}} {
     set pt "slew [ax $nemat::datasheet::slew 1e-12] ps (20-80%) and load [ax $nemat::datasheet::load 1e-15] fF"
     set at "[dict get $ours corner] ([dict get $ours process], [dict get $ours temp] C, [dict get $ours vdd] V)"
     if {$tmpl eq "row"} {
-        return [list "## Against the kit cell: [dict get $ref cell]" "" \
+        return [list "## Against the kit cell: [dict get $ref cell]" "" {*}[expr {[llength $note] ? [list {*}$note ""] : {}}] \
             "Both cells extracted by Magic with parasitic C and R and characterised on" \
             "the same ngspice bench (nemat::spice, scripts/characterise.tcl) at" \
             "$at; timing and energy at input $pt," \
@@ -351,10 +353,21 @@ proc nemat::datasheet::cmp_intro {tmpl ours ref} {
         "(nemat::spice, scripts/characterise.tcl) at $at."
 }
 
+# what a reference of kit cells wired together is (a description's
+# `reference`), as lines of the page: each kit cell and its pins' nets
+proc nemat::datasheet::ref_note {name reference} {
+    set parts [lmap {inst spec} [dict get $reference cells] {
+        lassign $spec kc map
+        string cat "$inst = $kc (" [join [lmap {p n} $map {string cat $p = $n}] ", "] ")"
+    }]
+    return [list "$name is [llength $parts] kit cells wired together, each extracted" \
+        "by Magic with C and R: [join $parts {; }]; its area is theirs side by side."]
+}
+
 # the comparison: dict lines (the page's section) rows (UNMET.md rows);
 # compare the arcs compared (pairs, default the first input to the first
 # output), the same arcs of both cells: same functions and side states
-proc nemat::datasheet::compare {cell tmpl ours oarea ref rarea {compare ""}} {
+proc nemat::datasheet::compare {cell tmpl ours oarea ref rarea {compare ""} {note {}}} {
     if {[dict get $ours corner] ne [dict get $ref corner]} { error "the reference's corner differs from ours" }
     foreach a [res_arcs $ours $compare] b [res_arcs $ref $compare] {
         if {[lindex $a 0] ne [lindex $b 0] || [dict get [lindex $a 2] side] ne [dict get [lindex $b 2] side]} {
@@ -375,7 +388,7 @@ proc nemat::datasheet::compare {cell tmpl ours oarea ref rarea {compare ""}} {
         lappend notmet $id
         lappend un [mdrow [list $cell $tmpl "$id: $label ($unit)" [format %.4f $v] [format "<= %.4f (%s)" $k $rname] datasheets/$tmpl/$cell.md]]
     }
-    set L [list {*}[cmp_intro $tmpl $ours $ref] "" {*}[mdtable $head $rows] "" \
+    set L [list {*}[cmp_intro $tmpl $ours $ref $note] "" {*}[mdtable $head $rows] "" \
         "Lower is better for every figure; met is yes when ours <= $rc." \
         "Not met, each a row of UNMET.md: [expr {[llength $notmet] ? [join $notmet {, }] : {none}}]."]
     if {$which eq "all"} {

@@ -50,7 +50,8 @@ namespace eval nemat::template {
     # the keys a description may hold, at the top and inside its entries;
     # any other key is a bad-input error naming the file and the item
     variable keys {
-        top {cell function kit compare cuts pins internal columns gaps points li1 met1 mcon}
+        top {cell function kit reference compare cuts pins internal columns gaps points li1 met1 mcon}
+        reference {cells}
         column {gate l p n pc jog} device {w dev} pc {x y poly li} gap {p n narrow cuts} point {x y}
     }
     # the keys a description must hold
@@ -99,7 +100,35 @@ proc nemat::template::load_desc {file {shown ""}} {
     if {![regexp {^sky130_fd_sc_hd__\w+$} [dict get $d kit]]} {
         nemat::paint::fail kit "'[dict get $d kit]' is not a sky130_fd_sc_hd cell name"
     }
+    check_reference $d
     return $d
+}
+
+# the description's `reference`, where the cell is compared with kit cells
+# wired together rather than with its kit cell alone: cells {<instance>
+# {<kit cell> {<kit pin> <net> ...}} ...}, the nets our pins or nets of the
+# reference's own (the kit cells' supply pins join ours by name)
+proc nemat::template::check_reference {d} {
+    if {![dict exists $d reference]} return
+    set r [dict get $d reference]
+    check_keys $r reference reference
+    if {![dict exists $r cells] || [catch {dict size [dict get $r cells]} n] || !$n} {
+        nemat::paint::fail reference "no 'cells' {<instance> {<kit cell> {<kit pin> <net> ...}} ...}"
+    }
+    dict for {inst spec} [dict get $r cells] {
+        lassign $spec kc map
+        if {[llength $spec] != 2 || ![regexp {^sky130_fd_sc_hd__\w+$} $kc]} {
+            nemat::paint::fail "reference $inst" "not a kit cell and its wiring (<sky130_fd_sc_hd cell> <kit pin> <net> ...)"
+        }
+        if {[catch {dict size $map}]} { nemat::paint::fail "reference $inst" "pins: not a list of kit pin and net pairs" }
+    }
+}
+
+# the name the cell is compared under: its kit cell, or (a `reference` of
+# kit cells wired together) nemat_ref__<cell>
+proc nemat::template::reference_name {d} {
+    if {[dict exists $d reference]} { return nemat_ref__[dict get $d cell] }
+    return [dict get $d kit]
 }
 
 # a dict's keys against the known keys of its kind (bad input names the item)

@@ -1,7 +1,8 @@
 # Bad input to the layout build (scripts/build_cell.tcl): an unknown layer, a
 # width under its rule (a route, a device), a pin missing from the CDL, a
 # CDL pin missing from the description, an unknown key in a description (at
-# the top and in a column), a compared arc to no output, and a malformed CDL line (a missing terminal, a
+# the top and in a column), a compared arc to no output, a reference
+# instance that names no kit cell, and a malformed CDL line (a missing terminal, a
 # bad number, an unknown device model). Each must stop the build with exactly
 # one line naming the file and the item (the CDL line for a CDL; the CDL too
 # for pins), exit non-zero, and leave the outputs of an earlier good build
@@ -40,6 +41,7 @@ foreach {case want} {
     layout_unknown_key  {{description} {unknown key 'lil'}}
     layout_unknown_column_key {{column 2 (A)} {unknown key 'pcc'}}
     layout_bad_compare  {{compare} {'Q' is not an output of the function}}
+    layout_bad_reference {{reference a} {<sky130_fd_sc_hd cell> <kit pin> <net>}}
     cdl_missing_terminal {{MN1} {3 terminals and a model}}
     cdl_bad_number      {{MP3} {bad number 'w=0.4x2'}}
     cdl_unknown_model   {{MN4} {unknown device model 'nfet_01v9'}}
@@ -86,4 +88,26 @@ foreach {case want} {
     check "$case cdl_to_spice untouched" [expr {[file mtime $sch] == 1000000000 && ![llength [glob -nocomplain $sch.tmp*]]}] \
         "the earlier schematic was rewritten" $sch
 }
+
+# the reference netlist (scripts/ref_netlist.tcl) of a description whose
+# reference leaves a kit pin unwired: one line naming the file, the
+# instance and the pin; the earlier netlist and LEF untouched
+set file tests/cases/ref_unwired_pin.tcl
+set kc sky130_fd_sc_hd__and2b_1
+set kpex [need build/kit/$kc/ext/$kc.pex.spice]
+set out [file join $::root build tests 1-central badinput ref_unwired_pin]
+file delete -force $out; file mkdir $out
+foreach f {ref.spice ref.lef} {
+    set fh [open $out/$f w]; puts $fh "* earlier output"; close $fh
+    file mtime $out/$f 1000000000
+}
+cd $::root
+set rc [catch {exec tclsh scripts/ref_netlist.tcl $file cells/and2b_1.cdl \
+    $pdk/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef $out/ref.spice $out/ref.lef $kpex 2>@1} log]
+set lines [lsearch -all -inline -not -exact [split [string trim $log] \n] "child process exited abnormally"]
+set line [lindex $lines 0]
+check "ref_unwired_pin error" [expr {$rc && [llength $lines] == 1 && [string match "ref_netlist: $file: reference a: pin B of $kc is not wired" $line]}] \
+    "expected one error line naming $file, reference a and pin B; got: [join $lines { | }]" $file
+check "ref_unwired_pin untouched" [expr {[file mtime $out/ref.spice] == 1000000000 && [file mtime $out/ref.lef] == 1000000000
+    && ![llength [glob -nocomplain -directory $out *.tmp]]}] "earlier outputs rewritten or left behind" $out
 done

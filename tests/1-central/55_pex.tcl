@@ -1,6 +1,8 @@
 # The Magic extraction for simulation (C and R), for every {template cell}
 # pair the library builds (testlib `pairs`): ours, nemat_<T>__<cell>, and its
-# kit cell's (the description's `kit`). Each netlist: the subckt is the cell,
+# kit cell's (the description's `kit`), or each kit cell of its reference
+# (the description's `reference`, kit cells wired together; the reference,
+# nemat_ref__<cell>, is what simulates beside ours). Each netlist: the subckt is the cell,
 # its ports in the CDL's order, the CDL's devices (model, w, l), nonzero
 # parasitic caps on every port, extresist resistors; and it simulates in
 # ngspice (combined sky130 library, tt) with each output as the cell's
@@ -273,13 +275,14 @@ proc wider_first {src dst} {
     return $dst
 }
 
-# the netlists as extracted, ours and its kit cell's, against their CDLs
-proc check_netlists {t c name ours kit_cell kit} {
+# the netlists as extracted, ours and its kit cells' (those of its
+# reference), against their CDLs
+proc check_netlists {t c name ours kits} {
     global kit_cdl
     set cdl [file join $::root cells $c.cdl]
-    foreach {case path cell ref refcell} [list \
-            pex_ours $ours $name $cdl $c \
-            pex_kit $kit $kit_cell $kit_cdl $kit_cell] {
+    set cases [list pex_ours $ours $name $cdl $c]
+    foreach {kit_cell kit} $kits { lappend cases [expr {[llength $kits] > 2 ? "pex_kit $kit_cell" : "pex_kit"}] $kit $kit_cell $kit_cdl $kit_cell }
+    foreach {case path cell ref refcell} $cases {
         set errs [check_pex $path $cell $ref $refcell]
         check "$t/$c $case" [expr {![llength $errs]}] [join $errs "; "] [file tail $path]
     }
@@ -332,13 +335,14 @@ set facts [cells]
 foreach p [pairs] {
     lassign $p t c
     set name nemat_${t}__$c
-    set kit_cell [dict get $facts $c kit]
+    set kit_cell [dict get $facts $c ref]
     set fn [dict get $facts $c function]
     set ours [need build/$t/$c/ext/$name.pex.spice "$t/$c pex_ours"]
     set kit [need build/kit/$kit_cell/ext/$kit_cell.pex.spice "$t/$c pex_kit"]
+    set kits [concat {*}[lmap k [lsort -unique [dict get $facts $c refkits]] {list $k [need build/kit/$k/ext/$k.pex.spice "$t/$c pex_kit $k"]}]]
     set dir [file join $::root build $t $c ext faults]
     file delete -force $dir; file mkdir $dir
-    check_netlists $t $c $name $ours $kit_cell $kit
+    check_netlists $t $c $name $ours $kits
     check_faults $t $c $name $ours $dir
     check_sim $t $c $name $ours $kit_cell $kit $dir $fn [dict get $facts $c swap]
 }

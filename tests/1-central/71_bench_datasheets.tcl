@@ -7,7 +7,8 @@
 # bench's grid run (build/<T>/<cell>/bench/grid_tt_025C_1v80/), the energy
 # per edge of each compared arc, the leakage of every input state, and the
 # comparison against the reference re-simulated on both (a row cell against
-# its kit cell, another template against the row version), with UNMET.md one
+# its kit cell, or the kit cells its description wires together, their areas
+# added from the kit's LEF; another template against the row version), with UNMET.md one
 # row for each figure not met and none for a met figure. Tolerances are the
 # Liberty check's.
 # Damaged copies in build/<T>/<cell>/bench/faults/datasheet/, each caught as
@@ -55,14 +56,15 @@ foreach pair $pairs {
     repcheck::use [dict get $facts $c compare]
     set lef [need build/$t/$c/$name.lef]
     if {$t eq "row"} {
-        set kit [dict get $facts $c kit]
+        set kit [dict get $facts $c ref]
         set figref [bench::load [need build/row/$c/bench/kit_$corner/figures.txt]]
-        set reflef $kitlef; set refname $kit; set refcol kit
+        set reflef $kitlef; set refname $kit; set refcells [dict get $facts $c refkits]; set refcol kit
     } else {
         set figref [bench::load [need build/row/$c/bench/$corner/figures.txt]]
-        set reflef [need build/row/$c/nemat_row__$c.lef]; set refname nemat_row__$c; set refcol row
+        set reflef [need build/row/$c/nemat_row__$c.lef]; set refname nemat_row__$c; set refcells $refname; set refcol row
     }
-    if {[catch {set area [repcheck::lef_area $lef $name]; set aref [repcheck::lef_area $reflef $refname]} err]} {
+    # the reference's area: its cell's, or (kit cells wired together) theirs added
+    if {[catch {set area [repcheck::lef_area $lef $name]; set aref [tcl::mathop::+ {*}[lmap r $refcells {repcheck::lef_area $reflef $r}]]} err]} {
         fail "$t/$c areas from the LEFs" $err $lef; continue
     }
 

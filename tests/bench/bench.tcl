@@ -223,15 +223,33 @@ proc bench::subckt_ports {netlist cell} {
     error "bench: $netlist: no .subckt $cell"
 }
 
-# the number of transistors (X or M cards of a *fet* model) in subckt `cell`
+# the number of transistors (X or M cards of a *fet* model) in subckt `cell`,
+# counting those of the subckts of the same file it instantiates (a
+# reference of kit cells wired together)
 proc bench::transistors {netlist cell} {
     set txt [slurp $netlist]
     regsub -all {\n\+} $txt " " txt
-    set in 0; set n 0
+    set body [dict create]; set in ""
     foreach line [split $txt \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { set in [string equal -nocase $name $cell]; continue }
-        if {[regexp -nocase {^\s*\.ends} $line]} { set in 0; continue }
-        if {$in && [regexp -nocase {^\s*[xm]\S*\s.*\s\S*fet\S*(\s|$)} $line]} { incr n }
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { set in [string tolower $name]; dict set body $in {}; continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} { set in ""; continue }
+        if {$in ne ""} { dict lappend body $in $line }
+    }
+    return [count_fets $body [string tolower $cell] {}]
+}
+
+# the transistors of subckt `c` in bodies (subckt -> lines), through its
+# instances of subckts of the file (not through those on the path `seen`)
+proc bench::count_fets {body c seen} {
+    if {![dict exists $body $c] || $c in $seen} { return 0 }
+    set n 0
+    foreach line [dict get $body $c] {
+        if {[regexp -nocase {^\s*[xm]\S*\s.*\s\S*fet\S*(\s|$)} $line]} { incr n; continue }
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]]} {
+            set sub [string tolower [lindex [lmap w $words {expr {[string match *=* $w] ? [continue] : $w}}] end]]
+            incr n [count_fets $body $sub [list {*}$seen $c]]
+        }
     }
     return $n
 }

@@ -37,17 +37,19 @@ proc need {target {case ""}} {
 }
 
 # the cells and their facts from their descriptions (build/cells.mk, which
-# make writes from cells/*.tcl): dict cell -> {kit <kit cell> function {<out>
-# <expr> ...} compare {<in> <out> ...} swap {<pin> <pin>}}, swap the pair of
+# make writes from cells/*.tcl): dict cell -> {kit <kit cell> ref <reference>
+# refkits {<kit cell> ...} function {<out> <expr> ...} compare {<in> <out>
+# ...} swap {<pin> <pin>}}, ref what the cell is compared with (its kit
+# cell, or nemat_ref__<cell> of the kit cells refkits), swap the pair of
 # pins whose exchange changes the function (CELL_SWAP_<cell>)
 proc cells {} {
     set text [slurp [need build/cells.mk]]
     set out [dict create]
     foreach c [lindex [regexp -inline -line {^CELLS := (.*)$} $text] 1] {
-        foreach v {KIT FUNC COMPARE SWAP CUTS} { set $v "" ; regexp -line "^CELL_${v}_$c := (.*)\$" $text -> $v }
+        foreach v {KIT REF REFKITS FUNC COMPARE SWAP CUTS} { set $v "" ; regexp -line "^CELL_${v}_$c := (.*)\$" $text -> $v }
         set fd {}
         foreach oe $FUNC { lappend fd {*}[split $oe =] }
-        dict set out $c [dict create kit $KIT function $fd compare [split [join $COMPARE " "] ": "] swap [split $SWAP -] cuts $CUTS]
+        dict set out $c [dict create kit $KIT ref $REF refkits $REFKITS function $fd compare [split [join $COMPARE " "] ": "] swap [split $SWAP -] cuts $CUTS]
     }
     return $out
 }
