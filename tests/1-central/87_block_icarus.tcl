@@ -5,15 +5,16 @@
 # counted, and any fails. The generator's netlist (before the flow) runs the
 # same bench, so a wrong product is placed before or after the flow.
 # Fault cases, each a copy of 6_final.v that must give mismatches:
-#  - nets of two inputs exchanged. A full adder is symmetric in A, B and CIN,
-#    so exchanging two inputs of one fa_1 cannot change the product: such a
-#    fault could never fail. Instead the net on A of fa_2_0 (the sum from
-#    column 1 of row 1, weight 2^2) and the net on B of fa_2_3 (the partial
-#    product a[3]&b[2], weight 2^5) are exchanged: two nets of different
-#    weights, independent functions of the operands, so for every pair where
-#    they differ the product is off by 2^5 - 2^2 either way.
-#  - COUT and SUM of fa_m_3 (the final ripple's column 11) exchanged: weights
-#    2^12 and 2^11 trade places wherever the two differ.
+#  - nets of two inputs exchanged. A full adder is symmetric in A, B and CIN
+#    and a 4:2 compressor's outputs add all five inputs, so exchanging two
+#    inputs of one counter cannot change the product: such a fault could
+#    never fail. Instead the net on X1 of cmp_1_4_1 (the partial product
+#    a[2]&b[2], weight 2^4) and the net on X1 of cmp_1_11_1 (a[6]&b[5],
+#    weight 2^11) are exchanged: two nets of different weights, independent
+#    functions of the operands, so for every pair where they differ the
+#    product is off by 2^11 - 2^4 either way.
+#  - COUT and SUM of fa_m_11 (the final ripple's column 11) exchanged:
+#    weights 2^12 and 2^11 trade places wherever the two differ.
 source [file join [file dirname [file normalize [info script]]] .. lib testlib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib block.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib mult8sim.tcl]
@@ -57,6 +58,6 @@ need $ours
 bench_case "icarus: generated netlist [block_verilog]" $::root/$run/icarus/generated $::root/[block_verilog] pass
 need $run/flow.ok "flow: $top through ORFS"
 bench_case "icarus: final netlist 6_final.v" $::root/$run/icarus/final $::root/$final pass
-fault_case inputs "A of fa_2_0 and B of fa_2_3 exchanged" fa_2_0 A fa_2_3 B
-fault_case outputs "COUT and SUM of fa_m_3 exchanged" fa_m_3 COUT fa_m_3 SUM
+fault_case inputs "X1 of cmp_1_4_1 and X1 of cmp_1_11_1 exchanged" cmp_1_4_1 X1 cmp_1_11_1 X1
+fault_case outputs "COUT and SUM of fa_m_11 exchanged" fa_m_11 COUT fa_m_11 SUM
 done
