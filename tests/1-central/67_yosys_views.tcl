@@ -78,14 +78,17 @@ proc model_problems {t vfile tag} {
 
 # a netlist instantiating each of our cells and each description's kit
 # cell, every signal pin (CDL order) connected by name to a wire of its own
+# (a cell whose reference is kit cells wired together, with pins other than
+# ours: each of those kit cells, unconnected)
 proc netlist {t path} {
     set L [list "module top;"]
     set k 0
     foreach cc [our_cells $t] {
         lassign $cc c name ins outs
         set pins [concat $ins $outs]
-        foreach cell [list $name [dict get $::facts $c kit]] {
+        foreach cell [list $name {*}[kit_cells $c]] {
             incr k
+            if {$cell ne $name && [dict get $::facts $c ref] ne $cell} { lappend L "  $cell u$k ();"; continue }
             lappend L "  wire [join [lmap p $pins {string cat w${k}_$p}] {, }];" \
                 "  $cell u$k ([join [lmap p $pins {string cat .$p (w${k}_$p)}] {, }]);"
         }
@@ -93,6 +96,10 @@ proc netlist {t path} {
     lappend L endmodule
     set fh [open $path w]; puts $fh [join $L \n]; close $fh
 }
+
+# the kit cells a cell is compared with: its kit cell, or those its
+# reference wires together
+proc kit_cells {c} { lsort -unique [dict get $::facts $c refkits] }
 
 # the Liberty read beside the kit's and the netlist checked: list of problems
 proc liberty_problems {t lib tag} {
@@ -102,7 +109,7 @@ proc liberty_problems {t lib tag} {
     if {[set e [yerror $out]] ne ""} { return [list "yosys: $e"] }
     set p {}
     foreach cc [our_cells $t] {
-        foreach cell [list [lindex $cc 1] [dict get $::facts [lindex $cc 0] kit]] {
+        foreach cell [list [lindex $cc 1] {*}[kit_cells [lindex $cc 0]]] {
             if {![regexp -line "^\\s+(\\d+)\\s+$cell\$" $out -> n] || $n < 1} { lappend p "stat counts no instance of $cell" }
         }
     }
@@ -126,16 +133,21 @@ set lib [need build/row/lib/nemat_row__tt_025C_1v80.lib]
 set vt [slurp $v]; set lt [slurp $lib]
 lassign [lindex [our_cells row] end] c name ins outs
 set o [lindex $outs end]
-# an output's function inverted
-if {![regexp -line "^(\\s*wire\\s+fn_$o = )(.*);\$" $vt -> head e]} {
+# an output's function inverted, in $name's module only (other cells may
+# have an output of the same name and even the same function)
+set ms [string first "module $name " $vt]; set me [string first "endmodule" $vt $ms]
+set mt [string range $vt $ms $me]
+if {$ms < 0 || ![regexp -line -indices "^(\\s*wire\\s+fn_$o = )(.*);\$" $mt -> hi ei]} {
     fail "fault row model" "no function line of $o in $name" $v
 } else {
+    set at [expr {$ms + [lindex $ei 0]}]; set to [expr {$ms + [lindex $ei 1]}]
+    set e [string range $vt $at $to]
     set copy [file join $run fn_inverted.v]
-    set fh [open $copy w]; puts -nonewline $fh [string map [list "$head$e;" "$head~($e);"] $vt]; close $fh
+    set fh [open $copy w]; puts -nonewline $fh [string replace $vt $at $to "~($e)"]; close $fh
     set p [model_problems row $copy fault_fn_inverted]
     check "fault row $name $o inverted in the model is caught" [expr {[lsearch -glob $p "$name in state *: $o = *, its function gives *"] >= 0}] "the copy passed: {[lrange $p 0 1]}" $copy
     set copy [file join $run no_semicolon.v]
-    set fh [open $copy w]; puts -nonewline $fh [string map [list "$head$e;" "$head$e"] $vt]; close $fh
+    set fh [open $copy w]; puts -nonewline $fh [string replace $vt $at [expr {$to + 1}] $e]; close $fh
     set p [model_problems row $copy fault_no_semicolon]
     check "fault row model line without its semicolon fails read_slang" [expr {[lsearch -glob $p "yosys: *ERROR*"] >= 0}] "the copy passed: {[lrange $p 0 1]}" $copy
 }
