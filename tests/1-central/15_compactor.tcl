@@ -18,7 +18,11 @@
 #   abutment arrangement) fails Magic's full DRC on the edge's rule (the last
 #   of a sum: what the copy shrinks), and the kit's KLayout deck where the
 #   deck has that rule (it names diff/tap.3 difftap.3; licon.5a and licon.11
-#   only Magic's deck has, and the case's name says so);
+#   only Magic's deck has, and the case's name says so); the copies are
+#   built and Magic-checked in parallel, and go through the KLayout deck in
+#   one run side by side (tests/lib/kdrc_batch.py gives each item back to
+#   the copy it lies in), with each cell's own clean array beside them as a
+#   control that must get no item;
 # - an infeasible set of constraints (tests/cases/compact_infeasible.tcl)
 #   stops the build with one line naming the file and the cycle's items.
 source [file join [file dirname [info script]] .. lib testlib.tcl]
@@ -133,12 +137,65 @@ foreach cp $copies {
     puts $fh "\t@rm -rf $d && mkdir -p $d && cd $d && CELL=$c TEMPLATE=$t OUT=$d NEMAT_ROOT=$::root COMPACT_SHORTEN='$a $b' COMPACT_TRACKS='$tracks' magic -dnull -noconsole -rcfile $magicrc $::root/scripts/build_cell.tcl </dev/null >build.out 2>&1; true"
     set tap [expr {$t eq "row" ? "" : [file join $::root build $t tap nemat_${t}__tap.mag]}]
     puts $fh "\t@cd $d && MAG=$mag OUT=$d TEMPLATE=$t TAP=$tap ONLY=array magic -dnull -noconsole -rcfile $magicrc $::root/scripts/drc_arrange.tcl </dev/null >arrange.out 2>&1; true"
+    puts $fh "\t@cd $d && MAG=$d/nemat_${t}__${c}_array.mag magic -dnull -noconsole -rcfile $magicrc $::root/scripts/drc_magic.tcl </dev/null >drc_magic.out 2>&1; true"
     puts $fh "\t@touch \$@"
 }
 puts $fh "all: [join $all { }]"
 close $fh
 need build/slice/tap/nemat_slice__tap.mag
 exec make -f $mk -j[exec nproc] -s all 2>@1
+
+# Magic's count of a copy (drc_magic.out, written in the makefile above):
+# {count whylines}, or an error
+proc magic_result {d} {
+    set log [expr {[file exists $d/drc_magic.out] ? [slurp $d/drc_magic.out] : ""}]
+    if {![regexp -line {^drc_magic: \S+ count (\d+)$} $log -> n]} {
+        error "no count from Magic: [lindex [split [string trim $log] \n] end]"
+    }
+    return [list $n [regexp -all -inline -line {^drc_magic: why .*$} $log]]
+}
+
+# the copies whose rule the KLayout deck has, through the deck in one run
+# (tests/lib/kdrc_batch.py: one GDS of them all side by side, each item
+# given back to the copy it lies in): dict copy dir -> items
+set batch [file join $run klayout]
+file mkdir $batch
+set lst {}
+foreach cp $copies {
+    lassign $cp t c k a b rule
+    set d [file join $run $t $c $k]
+    set top nemat_${t}__${c}_array
+    if {[deck_has [deck_rule $rule]] && [file exists $d/$top.gds]} { lappend lst "$d $d/$top.gds $top" }
+}
+# and beside them, as controls, each cell's own abutment array (clean: no
+# item of the run may be given to it)
+set controls {}
+foreach p [pairs] {
+    lassign $p t c
+    set g [need build/$t/$c/drc/nemat_${t}__${c}_array.gds]
+    lappend lst "control:$t/$c $g nemat_${t}__${c}_array"; lappend controls control:$t/$c
+}
+set kres [dict create]; set kerr ""
+if {[llength $lst]} {
+    set fh [open $batch/copies.txt w]; puts $fh [join $lst \n]; close $fh
+    set py [list $::env(PYTHON_EXE) [file join $::root tests lib kdrc_batch.py]]
+    if {[catch {exec {*}$py merge $batch/copies.txt $batch/copies.gds $batch/copies.map 2>@1} err]} {
+        set kerr "merge: $err"
+    } elseif {[catch {kdrc $batch/copies.gds kdrc_batch $batch/copies.lyrdb} err]} {
+        set kerr $err
+    } elseif {[catch {exec {*}$py split $batch/copies.map $batch/copies.lyrdb 2>@1} out]} {
+        set kerr "split: $out"
+    } else {
+        foreach {- d n} [regexp -all -inline -line {^kdrc_batch: (\S+) items (\d+)$} $out] { dict set kres $d $n }
+        regexp -line {^kdrc_batch: stray (\d+)$} $out -> stray
+        foreach ctl $controls {
+            check "KLayout batch: $ctl's own array, beside the copies, gets no item" [expr {[dict exists $kres $ctl] && [dict get $kres $ctl] == 0}] \
+                "[expr {[dict exists $kres $ctl] ? [dict get $kres $ctl] : "no"}] items" $batch/copies.lyrdb
+        }
+        check "KLayout items all given to their copies ([llength $lst] copies in one run)" [expr {$stray == 0}] "$stray items in no copy" $batch/copies.lyrdb
+    }
+}
+
 foreach cp $copies {
     lassign $cp t c k a b rule item
     set d [file join $run $t $c $k]
@@ -149,13 +206,13 @@ foreach cp $copies {
     if {![file exists $d/$top.mag]} { fail $case "no arrangement" $d/arrange.out; continue }
     set mr [magic_rule $rule]; set dr [deck_rule $rule]
     set alone [expr {[deck_has $dr] ? "" : ", which the KLayout deck lacks"}]
-    if {[catch {drc $d/$top.mag} r]} { fail "$case: Magic" $r $d; continue }
+    if {[catch {magic_result $d} r]} { fail "$case: Magic" $r $d; continue }
     lassign $r n why
     check "$case fails Magic DRC on $mr$alone" [expr {$n > 0 && [string first "($mr" [join $why]] >= 0}] "count $n: [join [lrange $why 0 2] {; }]" $d/$top.mag
     if {$alone ne ""} continue
-    if {[catch {kdrc $d/$top.gds $top $d/klayout.lyrdb} r]} { fail "$case: KLayout" $r $d; continue }
-    lassign $r n rules
-    check "$case fails KLayout DRC ($dr)" [expr {$n > 0}] "0 items" $d/klayout.lyrdb
+    if {$kerr ne ""} { fail "$case: KLayout" $kerr $batch; continue }
+    if {![dict exists $kres $d]} { fail "$case: KLayout" "not in the batch run" $batch/copies.map; continue }
+    check "$case fails KLayout DRC ($dr)" [expr {[dict get $kres $d] > 0}] "0 items" $batch/copies.lyrdb
 }
 
 # an infeasible set: one line naming the file and the cycle
