@@ -39,6 +39,9 @@ namespace eval bench {
     variable func_hold 1.5e-9
     variable func_slew 100e-12
     variable func_load 10e-15
+    # its step limit: the probe reads settled levels only (fa_1's agree
+    # within 3.2 mV with a 5 ps limit, in a third of the time)
+    variable func_tmax 50e-12
     # transient: every probe starts at t1; a 5 ps step limit gave delays and
     # energies within 0.1% (transitions under 20 ps within 0.4 ps) of a 1 ps run
     variable t1 0.1e-9
@@ -552,7 +555,7 @@ proc bench::func_deck {path netlist cell corner funcs vecfile} {
         lappend probes [dict create k $k kind func netlist $fnet cell $fcell vectors $vs]
     }
     set tstop [expr {[llength $vs] * $hold + 0.1e-9}]
-    lappend text [fill control [dict create RUNS "tran [num $bench::tmax] [num $tstop] 0 [num $bench::tmax]"]]
+    lappend text [fill control [dict create RUNS "tran [num $bench::func_tmax] [num $tstop] 0 [num $bench::func_tmax]"]]
     set fh [open $path w]; puts $fh [join $text \n]; close $fh
     return $probes
 }

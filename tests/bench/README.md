@@ -22,7 +22,7 @@ capacitance probe) and each output loaded; its `.control` block runs every
 probe in turn (`alterparam`, `reset`, then `tran` with a 5 ps step limit, as
 long as that probe needs, or `op`; `meas` lines from `deck/`). The function
 deck holds the cell and its damaged copies stepping through the vectors in
-one transient. (One transient over a copy of the cell per probe, as before,
+one transient, with a 50 ps step limit (it reads only settled levels). (One transient over a copy of the cell per probe, as before,
 took 14 minutes for fa_1's extraction; the figures agree within 1%, the
 largest differences on the smallest values, inside every tolerance.)
 
