@@ -105,7 +105,14 @@ description's `function`, e.g. `function {X (!A_N&B)}`, or for two outputs
 cell its datasheet compares with (`kit sky130_fd_sc_hd__and2b_1`) and the
 arcs it compares, input then output (`compare {A SUM CIN COUT}`; by default
 the first input to the first output) are read from the descriptions into
-`build/cells.mk` by `scripts/cells_mk.tcl`. A
+`build/cells.mk` by `scripts/cells_mk.tcl`. A cell the kit has no match
+for is compared with kit cells wired together, its description's
+`reference` (cmpr42_1: `reference {cells {fa_a {sky130_fd_sc_hd__fa_1 {A X1
+B X2 CIN X3 COUT COUT SUM S1}} fa_b {sky130_fd_sc_hd__fa_1 {A S1 B X4 CIN
+CIN COUT CARRY SUM SUM}}}}`, two full adders in series): `nemat_ref__<cell>`,
+one netlist of the kit cells' Magic extractions wired with our pins and a
+LEF of their area side by side (`scripts/ref_netlist.tcl`), characterised,
+benched and compared like a kit cell. A
 description key the template does not know (`lil` for `li1`) and a malformed
 CDL line (a missing terminal, a bad number, a device model our templates do
 not draw) stop the build with one line naming the file, the item or line,
@@ -194,13 +201,17 @@ as the kit's models do.
   hand: `scripts/gen_mult8.tcl` writes it from the row cell list into
   `build/block/mult8/mult8.v` (flat, one explicit instance a line). Inside:
   64 partial products by `nemat_row__and2b_1` (X = !A_N & B, A_N from the
-  a register's Q_N), a carry-save array (row 1 in half adders, rows 2-7 in
-  full adders) and a final ripple: 48 `nemat_row__fa_1` and 8 half
-  adders. A logic cell is ours when the library has it and the kit's cell
-  of the same name and pins otherwise; the kit cells it uses:
+  a register's Q_N), a Dadda tree over the partial products' columns of
+  4:2 compressors (`nemat_row__cmpr42_1`: COUT goes to the next column's
+  CIN or X4, which COUT does not read, so no carry ripples through the
+  compressors of a stage) with full and half adders (`nemat_row__fa_1`,
+  `nemat_row__ha_1`) where a column needs them, stage targets 4 then 2
+  rows, and a final ripple of half and full adders over the two rows left.
+  A logic cell is ours when the library has it and the kit's cell of the
+  same name and pins otherwise (the kit has no 4:2 compressor: without
+  cmpr42_1 the tree is of full adders); the kit cells it uses:
   `sky130_fd_sc_hd__dfxbp_1` (the a register, its Q_N feeding A_N),
-  `sky130_fd_sc_hd__dfxtp_1` (the b and p registers),
-  `sky130_fd_sc_hd__ha_1` (the half adders, until our ha_1 is drawn); the
+  `sky130_fd_sc_hd__dfxtp_1` (the b and p registers); the
   flow adds kit cells of its own: `sky130_fd_sc_hd__clkdlybuf4s50_1` (the
   port buffers), `sky130_fd_sc_hd__clkbuf_8` and `_1` (the clock tree),
   `sky130_fd_sc_hd__tapvpwrvgnd_1` and `sky130_fd_sc_hd__fill_1/2/4/8`. The
