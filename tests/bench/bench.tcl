@@ -43,9 +43,12 @@ namespace eval bench {
     # within 3.2 mV with a 5 ps limit, in a third of the time)
     variable func_tmax 50e-12
     # transient: every probe starts at t1; a 5 ps step limit gave delays and
-    # energies within 0.1% (transitions under 20 ps within 0.4 ps) of a 1 ps run
+    # energies within 0.1% (transitions under 20 ps within 0.4 ps) of a 1 ps
+    # run; an event probe's limit grows with its largest load (tmax_per_f
+    # a farad), as its output's transition does
     variable t1 0.1e-9
     variable tmax 5e-12
+    variable tmax_per_f 0.2e3
     # the supply pins every cell has
     variable supplies {VGND VNB VPB VPWR}
     # the cell benched (bench::use): its signal inputs and {output function ...}
@@ -385,8 +388,9 @@ proc bench::event {dname kind p s slew loads} {
     set times [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}]]
     set m [dict merge [dict get $d base] [dict create K $k IN [node $p] T1 [num $t1] T2 [num $t2] TEND [num $tend]]]
     set what "$kind: $p rises at [num $t1] s and falls at [num $t2] s (20-80% slew [num $slew] s), [state_text $s], loads [join [lmap {o c} $loads {string cat $o " " [num $c] " F"}] {, }]"
+    set tm [expr {$bench::tmax + $bench::tmax_per_f * [tcl::mathfunc::max {*}[dict values $loads]]}]
     set L [list [fill run [dict merge $m [dict create WHAT $what ALTER [alter $s $p 1e-3 $loads $times $vdd] \
-        TSTEP [num $bench::tmax] TSTOP [num [expr {$tend + 0.1e-9}]] TMAX [num $bench::tmax]]]] [fill event $m]]
+        TSTEP [num $tm] TSTOP [num [expr {$tend + 0.1e-9}]] TMAX [num $tm]]]] [fill event $m]]
     set mv [moves $p $s]; set n 0
     foreach o [dict keys $bench::outputs] {
         set om [dict merge $m [dict create N [incr n] OUT $o NODE [node $o]]]

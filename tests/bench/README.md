@@ -19,8 +19,11 @@ the corner's section, the kit's `combined/spinit` settings and one thread in
 `.spiceinit`. The measurement deck holds one copy of the cell, each input
 driven from its own source through a resistor (a short but for the
 capacitance probe) and each output loaded; its `.control` block runs every
-probe in turn (`alterparam`, `reset`, then `tran` with a 5 ps step limit, as
-long as that probe needs, or `op`; `meas` lines from `deck/`). The function
+probe in turn (`alterparam`, `reset`, then `tran` with a 5 ps step limit,
+plus 0.2 ps per fF of the probe's largest load, as its output's transition
+grows, as long as that probe needs, or `op`; `meas` lines from `deck/`; the
+load's term moved fa_1's figures under 0.8%, its delays under 0.4%, and
+took its run from 40 s to 24 s). The function
 deck holds the cell and its damaged copies stepping through the vectors in
 one transient, with a 50 ps step limit (it reads only settled levels). (One transient over a copy of the cell per probe, as before,
 took 14 minutes for fa_1's extraction; the figures agree within 1%, the
