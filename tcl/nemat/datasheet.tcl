@@ -227,7 +227,7 @@ proc nemat::datasheet::md_tables {f corner} {
         lappend L "" "## Timing: $label at $corner" ""
         if {[dict get $a when] ne ""} {
             lappend L "The [dict get $a sense] group of [dict get $a in]->[dict get $a out], measured with [dict get $a when]" \
-                "(its Liberty when: the first state of the other inputs that gives it)."
+                "(its Liberty when: the state of the other inputs it is measured in)."
         }
         lappend L "Input slew (20-80%) down, output load across; delay 50%-50%, transition" \
             "20%-80%; the input ramp runs 0-100% in slew/0.6."

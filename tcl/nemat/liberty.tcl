@@ -215,11 +215,14 @@ proc nemat::liberty::preamble {libname res} {
         "   ([dict get $res process], [dict get $res temp] C, [dict get $res vdd] V), with the kit's ngspice settings" \
         "   (libs.tech/combined/spinit: ngbehavior=hsa) and one thread." \
         "   Input: linear ramp, 0-100% = slew/0.6. Delay 50%-50%, transition 20%-80%." \
-        "   Arcs: per output and input, one timing group measured in the first state of" \
-        "   the other inputs (first pin slowest, 0 before 1) in which the input switches" \
-        "   the output; a non-unate output (a sum) one positive_unate and one" \
-        "   negative_unate group per input, each measured in the first state that gives" \
-        "   it and carrying that state as when and sdf_cond. An output that a timing" \
+        "   Arcs: per output and input, one timing group per sense the input gives the" \
+        "   output (a non-unate output, a sum: one positive_unate, one negative_unate)," \
+        "   each measured in one state of the other inputs: per input the fewest states," \
+        "   first in their order (first pin slowest, 0 before 1), that give each of its" \
+        "   (output, sense) pairs once, every output an edge moves in a chosen state" \
+        "   measured in it (for a full adder, the first state giving each). A group" \
+        "   carries its state as when and sdf_cond where its output is non-unate in the" \
+        "   input or the state is not the first that switches it. An output that a timing" \
         "   group does not measure is loaded with [dict get $res ref_load] pF." \
         "   Internal power (pJ): the supply energy (VPWR and VPB) of each input edge is" \
         "   carried once. An input pin's internal_power is the energy of its edge in the" \

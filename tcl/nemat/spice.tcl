@@ -160,29 +160,82 @@ proc nemat::spice::pin_sides {outputs inputs} {
     return $out
 }
 
+# the (output, sense) pairs an edge of pin p gives in side state s: a list
+# of "<out> <sense>", in the order of the outputs
+proc nemat::spice::gives {outputs p s} {
+    set out {}
+    dict for {o fn} $outputs {
+        set lo [fn_eval $fn [dict replace $s $p 0]]; set hi [fn_eval $fn [dict replace $s $p 1]]
+        if {$lo != $hi} { lappend out "$o [expr {$hi > $lo ? "positive_unate" : "negative_unate"}]" }
+    }
+    return $out
+}
+
+# the side states of pin p's arcs: dict "<out> <sense>" -> state. Every
+# (output, sense) pair the pin can give is measured in one state, and every
+# state chosen gives only pairs measured in it: then the groups of each
+# measured edge are all in its state and share its energy (an edge that
+# moves k outputs, each output's group in that state). The fewest states
+# that do it, the first such set in the side states' order (the other
+# inputs, first pin slowest, 0 before 1); for a full adder these are the
+# first states that give each pair
+proc nemat::spice::arc_states {outputs inputs p} {
+    set sides [lmap s [states [lsearch -all -inline -not -exact $inputs $p]] {
+        expr {[llength [gives $outputs $p $s]] ? $s : [continue]}
+    }]
+    set all [lsort -unique [concat {*}[lmap s $sides {gives $outputs $p $s}]]]
+    for {set k 1} {$k <= [llength $all]} {incr k} {
+        set pick [partition $outputs $p $sides $all $k 0 {}]
+        if {$pick ne ""} {
+            set out [dict create]
+            foreach s $pick { foreach g [gives $outputs $p $s] { dict set out $g $s } }
+            return $out
+        }
+    }
+    error "outputs {[dict keys $outputs]}: no side states of pin $p measure each of its arcs once with every output its edges move"
+}
+
+# the first k states of sides, from index i on, after those in `chosen`,
+# whose pairs are disjoint and together the pairs `all`; "" if none
+proc nemat::spice::partition {outputs p sides all k i chosen} {
+    if {[llength $chosen] == $k} {
+        set got [concat {*}[lmap s $chosen {gives $outputs $p $s}]]
+        return [expr {[llength $got] == [llength $all] && [lsort -unique $got] eq $all ? $chosen : ""}]
+    }
+    set have [concat {*}[lmap s $chosen {gives $outputs $p $s}]]
+    for {set j $i} {$j < [llength $sides]} {incr j} {
+        set s [lindex $sides $j]
+        set g [gives $outputs $p $s]
+        if {[llength [lmap x $g {expr {$x in $have ? $x : [continue]}}]]} continue
+        set r [partition $outputs $p $sides $all $k [expr {$j + 1}] [concat $chosen [list $s]]]
+        if {$r ne ""} { return $r }
+    }
+    return ""
+}
+
 # the timing arcs of a function {out function ...} over its inputs, as an
 # ordered dict "<pin> <out> <sense>" -> {pin output sense side conditional
-# switching}: per output and input (in their orders) a unate pin gets one
-# arc in the first side state that lets it switch the output; a non-unate
-# pin one positive_unate and one negative_unate arc, each in the first side
-# state that gives it, conditional on that state (its Liberty `when`).
-# switching: the outputs the arc's input edge switches (the output first)
+# switching}: per output and input (in their orders) one arc per sense the
+# pin gives the output (one for a unate pin; a non-unate one, as a sum's,
+# one positive_unate and one negative_unate), each in its side state
+# (arc_states); conditional on that state (its Liberty `when`) where the
+# output is non-unate in the pin or the state is not the first that lets
+# the pin switch the output. switching: the outputs the arc's input edge
+# switches (the output first)
 proc nemat::spice::arcs {outputs inputs} {
     set arcs [dict create]
+    set at [dict create]
+    foreach p $inputs { dict set at $p [arc_states $outputs $inputs $p] }
     dict for {o fn} $outputs {
         foreach p $inputs {
-            set first [dict create]
+            set senses [lmap sn {positive_unate negative_unate} {expr {[dict exists $at $p "$o $sn"] ? $sn : [continue]}}]
+            set first ""
             foreach s [states [lsearch -all -inline -not -exact $inputs $p]] {
-                set lo [fn_eval $fn [dict replace $s $p 0]]
-                set hi [fn_eval $fn [dict replace $s $p 1]]
-                if {$lo == $hi} { continue }
-                set sn [expr {$hi > $lo ? "positive_unate" : "negative_unate"}]
-                if {![dict exists $first $sn]} { dict set first $sn $s }
+                if {[llength [gives [dict create $o $fn] $p $s]]} { set first $s; break }
             }
-            set cond [expr {[dict size $first] > 1}]
-            foreach sn {positive_unate negative_unate} {
-                if {![dict exists $first $sn]} { continue }
-                set s [dict get $first $sn]
+            foreach sn $senses {
+                set s [dict get $at $p "$o $sn"]
+                set cond [expr {[llength $senses] > 1 || $s ne $first}]
                 set sw [concat [list $o] [lsearch -all -inline -not -exact [switching $outputs $p $s] $o]]
                 dict set arcs "$p $o $sn" [dict create pin $p output $o sense $sn side $s conditional $cond switching $sw]
             }

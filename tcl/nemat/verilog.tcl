@@ -5,10 +5,11 @@
 # own models, defining FUNCTIONAL drops the specify block and, without
 # USE_POWER_PINS, the supply nets (a model for synthesis and equivalence
 # tools; Yosys's read_slang aborts on an unused supply1 net). A unate arc is
-# one path; a non-unate
+# one path (whether or not its Liberty group carries the state it was
+# measured in); a non-unate
 # one (a sum) is one conditional path per state of the other inputs that
 # lets the input switch the output, each with the delays of the Liberty
-# group of its sense (the group measured in the first such state).
+# group of its sense.
 namespace eval nemat::verilog {
     # the Liberty reader's procs
     namespace import ::nemat::liberty::attr ::nemat::liberty::groups
@@ -62,7 +63,8 @@ proc nemat::verilog::paths {fig} {
     set done {}
     foreach arc [dict get $fig arcs] {
         set pin [dict get $arc pin]; set out [dict get $arc output]
-        if {[dict get $arc when] eq ""} {
+        set senses [lsort -unique [lmap a [dict get $fig arcs] {expr {[dict get $a pin] eq $pin && [dict get $a output] eq $out ? [dict get $a sense] : [continue]}}]]
+        if {[llength $senses] == 1} {
             set pol [expr {[dict get $arc sense] eq "negative_unate" ? "-" : "+"}]
             lappend L [format "        (%s %s=> %s) = (%.3f, %.3f);" $pin $pol $out [dict get $arc cell_rise] [dict get $arc cell_fall]]
             continue

@@ -12,9 +12,11 @@
 # - per output and input, the timing groups the function gives: a unate pair
 #   one group of its sense (and2b_1: A_N negative, B positive), a non-unate
 #   pair (fa_1's SUM) one positive_unate and one negative_unate group, each
-#   with `when` and `sdf_cond` of the first state of the other inputs that
-#   gives its sense; an internal_power group for each timing group (same
-#   related pin and when);
+#   with `when` and `sdf_cond` of the state of the other inputs that
+#   measures it (nemat::spice::arcs: each output and sense in one state, the
+#   outputs an edge moves there all measured in it; a unate group also
+#   carries its state where it is not the first that switches its output);
+#   an internal_power group for each timing group (same related pin and when);
 # - a cell_footprint of our own (the cell name less its drive, no kit name);
 # - units, thresholds and operating conditions as the kit's Liberty of the
 #   same corner, and the cell, pin and timing groups hold the same attributes
@@ -141,13 +143,18 @@ proc problems {lib corner template} {
             }
         }
         set innames [lmap q $inputs {lindex $q 2 0}]
+        # the arcs of every output together: an arc's side state depends on
+        # the other outputs its edge moves
+        set allf [dict create]
+        foreach o $outs { dict set allf [lindex $o 2 0] [attr [lindex $o 3] function] }
+        set allarcs [nemat::spice::arcs $allf $innames]
         foreach o $outs {
             set on [lindex $o 2 0]; set ob [lindex $o 3]
             set kq [lsearch -inline -index {2 0} $kouts $on]
             set kout [lindex [expr {$kq ne "" ? $kq : [lindex $kouts 0]}] 3]
             set ktim [lindex [all $kout timing] 0 3]
             if {[names $ob] ne [names $kout]} { lappend p "$cn $on: attributes {[names $ob]}, kit {[names $kout]}" }
-            set arcs [nemat::spice::arcs [dict create $on [attr $ob function]] $innames]
+            set arcs [dict filter $allarcs script {k a} {expr {[dict get $a output] eq $on}}]
             if {[llength [all $ob timing]] != [dict size $arcs]} { lappend p "$cn $on: [llength [all $ob timing]] timing groups for the function's [dict size $arcs] arcs" }
             set seen {}
             foreach t [all $ob timing] {
@@ -165,7 +172,7 @@ proc problems {lib corner template} {
                 set w [expr {$cond ? [nemat::liberty::when [dict get $arcs $id side]] : ""}]
                 set sc [expr {$cond ? [nemat::liberty::sdf_cond [dict get $arcs $id side]] : ""}]
                 if {[attr $tb when] ne $w || [attr $tb sdf_cond] ne $sc} {
-                    lappend p "$cn $rel->$on $sense: when '[attr $tb when]' sdf_cond '[attr $tb sdf_cond]', the function's first state of that sense gives '$w' '$sc'"
+                    lappend p "$cn $rel->$on $sense: when '[attr $tb when]' sdf_cond '[attr $tb sdf_cond]', the function's state of that sense gives '$w' '$sc'"
                 }
                 foreach k {cell_rise cell_fall rise_transition fall_transition} {
                     set tt [all $tb $k]
@@ -260,7 +267,7 @@ if {[file exists $lib]} {
         set l0 [lindex $lits 0]
         set w1 [join [lreplace $lits 0 0 [expr {[string index $l0 0] eq "!" ? [string range $l0 1 end] : "!$l0"}]] &]
         lappend cases when_moved [damaged $lib when_moved {(timing_type : "combinational";\n\s*when : ")[^"]*"} "\\1[string map {& \\&} $w1]\""] \
-            "*when '$w1' sdf_cond *, the function's first state of that sense gives *"
+            "*when '$w1' sdf_cond *, the function's state of that sense gives *"
         lappend cases sdf_cond_dropped [damaged $lib sdf_cond_dropped {\n\s*sdf_cond : "[^"]*";} ""] "*timing attributes {*}, kit {*sdf_cond*}"
     } else {
         ok "gate row: no non-unate pair in $lib (no when or sdf_cond to damage)"

@@ -12,8 +12,8 @@
 # The cell's signal inputs (its CDL's pins that a function reads, CDL order)
 # and outputs with their functions (the description's `function`) come from
 # cells/<cell>.tcl and .cdl; the bench finds its arcs itself: per output and
-# input, for each sense the input can give the output, the first state of
-# the other inputs (first pin slowest, 0 before 1) that gives it.
+# input, for each sense the input can give the output, one state of the
+# other inputs (arc_sides: the rule the Liberty header states).
 namespace eval bench {
     variable dir [file normalize [file dirname [info script]]]
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -147,20 +147,62 @@ proc bench::moves {p s} {
     lmap {o fn} $bench::outputs {expr {[truth $fn [dict replace $s $p 0]] != [truth $fn [dict replace $s $p 1]] ? $o : [continue]}}
 }
 
-# the bench's arcs: list of {pin out sense side}, per output and input the
-# first side state of each sense the input gives the output
-proc bench::arcs {} {
+# the (output sense) words an edge of p gives in side state s
+proc bench::gives {p s} {
     set out {}
     dict for {o fn} $bench::outputs {
+        set lo [truth $fn [dict replace $s $p 0]]; set hi [truth $fn [dict replace $s $p 1]]
+        if {$lo != $hi} { lappend out "$o [expr {$hi ? "positive_unate" : "negative_unate"}]" }
+    }
+    return $out
+}
+
+# the side states of p's arcs, as the Liberty header states them: each
+# (output, sense) p can give in exactly one chosen state, every output an
+# edge moves in a chosen state given there, the fewest states, the first
+# such set in the sides' order (set sizes in turn, each set's states by
+# index, lowest first: the bits of a counter over the sides, read as an
+# ascending list). Returns dict "<out> <sense>" -> state
+proc bench::arc_sides {p} {
+    set ss [lmap s [sides $p] {expr {[llength [gives $p $s]] ? $s : [continue]}}]
+    set want [lsort -unique [concat {*}[lmap s $ss {gives $p $s}]]]
+    set n [llength $ss]
+    set best ""
+    # every subset of the states, as a sorted index list, smallest first
+    set subsets {}
+    for {set m 1} {$m < (1 << $n)} {incr m} {
+        set idx {}
+        for {set i 0} {$i < $n} {incr i} { if {$m & (1 << $i)} { lappend idx $i } }
+        if {[llength $idx] <= [llength $want]} { lappend subsets $idx }
+    }
+    set subsets [lsort -command bench::subset_order $subsets]
+    foreach idx $subsets {
+        set got [concat {*}[lmap i $idx {gives $p [lindex $ss $i]}]]
+        if {[llength $got] != [llength [lsort -unique $got]] || [lsort $got] ne $want} continue
+        set out [dict create]
+        foreach i $idx { foreach g [gives $p [lindex $ss $i]] { dict set out $g [lindex $ss $i] } }
+        return $out
+    }
+    error "bench: no side states of $p give each of its arcs once with every output they move"
+}
+
+# order of two index lists: shorter first, then element by element
+proc bench::subset_order {a b} {
+    if {[llength $a] != [llength $b]} { return [expr {[llength $a] - [llength $b]}] }
+    foreach x $a y $b { if {$x != $y} { return [expr {$x - $y}] } }
+    return 0
+}
+
+# the bench's arcs: list of {pin out sense side}, per output and input each
+# sense the input gives the output, in its side state (arc_sides)
+proc bench::arcs {} {
+    set out {}
+    set at [dict create]
+    foreach p $bench::inputs { dict set at $p [arc_sides $p] }
+    dict for {o fn} $bench::outputs {
         foreach p $bench::inputs {
-            set seen {}
-            foreach s [sides $p] {
-                set lo [truth $fn [dict replace $s $p 0]]; set hi [truth $fn [dict replace $s $p 1]]
-                if {$lo == $hi} continue
-                set sn [expr {$hi ? "positive_unate" : "negative_unate"}]
-                if {$sn in $seen} continue
-                lappend seen $sn
-                lappend out [list $p $o $sn $s]
+            foreach sn {positive_unate negative_unate} {
+                if {[dict exists $at $p "$o $sn"]} { lappend out [list $p $o $sn [dict get $at $p "$o $sn"]] }
             }
         }
     }

@@ -23,8 +23,8 @@
 #                   datasheet) for each figure not met, none for a met figure
 # The compared arcs are the description's `compare` pairs (testlib `cells`;
 # default the first input to the first output); a non-unate pair is its two
-# groups, in->out+ and in->out- (ids in_out_pos, in_out_neg), each in the
-# first state of the other inputs that gives its sense.
+# groups, in->out+ and in->out- (ids in_out_pos, in_out_neg), each in its
+# state of the other inputs (the bench's arcs).
 # Tolerances are the Liberty check's (tests/bench/libcheck.tcl).
 source [file join [file dirname [info script]] libcheck.tcl]
 

@@ -135,8 +135,14 @@ are rows of `UNMET.md`, each naming its datasheet.
 
 Liberty: per output and input one timing group, or for a non-unate output
 (a sum) one positive_unate and one negative_unate group, each measured in
-the first state of the other inputs that gives it and carrying that state
-as `when` and `sdf_cond`; internal power per group. The energy of an input
+one state of the other inputs: per input the fewest states, first in their
+order, that give each of its (output, sense) pairs once with every output an
+edge moves there measured in it (for a full adder, the first state giving
+each; for cmpr42_1's X1, 0011 for COUT+, SUM+ and CARRY- and 0001 for SUM-
+and CARRY+), so that the groups of each measured edge share its energy; a
+group carries its state as `when` and `sdf_cond` where its output is
+non-unate in the input or the state is not the first that switches it;
+internal power per group. The energy of an input
 edge is carried once: by the input pin's internal power where a state of
 the other inputs holds every output (and2b_1), otherwise (every input of a
 full adder) all of it by the output groups, an edge that moves k outputs

@@ -9,8 +9,12 @@ own Liberty reader (`libread.tcl`), no code shared with `tcl/nemat/` or
 and CDL: its signal inputs (the CDL's pins that a function reads, CDL order)
 and its outputs with their functions (`function` of `cells/<cell>.tcl`). It
 finds the arcs itself: per output and input, for each sense the input can
-give the output, the first state of the other inputs (first pin slowest, 0
-before 1) that gives it (fa_1: one arc for each input to COUT, two to SUM).
+give the output, one state of the other inputs, as the Liberty header
+states it: per input the fewest states, first in their order (first pin
+slowest, 0 before 1), that give each (output, sense) once with every output
+an edge moves there given in it (fa_1: one arc for each input to COUT, two
+to SUM, in the first state giving each; cmpr42_1's X1: COUT+, SUM+ and
+CARRY- in 0011, SUM- and CARRY+ in 0001).
 
 One ngspice session per netlist and corner for the measurements
 (`run_bench.tcl`, make targets in `mk/bench.mk`), and for our cells a second
