@@ -624,10 +624,13 @@ proc libcheck::gate_copies {path cellname fig dir {pct 6}} {
 }
 
 # gate copies of every other numeric entry type: one value each, just past
-# its gate on each side (delays and transitions 6% for 5%, energies 6% for
-# 5%, capacitances 4% for 3%, leakage 6% for 5%, an edge's energy sum 6%
-# for 5%), at an item whose bench value puts the relative gate above the
-# absolute floor; list of {name file {entry where}}
+# its gate on each side of the bench's value (delays and transitions 6% for
+# 5%, energies 6% for 5%, capacitances 4% for 3%, leakage 6% for 5%, an
+# edge's energy sum 6% for 5%): the Liberty value set to the bench value
+# times 1 +- pct (not the Liberty's own value scaled, which lands short of
+# the gate on the side where the two already differ), at an item whose
+# bench value puts the relative gate above the absolute floor; list of
+# {name file {entry where}}
 proc libcheck::gate_more {path cellname fig items dir} {
     file mkdir $dir
     set lib [libread::read $path]
@@ -645,8 +648,9 @@ proc libcheck::gate_more {path cellname fig items dir} {
         set where [dict get $i where]
         foreach sign {+1 -1} word {over under} {
             set f [file join $dir more[incr n].lib]
-            set factor [expr {1 + $sign * $pct / 100.0}]
-            if {[catch {gate_edit $lib $u $cell $e $where $factor $fig} ed]} { lappend out [list "$e $where: $ed" "" [list $e $where]]; continue }
+            # the Liberty's value times this lands pct off the bench's
+            set factor [expr {(1 + $sign * $pct / 100.0) * [dict get $i bench] / [dict get $i lib]}]
+            if {[catch {gate_edit $lib $u $cell $e $where $factor $fig [dict get $i lib]} ed]} { lappend out [list "$e $where: $ed" "" [list $e $where]]; continue }
             libread::edit $path $f $ed
             lappend out [list "$e $where $pct% $word" $f [list $e $where]]
         }
@@ -655,7 +659,9 @@ proc libcheck::gate_more {path cellname fig items dir} {
 }
 
 # the edit scaling the Liberty value behind item (entry, where) by factor
-proc libcheck::gate_edit {lib u cell e where factor fig} {
+# (an edge's energy sum, lsum in the Liberty: one of its groups moved by
+# (factor - 1) lsum)
+proc libcheck::gate_edit {lib u cell e where factor fig {lsum 0}} {
     switch -glob -- $e {
         *_transition - rise_power - fall_power {
             foreach o [dict keys $bench::outputs] {
@@ -700,7 +706,8 @@ proc libcheck::gate_edit {lib u cell e where factor fig} {
                 set odir [expr {($dir eq "rise") == $pos ? "rise" : "fall"}]
                 set t [libread::child [group_for [groups [libread::child $cell pin $o0] internal_power] $p $o0 $s] ${odir}_power]
                 lassign [at $lib $u $t $slew $load] v i j
-                set delta [expr {($factor - 1) * [dict get $fig $k] / [dict get $u energy]}]
+                # the Liberty's sum times factor: this group moved by the difference
+                set delta [expr {($factor - 1) * $lsum / [dict get $u energy]}]
                 return [list [set_cell $t $i $j [expr {$v + $delta}]]]
             }
         }
