@@ -156,16 +156,15 @@ proc magic_result {d} {
 }
 
 # the copies whose rule the KLayout deck has, through the deck in one run
-# (tests/lib/kdrc_batch.py: one GDS of them all side by side, each item
-# given back to the copy it lies in): dict copy dir -> items
+# (kdrc_many: one GDS of them all side by side, each item given back to the
+# copy it lies in): dict copy dir -> items
 set batch [file join $run klayout]
-file mkdir $batch
 set lst {}
 foreach cp $copies {
     lassign $cp t c k a b rule
     set d [file join $run $t $c $k]
     set top nemat_${t}__${c}_array
-    if {[deck_has [deck_rule $rule]] && [file exists $d/$top.gds]} { lappend lst "$d $d/$top.gds $top" }
+    if {[deck_has [deck_rule $rule]] && [file exists $d/$top.gds]} { lappend lst [list $d $d/$top.gds $top] }
 }
 # and beside them, as controls, each cell's own abutment array (clean: no
 # item of the run may be given to it)
@@ -173,26 +172,17 @@ set controls {}
 foreach p [pairs] {
     lassign $p t c
     set g [need build/$t/$c/drc/nemat_${t}__${c}_array.gds]
-    lappend lst "control:$t/$c $g nemat_${t}__${c}_array"; lappend controls control:$t/$c
+    lappend lst [list control:$t/$c $g nemat_${t}__${c}_array]; lappend controls control:$t/$c
 }
 set kres [dict create]; set kerr ""
-if {[llength $lst]} {
-    set fh [open $batch/copies.txt w]; puts $fh [join $lst \n]; close $fh
-    set py [list $::env(PYTHON_EXE) [file join $::root tests lib kdrc_batch.py]]
-    if {[catch {exec {*}$py merge $batch/copies.txt $batch/copies.gds $batch/copies.map 2>@1} err]} {
-        set kerr "merge: $err"
-    } elseif {[catch {kdrc $batch/copies.gds kdrc_batch $batch/copies.lyrdb} err]} {
-        set kerr $err
-    } elseif {[catch {exec {*}$py split $batch/copies.map $batch/copies.lyrdb 2>@1} out]} {
-        set kerr "split: $out"
-    } else {
-        foreach {- d n} [regexp -all -inline -line {^kdrc_batch: (\S+) items (\d+)$} $out] { dict set kres $d $n }
-        regexp -line {^kdrc_batch: stray (\d+)$} $out -> stray
-        foreach ctl $controls {
-            check "KLayout batch: $ctl's own array, beside the copies, gets no item" [expr {[dict exists $kres $ctl] && [dict get $kres $ctl] == 0}] \
-                "[expr {[dict exists $kres $ctl] ? [dict get $kres $ctl] : "no"}] items" $batch/copies.lyrdb
-        }
-        check "KLayout items all given to their copies ([llength $lst] copies in one run)" [expr {$stray == 0}] "$stray items in no copy" $batch/copies.lyrdb
+if {[catch {kdrc_many $lst $batch} res]} {
+    set kerr $res
+} else {
+    dict for {id r} $res { if {$id ne ""} { dict set kres $id [lindex $r 0] } }
+    check "KLayout items all given to their copies ([llength $lst] layouts in one run)" [expr {[dict get $res ""] == 0}] "[dict get $res ""] items in no copy" $batch/all.lyrdb
+    foreach ctl $controls {
+        check "KLayout batch: $ctl's own array, beside the copies, gets no item" [expr {[dict get $kres $ctl] == 0}] \
+            "[dict get $kres $ctl] items" $batch/all.lyrdb
     }
 }
 
@@ -211,8 +201,7 @@ foreach cp $copies {
     check "$case fails Magic DRC on $mr$alone" [expr {$n > 0 && [string first "($mr" [join $why]] >= 0}] "count $n: [join [lrange $why 0 2] {; }]" $d/$top.mag
     if {$alone ne ""} continue
     if {$kerr ne ""} { fail "$case: KLayout" $kerr $batch; continue }
-    if {![dict exists $kres $d]} { fail "$case: KLayout" "not in the batch run" $batch/copies.map; continue }
-    check "$case fails KLayout DRC ($dr)" [expr {[dict get $kres $d] > 0}] "0 items" $batch/copies.lyrdb
+    check "$case fails KLayout DRC ($dr)" [expr {[dict get $kres $d] > 0}] "0 items" $batch/all.lyrdb
 }
 
 # an infeasible set: one line naming the file and the cycle

@@ -5,46 +5,51 @@
 # .lyrdb.
 # Fault checks per pair on the GDS of damaged copies (see 20_drc_magic.tcl):
 #   li3_cut, li3_under -> items > 0 with li.3 among them; li3_at -> 0 items.
-# Reports go to build/tests/1-central/klayout/<T>/<cell>/. Cases are named
-# "<template>/<cell> <what>".
+# All of them go through the deck in one run, side by side
+# (tests/lib/kdrc_batch.py gives each item back to the layout it lies in;
+# an item in none fails the run): build/tests/1-central/klayout/all.lyrdb.
+# Cases are named "<template>/<cell> <what>".
 source [file join [file dirname [info script]] .. lib testlib.tcl]
 source [file join [file dirname [info script]] .. lib drc.tcl]
 
-# both arrangements of one pair must give 0 items
-proc check_arrangements {t c out} {
-    foreach arr {taps array} {
-        set case "$t/$c klayout drc $arr"
-        set top nemat_${t}__${c}_$arr
-        set gds [need build/$t/$c/drc/$top.gds $case]
-        if {[catch {kdrc $gds $top $out/$arr.lyrdb} r]} { fail $case $r $gds; continue }
-        lassign $r n rules
-        check $case [expr {$n == 0}] "$n items: [join [lrange $rules 0 3] {; }]" $out/$arr.lyrdb
-    }
-}
-
-# the li.3 fault copies of one pair: li.3 among the items, or 0 items at li.3
-proc check_faults {t c out} {
-    set top nemat_${t}__${c}_taps
-    foreach {fault expect} {li3_cut fail li3_under fail li3_at pass} {
-        set case "$t/$c fault $fault [expr {$expect eq "fail" ? "caught" : "clean"}]"
-        set gds [need build/$t/$c/faults/$fault/$top.gds $case]
-        set rep $out/fault_$fault.lyrdb
-        if {[catch {kdrc $gds $top $rep} r]} { fail $case $r $gds; continue }
-        lassign $r n rules
-        if {$expect eq "fail"} {
-            check $case [expr {$n > 0 && [string match {*rule li.3 *} $rules]}] \
-                "KLayout did not report li.3 ($n items)" $rep
-        } else {
-            check $case [expr {$n == 0}] "$n items at exactly li.3: [join [lrange $rules 0 3] {; }]" $rep
-        }
-    }
-}
-
+# every pair's arrangements and fault copies through the deck in one run
+# (kdrc_many: side by side, each item given back to its layout)
+set layouts {}
 foreach p [pairs] {
     lassign $p t c
-    set out [file join $::root build tests 1-central klayout $t $c]
-    file mkdir $out
-    check_arrangements $t $c $out
-    check_faults $t $c $out
+    foreach arr {taps array} {
+        set top nemat_${t}__${c}_$arr
+        lappend layouts [list $t/$c/$arr [need build/$t/$c/drc/$top.gds "$t/$c klayout drc $arr"] $top]
+    }
+    set top nemat_${t}__${c}_taps
+    foreach fault {li3_cut li3_under li3_at} {
+        lappend layouts [list $t/$c/$fault [need build/$t/$c/faults/$fault/$top.gds "$t/$c fault $fault"] $top]
+    }
+}
+set out [file join $::root build tests 1-central klayout]
+file delete -force $out
+if {[catch {kdrc_many $layouts $out} res]} {
+    fail "klayout drc of [llength $layouts] layouts in one run" $res $out
+    done
+}
+check "klayout drc: every item given to its layout ([llength $layouts] in one run)" [expr {[dict get $res ""] == 0}] \
+    "[dict get $res ""] items in no layout" $out/all.lyrdb
+foreach p [pairs] {
+    lassign $p t c
+    # both arrangements of one pair must give 0 items
+    foreach arr {taps array} {
+        lassign [dict get $res $t/$c/$arr] n rules
+        check "$t/$c klayout drc $arr" [expr {$n == 0}] "$n items: [join [lrange $rules 0 3] {; }]" "$out/all.lyrdb ($t/$c/$arr)"
+    }
+    # the li.3 fault copies: li.3 among the items, or 0 items at li.3
+    foreach {fault expect} {li3_cut fail li3_under fail li3_at pass} {
+        set case "$t/$c fault $fault [expr {$expect eq "fail" ? "caught" : "clean"}]"
+        lassign [dict get $res $t/$c/$fault] n rules
+        if {$expect eq "fail"} {
+            check $case [expr {$n > 0 && [string match {*rule li.3 *} $rules]}] "KLayout did not report li.3 ($n items)" "$out/all.lyrdb ($t/$c/$fault)"
+        } else {
+            check $case [expr {$n == 0}] "$n items at exactly li.3: [join [lrange $rules 0 3] {; }]" "$out/all.lyrdb ($t/$c/$fault)"
+        }
+    }
 }
 done

@@ -23,3 +23,26 @@ proc kdrc {gds top report} {
     }
     return [list $n [regexp -all -inline -line {^drc_klayout: rule .*$} $log]]
 }
+
+# the kit's KLayout deck on many layouts in one run (tests/lib/kdrc_batch.py:
+# one GDS of them all side by side, 10 um apart, each item given back to the
+# layout it lies in): layouts a list of {id gds top}, reports under dir;
+# returns dict id -> {items rulelines} (rule lines as kdrc gives them), and
+# dict key "" -> the items in no layout; raises when a step fails
+proc kdrc_many {layouts dir} {
+    file mkdir $dir
+    set fh [open $dir/layouts.txt w]; puts $fh [join [lmap l $layouts {join $l " "}] \n]; close $fh
+    set py [list $::env(PYTHON_EXE) [file join $::root tests lib kdrc_batch.py]]
+    if {[catch {exec {*}$py merge $dir/layouts.txt $dir/all.gds $dir/all.map 2>@1} err]} { error "kdrc_batch merge: $err" }
+    kdrc $dir/all.gds kdrc_batch $dir/all.lyrdb
+    if {[catch {exec {*}$py split $dir/all.map $dir/all.lyrdb 2>@1} out]} { error "kdrc_batch split: $out" }
+    set res [dict create]
+    foreach {- id n} [regexp -all -inline -line {^kdrc_batch: (\S+) items (\d+)$} $out] { dict set res $id [list $n {}] }
+    foreach {- id r n} [regexp -all -inline -line {^kdrc_batch: (\S+) rule (\S+) (\d+)$} $out] {
+        dict set res $id [list [lindex [dict get $res $id] 0] [concat [lindex [dict get $res $id] 1] [list "drc_klayout: rule $r $n"]]]
+    }
+    if {![regexp -line {^kdrc_batch: stray (\d+)$} $out -> stray]} { error "kdrc_batch split printed no stray count" }
+    dict set res "" $stray
+    foreach l $layouts { if {![dict exists $res [lindex $l 0]]} { error "kdrc_batch: no result for [lindex $l 0]" } }
+    return $res
+}
