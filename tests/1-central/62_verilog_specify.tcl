@@ -3,7 +3,8 @@
 # specify delays equal to the tt Liberty's cell_rise and cell_fall at the
 # grid point their comment states, rounded as the writer rounds (format
 # %.3f, the 1 ps of their timescale), with the Liberty's timing sense: a
-# unate arc one path; a non-unate output (fa_1's SUM) one conditional path
+# unate arc one path (also where its group carries its state as `when`,
+# cmpr42_1's COUT); a non-unate output (fa_1's SUM) one conditional path
 # per state of the other inputs that lets the input switch it, each with the
 # function's sense there and the delays of the Liberty group of that sense
 # (every such state exactly once, and the state each group's `when` names
@@ -112,7 +113,9 @@ proc compare_cell {name m lc} {
             set gs [lmap g [dict get $lc groups] {expr {[lindex $g 0] eq $pin && [lindex $g 1] eq $o ? $g : [continue]}}]
             set ps [lmap a [dict get $m arcs] {expr {[lindex $a 0] eq $pin && [lindex $a 2] eq $o ? $a : [continue]}}]
             if {![llength $gs]} { if {[llength $ps]} { lappend msgs "$name $pin->$o: specify paths, no Liberty group" }; continue }
-            set cond [expr {[llength $gs] > 1 || [lindex $gs 0 3] ne ""}]
+            # a unate pair (one Liberty group, whether or not it carries the
+            # state it was measured in) wants one unconditional path
+            set cond [expr {[llength $gs] > 1}]
             if {!$cond} {
                 lassign [lindex $gs 0] - - sense - r f
                 if {[llength $ps] != 1 || [lindex $ps 0 5] ne ""} { lappend msgs "$name $pin->$o: [llength $ps] paths, a unate arc wants one unconditional path"; continue }
