@@ -23,7 +23,8 @@
 # output (fa_1); for a non-unate pair its two groups' tables exchanged, their
 # when exchanged, their internal power exchanged; an edge's arcs each given
 # the whole edge's energy; and the gate cases: every checked delay 6% over
-# and 6% under, and one value of every other numeric entry type just past
+# and 6% under (all of one side in one copy: each delay item compares one
+# value, so each is caught as it would be alone), and one value of every other numeric entry type just past
 # its gate on each side (transitions, energies, energy sums 6% for 5%;
 # capacitances 4% for 3%; leakage 6% for 5%).
 source [file join [file dirname [info script]] .. lib testlib.tcl]
@@ -89,9 +90,19 @@ proc bench_checks {t c corner} {
     }
     check "$tag bench calibration: known capacitors recovered within 0.5%" [expr {$cal eq ""}] [join $cal "; "] build/$t/$c/bench/$corner/bench.log
 
-    # damaged copies: each must fail the same comparison
+    # damaged copies: each must fail the same comparison; made from (and
+    # compared with) the library cut to this one cell, which the reader
+    # parses in a fraction of the time of the whole library
     set fdir [file join $::root build $t $c bench faults $corner]
-    file delete -force $fdir
+    file delete -force $fdir; file mkdir $fdir
+    set whole $lib
+    if {[catch {libread::one_cell $whole $cell [file join $fdir $cell.lib]} lib] ||
+        [catch {libcheck::compare $lib $cell $fig $corner} items1]} {
+        fail "$tag Liberty cut to $cell" $lib $where
+        return
+    }
+    check "$tag Liberty cut to $cell compares as the library does" [expr {$items1 eq $items}] \
+        "the cut gives other items than the whole library" $lib
     if {[catch {libcheck::faults $lib $cell $fig $fdir} copies]} {
         fail "$tag fault copies" "could not damage a copy: $copies" $where
         set copies {}
@@ -121,15 +132,18 @@ proc bench_checks {t c corner} {
         fail "$tag gate copies" "could not damage a copy: $gates" $where
         set gates {}
     }
+    set compared [dict create]
     foreach word {over under} {
         set missed {}; set n 0
         foreach g $gates {
             lassign $g name f k
             if {![string match "* $word" $name]} continue
             incr n
-            # the copy must fail on the very delay that was moved, which passes undamaged
+            # the copy must fail on the very delay that was moved, which
+            # passes undamaged (every delay of a side is moved in one copy)
+            if {![dict exists $compared $f]} { dict set compared $f [libcheck::compare $f $cell $fig $corner] }
             set hit 0
-            foreach i [libcheck::new_failures $items [libcheck::compare $f $cell $fig $corner] [lindex $k 0]] {
+            foreach i [libcheck::new_failures $items [dict get $compared $f] [lindex $k 0]] {
                 if {[dict get $i where] eq [lindex $k 1]} { set hit 1 }
             }
             if {!$hit} { lappend missed "$name ($f)" }

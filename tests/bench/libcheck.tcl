@@ -596,13 +596,14 @@ proc libcheck::faults {path cellname fig dir} {
     return $out
 }
 
-# gate copies: each checked delay 6% over and 6% under: list of {name file key}
+# gate copies: each checked delay 6% over and 6% under, all of one side in
+# one copy: list of {name file key}
 proc libcheck::gate_copies {path cellname fig dir {pct 6}} {
     file mkdir $dir
     set lib [libread::read $path]
     set u [libread::units $lib]
     set cell [libread::child $lib cell $cellname]
-    set out {}; set n 0
+    set out {}; set edits [dict create over {} under {}]
     foreach o [dict keys $bench::outputs] {
         foreach g [groups [libread::child $cell pin $o] timing] {
             lassign $g p when tg
@@ -612,14 +613,17 @@ proc libcheck::gate_copies {path cellname fig dir {pct 6}} {
                     set t [libread::child $tg $e]
                     lassign [at $lib $u $t $slew $load] v i j
                     foreach sign {+1 -1} word {over under} {
-                        set f [file join $dir gate[incr n].lib]
-                        libread::edit $path $f [list [scale_cell $t $i $j [expr {1 + $sign * $pct / 100.0}]]]
-                        lappend out [list "$e [where $p $o $when $slew $load] $pct% $word" $f [list $e [where $p $o $when $slew $load]]]
+                        dict lappend edits $word [scale_cell $t $i $j [expr {1 + $sign * $pct / 100.0}]]
+                        lappend out [list "$e [where $p $o $when $slew $load] $pct% $word" [file join $dir gate_$word.lib] [list $e [where $p $o $when $slew $load]]]
                     }
                 }
             }
         }
     }
+    # every delay of one side moved in one copy: each delay item compares
+    # one table value with one bench value, so each moved value is caught
+    # (or not) as it would be alone
+    dict for {word ed} $edits { libread::edit $path [file join $dir gate_$word.lib] $ed }
     return $out
 }
 

@@ -234,3 +234,19 @@ proc libread::edit {src dst edits} {
     }
     set fh [open $dst w]; puts -nonewline $fh $t; close $fh
 }
+
+# a copy of Liberty file src holding only cell `cell`: the library's header
+# (everything before its first cell), that cell's group and the library's
+# closing brace (the damaged copies of one cell are read many times over)
+proc libread::one_cell {src cell dst} {
+    set lib [read $src]
+    set cells [children $lib cell]
+    if {![llength $cells]} { error "libread: $src: no cell" }
+    set c [child $lib cell $cell]
+    set t [text]
+    set head [string range $t 0 [expr {[dict get [lindex $cells 0] at] - 1}]]
+    set fh [open $dst w]
+    puts $fh "$head[string range $t [dict get $c at] [dict get $c end]]\n\}"
+    close $fh
+    return $dst
+}
