@@ -160,42 +160,43 @@ proc bench::gives {p s} {
 # the side states of p's arcs, as the Liberty header states them: each
 # (output, sense) p can give in exactly one chosen state, every output an
 # edge moves in a chosen state given there, the fewest states, the first
-# such set in the sides' order (set sizes in turn, each set's states by
-# index, lowest first: the bits of a counter over the sides, read as an
-# ascending list). Returns dict "<out> <sense>" -> state
+# such set in the sides' order (sets of k states by their indices, lowest
+# first, for k = 1, 2, ...). Returns dict "<out> <sense>" -> state
 proc bench::arc_sides {p} {
     set ss [lmap s [sides $p] {expr {[llength [gives $p $s]] ? $s : [continue]}}]
-    set want [lsort -unique [concat {*}[lmap s $ss {gives $p $s}]]]
+    set gs [lmap s $ss {gives $p $s}]
+    set want [lsort -unique [concat {*}$gs]]
     set n [llength $ss]
-    set best ""
-    # every subset of the states, as a sorted index list, smallest first
-    set subsets {}
-    for {set m 1} {$m < (1 << $n)} {incr m} {
+    for {set k 1} {$k <= min($n, [llength $want])} {incr k} {
+        # the first combination of k indices, then each next in order
         set idx {}
-        for {set i 0} {$i < $n} {incr i} { if {$m & (1 << $i)} { lappend idx $i } }
-        if {[llength $idx] <= [llength $want]} { lappend subsets $idx }
-    }
-    set subsets [lsort -command bench::subset_order $subsets]
-    foreach idx $subsets {
-        set got [concat {*}[lmap i $idx {gives $p [lindex $ss $i]}]]
-        if {[llength $got] != [llength [lsort -unique $got]] || [lsort $got] ne $want} continue
-        set out [dict create]
-        foreach i $idx { foreach g [gives $p [lindex $ss $i]] { dict set out $g [lindex $ss $i] } }
-        return $out
+        for {set i 0} {$i < $k} {incr i} { lappend idx $i }
+        while 1 {
+            set got [concat {*}[lmap i $idx {lindex $gs $i}]]
+            if {[llength $got] == [llength $want] && [lsort -unique $got] eq $want} {
+                set out [dict create]
+                foreach i $idx { foreach g [lindex $gs $i] { dict set out $g [lindex $ss $i] } }
+                return $out
+            }
+            # the next combination: the last index that can still move, moved,
+            # those after it following it
+            set j [expr {$k - 1}]
+            while {$j >= 0 && [lindex $idx $j] == $n - $k + $j} { incr j -1 }
+            if {$j < 0} break
+            lset idx $j [expr {[lindex $idx $j] + 1}]
+            for {set i [expr {$j + 1}]} {$i < $k} {incr i} { lset idx $i [expr {[lindex $idx [expr {$i - 1}]] + 1}] }
+        }
     }
     error "bench: no side states of $p give each of its arcs once with every output they move"
 }
 
-# order of two index lists: shorter first, then element by element
-proc bench::subset_order {a b} {
-    if {[llength $a] != [llength $b]} { return [expr {[llength $a] - [llength $b]}] }
-    foreach x $a y $b { if {$x != $y} { return [expr {$x - $y}] } }
-    return 0
-}
-
 # the bench's arcs: list of {pin out sense side}, per output and input each
-# sense the input gives the output, in its side state (arc_sides)
+# sense the input gives the output, in its side state (arc_sides); kept per
+# cell (arcs_of), as the checks ask for them many times
 proc bench::arcs {} {
+    variable arcs_of
+    set key [list $bench::inputs $bench::outputs]
+    if {[info exists arcs_of] && [dict exists $arcs_of $key]} { return [dict get $arcs_of $key] }
     set out {}
     set at [dict create]
     foreach p $bench::inputs { dict set at $p [arc_sides $p] }
@@ -206,6 +207,7 @@ proc bench::arcs {} {
             }
         }
     }
+    dict set arcs_of $key $out
     return $out
 }
 
