@@ -215,7 +215,8 @@ proc simulate {dir insts ports inputs outputs} {
             }
         }
     }
-    puts $fh ".control\ntran 5p [expr {2 * $nstates}]n\n[join $ctl \n]\n.endc\n.end"
+    # levels read 1.8 ns into each 2 ns state: a 20 ps step limit is plenty
+    puts $fh ".control\ntran 20p [expr {2 * $nstates}]n\n[join $ctl \n]\n.endc\n.end"
     close $fh
     # the kit's combined-library settings, and one thread (read before the deck)
     set fh [open [file join $dir .spiceinit] w]
