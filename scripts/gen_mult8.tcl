@@ -81,10 +81,11 @@ proc targets {h ratio} {
 # from column w-1). A compressor takes up to two arrivals (on CIN and X4,
 # which its COUT does not read) and the rest from the column's own bits; a
 # full or half adder takes own bits only; arrivals left over go on to the
-# next stage. Returns the fewest counters {c f h} (4:2 compressors, full and
-# half adders) that leave the next stage's column at most `target` high,
-# more compressors first, then more full adders, at equal count; where none
-# does, the lowest next column
+# next stage; in the last stage (`last`, two rows) any counter takes
+# arrivals as own bits. Returns the fewest counters {c f h} (4:2
+# compressors, full and half adders) that leave the next stage's column at
+# most `target` high, more compressors first, then more full adders, at
+# equal count; where none does, the lowest next column
 proc counters {b l in target last} {
     set best ""; set bkey ""; set low ""; set lkey ""
     if {$last} { set b [expr {$b + $l}]; set l 0 }
@@ -126,8 +127,10 @@ proc take {k listVar} {
 # the next stage; a compressor's CARRY goes to the next stage's column w+1,
 # its COUT, and a full or half adder's carry, arrive at column w+1 of this
 # stage, where a compressor may take them on CIN and X4: no carry ripples
-# through a stage (a COUT never reaches another COUT, a full adder never
-# takes an arrival)
+# through a stage above two rows (a COUT never reaches another COUT, a full
+# adder never takes an arrival); in a stage at two rows, where Dadda's 4:2
+# targets leave columns a compressor cannot end, any counter takes them
+# (a short ripple, as the final adder's)
 proc stage {s cols target} {
     set next [dict create]; set arrived [dict create]
     set top [tcl::mathfunc::max {*}[dict keys $cols]]
