@@ -323,14 +323,15 @@ proc nemat::spice::ctl_levels {inputs state vdd {pin ""} {rs 1e-3}} {
 # 2 ns + 80 ps/fF to settle (an output the arc does not measure may take
 # three stages to settle: fa_1's SUM at ss_100C_1v60 more than 1 ns), step
 # limit (20 ps + 10 ps/fF + 5% of the slew)/20, a twentieth of the output's
-# transition at least, which grows with the load and the input's slew (the
-# slew's term took fa_1 from 69 s to 49 s a corner; every figure moved
-# under 0.4%, delays under 0.03%); then reset and tran
+# transition at least, which grows with the load and the input's slew, and
+# never under 2.5 ps (the slew's term and the floor took fa_1 from 69 s to
+# 40 s a corner; every figure moved under 0.4%, delays under 0.04%); then
+# reset and tran
 proc nemat::spice::ctl_tran {s c outputs out other} {
     variable t0
     set L [list "let ta = [num [expr {$t0 * 1e-9}]]" "let tr = $s * 1e-9 / 0.6" \
         "let st = 2e-9 + 80e-12 * $c * 1000" "let tb = ta + tr + st" "let te = tb + tr + st" \
-        "let tmx = (20e-12 + 10e-12 * $c * 1000 + 0.05 * $s * 1e-9) / 20" "let tend = te + 2 * tmx" "let cf = $c * 1e-12" \
+        "let tmx = max(2.5e-12, (20e-12 + 10e-12 * $c * 1000 + 0.05 * $s * 1e-9) / 20)" "let tend = te + 2 * tmx" "let cf = $c * 1e-12" \
         "alterparam tr = \$&tr" "alterparam tb = \$&tb"]
     foreach o $outputs {
         lappend L [expr {$o eq $out ? "alterparam cl_[node $o] = \$&cf" : "alterparam cl_[node $o] = [num [expr {$other * 1e-12}]]"}]
