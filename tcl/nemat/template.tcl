@@ -966,31 +966,39 @@ proc nemat::template::core::root {up i} {
 # half a rule from each cell end
 proc nemat::template::core::spacing_edges {init} {
     variable shapes; variable spacing; variable endrule
-    set rules [dict create]
-    foreach {a b r} $spacing { dict set rules "$a $b" $r; dict set rules "$b $a" $r }
+    # each tag pair's rule and its value, once
+    foreach {a b r} $spacing { set rule($a,$b) $r; set rule($b,$a) $r; set val($a,$b) [R $r]; set val($b,$a) $val($a,$b) }
     set n [llength $shapes]
     set piece [pieces $init]
+    # each shape's fields and extent at init, once
+    set tags {}; set nets {}; set v1s {}; set v2s {}; set exts {}
+    foreach sh $shapes {
+        lappend tags [dict get $sh tag]; lappend nets [dict get $sh net]
+        lappend v1s [dict get $sh v1]; lappend v2s [dict get $sh v2]; lappend exts [extent $sh $init]
+    }
     for {set i 0} {$i < $n} {incr i} {
-        set a [lindex $shapes $i]
-        if {[dict exists $endrule [dict get $a tag]]} {
-            set r [dict get $endrule [dict get $a tag]]; set h [expr {[R $r] / 2.0}]
+        set a [lindex $shapes $i]; set ta [lindex $tags $i]; set na [lindex $nets $i]
+        set av1 [lindex $v1s $i]; set av2 [lindex $v2s $i]
+        if {[dict exists $endrule $ta]} {
+            set r [dict get $endrule $ta]; set h [expr {[R $r] / 2.0}]
             foreach e [dict get $a l] { E start [lindex $e 0] [expr {$h - [lindex $e 1]}] $r/2 "[dict get $a item] to the cell end" }
             foreach e [dict get $a r] { E [lindex $e 0] end [expr {[lindex $e 1] + $h}] $r/2 "[dict get $a item] to the cell end" }
         }
+        lassign [lindex $exts $i] al ar
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set b [lindex $shapes $j]
-            set key "[dict get $a tag] [dict get $b tag]"
-            if {![dict exists $rules $key]} continue
-            set rule [dict get $rules $key]; set s [R $rule]
+            set tb [lindex $tags $j]
+            if {![info exists rule($ta,$tb)]} continue
+            set s $val($ta,$tb)
             # apart in v by dv: the distance along u that keeps the corners s apart
-            set dv [expr {max([dict get $a v1] - [dict get $b v2], [dict get $b v1] - [dict get $a v2])}]
+            set dv [expr {max($av1 - [lindex $v2s $j], [lindex $v1s $j] - $av2)}]
             if {$dv >= $s - 1e-9} continue
             if {$dv > 1e-9} { set s [expr {sqrt($s * $s - $dv * $dv)}] }
-            lassign [extent $a $init] al ar; lassign [extent $b $init] bl br
-            set one [expr {[dict get $a net] eq [dict get $b net] && [lindex $piece $i] == [lindex $piece $j]}]
+            set b [lindex $shapes $j]
+            lassign [lindex $exts $j] bl br
+            set one [expr {$na eq [lindex $nets $j] && [lindex $piece $i] == [lindex $piece $j]}]
             if {$al < $br - 1e-9 && $bl < $ar - 1e-9} {
-                if {[dict get $a net] ne [dict get $b net]} {
-                    nemat::paint::fail [dict get $a item] "overlaps [dict get $b item] (nets [dict get $a net], [dict get $b net]) where the description places them"
+                if {$na ne [lindex $nets $j]} {
+                    nemat::paint::fail [dict get $a item] "overlaps [dict get $b item] (nets $na, [lindex $nets $j]) where the description places them"
                 }
                 if {$dv <= 1e-9 && $one} { touch $a $b $init }
                 continue
@@ -999,7 +1007,7 @@ proc nemat::template::core::spacing_edges {init} {
             lassign [expr {$al + $ar <= $bl + $br ? [list $a $b] : [list $b $a]}] x y
             foreach rx [dict get $x r] {
                 foreach ly [dict get $y l] {
-                    E [lindex $rx 0] [lindex $ly 0] [expr {[lindex $rx 1] + $s - [lindex $ly 1]}] $rule "[dict get $x item] | [dict get $y item]"
+                    E [lindex $rx 0] [lindex $ly 0] [expr {[lindex $rx 1] + $s - [lindex $ly 1]}] $rule($ta,$tb) "[dict get $x item] | [dict get $y item]"
                 }
             }
         }
