@@ -1,8 +1,54 @@
-# ha_1: draft
+# ha_1: the half adder, COUT = A&B, SUM = A^B, in 14 transistors: a NAND2
+# makes carry-bar (CB = !(A&B)), an OAI21 makes sum-bar from it (SB =
+# !((A|B)&CB) = !(A^B)), and two output inverters as fa_1's (1.0/0.65) give
+# COUT = !CB and SUM = !SB; sizes and device names as in cells/ha_1.cdl (dev
+# names its devices). Both outputs come from an inverter (the kit's drive, a
+# clean SUM edge); XOR from the carry's NAND saves the four devices of an
+# inverted-input XOR, and the OAI21's series pair is only two high.
+#
+# Columns (gates) in Euler order, left to right:
+#   SB | CB B A | A B | CB
+#   the SUM inverter; the OAI21 (its CB device, then B and A, in parallel
+#   over the pull-downs and in series over the pull-ups); the NAND2 (A at
+#   its CB end); the COUT inverter.
+# Gap k lies right of column k (gap 0 at the left end). Diffusion nodes:
+#   pull-up row (no break):   SUM | VPWR | SB | WP | VPWR | CB | VPWR | COUT
+#   pull-down row (one break): SUM | VGND | ZN | SB | ZN || CB | XN | VGND | COUT
+# With the pull-up row unbroken (its Euler path runs from SUM to COUT), the
+# pull-down row has four odd nodes (SUM, COUT, CB and ZN), so it breaks
+# once; the break stands where the OAI21's pull-downs end and the NAND2's
+# begin, the order with the fewest breaks, both inverters at the ends. WP
+# and XN are internal (no contact). ZN appears twice (either side of the
+# SB contact) and is joined in met1 on ln, over the ground rail.
+#
+# Routes: A's two gates (columns 4 and 5) stand either side of the break
+# and are joined by the poly of one contact (column 5's pc over column 4:
+# its poly reaches both gates across the break, where there is no
+# diffusion); B's gates (3 and 6) by met1 on hi, down to column 6's pc. CB
+# rises in li1 from its pull-down contact in the break to its pull-up
+# contact (right of column 5), and runs left on cb to the OAI21's CB gate
+# and right on cr to the COUT inverter's. SB runs in li1 from its
+# pull-down contact on sb to the SUM inverter's gate, and from there in
+# met1 up to lp and right to its pull-up contact, so that CB's route
+# crosses SB's under met1. The SUM and COUT strips run at the cell's
+# ends (so, co) clear of the inverters' gate contacts. Gate contacts: the
+# inverters' and column 6's licon.14 over the inverters' pull-downs
+# (clear of their wide pull-ups); CB's one li.3 over sb; B's (hi) and A's
+# (ha, its pad reaching one li.3 under the pull-up contacts, so that the
+# pin covers the li1 track over B's met1) over cb.
+#
+# The compactor (nemat::compact) places everything along the columns from
+# the rule table; x entries are only hints of order. v coordinates are rule
+# expressions over the template's anchors (see cells/and2b_1.tcl); gnd and
+# pwr are the met1 rails. compare: the arcs the datasheet compares with the
+# kit cell, input then output (A->SUM, both of its groups, and A->COUT).
+# cuts: the carry-bar node, whose cut (scripts/drc_lvs_fault.tcl) LVS and
+# the extracted function check must catch.
 return [dict create \
     cell ha_1 \
     function {COUT (A&B) SUM (A^B)} \
     kit sky130_fd_sc_hd__ha_1 \
+    cuts {CB} \
     compare {A SUM A COUT} \
     pins {
         A {input locali pc5.l pc5.b pc5.r p4.b-rule(li.5)-rule(li.3)}
@@ -17,7 +63,7 @@ return [dict create \
     internal {WP XN} \
     columns {
         {gate SB p {w 1.0 dev MPO2} n {w 0.65 dev MNO2}
-            pc {x c.x y c1n.t+rule(licon.14)+rule(licon.1)/2 li h}}
+            pc {x c.x y c1n.t+rule(licon.14)+rule(licon.1)/2}}
         {gate CB p {w 0.42 dev MPS1} n {w 0.42 dev MNS1}
             pc {x c.x y cb.y li h}}
         {gate B p {w 0.42 dev MPS2} n {w 0.42 dev MNS2}
