@@ -77,14 +77,14 @@ return [dict create \
             pc {x c.x y c7n.t+rule(licon.14)+rule(licon.1)/2}}
     } \
     gaps {
-        {p SUM n SUM}
+        {p SUM n SUM cuts {n 1}}
         {p VPWR n VGND cuts {p 1 n 1}}
         {p SB n ZN}
         {p WP n SB}
         {p VPWR n {ZN | CB}}
         {p CB n XN}
         {p VPWR n VGND cuts {p 1 n 1}}
-        {p COUT n COUT}
+        {p COUT n COUT cuts {n 1}}
     } \
     points {
         ln {x cell.l y gnd.t+rule(met1.2)+rule(met1.4)+rule(mcon.1)/2}
