@@ -52,9 +52,9 @@ return [dict create \
     compare {A SUM A COUT} \
     pins {
         A {input locali pc5.l pc5.b pc5.r p4.b-rule(li.5)-rule(li.3)}
-        B {input locali pc3.l pc3.b pc3.r pc3.t+rule(li.5)}
+        B {input locali pc3.l pc3.b pc3.r pc3.t}
         COUT {output locali p7.l p7.b p7.r p7.t}
-        SUM {output locali p0.l p0.b p0.r p0.t}
+        SUM {output locali n0.l n0.b n0.r n0.t}
         VGND {ground}
         VNB {pwell}
         VPB {nwell}
@@ -89,8 +89,8 @@ return [dict create \
     points {
         ln {x cell.l y gnd.t+rule(met1.2)+rule(met1.4)+rule(mcon.1)/2}
         lp {x cell.l y pwr.b-rule(met1.2)-rule(met1.4)-rule(mcon.1)/2}
-        sb {x cell.l y ln.y+rule(mcon.1)/2+rule(li.3)+rule(li.1)/2}
-        cb {x cell.l y sb.y+rule(li.1)+rule(li.3)}
+        sm {x cell.l y ln.y+rule(mcon.1)+2*rule(met1.4)+rule(met1.2)}
+        cb {x cell.l y sm.y+rule(mcon.1)/2+rule(li.3)+rule(li.1)/2}
         hi {x cell.l y cb.y+rule(li.1)/2+rule(li.3)+rule(licon.1)/2}
         ha {x cell.l y cb.y+rule(li.1)/2+rule(li.3)+rule(li.5)+rule(licon.1)/2}
         cr {x cell.l y n6.t+rule(li.5)+rule(li.3)+rule(li.1)/2}
@@ -102,7 +102,7 @@ return [dict create \
         {COUT - {n7.x n7.y  co.x n7.y  co.x p7.y  p7.x p7.y}}
         {ZN - {n2.x n2.y  n2.x ln.y}}
         {ZN - {n4L.x n4L.y  n4L.x ln.y}}
-        {SB - {n3.x n3.y  n3.x sb.y  pc1.x sb.y  pc1.x pc1.y}}
+        {SB - {n3.x n3.y  n3.x sm.y}}
         {SB - {p2.x p2.y  p2.x lp.y}}
         {CB - {n4R.x n4R.y  n4R.x p5.y  p5.x p5.y}}
         {CB - {n4R.x cb.y  pc2.x cb.y}}
@@ -110,12 +110,12 @@ return [dict create \
     } \
     met1 {
         {ZN - {n2.x ln.y  n4L.x ln.y}}
-        {SB - {p2.x lp.y  pc1.x lp.y  pc1.x pc1.y}}
+        {SB rule(mcon.1)+2*rule(met1.4) {p2.x lp.y  pc1.x lp.y  pc1.x sm.y  n3.x sm.y}}
         {B - {pc3.x hi.y  pc6.x hi.y  pc6.x pc6.y}}
     } \
     mcon {
         {ZN n2.x ln.y h} {ZN n4L.x ln.y h}
-        {SB p2.x lp.y h} {SB pc1.x pc1.y v}
+        {SB p2.x lp.y h} {SB pc1.x pc1.y v} {SB n3.x sm.y h}
         {B pc3.x hi.y h} {B pc6.x pc6.y v}
     } \
 ]
