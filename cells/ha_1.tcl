@@ -27,15 +27,21 @@
 # diffusion); B's gates (3 and 6) by met1 on hi, down to column 6's pc. CB
 # rises in li1 from its pull-down contact in the break to its pull-up
 # contact (right of column 5), and runs left on cb to the OAI21's CB gate
-# and right on cr to the COUT inverter's. SB runs in li1 from its
-# pull-down contact on sb to the SUM inverter's gate, and from there in
-# met1 up to lp and right to its pull-up contact, so that CB's route
-# crosses SB's under met1. The SUM and COUT strips run at the cell's
-# ends (so, co) clear of the inverters' gate contacts. Gate contacts: the
-# inverters' and column 6's licon.14 over the inverters' pull-downs
-# (clear of their wide pull-ups); CB's one li.3 over sb; B's (hi) and A's
-# (ha, its pad reaching one li.3 under the pull-up contacts, so that the
-# pin covers the li1 track over B's met1) over cb.
+# and right on cr to the COUT inverter's. SB is joined in met1: from its
+# pull-up contact on lp, down over the SUM inverter's gate contact (an mcon
+# on its pad) and right on sm to an li1 stub of its pull-down contact
+# (sm one met1.2 over ln's pads), so that CB's li1 crosses SB under met1
+# and the gate contact's li1 pad stands alone. The SUM and COUT strips
+# run at the cell's ends (so, co) clear of the inverters' gate contacts;
+# their pull-down contacts have one cut, clear of the routes over them.
+# Gate contacts: the inverters' and column 6's licon.14 over the
+# inverters' pull-downs (clear of their wide pull-ups); CB's (cb) one li.3
+# over the SB stub; B's (hi) and A's (ha, its pad one li.5 higher) one
+# li.3 over cb. Pins: SUM on its pull-down contact (its track clear of
+# SB's met1), COUT on its pull-up contact, B on column 3's contact and
+# its met1, A on its contact's pad reaching one li.3 under the pull-up
+# contacts, so that A's track crossing lies a track above B's met1 line,
+# where an mcon's met1 stays met1.2 clear of it.
 #
 # The compactor (nemat::compact) places everything along the columns from
 # the rule table; x entries are only hints of order. v coordinates are rule
@@ -78,7 +84,7 @@ return [dict create \
     } \
     gaps {
         {p SUM n SUM cuts {n 1}}
-        {p VPWR n VGND cuts {p 1 n 1}}
+        {p VPWR n VGND cuts {p 1 n 2}}
         {p SB n ZN}
         {p WP n SB}
         {p VPWR n {ZN | CB}}
