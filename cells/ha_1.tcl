@@ -34,6 +34,11 @@
 # and the gate contact's li1 pad stands alone. The SUM and COUT strips
 # run at the cell's ends (so, co) clear of the inverters' gate contacts;
 # their pull-down contacts have one cut, clear of the routes over them.
+# The SUM inverter's ground contact (gap 1, a width step) has two cuts, the
+# upper one over the wide pull-down alone, so that its licon.5a to the step
+# binds as the compactor's edge says (one cut in the common band would be
+# enclosed by the narrow diffusion running on, and the slice's critical
+# path runs through this edge).
 # Gate contacts: the inverters' and column 6's licon.14 over the
 # inverters' pull-downs (clear of their wide pull-ups); CB's (cb) one li.3
 # over the SB stub; B's (hi) and A's (ha, its pad one li.5 higher) one
