@@ -11,11 +11,12 @@ MNC2 XN B VGND VNB nfet_01v8 w=0.42 l=0.15
 MPC1 CB A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 MPC2 CB B VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 * OAI21: SB = !((A|B)&CB); pull-down A, B in parallel from SB to ZN, CB from
-* ZN to VGND; pull-up CB from SB to VPWR beside B, A in series (SB - WP - VPWR)
+* ZN to VGND; pull-up CB from SB to VPWR beside B, A in series (SB - WP - VPWR);
+* CB's pull-up 0.6 um: with A and B high it alone lifts SB (and ZN) as CB falls
 MNS1 ZN CB VGND VNB nfet_01v8 w=0.42 l=0.15
 MNS2 SB B ZN VNB nfet_01v8 w=0.42 l=0.15
 MNS3 SB A ZN VNB nfet_01v8 w=0.42 l=0.15
-MPS1 SB CB VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
+MPS1 SB CB VPWR VPB pfet_01v8_hvt w=0.6 l=0.15
 MPS2 SB B WP VPB pfet_01v8_hvt w=0.42 l=0.15
 MPS3 WP A VPWR VPB pfet_01v8_hvt w=0.42 l=0.15
 * output inverters: COUT = !CB, SUM = !SB

@@ -4,7 +4,11 @@
 # COUT = !CB and SUM = !SB; sizes and device names as in cells/ha_1.cdl (dev
 # names its devices). Both outputs come from an inverter (the kit's drive, a
 # clean SUM edge); XOR from the carry's NAND saves the four devices of an
-# inverted-input XOR, and the OAI21's series pair is only two high.
+# inverted-input XOR, and the OAI21's series pair is only two high. The
+# OAI21's CB pull-up is 0.6 um, the rest 0.42: with A and B high it alone
+# lifts SB when CB falls, and ZN (its pull-down node, which A and B then
+# join to SB) with it; at 0.42 A->SUM falling took 1.22x the kit's delay,
+# at 0.6 1.07x, for 1-2% on the SUM rise and COUT arcs.
 #
 # Columns (gates) in Euler order, left to right:
 #   SB | CB B A | A B | CB
@@ -75,7 +79,7 @@ return [dict create \
     columns {
         {gate SB p {w 1.0 dev MPO2} n {w 0.65 dev MNO2}
             pc {x c.x y c1n.t+rule(licon.14)+rule(licon.1)/2}}
-        {gate CB p {w 0.42 dev MPS1} n {w 0.42 dev MNS1}
+        {gate CB p {w 0.6 dev MPS1} n {w 0.42 dev MNS1}
             pc {x c.x y cb.y li h}}
         {gate B p {w 0.42 dev MPS2} n {w 0.42 dev MNS2}
             pc {x c.x y hi.y li h}}
