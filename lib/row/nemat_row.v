@@ -103,4 +103,52 @@ module nemat_row__fa_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module nemat_row__ha_1 (
+    COUT,
+    SUM,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);
+`else
+`ifndef FUNCTIONAL
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire   pwrgood = 1'b1;
+`endif
+    wire   fn_COUT = (A & B);
+    buf    buf0 (COUT, pwrgood ? fn_COUT : 1'bx);
+    wire   fn_SUM = (A ^ B);
+    buf    buf1 (SUM, pwrgood ? fn_SUM : 1'bx);
+
+`ifndef FUNCTIONAL
+    specify
+        // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
+        (A +=> COUT) = (0.229, 0.256);
+        (B +=> COUT) = (0.230, 0.268);
+        if (B == 1'b0) (A +=> SUM) = (0.220, 0.332);
+        if (B == 1'b1) (A -=> SUM) = (0.389, 0.292);
+        if (A == 1'b0) (B +=> SUM) = (0.209, 0.316);
+        if (A == 1'b1) (B -=> SUM) = (0.411, 0.294);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
 `default_nettype wire

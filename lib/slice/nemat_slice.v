@@ -37,7 +37,7 @@ module nemat_slice__and2b_1 (
 `ifndef FUNCTIONAL
     specify
         // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
-        (A_N -=> X) = (0.281, 0.215);
+        (A_N -=> X) = (0.281, 0.216);
         (B +=> X) = (0.197, 0.217);
     endspecify
 `endif
@@ -98,6 +98,54 @@ module nemat_slice__fa_1 (
         if (A == 1'b0 && B == 1'b1) (CIN -=> SUM) = (0.600, 0.432);
         if (A == 1'b1 && B == 1'b0) (CIN -=> SUM) = (0.600, 0.432);
         if (A == 1'b1 && B == 1'b1) (CIN +=> SUM) = (0.247, 0.572);
+    endspecify
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module nemat_slice__ha_1 (
+    COUT,
+    SUM,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+    wire   pwrgood = (VPWR === 1'b1) && (VGND === 1'b0) && (VPB === 1'b1) && (VNB === 1'b0);
+`else
+`ifndef FUNCTIONAL
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire   pwrgood = 1'b1;
+`endif
+    wire   fn_COUT = (A & B);
+    buf    buf0 (COUT, pwrgood ? fn_COUT : 1'bx);
+    wire   fn_SUM = (A ^ B);
+    buf    buf1 (SUM, pwrgood ? fn_SUM : 1'bx);
+
+`ifndef FUNCTIONAL
+    specify
+        // (cell_rise, cell_fall) in ns from the tt_025C_1v80 Liberty at 100 ps / 10 fF
+        (A +=> COUT) = (0.228, 0.256);
+        (B +=> COUT) = (0.229, 0.268);
+        if (B == 1'b0) (A +=> SUM) = (0.220, 0.332);
+        if (B == 1'b1) (A -=> SUM) = (0.388, 0.293);
+        if (A == 1'b0) (B +=> SUM) = (0.209, 0.316);
+        if (A == 1'b1) (B -=> SUM) = (0.411, 0.294);
     endspecify
 `endif
 endmodule

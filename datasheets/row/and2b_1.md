@@ -25,8 +25,8 @@ X = (!A_N&B) (the Liberty function of X)
 
 | pin | direction | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A_N | input | 1.6524 | 1.5671 |
-| B | input | 1.7605 | 1.6271 |
+| A_N | input | 1.6522 | 1.5666 |
+| B | input | 1.761 | 1.6267 |
 | X | output | - | - |
 | VGND | primary_ground | - | - |
 | VNB | pwell | - | - |
@@ -50,39 +50,39 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 159.79 | 241.53 | 964.35 |
-| 100 | 199.19 | 281.50 | 1002.77 |
-| 1000 | 481.10 | 563.97 | 1285.50 |
+| 10 | 159.76 | 241.53 | 964.35 |
+| 100 | 199.20 | 281.50 | 1002.64 |
+| 1000 | 481.13 | 564.01 | 1287.52 |
 
 ### A_N->X cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 136.85 | 188.03 | 514.32 |
-| 100 | 164.35 | 215.67 | 545.36 |
-| 1000 | 216.73 | 268.10 | 595.62 |
+| 10 | 136.81 | 188.03 | 514.32 |
+| 100 | 164.35 | 215.68 | 545.37 |
+| 1000 | 216.73 | 268.15 | 595.35 |
 
 ### A_N->X rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 32.11 | 136.32 | 1164.36 |
-| 100 | 32.11 | 136.34 | 1164.58 |
-| 1000 | 33.31 | 136.92 | 1164.57 |
+| 10 | 32.14 | 136.31 | 1164.34 |
+| 100 | 32.18 | 136.35 | 1164.51 |
+| 1000 | 33.49 | 136.93 | 1164.59 |
 
 ### A_N->X fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 25.70 | 70.05 | 485.99 |
-| 100 | 25.70 | 70.06 | 485.77 |
-| 1000 | 25.96 | 70.20 | 485.12 |
+| 10 | 25.77 | 70.01 | 485.99 |
+| 100 | 25.77 | 70.02 | 485.89 |
+| 1000 | 26.11 | 70.38 | 485.15 |
 
 ## Energy
 
 | figure | unit | value |
 |---|---|---|
-| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.3182 |
+| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.3137 |
 
 The supply energy (VPWR and VPB) of one rising and one falling output edge
 driven by A_N, less C V^2 of the load, halved: the A_N arc's rise_power plus
@@ -109,13 +109,13 @@ delay 50%-50%, transition 20%-80%. Area from each cell's LEF SIZE.
 | id | figure | unit | ours | kit | ours/kit | met |
 |---|---|---|---|---|---|---|
 | area | cell area (LEF SIZE) | um^2 | 7.5072 | 7.5072 | 1.0000 | yes |
-| a_n_x_cell_rise | A_N->X cell_rise | ps | 281.4970 | 284.1670 | 0.9906 | yes |
-| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.6710 | 217.4140 | 0.9920 | yes |
-| a_n_x_rise_transition | A_N->X rise_transition | ps | 136.3390 | 137.5020 | 0.9915 | yes |
-| a_n_x_fall_transition | A_N->X fall_transition | ps | 70.0644 | 69.9453 | 1.0017 | no |
-| a_n_x_energy | A_N->X internal energy per output edge | fJ | 13.3182 | 13.3903 | 0.9946 | yes |
-| a_n_capacitance | A_N input capacitance | fF | 1.6097 | 1.6699 | 0.9640 | yes |
-| b_capacitance | B input capacitance | fF | 1.6938 | 1.8945 | 0.8941 | yes |
+| a_n_x_cell_rise | A_N->X cell_rise | ps | 281.4980 | 284.1830 | 0.9906 | yes |
+| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.6770 | 217.4210 | 0.9920 | yes |
+| a_n_x_rise_transition | A_N->X rise_transition | ps | 136.3520 | 137.4860 | 0.9918 | yes |
+| a_n_x_fall_transition | A_N->X fall_transition | ps | 70.0242 | 70.0157 | 1.0001 | no |
+| a_n_x_energy | A_N->X internal energy per output edge | fJ | 13.3137 | 13.3842 | 0.9947 | yes |
+| a_n_capacitance | A_N input capacitance | fF | 1.6094 | 1.6697 | 0.9639 | yes |
+| b_capacitance | B input capacitance | fF | 1.6938 | 1.8940 | 0.8943 | yes |
 | leakage | mean leakage over input states | pW | 6.1967 | 6.1991 | 0.9996 | yes |
 
 Lower is better for every figure; met is yes when ours <= kit.

@@ -30,9 +30,9 @@ SUM = (A^B^CIN) (the Liberty function of SUM)
 
 | pin | direction | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A | input | 8.2609 | 8.2085 |
-| B | input | 8.3986 | 7.9082 |
-| CIN | input | 7.3025 | 6.9863 |
+| A | input | 8.2612 | 8.2085 |
+| B | input | 8.3989 | 7.9082 |
+| CIN | input | 7.3025 | 6.9862 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 | VGND | primary_ground | - | - |
@@ -51,7 +51,7 @@ From the LEF SIZE.
 ## Timing: A->SUM+ at tt_025C_1v80
 
 The positive_unate group of A->SUM, measured with !B&!CIN
-(its Liberty when: the first state of the other inputs that gives it).
+(its Liberty when: the state of the other inputs it is measured in).
 Input slew (20-80%) down, output load across; delay 50%-50%, transition
 20%-80%; the input ramp runs 0-100% in slew/0.6.
 
@@ -59,38 +59,38 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 111.54 | 204.15 | 966.70 |
-| 100 | 141.85 | 234.47 | 998.47 |
-| 1000 | 255.81 | 358.84 | 1127.20 |
+| 10 | 111.51 | 204.14 | 966.70 |
+| 100 | 141.86 | 234.47 | 998.27 |
+| 1000 | 255.82 | 358.86 | 1127.12 |
 
 ### A->SUM+ cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 435.10 | 530.84 | 927.05 |
-| 100 | 451.30 | 547.75 | 937.47 |
-| 1000 | 805.64 | 903.05 | 1297.61 |
+| 10 | 435.10 | 530.86 | 927.05 |
+| 100 | 451.26 | 547.74 | 937.38 |
+| 1000 | 805.61 | 903.03 | 1297.54 |
 
 ### A->SUM+ rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 37.46 | 146.40 | 1226.67 |
-| 100 | 37.46 | 146.47 | 1226.54 |
-| 1000 | 49.99 | 155.36 | 1228.57 |
+| 10 | 37.52 | 146.41 | 1226.69 |
+| 100 | 37.52 | 146.48 | 1226.66 |
+| 1000 | 50.09 | 155.49 | 1228.50 |
 
 ### A->SUM+ fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 66.03 | 124.69 | 524.16 |
-| 100 | 65.99 | 124.68 | 524.18 |
-| 1000 | 69.34 | 125.93 | 523.75 |
+| 10 | 66.04 | 124.73 | 524.19 |
+| 100 | 66.00 | 124.66 | 524.17 |
+| 1000 | 69.36 | 126.03 | 524.48 |
 
 ## Timing: A->SUM- at tt_025C_1v80
 
 The negative_unate group of A->SUM, measured with !B&CIN
-(its Liberty when: the first state of the other inputs that gives it).
+(its Liberty when: the state of the other inputs it is measured in).
 Input slew (20-80%) down, output load across; delay 50%-50%, transition
 20%-80%; the input ramp runs 0-100% in slew/0.6.
 
@@ -98,33 +98,33 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 519.98 | 611.25 | 1377.40 |
-| 100 | 553.77 | 645.83 | 1410.25 |
-| 1000 | 878.95 | 971.15 | 1735.72 |
+| 10 | 519.93 | 611.26 | 1377.40 |
+| 100 | 553.77 | 645.83 | 1409.91 |
+| 1000 | 878.96 | 971.20 | 1736.05 |
 
 ### A->SUM- cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 357.38 | 433.53 | 794.29 |
-| 100 | 384.84 | 461.03 | 821.44 |
-| 1000 | 530.05 | 604.99 | 964.27 |
+| 10 | 357.35 | 433.54 | 794.29 |
+| 100 | 384.84 | 461.05 | 821.26 |
+| 1000 | 530.05 | 604.99 | 964.36 |
 
 ### A->SUM- rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 39.69 | 147.40 | 1227.43 |
-| 100 | 39.70 | 147.39 | 1227.46 |
-| 1000 | 40.06 | 147.52 | 1227.55 |
+| 10 | 39.71 | 147.39 | 1227.45 |
+| 100 | 39.76 | 147.41 | 1227.43 |
+| 1000 | 40.16 | 147.59 | 1227.67 |
 
 ### A->SUM- fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 45.46 | 98.04 | 499.86 |
-| 100 | 45.46 | 98.04 | 500.20 |
-| 1000 | 43.54 | 97.15 | 501.02 |
+| 10 | 45.48 | 98.10 | 499.82 |
+| 100 | 45.48 | 98.11 | 499.86 |
+| 1000 | 43.63 | 97.25 | 500.69 |
 
 ## Timing: CIN->COUT at tt_025C_1v80
 
@@ -135,41 +135,41 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 116.76 | 207.01 | 919.85 |
-| 100 | 149.05 | 239.13 | 951.48 |
-| 1000 | 304.54 | 408.22 | 1124.48 |
+| 10 | 116.72 | 207.01 | 919.85 |
+| 100 | 149.05 | 239.13 | 951.47 |
+| 1000 | 304.53 | 408.24 | 1124.44 |
 
 ### CIN->COUT cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 323.20 | 417.06 | 817.16 |
-| 100 | 354.96 | 449.02 | 845.85 |
-| 1000 | 731.07 | 830.03 | 1231.93 |
+| 10 | 323.15 | 417.06 | 817.16 |
+| 100 | 354.94 | 449.02 | 845.81 |
+| 1000 | 731.04 | 830.04 | 1231.85 |
 
 ### CIN->COUT rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 39.00 | 140.25 | 1145.11 |
-| 100 | 38.98 | 140.31 | 1145.38 |
-| 1000 | 61.03 | 150.46 | 1146.37 |
+| 10 | 39.05 | 140.24 | 1145.10 |
+| 100 | 39.02 | 140.32 | 1145.19 |
+| 1000 | 61.11 | 150.50 | 1146.24 |
 
 ### CIN->COUT fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 60.67 | 122.21 | 530.06 |
-| 100 | 60.66 | 122.23 | 529.82 |
-| 1000 | 68.98 | 127.82 | 530.66 |
+| 10 | 60.68 | 122.24 | 530.08 |
+| 100 | 60.68 | 122.21 | 530.06 |
+| 1000 | 69.02 | 127.89 | 530.22 |
 
 ## Energy
 
 | figure | unit | value |
 |---|---|---|
-| A->SUM+ internal energy per output edge at 100 ps, 10 fF | fJ | 12.2366 |
-| A->SUM- internal energy per output edge at 100 ps, 10 fF | fJ | 13.8085 |
-| CIN->COUT internal energy per output edge at 100 ps, 10 fF | fJ | 12.2675 |
+| A->SUM+ internal energy per output edge at 100 ps, 10 fF | fJ | 12.2355 |
+| A->SUM- internal energy per output edge at 100 ps, 10 fF | fJ | 13.8088 |
+| CIN->COUT internal energy per output edge at 100 ps, 10 fF | fJ | 12.2677 |
 
 Each arc's rise_power plus fall_power, plus its input pin's rise_power and
 fall_power where the pin has them, halved: the supply energy (VPWR and VPB)
@@ -202,24 +202,24 @@ delay 50%-50%, transition 20%-80%. Area from each cell's LEF SIZE.
 | id | figure | unit | ours | kit | ours/kit | met |
 |---|---|---|---|---|---|---|
 | area | cell area (LEF SIZE) | um^2 | 21.2704 | 20.0192 | 1.0625 | no |
-| a_sum_pos_cell_rise | A->SUM+ cell_rise | ps | 234.4660 | 234.9570 | 0.9979 | yes |
-| a_sum_pos_cell_fall | A->SUM+ cell_fall | ps | 547.7490 | 561.3320 | 0.9758 | yes |
-| a_sum_pos_rise_transition | A->SUM+ rise_transition | ps | 146.4670 | 147.7320 | 0.9914 | yes |
-| a_sum_pos_fall_transition | A->SUM+ fall_transition | ps | 124.6800 | 127.1160 | 0.9808 | yes |
-| a_sum_pos_energy | A->SUM+ internal energy per output edge | fJ | 12.2366 | 13.2762 | 0.9217 | yes |
-| a_sum_neg_cell_rise | A->SUM- cell_rise | ps | 645.8260 | 653.0460 | 0.9889 | yes |
-| a_sum_neg_cell_fall | A->SUM- cell_fall | ps | 461.0320 | 473.6470 | 0.9734 | yes |
-| a_sum_neg_rise_transition | A->SUM- rise_transition | ps | 147.3940 | 151.1230 | 0.9753 | yes |
-| a_sum_neg_fall_transition | A->SUM- fall_transition | ps | 98.0444 | 102.1660 | 0.9597 | yes |
-| a_sum_neg_energy | A->SUM- internal energy per output edge | fJ | 13.8085 | 13.3383 | 1.0353 | no |
-| cin_cout_cell_rise | CIN->COUT cell_rise | ps | 239.1300 | 259.7600 | 0.9206 | yes |
-| cin_cout_cell_fall | CIN->COUT cell_fall | ps | 449.0150 | 457.0430 | 0.9824 | yes |
-| cin_cout_rise_transition | CIN->COUT rise_transition | ps | 140.3100 | 150.8050 | 0.9304 | yes |
-| cin_cout_fall_transition | CIN->COUT fall_transition | ps | 122.2280 | 118.9840 | 1.0273 | no |
-| cin_cout_energy | CIN->COUT internal energy per output edge | fJ | 12.2675 | 13.5867 | 0.9029 | yes |
-| a_capacitance | A input capacitance | fF | 8.2347 | 8.6155 | 0.9558 | yes |
-| b_capacitance | B input capacitance | fF | 8.1534 | 8.1099 | 1.0054 | no |
-| cin_capacitance | CIN input capacitance | fF | 7.1444 | 6.2876 | 1.1363 | no |
+| a_sum_pos_cell_rise | A->SUM+ cell_rise | ps | 234.4700 | 234.9600 | 0.9979 | yes |
+| a_sum_pos_cell_fall | A->SUM+ cell_fall | ps | 547.7430 | 561.3310 | 0.9758 | yes |
+| a_sum_pos_rise_transition | A->SUM+ rise_transition | ps | 146.4800 | 147.6970 | 0.9918 | yes |
+| a_sum_pos_fall_transition | A->SUM+ fall_transition | ps | 124.6620 | 127.0990 | 0.9808 | yes |
+| a_sum_pos_energy | A->SUM+ internal energy per output edge | fJ | 12.2355 | 13.2760 | 0.9216 | yes |
+| a_sum_neg_cell_rise | A->SUM- cell_rise | ps | 645.8300 | 653.0480 | 0.9889 | yes |
+| a_sum_neg_cell_fall | A->SUM- cell_fall | ps | 461.0460 | 473.6590 | 0.9734 | yes |
+| a_sum_neg_rise_transition | A->SUM- rise_transition | ps | 147.4110 | 151.0950 | 0.9756 | yes |
+| a_sum_neg_fall_transition | A->SUM- fall_transition | ps | 98.1057 | 102.1640 | 0.9603 | yes |
+| a_sum_neg_energy | A->SUM- internal energy per output edge | fJ | 13.8088 | 13.3395 | 1.0352 | no |
+| cin_cout_cell_rise | CIN->COUT cell_rise | ps | 239.1310 | 259.7650 | 0.9206 | yes |
+| cin_cout_cell_fall | CIN->COUT cell_fall | ps | 449.0240 | 457.0380 | 0.9825 | yes |
+| cin_cout_rise_transition | CIN->COUT rise_transition | ps | 140.3200 | 150.7680 | 0.9307 | yes |
+| cin_cout_fall_transition | CIN->COUT fall_transition | ps | 122.2090 | 118.9770 | 1.0272 | no |
+| cin_cout_energy | CIN->COUT internal energy per output edge | fJ | 12.2677 | 13.5858 | 0.9030 | yes |
+| a_capacitance | A input capacitance | fF | 8.2348 | 8.6159 | 0.9558 | yes |
+| b_capacitance | B input capacitance | fF | 8.1536 | 8.1101 | 1.0054 | no |
+| cin_capacitance | CIN input capacitance | fF | 7.1444 | 6.2875 | 1.1363 | no |
 | leakage | mean leakage over input states | pW | 8.7437 | 8.7569 | 0.9985 | yes |
 
 Lower is better for every figure; met is yes when ours <= kit.

@@ -25,8 +25,8 @@ X = (!A_N&B) (the Liberty function of X)
 
 | pin | direction | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A_N | input | 1.6227 | 1.5368 |
-| B | input | 1.7445 | 1.6116 |
+| A_N | input | 1.6226 | 1.5364 |
+| B | input | 1.7451 | 1.6112 |
 | X | output | - | - |
 | VGND | primary_ground | - | - |
 | VNB | pwell | - | - |
@@ -50,39 +50,39 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 159.28 | 241.00 | 964.14 |
-| 100 | 198.66 | 280.94 | 1002.34 |
-| 1000 | 479.80 | 562.67 | 1284.73 |
+| 10 | 159.25 | 240.99 | 964.14 |
+| 100 | 198.67 | 280.94 | 1002.21 |
+| 1000 | 479.83 | 562.72 | 1286.75 |
 
 ### A_N->X cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 136.64 | 187.92 | 515.12 |
-| 100 | 164.07 | 215.50 | 546.15 |
-| 1000 | 215.80 | 267.27 | 595.78 |
+| 10 | 136.60 | 187.92 | 515.12 |
+| 100 | 164.07 | 215.50 | 546.16 |
+| 1000 | 215.80 | 267.32 | 595.50 |
 
 ### A_N->X rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 32.04 | 136.25 | 1164.60 |
-| 100 | 32.05 | 136.27 | 1164.82 |
-| 1000 | 33.25 | 136.84 | 1164.81 |
+| 10 | 32.11 | 136.27 | 1164.58 |
+| 100 | 32.11 | 136.29 | 1164.75 |
+| 1000 | 33.42 | 136.93 | 1164.82 |
 
 ### A_N->X fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 25.62 | 70.22 | 488.68 |
-| 100 | 25.63 | 70.23 | 488.38 |
-| 1000 | 25.90 | 70.38 | 487.84 |
+| 10 | 25.70 | 70.18 | 488.68 |
+| 100 | 25.70 | 70.18 | 488.53 |
+| 1000 | 26.09 | 70.54 | 487.88 |
 
 ## Energy
 
 | figure | unit | value |
 |---|---|---|
-| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.2707 |
+| A_N->X internal energy per output edge at 100 ps, 10 fF | fJ | 13.2677 |
 
 The supply energy (VPWR and VPB) of one rising and one falling output edge
 driven by A_N, less C V^2 of the load, halved: the A_N arc's rise_power plus
@@ -109,8 +109,8 @@ parasitic C and R and characterised on the same ngspice bench
 | id | figure | unit | ours | row | change | ours/row | met |
 |---|---|---|---|---|---|---|---|
 | area | cell area (LEF SIZE) | um^2 | 7.4800 | 7.5072 | -0.0272 | 0.9964 | yes |
-| a_n_x_cell_rise | A_N->X cell_rise | ps | 280.9430 | 281.4970 | -0.5540 | 0.9980 | yes |
-| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.4970 | 215.6710 | -0.1740 | 0.9992 | yes |
+| a_n_x_cell_rise | A_N->X cell_rise | ps | 280.9420 | 281.4980 | -0.5560 | 0.9980 | yes |
+| a_n_x_cell_fall | A_N->X cell_fall | ps | 215.5030 | 215.6770 | -0.1740 | 0.9992 | yes |
 
 Lower is better for every figure; met is yes when ours <= row.
 Not met, each a row of UNMET.md: none.

@@ -30,9 +30,9 @@ SUM = (A^B^CIN) (the Liberty function of SUM)
 
 | pin | direction | rise capacitance (fF) | fall capacitance (fF) |
 |---|---|---|---|
-| A | input | 8.1298 | 8.0759 |
-| B | input | 8.3327 | 7.8513 |
-| CIN | input | 7.2879 | 6.972 |
+| A | input | 8.1301 | 8.0759 |
+| B | input | 8.3331 | 7.8513 |
+| CIN | input | 7.288 | 6.9719 |
 | COUT | output | - | - |
 | SUM | output | - | - |
 | VGND | primary_ground | - | - |
@@ -51,7 +51,7 @@ From the LEF SIZE.
 ## Timing: A->SUM+ at tt_025C_1v80
 
 The positive_unate group of A->SUM, measured with !B&!CIN
-(its Liberty when: the first state of the other inputs that gives it).
+(its Liberty when: the state of the other inputs it is measured in).
 Input slew (20-80%) down, output load across; delay 50%-50%, transition
 20%-80%; the input ramp runs 0-100% in slew/0.6.
 
@@ -59,38 +59,38 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 111.58 | 204.21 | 967.63 |
-| 100 | 141.90 | 234.56 | 999.47 |
-| 1000 | 255.65 | 358.80 | 1128.05 |
+| 10 | 111.54 | 204.20 | 967.63 |
+| 100 | 141.91 | 234.57 | 999.27 |
+| 1000 | 255.66 | 358.82 | 1127.97 |
 
 ### A->SUM+ cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 435.40 | 531.44 | 929.00 |
-| 100 | 451.59 | 548.37 | 939.49 |
-| 1000 | 805.72 | 903.47 | 1299.48 |
+| 10 | 435.40 | 531.47 | 929.00 |
+| 100 | 451.57 | 548.36 | 939.41 |
+| 1000 | 805.69 | 903.46 | 1299.42 |
 
 ### A->SUM+ rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 37.42 | 146.48 | 1228.25 |
-| 100 | 37.42 | 146.54 | 1228.21 |
-| 1000 | 49.95 | 155.45 | 1230.13 |
+| 10 | 37.48 | 146.49 | 1228.26 |
+| 100 | 37.48 | 146.55 | 1228.23 |
+| 1000 | 50.05 | 155.58 | 1230.05 |
 
 ### A->SUM+ fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 65.86 | 124.91 | 527.81 |
-| 100 | 65.82 | 124.89 | 528.00 |
-| 1000 | 69.18 | 126.16 | 527.46 |
+| 10 | 65.88 | 124.92 | 527.84 |
+| 100 | 65.83 | 124.84 | 528.09 |
+| 1000 | 69.20 | 126.27 | 528.57 |
 
 ## Timing: A->SUM- at tt_025C_1v80
 
 The negative_unate group of A->SUM, measured with !B&CIN
-(its Liberty when: the first state of the other inputs that gives it).
+(its Liberty when: the state of the other inputs it is measured in).
 Input slew (20-80%) down, output load across; delay 50%-50%, transition
 20%-80%; the input ramp runs 0-100% in slew/0.6.
 
@@ -98,33 +98,33 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 518.34 | 609.69 | 1376.77 |
-| 100 | 552.14 | 644.27 | 1409.50 |
-| 1000 | 877.06 | 969.35 | 1734.66 |
+| 10 | 518.30 | 609.70 | 1376.77 |
+| 100 | 552.15 | 644.28 | 1409.16 |
+| 1000 | 877.07 | 969.40 | 1735.06 |
 
 ### A->SUM- cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 357.05 | 433.48 | 795.70 |
-| 100 | 384.52 | 460.99 | 822.76 |
-| 1000 | 529.11 | 604.34 | 965.05 |
+| 10 | 357.02 | 433.49 | 795.70 |
+| 100 | 384.52 | 461.00 | 822.59 |
+| 1000 | 529.10 | 604.34 | 965.12 |
 
 ### A->SUM- rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 39.61 | 147.50 | 1229.03 |
-| 100 | 39.61 | 147.49 | 1229.08 |
-| 1000 | 39.99 | 147.62 | 1229.16 |
+| 10 | 39.68 | 147.48 | 1229.06 |
+| 100 | 39.64 | 147.50 | 1229.04 |
+| 1000 | 40.16 | 147.66 | 1229.28 |
 
 ### A->SUM- fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 45.35 | 98.30 | 504.15 |
-| 100 | 45.35 | 98.32 | 504.45 |
-| 1000 | 43.44 | 97.43 | 505.17 |
+| 10 | 45.36 | 98.36 | 504.12 |
+| 100 | 45.36 | 98.37 | 504.19 |
+| 1000 | 43.51 | 97.49 | 504.45 |
 
 ## Timing: CIN->COUT at tt_025C_1v80
 
@@ -135,41 +135,41 @@ Input slew (20-80%) down, output load across; delay 50%-50%, transition
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 116.47 | 206.79 | 920.02 |
-| 100 | 148.76 | 238.92 | 951.66 |
-| 1000 | 303.65 | 407.42 | 1124.10 |
+| 10 | 116.43 | 206.79 | 920.02 |
+| 100 | 148.76 | 238.92 | 951.65 |
+| 1000 | 303.64 | 407.44 | 1124.06 |
 
 ### CIN->COUT cell_fall (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 322.23 | 416.07 | 816.68 |
-| 100 | 353.97 | 448.02 | 845.37 |
-| 1000 | 729.74 | 828.76 | 1231.26 |
+| 10 | 322.18 | 416.07 | 816.68 |
+| 100 | 353.96 | 448.02 | 845.34 |
+| 1000 | 729.71 | 828.77 | 1231.18 |
 
 ### CIN->COUT rise_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 38.88 | 140.20 | 1145.91 |
-| 100 | 38.85 | 140.26 | 1146.17 |
-| 1000 | 60.87 | 150.36 | 1147.15 |
+| 10 | 38.93 | 140.19 | 1145.89 |
+| 100 | 38.90 | 140.27 | 1145.99 |
+| 1000 | 60.96 | 150.41 | 1147.02 |
 
 ### CIN->COUT fall_transition (ps)
 
 | slew (ps) | 0.5 fF | 10 fF | 100 fF |
 |---|---|---|---|
-| 10 | 60.36 | 122.06 | 532.99 |
-| 100 | 60.35 | 122.06 | 532.71 |
-| 1000 | 68.74 | 127.75 | 533.60 |
+| 10 | 60.38 | 122.07 | 533.00 |
+| 100 | 60.37 | 122.05 | 532.98 |
+| 1000 | 68.77 | 127.86 | 533.35 |
 
 ## Energy
 
 | figure | unit | value |
 |---|---|---|
-| A->SUM+ internal energy per output edge at 100 ps, 10 fF | fJ | 12.2352 |
-| A->SUM- internal energy per output edge at 100 ps, 10 fF | fJ | 13.7723 |
-| CIN->COUT internal energy per output edge at 100 ps, 10 fF | fJ | 12.2382 |
+| A->SUM+ internal energy per output edge at 100 ps, 10 fF | fJ | 12.2340 |
+| A->SUM- internal energy per output edge at 100 ps, 10 fF | fJ | 13.7725 |
+| CIN->COUT internal energy per output edge at 100 ps, 10 fF | fJ | 12.2388 |
 
 Each arc's rise_power plus fall_power, plus its input pin's rise_power and
 fall_power where the pin has them, halved: the supply energy (VPWR and VPB)
@@ -202,12 +202,12 @@ parasitic C and R and characterised on the same ngspice bench
 | id | figure | unit | ours | row | change | ours/row | met |
 |---|---|---|---|---|---|---|---|
 | area | cell area (LEF SIZE) | um^2 | 21.1888 | 21.2704 | -0.0816 | 0.9962 | yes |
-| a_sum_pos_cell_rise | A->SUM+ cell_rise | ps | 234.5640 | 234.4660 | +0.0980 | 1.0004 | no |
-| a_sum_pos_cell_fall | A->SUM+ cell_fall | ps | 548.3670 | 547.7490 | +0.6180 | 1.0011 | no |
-| a_sum_neg_cell_rise | A->SUM- cell_rise | ps | 644.2750 | 645.8260 | -1.5510 | 0.9976 | yes |
-| a_sum_neg_cell_fall | A->SUM- cell_fall | ps | 460.9880 | 461.0320 | -0.0440 | 0.9999 | yes |
-| cin_cout_cell_rise | CIN->COUT cell_rise | ps | 238.9190 | 239.1300 | -0.2110 | 0.9991 | yes |
-| cin_cout_cell_fall | CIN->COUT cell_fall | ps | 448.0190 | 449.0150 | -0.9960 | 0.9978 | yes |
+| a_sum_pos_cell_rise | A->SUM+ cell_rise | ps | 234.5700 | 234.4700 | +0.1000 | 1.0004 | no |
+| a_sum_pos_cell_fall | A->SUM+ cell_fall | ps | 548.3600 | 547.7430 | +0.6170 | 1.0011 | no |
+| a_sum_neg_cell_rise | A->SUM- cell_rise | ps | 644.2840 | 645.8300 | -1.5460 | 0.9976 | yes |
+| a_sum_neg_cell_fall | A->SUM- cell_fall | ps | 461.0020 | 461.0460 | -0.0440 | 0.9999 | yes |
+| cin_cout_cell_rise | CIN->COUT cell_rise | ps | 238.9190 | 239.1310 | -0.2120 | 0.9991 | yes |
+| cin_cout_cell_fall | CIN->COUT cell_fall | ps | 448.0190 | 449.0240 | -1.0050 | 0.9978 | yes |
 
 Lower is better for every figure; met is yes when ours <= row.
 Not met, each a row of UNMET.md: a_sum_pos_cell_rise, a_sum_pos_cell_fall.
