@@ -124,6 +124,8 @@ and what is wrong, before anything is drawn.
 | and2b_1 | slice | 2.72 x 2.75 um | the same | its row version |
 | fa_1 | row | 17 sites, 7.82 x 2.72 um | COUT = majority(A, B, CIN), SUM = A ^ B ^ CIN (28-transistor mirror adder) | sky130_fd_sc_hd__fa_1 (16 sites) |
 | fa_1 | slice | 2.72 x 7.79 um | the same | its row version |
+| ha_1 | row | 10 sites, 4.60 x 2.72 um | COUT = A & B, SUM = A ^ B (NAND2, OAI21, two inverters: 14 transistors) | sky130_fd_sc_hd__ha_1 (10 sites) |
+| ha_1 | slice | 2.72 x 4.435 um | the same | its row version |
 
 Each cell has a one-page datasheet, `datasheets/<template>/<cell>.md`, with a
 picture of its layout beside it (`<cell>.png`, KLayout with the kit's layer
