@@ -93,13 +93,45 @@ proc nemat::compact::solve {g source} {
 }
 
 # the critical path to a node: the edges that set its position, back to
-# the source (the longest-path tree), in order, each {from to weight(um) rule item}
+# the source (the longest-path tree), in order, each {from to weight(um) rule item}.
+# Of the paths of binding edges, the path takes one with the fewest edges
+# of weight 0 (an equality, such as a straight column's two parts, binds
+# no rule on its own), the tree's edge into each node where it is on such
+# a path, else the first binding edge into it that is
 proc nemat::compact::critical {g source sink} {
-    set pred [lindex [longest $g $source] 1]
+    lassign [longest $g $source] pos pred
+    # the binding edges; each node's fewest weight-0 edges on a binding
+    # path from the source (0-1 breadth first)
+    set from [dict create]; set into [dict create]
+    foreach e [dict get $g edges] {
+        lassign $e a b w
+        if {![dict exists $pos $a] || [dict get $pos $a] + $w != [dict get $pos $b]} continue
+        dict lappend from $a $e; dict lappend into $b $e
+    }
+    set cost [dict create $source 0]; set queue [list $source]
+    while {[llength $queue]} {
+        set queue [lassign $queue v]
+        if {![dict exists $from $v]} continue
+        foreach e [dict get $from $v] {
+            lassign $e - b w
+            set c [expr {[dict get $cost $v] + ($w == 0)}]
+            if {[dict exists $cost $b] && [dict get $cost $b] <= $c} continue
+            dict set cost $b $c
+            if {$w == 0} { set queue [linsert $queue 0 $b] } else { lappend queue $b }
+        }
+    }
     set path {}; set v $sink
     while {$v ne $source} {
         if {![dict exists $pred $v]} { error "compact: nothing places $v" }
-        lassign [dict get $pred $v] a b w rule item
+        set e [dict get $pred $v]
+        set on [list apply {{cost e} {
+            lassign $e a b w
+            expr {[dict exists $cost $a] && [dict get $cost $a] + ($w == 0) == [dict get $cost $b]}
+        }} $cost]
+        if {![{*}$on $e]} {
+            foreach f [dict get $into $v] { if {[{*}$on $f]} { set e $f; break } }
+        }
+        lassign $e a b w rule item
         set path [linsert $path 0 [list $a $b [um $w] $rule $item]]
         set v $a
     }
