@@ -9,7 +9,10 @@
 #   <name>_taps:  tap / cell / tap
 #   <name>_array: two bits side by side, the second mirrored about their
 #                 shared VPWR strap, each tap / cell / cell (upside down) /
-#                 cell / tap: three cells stacked in each, ties included
+#                 cell / tap: three cells stacked in each, ties included,
+#                 with a tap cell between two of them where the run between
+#                 taps would pass twice the latch-up distance (less a tap),
+#                 as in the row (cmpr42_1: a tap after each cell)
 # env: MAG (the cell's .mag, absolute), OUT (folder for the arrangements),
 #      optional TEMPLATE (row, the default, or slice), TAP (the tap cell's
 #      .mag; row: the kit's), KIT (a kit cell to abut in the row array),
@@ -110,20 +113,21 @@ set rc [catch {
     set kit [expr {[info exists env(KIT)] && $tmpl eq "row" ? $env(KIT) : ""}]
     if {$kit ne ""} { dict set sizes $kit [bbox_size $kit] }
     set only [expr {[info exists env(ONLY)] ? $env(ONLY) : ""}]
+    # a run between taps at most twice the latch-up distance (LU.2, LU.3)
+    # less a tap cell (its length along the run): every diffusion within it of a tap
+    set lu [expr {min([nemat::rules::stated LU.2], [nemat::rules::stated LU.3])}]
+    set along [expr {$tmpl eq "slice" ? 1 : 0}]
+    set limit [expr {2 * $lu - [lindex [dict get $sizes $tap] $along]}]
     switch -- $tmpl {
         row {
             set taps [row [list $tap "" $name "" $tap ""] $sizes]
             set k1 [expr {$kit eq "" ? {} : [list $kit ""]}]; set k2 [expr {$kit eq "" ? {} : [list $kit h]}]
-            # a run between taps at most twice the latch-up distance (LU.2,
-            # LU.3) less a tap cell: every diffusion within it of a tap
-            set lu [expr {min([nemat::rules::stated LU.2], [nemat::rules::stated LU.3])}]
-            set limit [expr {2 * $lu - [lindex [dict get $sizes $tap] 0]}]
             set array [row [tapped [concat [list $tap ""] $k1 [list $name "" $name h $name ""] $k2 [list $tap ""]] $sizes $tap $limit] $sizes]
         }
         slice {
             set P [lindex [dict get $sizes $name] 0]
             set taps [stack [list $tap "" $name "" $tap ""] $sizes 0 0]
-            set bit [list $tap "" $name "" $name v $name "" $tap ""]
+            set bit [tapped [list $tap "" $name "" $name v $name "" $tap ""] [dict map {c wh} $sizes {lreverse $wh}] $tap $limit]
             set array [concat [stack $bit $sizes 0 0] [stack $bit $sizes -$P 1]]
         }
         default { error "unknown template $tmpl" }
