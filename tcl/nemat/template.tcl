@@ -1534,7 +1534,10 @@ proc nemat::template::core::tap_plan {} {
 
 # draw a tap cell into the edit cell in a frame: a p-tap tied to the ground
 # rail and an n-tap in the nwell tied to the power rail, one contact each,
-# centred along the cell; rails, wells, implant bands,
+# centred along the cell, each tap reaching diff/tap.3/2 from the cell's
+# ends as every cell's diffusion does (so a cell beside it keeps its
+# diffusion diff/tap.3 from the tap, and one that does not is caught, as
+# beside another cell); rails, wells, implant bands,
 # ports VPWR VGND VPB VNB. Returns the geometry.
 proc nemat::template::core::tap {fr} {
     variable frame $fr; variable opts {round grid fault ""}; variable g
@@ -1549,7 +1552,7 @@ proc nemat::template::core::tap {fr} {
     set tp [tap_plan]
     foreach {s lo hi diff cont rail} [list p [dict get $tp pb] [dict get $tp pt] psubdiff psubdiffcont 0 \
                                           n [dict get $tp nb] [dict get $tp nt] nsubdiff nsubdiffcont $H] {
-        nemat::paint::rect $diff $u1 $lo [expr {$u1 + $C}] $hi "tap $s"
+        nemat::paint::rect $diff [expr {[R diff/tap.3] / 2.0}] $lo [expr {$W - [R diff/tap.3] / 2.0}] $hi "tap $s"
         set cut [nemat::paint::draw_contact $cont [expr {$u1 + $C / 2.0}] [expr {($lo + $hi) / 2.0}] -above none -item "tap $s"]
         lassign $cut x1 y1 x2 y2
         nemat::paint::rect locali $x1 [expr {min($rail, $y1 - $e5)}] $x2 [expr {max($rail, $y2 + $e5)}] "tap $s"
