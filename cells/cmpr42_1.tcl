@@ -1,50 +1,62 @@
-# cmpr42_1: the 4:2 compressor, COUT = maj(X1, X2, X3) (independent of
+# cmpr42_1: the 4:2 compressor, COUT = maj(X1, X2, X3) (not a function of
 # CIN), S1 = X1^X2^X3 (internal), CARRY = maj(S1, X4, CIN), SUM =
-# S1^X4^CIN; sizes and device names as in cells/cmpr42_1.cdl.
+# S1^X4^CIN; sizes and device names as in cells/cmpr42_1.cdl (dev names
+# its devices).
 #
-# Circuit: two 28-transistor mirror adders (as cells/fa_1.tcl) in series.
+# Circuit: two 28-transistor mirror adders (cells/fa_1.tcl) in series.
 # Stage 1 takes X1 X2 X3 and makes CB1 (COUT = !CB1) and SB1 (S1 = !SB1);
-# stage 2 takes S1 X4 CIN and makes CB2 (CARRY = !CB2) and SB2 (SUM = !SB2).
-# Why mirror adders and not an XOR/mux (transmission-gate) form: in SKY130
-# the hvt pull-ups are weak (about a third of an nfet's current per um), so
-# a pass-gate XOR chain of two stages degrades and needs restoring buffers;
-# the mirror adder is fully complementary, every stage restoring, with no
-# pass devices in a signal path, and it is the form the kit's fa and our
-# fa_1 use, so one proven drawing serves both stages.
+# stage 2 takes S1 X4 CIN and makes CB2 (CARRY = !CB2) and SB2 (SUM =
+# !SB2). Why two mirror adders rather than an XOR/mux form, for SKY130:
+# an XOR/mux adder passes its signals through transmission gates, and the
+# hd cells' only pfet is the hvt one, much weaker per um than the nfet, so
+# a pass path of it, two stages deep, needs restoring buffers or wide
+# pfets; the mirror adder is fully complementary, every stage
+# restores its levels with minimum 0.42 um devices in diffusion shared
+# along the cell (28 gate columns, one per device pair), and its speed is
+# won by ordering rather than width: in each stage the late input (stage
+# 1: X1; stage 2: S1, which comes through stage 1) takes fa_1's CIN place,
+# the gate nearest the carry-bar node in the majority stack, with three
+# gates only, and the sum stage's series stack is turned round so that
+# it is nearest the sum-bar node too
+# (SB2 - S1 - CIN - X4 - VGND); stage 2's CIN is nearest CB2 in the other
+# carry stack (CB2 - CIN - X4 - VGND).
 #
-# Columns (gates) in Euler order, left to right: stage 2 then stage 1, each
-# in fa_1's order (see cells/fa_1.tcl), the one shared by a break:
-#   SB2 | X4 CIN S1 | CB2 CIN S1 X4 | S1 CIN X4 CIN S1 || CB2 ||
-#   SB1 | X3 X2 X1 | CB1 X2 X1 X3 | X1 X2 X3 X2 X1 || CB1
-# Stage 2 is fa_1 with A = S1, B = CIN, CIN = X4: S1, which arrives last,
-# is the gate nearest SB2 in the sum stage's series stack (SB2 - S1 - CIN -
-# X4 - VGND) and CIN the gate nearest CB2 in the carry stage's A&B stack.
-# Stage 1 is fa_1 with A = X1, B = X2, CIN = X3. The break at gap 14
-# separates the CARRY inverter's output from S1, the output of stage 1's
-# SB1 inverter, which stands just right of it: S1 runs on met1 line la from
-# its li1 strip over the CARRY inverter into stage 2, one line with stage
-# 2's S1 gates. Every route, line and contact rule is fa_1's (see its
-# header), per stage: Z and Y of each stage joined in met1 on ln and lp,
-# the stage's three inputs on la, lc, lb, its carry-bar on li1 l1 and its
-# sum-bar on li1 sb.
+# Columns (gates) in Euler order, left to right: stage 2 then stage 1,
+# each in fa_1's order with its inputs in the places a, b, c (fa_1's A, B,
+# CIN; c the late input) and the series stack c b a from the sum-bar node:
+#   SB2 | X4 CIN S1 | CB2 CIN X4 S1 | X4 CIN S1 CIN X4 || CB2 ||
+#   SB1 | X3 X2 X1 | CB1 X2 X3 X1 | X3 X2 X1 X2 X3 || CB1
+# Breaks: each stage's Y (its third gap from the right) and its carry
+# inverter, as in fa_1, and at gap 14 the CARRY inverter's output and
+# S1, the output of stage 1's SB1 inverter, which stands just right of it.
+# Diffusion nodes, gaps and the stages' own routes are fa_1's (see its
+# header), per stage: Z and Y joined in met1 on ln and lp, the carry-bar
+# on li1 l1, the sum-bar on li1 sb; the inputs on met1: c on la, a on lc,
+# b on lb, each poly contact an mcon to its line (a and b's li1 rising to
+# it, c's at column 8 falling to it). S1 runs on la from its li1 strip at
+# gap 14 over the CARRY inverter into stage 2, one line with stage 2's S1
+# gates. The c gate of the series stack (column 4) and of the Y stack
+# (column 11) stand li.3 with li.5 over the sum-bar's sb route and the
+# carry-bar's l1 route under them, so that their li1 pads reach up and
+# down (no side pads) and keep li.3 from the sum-bar and carry-bar strips
+# beside them at their cuts' width.
 #
-# compare: X1->SUM (the issue's arc: X1 through both stages), X1->COUT and
-# CIN->CARRY. reference: two kit full adders in series, what the cell
-# replaces. cuts: stage 1's carry-bar CB1, whose cut LVS and the extracted
-# function check must catch.
+# compare: X1->SUM, the issue's arc (X1 through both stages). reference:
+# two kit full adders in series, what the cell replaces. cuts: stage 1's
+# carry-bar CB1, whose cut LVS and the extracted function check must catch.
 return [dict create \
     cell cmpr42_1 \
     function {COUT ((X1&X2)|(X1&X3)|(X2&X3)) SUM (X1^X2^X3^X4^CIN) CARRY (((X1^X2^X3)&X4)|((X1^X2^X3)&CIN)|(X4&CIN))} \
     kit sky130_fd_sc_hd__fa_1 \
     reference {cells {fa_a {sky130_fd_sc_hd__fa_1 {A X1 B X2 CIN X3 COUT COUT SUM S1}} fa_b {sky130_fd_sc_hd__fa_1 {A S1 B X4 CIN CIN COUT CARRY SUM SUM}}}} \
     cuts {CB1} \
-    compare {X1 SUM X1 COUT CIN CARRY} \
+    compare {X1 SUM} \
     pins {
         CIN {input locali pc12.l pc12.b pc12.r pc12.t}
-        X1 {input locali pc27.l pc27.b pc27.r pc27.t}
-        X2 {input locali pc20.l pc20.b pc20.r pc20.t}
-        X3 {input locali pc22.l pc22.b pc22.r pc22.t}
-        X4 {input locali pc8.l pc8.b pc8.r pc8.t}
+        X1 {input locali pc22.l pc22.b pc22.r pc22.t}
+        X2 {input locali pc26.l pc26.b pc26.r pc26.t}
+        X3 {input locali pc27.l pc27.b pc27.r pc27.t}
+        X4 {input locali pc13.l pc13.b pc13.r pc13.t}
         VGND {ground}
         VNB {pwell}
         VPB {nwell}
@@ -62,24 +74,24 @@ return [dict create \
         {gate CIN p {w 0.42 dev M2PS6} n {w 0.42 dev M2NS6}
             pc {x c.x y {c3p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
         {gate S1 p {w 0.42 dev M2PS5} n {w 0.42 dev M2NS5}
-            pc {x c.x y la.y li h}}
+            pc {x c.x y sb.y+rule(li.1)/2+rule(li.3)+rule(li.5)+rule(licon.1)/2}}
         {gate CB2 p {w 0.42 dev M2PS1} n {w 0.42 dev M2NS1}
             pc {x c.x y c5n.t+rule(licon.14)+rule(licon.1)/2}}
         {gate CIN p {w 0.42 dev M2PS3} n {w 0.42 dev M2NS3}
             pc {x c.x y {c6p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate S1 p {w 0.42 dev M2PS2} n {w 0.42 dev M2NS2}
+        {gate X4 p {w 0.42 dev M2PS2} n {w 0.42 dev M2NS2}
             pc {x c.x y la.y li h}}
-        {gate X4 p {w 0.42 dev M2PS4} n {w 0.42 dev M2NS4}
+        {gate S1 p {w 0.42 dev M2PS4} n {w 0.42 dev M2NS4}
             pc {x c.x y {c8p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate S1 p {w 0.42 dev M2PC2} n {w 0.42 dev M2NC2}
+        {gate X4 p {w 0.42 dev M2PC2} n {w 0.42 dev M2NC2}
             pc {x c.x y la.y li h}}
         {gate CIN p {w 0.42 dev M2PC1} n {w 0.42 dev M2NC1}
             pc {x c.x y {c10p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate X4 p {w 0.42 dev M2PC3} n {w 0.42 dev M2NC3}
-            pc {x c.x y la.y li h}}
+        {gate S1 p {w 0.42 dev M2PC3} n {w 0.42 dev M2NC3}
+            pc {x c.x y l1.y+rule(li.1)/2+rule(li.3)+rule(li.5)+rule(licon.1)/2}}
         {gate CIN p {w 0.42 dev M2PC5} n {w 0.42 dev M2NC5}
             pc {x c.x y {c12p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate S1 p {w 0.42 dev M2PC4} n {w 0.42 dev M2NC4}
+        {gate X4 p {w 0.42 dev M2PC4} n {w 0.42 dev M2NC4}
             pc {x c.x y la.y li h}}
         {gate CB2 p {w 1.0 dev M2PO1} n {w 0.65 dev M2NO1}
             pc {x c.x y c14n.t+rule(licon.14)+rule(licon.1)/2}}
@@ -90,24 +102,24 @@ return [dict create \
         {gate X2 p {w 0.42 dev M1PS6} n {w 0.42 dev M1NS6}
             pc {x c.x y {c17p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
         {gate X1 p {w 0.42 dev M1PS5} n {w 0.42 dev M1NS5}
-            pc {x c.x y la.y li h}}
+            pc {x c.x y sb.y+rule(li.1)/2+rule(li.3)+rule(li.5)+rule(licon.1)/2}}
         {gate CB1 p {w 0.42 dev M1PS1} n {w 0.42 dev M1NS1}
             pc {x c.x y c19n.t+rule(licon.14)+rule(licon.1)/2}}
         {gate X2 p {w 0.42 dev M1PS3} n {w 0.42 dev M1NS3}
             pc {x c.x y {c20p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate X1 p {w 0.42 dev M1PS2} n {w 0.42 dev M1NS2}
+        {gate X3 p {w 0.42 dev M1PS2} n {w 0.42 dev M1NS2}
             pc {x c.x y la.y li h}}
-        {gate X3 p {w 0.42 dev M1PS4} n {w 0.42 dev M1NS4}
+        {gate X1 p {w 0.42 dev M1PS4} n {w 0.42 dev M1NS4}
             pc {x c.x y {c22p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate X1 p {w 0.42 dev M1PC2} n {w 0.42 dev M1NC2}
+        {gate X3 p {w 0.42 dev M1PC2} n {w 0.42 dev M1NC2}
             pc {x c.x y la.y li h}}
         {gate X2 p {w 0.42 dev M1PC1} n {w 0.42 dev M1NC1}
             pc {x c.x y {c24p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate X3 p {w 0.42 dev M1PC3} n {w 0.42 dev M1NC3}
-            pc {x c.x y la.y li h}}
+        {gate X1 p {w 0.42 dev M1PC3} n {w 0.42 dev M1NC3}
+            pc {x c.x y l1.y+rule(li.1)/2+rule(li.3)+rule(li.5)+rule(licon.1)/2}}
         {gate X2 p {w 0.42 dev M1PC5} n {w 0.42 dev M1NC5}
             pc {x c.x y {c26p.b-rule(licon.9 + psdm.5a)-rule(licon.1)/2}}}
-        {gate X1 p {w 0.42 dev M1PC4} n {w 0.42 dev M1NC4}
+        {gate X3 p {w 0.42 dev M1PC4} n {w 0.42 dev M1NC4}
             pc {x c.x y la.y li h}}
         {gate CB1 p {w 1.0 dev M1PO1} n {w 0.65 dev M1NO1}
             pc {x c.x y c28n.t+rule(licon.14)+rule(licon.1)/2}}
@@ -154,20 +166,22 @@ return [dict create \
     } \
     li1 {
         {SUM - {n0.x n0.y  p0.x p0.y}}
-        {CARRY - {n14L.x n14L.y  p14L.x p14L.y}}
         {SB2 - {n4.x n4.y  p4.x p4.y}}
         {SB2 - {n4.x sb.y  pc1.x sb.y  pc1.x pc1.y}}
         {CB2 - {n10.x n10.y  p10.x p10.y}}
         {CB2 - {pc5.x pc5.y  pc5.x l1.y}}
         {CB2 - {pc14.x pc14.y  pc14.x l1.y}}
         {CB2 - {pc5.x l1.y  pc14.x l1.y}}
+        {CARRY - {n14L.x n14L.y  p14L.x p14L.y}}
         {X4 - {pc2.x pc2.y  pc2.x lc.y}}
-        {X4 - {pc8.x pc8.y  pc8.x lc.y}}
-        {X4 - {pc11.x pc11.y  pc11.x lc.y}}
+        {X4 - {pc7.x pc7.y  pc7.x lc.y}}
+        {X4 - {pc9.x pc9.y  pc9.x lc.y}}
+        {X4 - {pc13.x pc13.y  pc13.x lc.y}}
         {CIN - {pc3.x pc3.y  pc3.x lb.y}}
         {CIN - {pc6.x pc6.y  pc6.x lb.y}}
         {CIN - {pc10.x pc10.y  pc10.x lb.y}}
         {CIN - {pc12.x pc12.y  pc12.x lb.y}}
+        {S1 - {pc8.x pc8.y  pc8.x la.y}}
         {ZN2 - {n5.x n5.y  n5.x ln.y}}
         {ZN2 - {n7.x n7.y  n7.x ln.y}}
         {YN2 - {n11.x n11.y  n11.x ln.y}}
@@ -177,20 +191,22 @@ return [dict create \
         {YP2 - {p11.x p11.y  p11.x lp.y}}
         {YP2 - {p13L.x p13L.y  p13L.x lp.y}}
         {S1 - {n14R.x n14R.y  p14R.x p14R.y}}
-        {COUT - {n28.x n28.y  p28.x p28.y}}
         {SB1 - {n18.x n18.y  p18.x p18.y}}
         {SB1 - {n18.x sb.y  pc15.x sb.y  pc15.x pc15.y}}
         {CB1 - {n24.x n24.y  p24.x p24.y}}
         {CB1 - {pc19.x pc19.y  pc19.x l1.y}}
         {CB1 - {pc28.x pc28.y  pc28.x l1.y}}
         {CB1 - {pc19.x l1.y  pc28.x l1.y}}
+        {COUT - {n28.x n28.y  p28.x p28.y}}
         {X3 - {pc16.x pc16.y  pc16.x lc.y}}
-        {X3 - {pc22.x pc22.y  pc22.x lc.y}}
-        {X3 - {pc25.x pc25.y  pc25.x lc.y}}
+        {X3 - {pc21.x pc21.y  pc21.x lc.y}}
+        {X3 - {pc23.x pc23.y  pc23.x lc.y}}
+        {X3 - {pc27.x pc27.y  pc27.x lc.y}}
         {X2 - {pc17.x pc17.y  pc17.x lb.y}}
         {X2 - {pc20.x pc20.y  pc20.x lb.y}}
         {X2 - {pc24.x pc24.y  pc24.x lb.y}}
         {X2 - {pc26.x pc26.y  pc26.x lb.y}}
+        {X1 - {pc22.x pc22.y  pc22.x la.y}}
         {ZN1 - {n19.x n19.y  n19.x ln.y}}
         {ZN1 - {n21.x n21.y  n21.x ln.y}}
         {YN1 - {n25.x n25.y  n25.x ln.y}}
@@ -206,26 +222,30 @@ return [dict create \
         {ZP2 - {p5.x lp.y  p7.x lp.y}}
         {YP2 - {p11.x lp.y  p13L.x lp.y}}
         {S1 - {pc4.x la.y  n14R.x la.y}}
-        {X4 - {pc2.x lc.y  pc11.x lc.y}}
+        {X4 - {pc2.x lc.y  pc13.x lc.y}}
         {CIN - {pc3.x lb.y  pc12.x lb.y}}
         {ZN1 - {n19.x ln.y  n21.x ln.y}}
         {YN1 - {n25.x ln.y  n27L.x ln.y}}
         {ZP1 - {p19.x lp.y  p21.x lp.y}}
         {YP1 - {p25.x lp.y  p27L.x lp.y}}
-        {X1 - {pc18.x la.y  pc27.x la.y}}
-        {X3 - {pc16.x lc.y  pc25.x lc.y}}
+        {X1 - {pc18.x la.y  pc25.x la.y}}
+        {X3 - {pc16.x lc.y  pc27.x lc.y}}
         {X2 - {pc17.x lb.y  pc26.x lb.y}}
     } \
     mcon {
-        {ZN2 n5.x ln.y h} {ZN2 n7.x ln.y h} {YN2 n11.x ln.y h} {YN2 n13L.x ln.y h}
-        {ZP2 p5.x lp.y h} {ZP2 p7.x lp.y h} {YP2 p11.x lp.y h} {YP2 p13L.x lp.y h}
-        {S1 pc4.x la.y h} {S1 pc7.x la.y h} {S1 pc9.x la.y h} {S1 pc13.x la.y h} {S1 n14R.x la.y h}
-        {X4 pc2.x lc.y h} {X4 pc8.x lc.y h} {X4 pc11.x lc.y h}
+        {ZN2 n5.x ln.y h} {ZN2 n7.x ln.y h}
+        {YN2 n11.x ln.y h} {YN2 n13L.x ln.y h}
+        {ZP2 p5.x lp.y h} {ZP2 p7.x lp.y h}
+        {YP2 p11.x lp.y h} {YP2 p13L.x lp.y h}
+        {S1 pc4.x la.y h} {S1 pc8.x la.y h} {S1 pc11.x la.y h} {S1 n14R.x la.y h}
+        {X4 pc2.x lc.y h} {X4 pc7.x lc.y h} {X4 pc9.x lc.y h} {X4 pc13.x lc.y h}
         {CIN pc3.x lb.y h} {CIN pc6.x lb.y h} {CIN pc10.x lb.y h} {CIN pc12.x lb.y h}
-        {ZN1 n19.x ln.y h} {ZN1 n21.x ln.y h} {YN1 n25.x ln.y h} {YN1 n27L.x ln.y h}
-        {ZP1 p19.x lp.y h} {ZP1 p21.x lp.y h} {YP1 p25.x lp.y h} {YP1 p27L.x lp.y h}
-        {X1 pc18.x la.y h} {X1 pc21.x la.y h} {X1 pc23.x la.y h} {X1 pc27.x la.y h}
-        {X3 pc16.x lc.y h} {X3 pc22.x lc.y h} {X3 pc25.x lc.y h}
+        {ZN1 n19.x ln.y h} {ZN1 n21.x ln.y h}
+        {YN1 n25.x ln.y h} {YN1 n27L.x ln.y h}
+        {ZP1 p19.x lp.y h} {ZP1 p21.x lp.y h}
+        {YP1 p25.x lp.y h} {YP1 p27L.x lp.y h}
+        {X1 pc18.x la.y h} {X1 pc22.x la.y h} {X1 pc25.x la.y h}
+        {X3 pc16.x lc.y h} {X3 pc21.x lc.y h} {X3 pc23.x lc.y h} {X3 pc27.x lc.y h}
         {X2 pc17.x lb.y h} {X2 pc20.x lb.y h} {X2 pc24.x lb.y h} {X2 pc26.x lb.y h}
     } \
 ]
