@@ -31,7 +31,8 @@ version (slice).
   each cell is exactly P wide and as long as the compactor makes it, and
   cells stack along the strip with straps and wells running on. Well ties
   come from the slice's own tap cell (`nemat_slice__tap`, 0.46 um long,
-  n-tap under VPWR and p-tap under VGND): a slice tap cell at least every 15.0 um
+  n-tap under VPWR and p-tap under VGND, each reaching half a diff/tap.3
+  from its ends as a cell's diffusion does): a slice tap cell at least every 15.0 um
   of strip, the latch-up distance of LU.2 and LU.3 in the tech file. Each
   slice cell ships as a macro LEF (CLASS BLOCK, power pins on the straps,
   signal pins on li1, OBS).
@@ -163,7 +164,10 @@ as the kit's models do.
   between taps would pass twice the latch-up distance less a tap (fa_1: after
   the mirrored cell); a slice cell between slice tap cells and in
   two bits mirrored about their shared VPWR strap, three cells stacked in
-  each, tap cells included. The slice's frame, straps, wells and tap cell are
+  each, tap cells included, with a tap cell between two of them where the
+  run would pass twice the latch-up distance less a tap, as in the row
+  (cmpr42_1: after each cell, its ends then checked against the taps'
+  diffusion). The slice's frame, straps, wells and tap cell are
   checked from its layout; three stacked cells without tap cells fail the
   latch-up rules.
 - The compactor's output holds every constraint as the rule table gives it;
