@@ -26,9 +26,10 @@
 # CIN; c the late input) and the series stack c b a from the sum-bar node:
 #   SB2 | X4 CIN S1 | CB2 CIN X4 S1 | X4 CIN S1 CIN X4 || CB2 ||
 #   SB1 | X3 X2 X1 | CB1 X2 X3 X1 | X3 X2 X1 X2 X3 || CB1
-# Breaks: each stage's Y (its third gap from the right) and its carry
-# inverter, as in fa_1, and at gap 14 the CARRY inverter's output and
-# S1, the output of stage 1's SB1 inverter, which stands just right of it.
+# Breaks: in each stage, as in fa_1, between Y's second contact and the
+# carry inverter (gaps 13 and 27), and at gap 14 between the CARRY
+# inverter's output and S1, the output of stage 1's SB1 inverter, which
+# stands just right of it.
 # Diffusion nodes, gaps and the stages' own routes are fa_1's (see its
 # header), per stage: Z and Y joined in met1 on ln and lp, the carry-bar
 # on li1 l1, the sum-bar on li1 sb; the inputs on met1: c on la, a on lc,
@@ -40,6 +41,14 @@
 # carry-bar's l1 route under them, so that their li1 pads reach up and
 # down (no side pads) and keep li.3 from the sum-bar and carry-bar strips
 # beside them at their cuts' width.
+#
+# Area: each row's diffusion graph has six nodes of odd degree (each
+# stage's Y, the four inverter outputs), so any one-row order needs at
+# least two breaks; this one has three, so that no carry-bar or sum-bar
+# route crosses an output's li1 strip (34 sites). A two-break order, the
+# S1 and CARRY inverters together between the stages, needs met1 hops for
+# CB2 and SB1 that cost about what the break saves (15.54 um against
+# 15.58 um when both were measured, before the li1 pad change above).
 #
 # compare: X1->SUM, the issue's arc (X1 through both stages). reference:
 # two kit full adders in series, what the cell replaces. cuts: stage 1's
