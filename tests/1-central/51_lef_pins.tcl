@@ -227,11 +227,15 @@ proc check_pins {pins mag layers} {
     return $errs
 }
 
-# a copy of a LEF with the RECT lines of one pin rewritten by a proc (x1 y1 x2 y2 -> rect)
-proc damage_pin {src dst pin fn} {
-    set out {}; set in 0; set done 0
+# a copy of a LEF with the RECT lines of one pin of one macro rewritten by
+# a proc (x1 y1 x2 y2 -> rect); the pins of the same name in other macros
+# (fa_1's and cmpr42_1's COUT) are left as they are
+proc damage_pin {src dst macro pin fn} {
+    set out {}; set in 0; set done 0; set inmacro 0
     foreach l [split [slurp $src] \n] {
-        if {[regexp "^\\s*PIN $pin\$" $l]} { set in 1 }
+        if {[regexp "^\\s*MACRO $macro\$" $l]} { set inmacro 1 }
+        if {[regexp "^\\s*END $macro\$" $l]} { set inmacro 0 }
+        if {$inmacro && [regexp "^\\s*PIN $pin\$" $l]} { set in 1 }
         if {[regexp "^\\s*END $pin\$" $l]} { set in 0 }
         if {$in && [regexp {^(\s*)RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $l -> ind x1 y1 x2 y2]} {
             if {[lindex $fn 0] ne "first" || !$done} {
@@ -293,7 +297,7 @@ proc check_faults {t c mag fn} {
     set x [lindex [dict keys $fn] 0]
     lappend faults fault_pin_${x}_grown_one_step $x {first grow_step}
     foreach {case pin f} $faults {
-        set copy [damage_pin $lef [file join $fdir $case.lef] $pin $f]
+        set copy [damage_pin $lef [file join $fdir $case.lef] $name $pin $f]
         set pins [dict get [read_lef $copy] $name]
         set errs [check_pins $pins $mag $layers]
         check "$t/$c $case" [string match "*pin $pin *" [join $errs]] \
