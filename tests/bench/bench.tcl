@@ -35,8 +35,10 @@ namespace eval bench {
     variable cap_slew 100e-12
     variable cap_load 10e-15
     variable cap_refs {1e-15 2e-15 4e-15 8e-15}
-    # functional probe: time per vector, 20-80% edge, load
-    variable func_hold 1.5e-9
+    # functional probe: 20-80% edge, load; each vector is held as long as
+    # an event probe holds its edge at that load (bench::hold: cmpr42_1's
+    # SUM, through both of its stages, had not settled 1.5 ns after an
+    # edge at ss_100C_1v60)
     variable func_slew 100e-12
     variable func_load 10e-15
     # its step limit: the probe reads settled levels only (fa_1's agree
@@ -577,8 +579,8 @@ proc bench::func_deck {path netlist cell corner funcs vecfile} {
     set vdd [dict get $c vdd]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set vs [vectors $vecfile]
-    set hold $bench::func_hold
     set ramp [expr {$bench::func_slew / 0.6}]
+    set hold [hold $ramp $bench::func_load]
     set more [lmap f $funcs {expr {[lindex $f 0] eq $netlist ? [continue] : ".include \"[lindex $f 0]\""}}]
     set text [list [fill head [dict create CELL $cell NETLIST $netlist CORNER $corner MODELS $models \
         PROCESS [dict get $c process] TEMP [dict get $c temp] MORE_INCLUDES [join $more \n]]]]
@@ -877,7 +879,9 @@ proc bench::simulate {dir netlist cell corner args} {
 }
 
 # copy a netlist with two nodes swapped everywhere (names and their
-# extraction suffixes, e.g. A_N.n1), the subckt renamed: a damaged copy
+# extraction suffixes, e.g. A_N.n1), the subckt renamed: a damaged copy.
+# The first word of a line (a card's own name: Magic names its devices X0,
+# X1, ..., which cmpr42_1's pins X1..X4 share) is no node and stays
 proc bench::swap_nodes {src dst cell newcell a b} {
     set txt [slurp $src]
     set out {}
@@ -885,7 +889,9 @@ proc bench::swap_nodes {src dst cell newcell a b} {
         if {[regexp {^\s*\*} $line]} { lappend out $line; continue }
         set ws {}
         foreach w [regexp -all -inline {\S+} $line] {
-            if {[regexp -nocase "^($a)(\[.:\]\\S*)?\$" $w -> x rest]} {
+            if {![llength $ws]} {
+                lappend ws $w; continue
+            } elseif {[regexp -nocase "^($a)(\[.:\]\\S*)?\$" $w -> x rest]} {
                 set w $b$rest
             } elseif {[regexp -nocase "^($b)(\[.:\]\\S*)?\$" $w -> x rest]} {
                 set w $a$rest
