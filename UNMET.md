@@ -6,6 +6,11 @@ while it holds a row. A row leaves only when the check that measures it passes.
 | cell | template | figure | ours | target | source |
 |---|---|---|---|---|---|
 | and2b_1 | row | a_n_x_fall_transition: A_N->X fall_transition (ps) | 70.0242 | <= 70.0157 (sky130_fd_sc_hd__and2b_1) | datasheets/row/and2b_1.md |
+| cmpr42_1 | row | area: cell area (LEF SIZE) (um^2) | 42.5408 | <= 40.0384 (nemat_ref__cmpr42_1) | datasheets/row/cmpr42_1.md |
+| cmpr42_1 | row | cin_capacitance: CIN input capacitance (fF) | 7.7948 | <= 6.2857 (nemat_ref__cmpr42_1) | datasheets/row/cmpr42_1.md |
+| cmpr42_1 | row | x3_capacitance: X3 input capacitance (fF) | 9.2173 | <= 6.2875 (nemat_ref__cmpr42_1) | datasheets/row/cmpr42_1.md |
+| cmpr42_1 | row | x4_capacitance: X4 input capacitance (fF) | 8.5174 | <= 8.1037 (nemat_ref__cmpr42_1) | datasheets/row/cmpr42_1.md |
+| cmpr42_1 | row | leakage: mean leakage over input states (pW) | 17.5559 | <= 17.5246 (nemat_ref__cmpr42_1) | datasheets/row/cmpr42_1.md |
 | fa_1 | row | area: cell area (LEF SIZE) (um^2) | 21.2704 | <= 20.0192 (sky130_fd_sc_hd__fa_1) | datasheets/row/fa_1.md |
 | fa_1 | row | a_sum_neg_energy: A->SUM- internal energy per output edge (fJ) | 13.8088 | <= 13.3395 (sky130_fd_sc_hd__fa_1) | datasheets/row/fa_1.md |
 | fa_1 | row | cin_cout_fall_transition: CIN->COUT fall_transition (ps) | 122.2090 | <= 118.9770 (sky130_fd_sc_hd__fa_1) | datasheets/row/fa_1.md |
