@@ -127,6 +127,8 @@ and what is wrong, before anything is drawn.
 | fa_1 | slice | 2.72 x 7.79 um | the same | its row version |
 | ha_1 | row | 10 sites, 4.60 x 2.72 um | COUT = A & B, SUM = A ^ B (NAND2, OAI21, two inverters: 14 transistors) | sky130_fd_sc_hd__ha_1 (10 sites) |
 | ha_1 | slice | 2.72 x 4.435 um | the same | its row version |
+| cmpr42_1 | row | 34 sites, 15.64 x 2.72 um | COUT = majority(X1, X2, X3), S1 = X1 ^ X2 ^ X3, CARRY = majority(S1, X4, CIN), SUM = S1 ^ X4 ^ CIN (two mirror adders in series, 56 transistors) | two sky130_fd_sc_hd__fa_1 in series (32 sites) |
+| cmpr42_1 | slice | 2.72 x 15.26 um | the same | its row version |
 
 Each cell has a one-page datasheet, `datasheets/<template>/<cell>.md`, with a
 picture of its layout beside it (`<cell>.png`, KLayout with the kit's layer
